@@ -1,0 +1,17 @@
+"""The process kits the library can draw for. One module a kit; nothing else names one."""
+from __future__ import annotations
+
+from .base import Kit, Layer, Rule
+
+_KITS = ("ihp-sg13g2",)
+
+
+def get(name: str) -> Kit:
+    """The kit of that name; an unknown name raises ValueError."""
+    if name == "ihp-sg13g2":
+        from .ihp_sg13g2 import KIT
+        return KIT
+    raise ValueError(f"kit: unknown kit {name!r} (known: {', '.join(_KITS)})")
+
+
+__all__ = ["get", "Kit", "Layer", "Rule"]

@@ -1,0 +1,113 @@
+"""What a kit module states: layers, grid, the rules the generators use, model names."""
+from __future__ import annotations
+
+import os
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass, field
+from functools import cached_property
+
+from ..units import Length
+
+
+@dataclass(frozen=True)
+class Layer:
+    name: str          # e.g. "Metal1.drawing", as the kit's layer map spells it
+    layer: int
+    datatype: int
+
+
+@dataclass(frozen=True)
+class Rule:
+    """One design rule as a generator uses it, with the manual's section it comes from."""
+    name: str          # the manual's rule name, e.g. "Cnt.a"
+    nm: int
+    section: str       # e.g. "SG13G2 Layout Rules 5.14 Cont"
+
+    @property
+    def length(self) -> Length:
+        return Length(self.nm)
+
+
+@dataclass(frozen=True)
+class Device:
+    """A MOS device kind: its model name, PCell and size bounds."""
+    kind: str          # "nmos" or "pmos"
+    model: str
+    pcell: str
+    w_min_nm: int
+    l_min_nm: int
+    finger_w_max_nm: int
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    tech_name: str                 # KLayout technology name for the PCells
+    pcell_library: str
+    pdk_subdir: str                # under $PDK_ROOT
+    layer_map: str                 # the kit's layer-properties file, relative to the kit root
+    grid_nm: int
+    finger_grid_nm: int            # finger widths under finger_grid_below_nm snap to this
+    finger_grid_below_nm: int
+    rules: dict = field(default_factory=dict)
+    devices: dict = field(default_factory=dict)
+    layer_names: dict = field(default_factory=dict)   # generator's short name -> map name
+    lef_names: dict = field(default_factory=dict)     # short name -> technology LEF name
+
+    @property
+    def root(self) -> str:
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise ValueError(f"kit {self.name}: PDK_ROOT is not set")
+        path = os.path.join(pdk_root, self.pdk_subdir)
+        if not os.path.isdir(path):
+            raise ValueError(f"kit {self.name}: {path} is not a folder")
+        return path
+
+    @cached_property
+    def _map(self) -> dict:
+        path = os.path.join(self.root, self.layer_map)
+        try:
+            tree = ET.parse(path)
+        except (OSError, ET.ParseError) as err:
+            raise ValueError(f"kit {self.name}: cannot read its layer map {path}: {err}")
+        out = {}
+        for prop in tree.getroot().iter("properties"):
+            name, source = prop.findtext("name"), prop.findtext("source")
+            if not name or not source or "/" not in source:
+                continue
+            lay, dt = source.split("@")[0].split("/")
+            out[name.strip()] = Layer(name.strip(), int(lay), int(dt))
+        return out
+
+    def layer(self, short: str) -> Layer:
+        """A layer by the generators' short name ("M1", "M1.text") or the map's own name."""
+        mapped = self.layer_names.get(short, short)
+        try:
+            return self._map[mapped]
+        except KeyError:
+            raise ValueError(f"kit {self.name}: no layer {short!r} ({mapped!r}) in its layer map")
+
+    def rule(self, name: str) -> int:
+        """A rule value in nm."""
+        try:
+            return self.rules[name].nm
+        except KeyError:
+            raise ValueError(f"kit {self.name}: no rule {name!r}")
+
+    def device(self, kind: str) -> Device:
+        try:
+            return self.devices[kind]
+        except KeyError:
+            raise ValueError(f"kind: unknown device kind {kind!r} "
+                             f"(one of {', '.join(sorted(self.devices))})")
+
+    def snap(self, length: Length) -> Length:
+        return length.snap(self.grid_nm)
+
+    def snap_finger(self, width: Length) -> Length:
+        """Finger widths under the bound go to the coarser grid, where the PCells keep contacts."""
+        snapped = width.snap(self.grid_nm)
+        if snapped.nm < self.finger_grid_below_nm:
+            snapped = width.snap(self.finger_grid_nm)
+        return snapped

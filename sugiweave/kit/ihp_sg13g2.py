@@ -1,0 +1,96 @@
+"""IHP SG13G2: the one module that names this kit.
+
+Rule values come from "SG13G2 Layout Rules" Rev. 0.4 (the kit's libs.doc/doc/
+SG13G2_os_layout_rules.pdf); each entry names its section. Layers are read from the kit's
+KLayout layer properties (libs.tech/klayout/tech/sg13g2.lyp), not typed in here.
+"""
+from __future__ import annotations
+
+from .base import Device, Kit, Rule
+
+_DRM = "SG13G2 Layout Rules"
+
+
+def _rules(*rows):
+    return {name: Rule(name, nm, f"{_DRM} {section}") for name, nm, section in rows}
+
+
+RULES = _rules(
+    ("NW.c", 310, "5.1 NWell: enclosure of P+Activ"),
+    ("NW.e", 240, "5.1 NWell: enclosure of an NWell tie"),
+    ("NW.f", 240, "5.1 NWell: space to a substrate tie"),
+    ("NW.d", 310, "5.1 NWell: space to external N+Activ"),
+    ("NBL.a", 1000, "5.3 nBuLay: min width"),
+    ("Act.a", 150, "5.5 Activ: min width"),
+    ("Act.b", 210, "5.5 Activ: min space"),
+    ("Gat.a", 130, "5.8 GatPoly: min width"),
+    ("Gat.b", 180, "5.8 GatPoly: min space"),
+    ("Gat.c", 180, "5.8 GatPoly: end cap over Activ"),
+    ("Gat.d", 70, "5.8 GatPoly: space to Activ"),
+    ("pSD.c", 180, "5.10 pSD: enclosure of P+Activ"),
+    ("pSD.d", 180, "5.10 pSD: space to N+Activ"),
+    ("Cnt.a", 160, "5.14 Cont: width"),
+    ("Cnt.b", 180, "5.14 Cont: min space"),
+    ("Cnt.b1", 200, "5.14 Cont: space in an array of more than 4 x 4"),
+    ("Cnt.c", 70, "5.14 Cont: Activ enclosure"),
+    ("Cnt.d", 70, "5.14 Cont: GatPoly enclosure"),
+    ("Cnt.e", 140, "5.14 Cont: on GatPoly, space to Activ"),
+    ("Cnt.f", 110, "5.14 Cont: on Activ, space to GatPoly"),
+    ("Cnt.g2", 90, "5.14 Cont: pSD overlap of Cont on pSD-Activ"),
+    ("M1.a", 160, "5.16 Metal1: min width"),
+    ("M1.b", 180, "5.16 Metal1: min space"),
+    ("M1.c1", 50, "5.16 Metal1: endcap enclosure of Cont"),
+    ("M1.e", 220, "5.16 Metal1: space where a line is wider than 0.3 um"),
+    ("Mn.a", 200, "5.17 Metal(n=2-5): min width"),
+    ("Mn.b", 210, "5.17 Metal(n=2-5): min space"),
+    ("Mn.e", 240, "5.17 Metal(n=2-5): space where a line is wider than 0.39 um"),
+    ("V1.a", 190, "5.19 Via1: width"),
+    ("V1.b", 220, "5.19 Via1: min space"),
+    ("V1.b1", 290, "5.19 Via1: space in an array of more than 3 x 3"),
+    ("V1.c", 10, "5.19 Via1: Metal1 enclosure"),
+    ("V1.c1", 50, "5.19 Via1: Metal1 endcap enclosure"),
+    ("Mn.c", 5, "5.17 Metal(n): enclosure of Via(n-1)"),
+    ("Mn.c1", 50, "5.17 Metal(n): endcap enclosure of Via(n-1)"),
+    ("Vn.a", 190, "5.20 Via(n=2-4): width"),
+    ("Vn.b", 220, "5.20 Via(n=2-4): min space"),
+    ("Vn.b1", 290, "5.20 Via(n=2-4): space in an array of more than 3 x 3"),
+    ("Vn.c", 5, "5.20 Via(n): Metal(n) enclosure"),
+    ("Vn.c1", 50, "5.20 Via(n): Metal(n) endcap enclosure"),
+)
+
+# Short names the generators use -> names in the kit's layer map.
+LAYER_NAMES = {
+    "Activ": "Activ.drawing", "GatPoly": "GatPoly.drawing", "Cont": "Cont.drawing",
+    "pSD": "pSD.drawing", "nSD": "nSD.drawing", "NWell": "NWell.drawing",
+    "nBuLay": "nBuLay.drawing",
+    "M1": "Metal1.drawing", "M2": "Metal2.drawing", "M3": "Metal3.drawing",
+    "M4": "Metal4.drawing", "M5": "Metal5.drawing",
+    "M1.text": "Metal1.text", "M2.text": "Metal2.text", "M3.text": "Metal3.text",
+    "M4.text": "Metal4.text", "M5.text": "Metal5.text",
+    "V1": "Via1.drawing", "V2": "Via2.drawing", "V3": "Via3.drawing", "V4": "Via4.drawing",
+    "boundary": "prBoundary.boundary",
+}
+
+LEF_NAMES = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5"}
+
+DEVICES = {
+    # sg13_lv: W >= 0.15 um, L >= 0.13 um, finger <= 10 um (the PCells' own bounds, the
+    # kit's sg13g2_tech.json nmos_/pmos_ minW, minL, maxW)
+    "nmos": Device("nmos", "sg13_lv_nmos", "nmos", 150, 130, 10000),
+    "pmos": Device("pmos", "sg13_lv_pmos", "pmos", 150, 130, 10000),
+}
+
+KIT = Kit(
+    name="ihp-sg13g2",
+    tech_name="sg13g2",
+    pcell_library="SG13_dev",
+    pdk_subdir="ihp-sg13g2",
+    layer_map="libs.tech/klayout/tech/sg13g2.lyp",
+    grid_nm=5,                 # Layout Rules 3.1: drawing grid 5 nm
+    finger_grid_nm=10,         # fingers under 0.3 um off the 10 nm grid lose their contacts
+    finger_grid_below_nm=300,  # (the PCells' behaviour, architecture section 11)
+    rules=RULES,
+    devices=DEVICES,
+    layer_names=LAYER_NAMES,
+    lef_names=LEF_NAMES,
+)
