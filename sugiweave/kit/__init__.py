@@ -15,3 +15,16 @@ def get(name: str) -> Kit:
 
 
 __all__ = ["get", "Kit", "Layer", "Rule"]
+
+
+def _main(argv) -> int:
+    """`python3 -m sugiweave.kit klayout-path [KIT]`: the KLAYOUT_PATH that loads its PCells."""
+    import os
+    import sys
+    if argv[:1] != ["klayout-path"]:
+        print("usage: python3 -m sugiweave.kit klayout-path [KIT]", file=sys.stderr)
+        return 2
+    kit = get(argv[1] if len(argv) > 1 else "ihp-sg13g2")
+    print(os.path.join(kit.root, "libs.tech", "klayout"))
+    return 0
+

@@ -1,0 +1,45 @@
+"""The characterisation cells that signoff/prims.toml lists, by name.
+
+`python3 -m sugiweave.catalog names` prints them; `... spice NAME` prints one subcircuit.
+"""
+from __future__ import annotations
+
+import sys
+
+from .cells.guard_ring import GuardRing
+from .cells.mos import Mos
+from .cells.pair import Pair
+
+
+def cells() -> dict:
+    out = [
+        # the LNA's input pair M1/M2 (architecture section 10: ~120 um a side, L = 0.13 um)
+        Pair(kind="pmos", w="7.5u", l="0.13u", fingers=4, units=4, shared_source=False),
+        # a small nmos pair with a shared source
+        Pair(kind="nmos", w="2u", l="0.13u", fingers=2, units=2, shared_source=True),
+        # the guard ring around one device whose body is the ring's net (design review O1)
+        GuardRing(device=Mos(kind="pmos", w="2u", l="0.13u", fingers=2)),
+    ]
+    return {c.name(): c for c in out}
+
+
+def get(name: str):
+    try:
+        return cells()[name]
+    except KeyError:
+        raise ValueError(f"cell: no characterisation cell {name!r}")
+
+
+def main(argv: list[str]) -> int:
+    if argv[:1] == ["names"]:
+        print("\n".join(cells()))
+        return 0
+    if len(argv) == 2 and argv[0] == "spice":
+        sys.stdout.write(get(argv[1]).spice())
+        return 0
+    print("usage: python3 -m sugiweave.catalog names | spice NAME", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

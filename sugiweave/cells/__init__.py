@@ -1,0 +1,1 @@
+"""One cell per file. Importing this package needs only the standard library."""
