@@ -18,7 +18,7 @@ test: setup views unit signoff
 
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
+	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VPY) -m pip install -q --no-cache-dir --disable-pip-version-check -e ".[test]"
 	touch $@
 

@@ -1,0 +1,119 @@
+* pair: systematic current mismatch of each matched pair, both halves at equal terminal voltages
+* Row pair_mismatch_pct = id_mismatch_pct, the worse of the two pairs, in %.
+* The gate voltage of each pair is searched (secant steps, a fixed count) so that the mean
+* current a side is the LNA's bias; both halves always share that one gate voltage.
+.param vdd=1.2
+
+Vdd vdd 0 {vdd}
+
+* the LNA input pair M1/M2: sources at vdd (the balun's centre tap), drains at 0.45 V
+* (outp's DC level, architecture section 10), target 3.4 mA a side
+Vspa vdd spa 0
+Vspb vdd spb 0
+Vdpa dpa 0 0.45
+Vdpb dpb 0 0.45
+Vgp gp 0 0.5
+X1 dpa dpb gp gp spa spb vdd pair_p_w7p5_l0p13_f4_u4_sep
+
+* the small nmos pair with a shared source at 0 V, drains at 0.6 V, target 0.2 mA a side
+Vdna vdd dna 0.6
+Vdnb vdd dnb 0.6
+Vgn gn 0 0.5
+X2 dna dnb gn gn 0 0 pair_n_w2_l0p13_f2_u2_sh
+
+.control
+set num_threads=1
+* Each op makes a new plot, so values carried between runs are kept in shell variables.
+op
+let vddv = v(vdd)
+set vddv = $&vddv
+* pmos: secant on the gate voltage towards a mean of 3.4 mA a side
+let x = $vddv - 0.55
+set x0 = $&x
+let x = $vddv - 0.75
+set x1 = $&x
+alter vgp dc = $x0
+op
+let f = (abs(i(vspa)) + abs(i(vspb))) / 2 - 3.4e-3
+set f0 = $&f
+let k = 0
+set k = 0
+while $k < 8
+  alter vgp dc = $x1
+  op
+  let f = (abs(i(vspa)) + abs(i(vspb))) / 2 - 3.4e-3
+  set f1 = $&f
+  let d = $f1 - $f0
+  if abs(d) > 1e-12
+    let x = $x1 - $f1 * ($x1 - $x0) / ($f1 - $f0)
+    set x0 = $x1
+    set f0 = $f1
+    set x1 = $&x
+  end
+  let kk = $k + 1
+  set k = $&kk
+end
+alter vgp dc = $x1
+op
+let ipa = abs(i(vspa))
+let ipb = abs(i(vspb))
+* the search must land within 0.1 % of the bias, or no figure is printed (the row fails)
+let okp = abs((ipa + ipb) / 2 - 3.4e-3) lt 3.4e-6
+set okp = $&okp
+let mp = 100 * abs(ipa - ipb) / ((ipa + ipb) / 2 + 1e-30)
+let ipa_ma = ipa * 1e3
+let ipb_ma = ipb * 1e3
+let vsg = $vddv - $x1
+echo id_a_lna_ma = $&ipa_ma
+echo id_b_lna_ma = $&ipb_ma
+echo vsg_lna_v = $&vsg
+echo mismatch_lna_pct = $&mp
+set mp = $&mp
+* nmos: the same search towards 0.2 mA a side
+set x0 = 0.45
+set x1 = 0.6
+alter vgn dc = $x0
+op
+let f = (abs(i(vdna)) + abs(i(vdnb))) / 2 - 0.2e-3
+set f0 = $&f
+set k = 0
+while $k < 8
+  alter vgn dc = $x1
+  op
+  let f = (abs(i(vdna)) + abs(i(vdnb))) / 2 - 0.2e-3
+  set f1 = $&f
+  let d = $f1 - $f0
+  if abs(d) > 1e-12
+    let x = $x1 - $f1 * ($x1 - $x0) / ($f1 - $f0)
+    set x0 = $x1
+    set f0 = $f1
+    set x1 = $&x
+  end
+  let kk = $k + 1
+  set k = $&kk
+end
+alter vgn dc = $x1
+op
+let ina = abs(i(vdna))
+let inb = abs(i(vdnb))
+let okn = abs((ina + inb) / 2 - 0.2e-3) lt 0.2e-6
+let mn = 100 * abs(ina - inb) / ((ina + inb) / 2 + 1e-30)
+let ina_ua = ina * 1e6
+let inb_ua = inb * 1e6
+echo id_a_n_ua = $&ina_ua
+echo id_b_n_ua = $&inb_ua
+echo vgs_n_v = $x1
+echo mismatch_n_pct = $&mn
+* the row takes the worse pair
+let worst = mn
+if $mp > mn
+  let worst = $mp
+end
+let ok = $okp * okn
+if ok > 0.5
+  echo id_mismatch_pct = $&worst
+else
+  echo pair bench: the gate search missed the bias, so no figure
+end
+.endc
+.end
