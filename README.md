@@ -1,0 +1,44 @@
+# sugi-weave
+
+A Python library of layout primitives for the IHP SG13G2 process, proven on an RF block: the
+inductorless, noise-cancelling wideband LNA of "An Open-Source-Input, Ultra-Wideband LNA with
+Mixed-Voltage ESD Protection for Full-Band (170-to-1700 MHz) Mobile TV Tuners", redesigned
+for 1.2 V sg13_lv devices. Each cell is a frozen dataclass with checked, grid-snapped sizes
+that writes its SPICE subcircuit, its GDS (through klayout.db, with the kit's SG13_dev PCells)
+and its LEF.
+
+## Two commands
+
+    make         # set-up, every view (build/spice, build/gds, build/lef), every sign-off
+    make test    # set-up, every view, the unit tests, every sign-off: what CI (.ci/run) runs
+
+`make update-lef` copies the built LEF views to lef/ (committed; signoff's rebuilt check holds
+them equal to the built ones).
+
+## Tools it needs
+
+PDK_ROOT with ihp-sg13g2, KLayout, ngspice, Magic, Netgen, python3 (3.11 or later) and
+`signoff`, the machine's sign-off command. Only the last line of a `signoff run`,
+**SIGNOFF PASS**, means signed off; SIGNOFF OPEN means that everything that failed is on the
+pending list, and is not a sign-off.
+
+## Layout
+
+    sugiweave/units.py        lengths in integer nm, electrical units; strings with units only
+    sugiweave/kit/            the one module that names the kit (layers, rules, models)
+    sugiweave/cell.py         Cell base: name(), ports(), spice(), draw(), lef()
+    sugiweave/cells/          one cell per file: mos, guard_ring, pair, route (helpers)
+    sugiweave/catalog.py      the characterisation cells that signoff/prims.toml lists
+    sugiweave/draw.py         the `klayout -zz -r` entry that writes one cell's GDS and LEF
+    benches/prims/            ngspice decks that print the specification's figures
+    signoff/                  sign-off configurations, the locked limits, the pending list
+    reports/prims.md          areas, wiring capacitance, measured figures, sign-off time
+    docs/review.md            the project's review table: each finding and what answers it
+
+## Reading signoff/pending
+
+One row a line: a key, then the reason. A key `prims:CHECK:ITEM` is a check or a row of the
+prims sign-off that still fails; signoff runs and prints it, and the run is OPEN, not PASS,
+while any such row stands. Keys under other names (`prims_cells:`, `prims_faults:`,
+`prims_checks:`, `lna_steps:` ...) are parts not built yet. A row is dropped when its part is
+met; CI prints the list at the end of every run.

@@ -1,0 +1,24 @@
+# Review table
+
+Every finding of the plan's design review (first round) by its id, with the test or run that
+answers it and that run's result; "open" where nothing answers it yet, with the reason.
+Runs named "prims run" are `signoff run signoff/prims.toml` on commit fad9f69, signoff 1.6c,
+2026-12-23.
+
+| id | finding | answered by | result |
+|---|---|---|---|
+| O1 | a guard ring alone cannot pass LVS | cell ring_ntap_mos_p_w2_l0p13_f2 (ring around one pmos whose body is the ring's net), prims run | lvs PASS (also drc, pex, lef PASS) |
+| O2 | gate-bias resistor noise left out of (5) | open: the hand analysis (issue 5) is not built | - |
+| O3, L4 | c3_open may not trip the gain row or may void the run | open: the LNA and its faults are not built | - |
+| O4 | GDS box against LEF SIZE not checked by signoff | partly: tests/test_views.py holds each built LEF's SIZE to its GDS box (exact, in nm); the own check with its fault lef_size_dbu is issue 3 | tests pass (make test); check and fault open |
+| O5, L2 | IIP3 over the wrong set; signed spread passes | open: IIP3 bench not built | - |
+| L1 | balun pushes the DC bias through the 50 ohm source | open: the balun fixture is not built | - |
+| L3 | m3_quarter barely moves NF | open: hand analysis (issue 5) not built | - |
+| L5 | rsil loads lose tracking at corners | open: loads and op bench not built | - |
+| B1 | CI budget has no room for later designs | prims sign-off timed on two cores: reports/prims.md | 9.6 s against a 7 minute share |
+| B2 | units of work far over three hours | the issues as filed (2 to 5), each ending in a landing | issue 2 landed in one unit |
+| M1 | rows for unbuilt items under a design's name break the run | signoff/pending keeps unbuilt parts under prims_cells:, prims_faults:, prims_checks:; prims run | run OPEN only through the locked spec rows of unbuilt benches (mirror, res, mim) |
+
+## Second review (issue 7)
+
+The cases of the second review are entered in doc/design_review.rst with their resolution.

@@ -1,0 +1,44 @@
+# Primitives: characterisation report
+
+Figures from `signoff run signoff/prims.toml` and `signoff sim signoff/prims.toml pair
+--corner C` on commit fad9f69, signoff 1.6c, 2026-12-23 (extracted netlists, parasitics "rc").
+
+## Cells
+
+| cell | what | area_um2 | wiring_fF |
+|---|---|---|---|
+| pair_p_w7p5_l0p13_f4_u4_sep | LNA input pair M1/M2: pmos, 4 units x 4 fingers x 7.5 um a side (120 um), L 0.13 um, separate sources, ABBAABBA, ntap ring | 271.70 | 121.6 |
+| pair_n_w2_l0p13_f2_u2_sh | small nmos pair: 2 units x 2 fingers x 2 um a side (8 um), shared source, ABBA, ptap ring | 50.98 | 12.2 |
+| ring_ntap_mos_p_w2_l0p13_f2 | ntap ring around one pmos (2 um, 2 fingers), body = ring | 18.41 | 1.6 |
+
+drc, lvs, pex, lef and rebuilt: PASS on all three cells (same run).
+
+## Matched-pair mismatch (row pair_mismatch_pct, limit 0.5 %)
+
+Both halves at equal terminal voltages; the gate voltage is searched for the bias current.
+
+| corner | LNA pair: Id a / b (mA) | VSG (V) | mismatch (%) | nmos pair: Id a / b (uA) | mismatch (%) | row figure (%) |
+|---|---|---|---|---|---|---|
+| tt | 3.4018 / 3.3982 | 0.694 | 0.106 | 199.94 / 200.06 | 0.055 | 0.106 |
+| ss_hot | 3.4016 / 3.3984 | 0.759 | 0.096 | 199.95 / 200.05 | 0.053 | 0.096 |
+| ff_cold | 3.4020 / 3.3980 | 0.636 | 0.118 | 199.94 / 200.06 | 0.058 | 0.118 |
+
+The schematic netlist gives 0 % at tt (`--schematic` run), so the figure is the layout's.
+
+Hand estimate of the order, for the LNA pair: each side's Metal3 source bus is 1.525 um wide
+with a unit pitch of 2.64 um, r = 0.103 ohm/sq x 2.64 / 1.525 = 0.18 ohm a pitch. With the
+label at the bus centre, the B units (inner, 1.5 and 2.5 pitches out) sit one r x I_unit
+further down their bus than the A units (0.5 and 3.5 out) on average: 0.18 ohm x 0.85 mA =
+0.15 mV of VSG; at gm of about 25 mS (an assumed value, not simulated here) that is 3.8 uA,
+0.11 %, against the 3.6 uA (0.106 %) simulated at tt. The sense agrees too: A draws more.
+
+## Sign-off time
+
+`taskset -c 0,1 signoff run signoff/prims.toml` (views already built): 9.6 s wall on commit
+fad9f69, 2026-12-23. Budget for the prims sign-off: 7 minutes (architecture section 10).
+
+## Not measured yet
+
+- ring_ntap_mos_p_w2_l0p13_f2 has no bench; signoff notes it as a cell no bench measured.
+  Its checks are drc, lvs, pex and lef.
+- Mirror, resistor and MIM arrays: not built (signoff/pending).
