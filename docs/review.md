@@ -2,7 +2,7 @@
 
 Every finding of the plan's design review (first round) by its id, with the test or run that
 answers it and that run's result; "open" where nothing answers it yet, with the reason.
-Runs named "prims run" are `signoff run signoff/prims.toml` on commit fad9f69, signoff 1.6c,
+Runs named "prims run" are `signoff run signoff/prims.toml` on commit da477f1, signoff 1.6c,
 2026-12-23.
 
 | id | finding | answered by | result |

@@ -1,7 +1,7 @@
 # Primitives: characterisation report
 
 Figures from `signoff run signoff/prims.toml` and `signoff sim signoff/prims.toml pair
---corner C` on commit fad9f69, signoff 1.6c, 2026-12-23 (extracted netlists, parasitics "rc").
+--corner C` on commit da477f1, signoff 1.6c, 2026-12-23 (extracted netlists, parasitics "rc").
 
 ## Cells
 
@@ -35,7 +35,7 @@ further down their bus than the A units (0.5 and 3.5 out) on average: 0.18 ohm x
 ## Sign-off time
 
 `taskset -c 0,1 signoff run signoff/prims.toml` (views already built): 9.6 s wall on commit
-fad9f69, 2026-12-23. Budget for the prims sign-off: 7 minutes (architecture section 10).
+da477f1, 2026-12-23. Budget for the prims sign-off: 7 minutes (architecture section 10).
 
 ## Not measured yet
 
