@@ -12,9 +12,9 @@ SRC    := $(shell find sugiweave -name '*.py')
 SPICE  := $(CELLS:%=build/spice/%.spice)
 GDS    := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all test setup views unit signoff update-lef clean
-all: setup views signoff
-test: setup views unit signoff
+.PHONY: all test setup views unit check check-structure check-lef signoff update-lef clean
+all: setup views check signoff
+test: setup views unit check signoff
 
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -28,13 +28,23 @@ build/spice/%.spice: $(SRC)
 	@mkdir -p $(@D)
 	$(PYTHON) -m sugiweave.catalog spice $* > $@.tmp && mv $@.tmp $@
 
-# one klayout run a cell writes its GDS and LEF
+# One klayout run a cell writes its GDS and LEF. Each run gets its own TMPDIR: the kit's
+# PCell library writes preprocessed modules as $$TMPDIR/NAME_pre.py and deletes them, so runs
+# that start together in one /tmp lose each other's files and load no PCells (seen here
+# with 8 runs at once: 6 of 24 failed; none with a folder each).
 build/gds/%.gds: $(SRC)
-	@mkdir -p $(@D) build/lef
-	klayout -zz -r sugiweave/draw.py -rd cell=$* -rd out=build
+	@mkdir -p $(@D) build/lef build/tmp/$*
+	TMPDIR=build/tmp/$* klayout -zz -r sugiweave/draw.py -rd cell=$* -rd out=build
 
 unit: setup views
 	$(VPY) -m pytest -q tests
+
+# own layout checks that signoff does not make (architecture section 6)
+check: check-structure check-lef
+check-structure: views
+	$(PYTHON) -m sugiweave.checks.structure build/gds
+check-lef: views
+	$(PYTHON) -m sugiweave.checks.lef_size build/gds build/lef
 
 signoff: views
 	signoff run signoff/prims.toml

@@ -7,6 +7,7 @@ from __future__ import annotations
 import sys
 
 from .cells.guard_ring import GuardRing
+from .cells.mirror import Mirror
 from .cells.mos import Mos
 from .cells.pair import Pair
 
@@ -17,6 +18,12 @@ def cells() -> dict:
         Pair(kind="pmos", w="7.5u", l="0.13u", fingers=4, units=4, shared_source=False),
         # a small nmos pair with a shared source
         Pair(kind="nmos", w="2u", l="0.13u", fingers=2, units=2, shared_source=True),
+        # the pmos bias mirror for the M1/M2 gates: 7.5 um units at M1's current density
+        # (3.4 mA / 120 um), reference 2 units (15 um, 425 uA: a 1:8 replica of M1), 1:2
+        Mirror(kind="pmos", w="3.75u", l="0.13u", fingers=2, ref_units=2, ratio=2),
+        # the nmos bias mirror for the M3/M4 gates: 10 um units at M3's current density
+        # (3.2 mA / 240 um), reference 1 unit (133 uA), 1:4
+        Mirror(kind="nmos", w="5u", l="0.13u", fingers=2, ref_units=1, ratio=4),
         # the guard ring around one device whose body is the ring's net (design review O1)
         GuardRing(device=Mos(kind="pmos", w="2u", l="0.13u", fingers=2)),
     ]

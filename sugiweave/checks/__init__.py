@@ -1,0 +1,1 @@
+"""Own layout checks that signoff does not make (architecture section 6)."""
