@@ -2,8 +2,8 @@
 
 Every finding of the plan's design review (first round) by its id, with the test or run that
 answers it and that run's result; "open" where nothing answers it yet, with the reason.
-Runs named "prims run" are `signoff run signoff/prims.toml` on commit da477f1, signoff 1.6c,
-2026-12-23.
+Runs named "prims run" are `signoff run signoff/prims.toml` on commit dc6d771, signoff 1.6c,
+2026-12-23 (five cells, six faults; OPEN only through the res and mim rows).
 
 | id | finding | answered by | result |
 |---|---|---|---|
@@ -17,7 +17,16 @@ Runs named "prims run" are `signoff run signoff/prims.toml` on commit da477f1, s
 | L5 | rsil loads lose tracking at corners | open: loads and op bench not built | - |
 | B1 | CI budget has no room for later designs | prims sign-off timed on two cores: reports/prims.md | 9.6 s against a 7 minute share |
 | B2 | units of work far over three hours | the issues as filed (2 to 5), each ending in a landing | issue 2 landed in one unit |
-| M1 | rows for unbuilt items under a design's name break the run | signoff/pending keeps unbuilt parts under prims_cells:, prims_faults:, prims_checks:; prims run | run OPEN only through the locked spec rows of unbuilt benches (mirror, res, mim) |
+| M1 | rows for unbuilt items under a design's name break the run | signoff/pending keeps unbuilt parts under prims_cells:; prims run | run OPEN only through the locked spec rows of unbuilt benches (res, mim) |
+
+## Found in the project's own work
+
+| id | finding | answered by | result |
+|---|---|---|---|
+| P1 | the pair bench printed id_mismatch_pct = 0 (a pass) when a pair drew no current: the gate search failed and its errors did not stop the figure | tests/test_pair_bench.py (a pair off its bias prints no figure); the bench prints the row's figure only when both searches land within 0.1 % of the bias | test passes |
+| P2 | the mirror bench would print a ratio error for an output running backwards | tests/test_mirror_bench.py; the bench prints no figure unless both output currents are positive | test passes |
+| P3 | klayout runs that start together lose the kit's PCell library: it writes preprocessed modules to $TMPDIR/NAME_pre.py and deletes them (6 of 24 failed with 8 runs at once, in signoff's faults check too) | Makefile: a TMPDIR of its own for each klayout run | 0 of 32 failed with 8 at once; faults 6 of 6 |
+| P4 | guard rings: the ntap ring is a plain NWell tie without nBuLay, so NBL.a's 1 um width does not bind it; ring width is a cell parameter, 0.36 um by default | drc PASS on every cell with an ntap ring (prims run) | PASS |
 
 ## Second review (issue 7)
 
