@@ -7,9 +7,11 @@ from __future__ import annotations
 import sys
 
 from .cells.guard_ring import GuardRing
+from .cells.mim_array import MimArray
 from .cells.mirror import Mirror
 from .cells.mos import Mos
 from .cells.pair import Pair
+from .cells.res_array import ResArray
 
 
 def cells() -> dict:
@@ -24,6 +26,16 @@ def cells() -> dict:
         # the nmos bias mirror for the M3/M4 gates: 10 um units at M3's current density
         # (3.2 mA / 240 um), reference 1 unit (133 uA), 1:4
         Mirror(kind="nmos", w="5u", l="0.13u", fingers=2, ref_units=1, ratio=4),
+        # the gate-bias resistor size of architecture section 1: 50 kohm rppd
+        ResArray(kind="rppd", value="50k", w="0.5u", series=8, parallel=1),
+        # a load R5/R6: 200 ohm rppd, four 2 um units in parallel (8 um for the load current)
+        ResArray(kind="rppd", value="200", w="2u", series=1, parallel=4),
+        # a low-value rsil array, where wiring resistance weighs most (review case 1)
+        ResArray(kind="rsil", value="25", w="2u", series=1, parallel=2),
+        # coupling capacitor of the LNA's gate networks: 1.2 pF (R C^2 >= 7e-20 with 50 kohm)
+        MimArray(value="1.2p", units=4, rows=2),
+        # two matched 0.6 pF capacitors, ABBA (the cross-coupled C3/C4 of the LNA)
+        MimArray(value="0.6p", units=2, rows=1, matched=True),
         # the guard ring around one device whose body is the ring's net (design review O1)
         GuardRing(device=Mos(kind="pmos", w="2u", l="0.13u", fingers=2)),
     ]

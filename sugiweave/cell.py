@@ -60,7 +60,7 @@ def place_origin(cell) -> None:
 
 def lef_text(c: Cell, layout, cell) -> str:
     """LEF MACRO: SIZE from the drawn box; each port's PIN on the labelled metal shape;
-    OBS over all other metal of Metal1-Metal5."""
+    OBS over all other metal of Metal1-Metal5 and TopMetal1."""
     import klayout.db as db
     kit = c.kit
     box = cell.bbox()
@@ -71,7 +71,7 @@ def lef_text(c: Cell, layout, cell) -> str:
     def f(v):
         return f"{v * um:.3f}"
 
-    metals = [m for m in ("M1", "M2", "M3", "M4", "M5")]
+    metals = ["M1", "M2", "M3", "M4", "M5", "TM1"]
     regions, pins = {}, {}
     for m in metals:
         lay = kit.layer(m)

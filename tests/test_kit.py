@@ -22,7 +22,7 @@ def test_rules_cite_the_manual():
     k = kits.get("ihp-sg13g2")
     assert k.rule("Cnt.a") == 160
     for r in k.rules.values():
-        assert r.section.startswith("SG13G2 Layout Rules 5.")
+        assert r.section.startswith(("SG13G2 Layout Rules 5.", "SG13G2 Layout Rules 6."))
     with pytest.raises(ValueError, match="no rule"):
         k.rule("Cnt.zz")
 

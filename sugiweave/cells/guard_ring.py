@@ -35,16 +35,16 @@ def clearance(kit, tap: str) -> int:
     return -(-need // 100) * 100 + 100       # a grid-round margin over the rule
 
 
-def draw_ring(cv: Canvas, zone: Box, tap: str, width: int) -> dict:
-    """A closed ring around zone; returns its 'outer' and 'inner' Activ boxes and 'net_at',
-    a point on its Metal1 strap for the body label."""
+def draw_ring(cv: Canvas, zone: Box, tap: str, width: int, clear: int | None = None) -> dict:
+    """A closed ring around zone, clear (default: clearance()) from it; returns its 'outer'
+    and 'inner' Activ boxes and 'net_at', a point on its Metal1 strap for the body label."""
     k = cv.kit
     if tap not in ("ptap", "ntap"):
         raise ValueError(f"tap: unknown ring kind {tap!r} (ptap or ntap)")
     if width < min_width(k):
         raise ValueError(f"width: ring width {Length(width)} is under the minimum "
                          f"{Length(min_width(k))} (Cnt.a + 2 Cnt.c)")
-    inner = zone.grow(clearance(k, tap))
+    inner = zone.grow(clearance(k, tap) if clear is None else clear)
     outer = inner.grow(width)
     sides = [Box(outer.x1, outer.y1, outer.x2, inner.y1), Box(outer.x1, inner.y2, outer.x2, outer.y2),
              Box(outer.x1, inner.y1, inner.x1, inner.y2), Box(inner.x2, inner.y1, outer.x2, inner.y2)]
@@ -56,6 +56,7 @@ def draw_ring(cv: Canvas, zone: Box, tap: str, width: int) -> dict:
         cv.cuts("Cont", s, enc if i < 2 else enc, enc)
     if tap == "ptap":
         g = k.rule("pSD.c1") + 70     # pSD.c1 0.03; Cnt.g2 wants 0.09 of pSD around a contact
+        # (res_array.RING_PSD_NM counts on this 0.1 um)
         for s in sides:
             cv.rect("pSD", s.grow(g))
     else:

@@ -40,6 +40,39 @@ class Device:
 
 
 @dataclass(frozen=True)
+class ResistorKind:
+    """A poly resistor: PCell, model subcircuit and the kit's nominal value formula
+    R = rsh * l / (w + dw) + 2 * rz / w (the PCell's own R, from its CDF parameters)."""
+    kind: str
+    model: str
+    pcell: str
+    rsh_ohm: float          # Rspec, ohm per square
+    rz_ohm_m: float         # Rzspec, head resistance times width, ohm m
+    dw_nm: int              # width bias of the model (weff = w + dw)
+    w_min_nm: int
+    l_min_nm: int
+
+    def unit_ohm(self, w_nm: int, l_nm: int) -> float:
+        return self.rsh_ohm * l_nm / (w_nm + self.dw_nm) + 2 * self.rz_ohm_m / (w_nm * 1e-9)
+
+
+@dataclass(frozen=True)
+class MimKind:
+    """A MIM capacitor: PCell, model and the kit's nominal value formula
+    C = carea w l + cperim 2 (w + l) (the model's CJ and CJSW, the PCell's own C)."""
+    model: str
+    pcell: str
+    carea_f_um2: float
+    cperim_f_um: float
+    w_min_nm: int
+    area_max_um2: float
+
+    def unit_f(self, w_nm: int, l_nm: int) -> float:
+        w, l = w_nm / 1000, l_nm / 1000
+        return self.carea_f_um2 * w * l + self.cperim_f_um * 2 * (w + l)
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     tech_name: str                 # KLayout technology name for the PCells
@@ -53,6 +86,8 @@ class Kit:
     devices: dict = field(default_factory=dict)
     layer_names: dict = field(default_factory=dict)   # generator's short name -> map name
     lef_names: dict = field(default_factory=dict)     # short name -> technology LEF name
+    resistors: dict = field(default_factory=dict)
+    mim: MimKind | None = None
 
     @property
     def root(self) -> str:
@@ -101,6 +136,13 @@ class Kit:
         except KeyError:
             raise ValueError(f"kind: unknown device kind {kind!r} "
                              f"(one of {', '.join(sorted(self.devices))})")
+
+    def resistor(self, kind: str) -> ResistorKind:
+        try:
+            return self.resistors[kind]
+        except KeyError:
+            raise ValueError(f"kind: unknown resistor kind {kind!r} "
+                             f"(one of {', '.join(sorted(self.resistors))})")
 
     def snap(self, length: Length) -> Length:
         return length.snap(self.grid_nm)

@@ -6,7 +6,7 @@ KLayout layer properties (libs.tech/klayout/tech/sg13g2.lyp), not typed in here.
 """
 from __future__ import annotations
 
-from .base import Device, Kit, Rule
+from .base import Device, Kit, MimKind, ResistorKind, Rule
 
 _DRM = "SG13G2 Layout Rules"
 
@@ -54,6 +54,11 @@ RULES = _rules(
     ("V1.b1", 290, "5.19 Via1: space in an array of more than 3 x 3"),
     ("V1.c", 10, "5.19 Via1: Metal1 enclosure"),
     ("V1.c1", 50, "5.19 Via1: Metal1 endcap enclosure"),
+    ("EXTB.c", 310, "5.12 EXTBlock: space to pSD"),
+    ("Sal.c", 200, "5.13 SalBlock: extension over GatPoly"),
+    ("MIM.a", 1140, "6.11 MIM: min width"),
+    ("TM1.a", 1640, "5.22 TopMetal1: min width"),
+    ("TM1.b", 1640, "5.22 TopMetal1: min space"),
     ("Mn.c", 5, "5.17 Metal(n): enclosure of Via(n-1)"),
     ("Mn.c1", 50, "5.17 Metal(n): endcap enclosure of Via(n-1)"),
     ("Vn.a", 190, "5.20 Via(n=2-4): width"),
@@ -74,9 +79,13 @@ LAYER_NAMES = {
     "M4.text": "Metal4.text", "M5.text": "Metal5.text",
     "V1": "Via1.drawing", "V2": "Via2.drawing", "V3": "Via3.drawing", "V4": "Via4.drawing",
     "boundary": "prBoundary.boundary",
+    "TM1": "TopMetal1.drawing", "TM1.text": "TopMetal1.text", "TV1": "TopVia1.drawing",
+    "MIM": "MIM.drawing", "Vmim": "Vmim.drawing",
+    "EXTBlock": "EXTBlock.drawing", "SalBlock": "SalBlock.drawing",
 }
 
-LEF_NAMES = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5"}
+LEF_NAMES = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5",
+             "TM1": "TopMetal1"}
 
 DEVICES = {
     # sg13_lv: W >= 0.15 um, L >= 0.13 um, finger <= 10 um (the PCells' own bounds, the
@@ -84,6 +93,17 @@ DEVICES = {
     "nmos": Device("nmos", "sg13_lv_nmos", "nmos", 150, 130, 10000),
     "pmos": Device("pmos", "sg13_lv_pmos", "pmos", 150, 130, 10000),
 }
+
+RESISTORS = {
+    # Rspec, Rzspec and the width bias from the kit's PCell CDF parameters and its ngspice
+    # models (libs.tech/ngspice/models/resistors_mod.lib: weff = w + 0.006u / + 0.01u)
+    "rppd": ResistorKind("rppd", "rppd", "rppd", 260.0, 35e-6, 6, 500, 500),
+    "rsil": ResistorKind("rsil", "rsil", "rsil", 7.0, 4.5e-6, 10, 500, 500),
+}
+
+# cap_cmim: CJ = 1.5 fF/um2 (cap_carea, typical), CJSW = 40 aF/um (capacitors_mod.lib's
+# cmim_core); width bounds from Layout Rules 6.11 (MIM.a, MIM.g)
+MIM = MimKind("cap_cmim", "cmim", 1.5e-15, 40e-18, 1140, 5625.0)
 
 KIT = Kit(
     name="ihp-sg13g2",
@@ -98,4 +118,6 @@ KIT = Kit(
     devices=DEVICES,
     layer_names=LAYER_NAMES,
     lef_names=LEF_NAMES,
+    resistors=RESISTORS,
+    mim=MIM,
 )

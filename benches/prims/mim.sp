@@ -1,0 +1,48 @@
+* mim: value error of each MIM array against the value its cell states, wiring included
+* Row mim_error_pct = value_error_pct = |C measured - C stated| / C stated, the worst, in %.
+* C measured = Im(I) / (2 pi f V) at 10 MHz with the top driven and every other port at 0 V,
+* so the top plate's wiring capacitance to its surroundings counts. The stated values are the
+* cells' own (MimArray.value_f); tests/test_res_mim_bench.py holds them equal to the cells'.
+.param vdd=1.2
+
+V1 t1 0 dc 0 ac 1
+X1 t1 0 mim_1p2p_u4_r2
+* the matched pair: A measured with B's plates at 0 V, and B with A's
+V2 t2 0 dc 0 ac 1
+X2 t2 0 0 0 mim_600f_u2x2
+V3 t3 0 dc 0 ac 1
+X3 0 0 t3 0 mim_600f_u2x2
+
+.control
+set num_threads=1
+ac lin 1 10meg 10meg
+let c1 = abs(imag(i(v1))) / (2 * pi * 10e6)
+let c2 = abs(imag(i(v2))) / (2 * pi * 10e6)
+let c3 = abs(imag(i(v3))) / (2 * pi * 10e6)
+* the cells' stated values (a .param does not reach .control)
+let c1_stated = 1.2001862e-12
+let c2_stated = 6.000931e-13
+let e1 = 100 * abs(c1 - c1_stated) / c1_stated
+let e2 = 100 * abs(c2 - c2_stated) / c2_stated
+let e3 = 100 * abs(c3 - c2_stated) / c2_stated
+let match = 100 * abs(c2 - c3) / ((c2 + c3) / 2)
+let c1_pf = c1 * 1e12
+let c2_pf = c2 * 1e12
+let c3_pf = c3 * 1e12
+echo c_1p2_pf = $&c1_pf
+echo error_1p2_pct = $&e1
+echo c_a_pf = $&c2_pf
+echo error_a_pct = $&e2
+echo c_b_pf = $&c3_pf
+echo error_b_pct = $&e3
+echo match_ab_pct = $&match
+let worst = e1
+if e2 > worst
+  let worst = e2
+end
+if e3 > worst
+  let worst = e3
+end
+echo value_error_pct = $&worst
+.endc
+.end

@@ -1,0 +1,110 @@
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from sugiweave import catalog
+from sugiweave.cells.mim_array import MimArray
+from sugiweave.cells.res_array import ResArray
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_unit_formula_is_the_pcells():
+    # the SG13_dev PCells print R = 397 ohm (rppd) and 24.9 ohm (rsil) for 0.5 x 0.5 um, and
+    # C = 74.6 fF for a 6.99 um cmim
+    from sugiweave import kit as kits
+    k = kits.get("ihp-sg13g2")
+    assert k.resistor("rppd").unit_ohm(500, 500) == pytest.approx(397, abs=0.5)
+    assert k.resistor("rsil").unit_ohm(500, 500) == pytest.approx(24.9, abs=0.05)
+    assert k.mim.unit_f(6990, 6990) == pytest.approx(74.6e-15, rel=3e-3)
+
+
+def test_res_array_states_its_value():
+    r = ResArray(kind="rppd", value="50k", w="0.5u", series=8)
+    assert r.value_ohm == pytest.approx(50e3, rel=0.01)
+    assert r.name() == "res_rppd_50k_w0p5_s8_p1"
+    lines = r.spice().splitlines()
+    assert lines[2] == f"XR1 a n1_1 b rppd w=0.5u l={r.l} b=0 m=1"
+    assert lines[9] == f"XR8 n1_7 r b rppd w=0.5u l={r.l} b=0 m=1"
+    p = ResArray(kind="rppd", value="200", w="2u", parallel=4)
+    assert [ln.split()[1:3] for ln in p.body()] == [["a", "r"]] * 4
+
+
+@pytest.mark.parametrize("kw,field", [
+    (dict(series=0), "series"), (dict(parallel=-1), "parallel"), (dict(series=2.0), "series"),
+    (dict(w="0.495u"), "w"),                        # just under the kit's 0.5 um
+    (dict(kind="rhigh"), "kind"), (dict(kind="nokit"), "kind"),
+    (dict(value="-5k"), "value"), (dict(value=50e3), "value"), (dict(value="50kF"), "value"),
+    (dict(value="390"), "value"),                    # a unit under the 0.5 um minimum length
+    (dict(ring_width="0.295u"), "ring_width"),
+])
+def test_res_array_bad_parameters(kw, field):
+    args = dict(kind="rppd", value="50k", w="0.5u", series=8)
+    args.update(kw)
+    with pytest.raises(ValueError, match=f"^{field}:"):
+        ResArray(**args)
+
+
+def test_res_array_length_bound():
+    # one 0.5 x 0.5 um rppd unit states 396.9 ohm; 400 ohm needs l just over the minimum
+    ResArray(kind="rppd", value="400", w="0.5u")
+    with pytest.raises(ValueError, match="^value: .*minimum length"):
+        ResArray(kind="rppd", value="385", w="0.5u")
+
+
+def test_mim_array_states_its_value():
+    m = MimArray(value="1.2p", units=4, rows=2)
+    assert m.value_f == pytest.approx(1.2e-12, rel=0.01)
+    assert m.spice().splitlines()[2] == f"XC1 top bot cap_cmim w={m.side} l={m.side} m=1"
+    pair = MimArray(value="0.6p", units=2, rows=1, matched=True)
+    assert pair.ports() == ("ta", "ba", "tb", "bb")
+    assert [ln.split()[1:3] for ln in pair.body()] == [["ta", "ba"]] * 2 + [["tb", "bb"]] * 2
+
+
+@pytest.mark.parametrize("kw,field", [
+    (dict(units=0), "units"), (dict(units=3, rows=2), "rows"), (dict(rows=0), "rows"),
+    (dict(units=3, rows=1, matched=True), "units"), (dict(units=2, rows=2, matched=True), "units"),
+    (dict(value="1f", units=1, rows=1), "value"),          # a side under 1.14 um
+    (dict(value="9p", units=1, rows=1), "value"),          # over 5625 um2 a unit
+    (dict(value=1.2e-12), "value"), (dict(value="1.2pohm"), "value"),
+    (dict(matched="yes"), "matched"),
+])
+def test_mim_array_bad_parameters(kw, field):
+    args = dict(value="1.2p", units=4, rows=2)
+    args.update(kw)
+    with pytest.raises(ValueError, match=f"^{field}:"):
+        MimArray(**args)
+
+
+def test_mim_side_bounds():
+    # 2.0 fF is the smallest value a 1.14 um unit reaches (MIM.a)
+    MimArray(value="2.2f", units=1, rows=1)
+    with pytest.raises(ValueError, match="MIM.a"):
+        MimArray(value="1.9f", units=1, rows=1)
+
+
+def stated(deck, name):
+    m = re.search(rf"^let {name} = (\S+)$", (ROOT / "benches" / "prims" / deck).read_text(), re.M)
+    return float(m.group(1))
+
+
+def test_benches_state_the_cells_values():
+    cells = catalog.cells()
+    assert stated("res.sp", "r1_stated") == pytest.approx(
+        cells["res_rppd_50k_w0p5_s8_p1"].value_ohm, rel=1e-6)
+    assert stated("res.sp", "r2_stated") == pytest.approx(
+        cells["res_rppd_200_w2_s1_p4"].value_ohm, rel=1e-6)
+    assert stated("res.sp", "r3_stated") == pytest.approx(
+        cells["res_rsil_25_w2_s1_p2"].value_ohm, rel=1e-6)
+    assert stated("mim.sp", "c1_stated") == pytest.approx(cells["mim_1p2p_u4_r2"].value_f, rel=1e-6)
+    assert stated("mim.sp", "c2_stated") == pytest.approx(cells["mim_600f_u2x2"].value_f, rel=1e-6)
+
+
+def test_res_cells_take_rc_parasitics():
+    # review case 1: res_error_pct is taken only from a netlist with wiring resistance
+    cfg = tomllib.loads((ROOT / "signoff" / "prims.toml").read_text())
+    assert cfg["library"]["parasitics"] == "rc"
+    for c in cfg.get("cell", []):
+        assert c.get("parasitics", "rc") == "rc", c
