@@ -14,10 +14,14 @@ wires, so straps and vias between units and pins never reach the bench. For a lo
 parallel array the straps are a large share: 1 ohm of wiring on a 25 ohm rsil array is a
 4 % error that such a run would report as almost none.
 
-Rule for the resistor array (issue 4): its characterisation cell holds a small MOS so that
-"rc" extraction runs; ``res_error_pct`` is taken only from an "rc" netlist; until it is,
-the row stays on signoff/pending with this reason.
+Rule for the resistor array: ``res_error_pct`` is taken only from an "rc" netlist; where
+Magic's resistance extraction fails on the array, its characterisation cell holds a small
+MOS so that "rc" runs, and until it does the row stays on signoff/pending.
 
-State: not built yet. The resistor array is not built; the rule stands in the reasons of the
-pending rows ``prims:spec:res_error_pct`` and ``prims_cells:res_array`` (a new row key is
-refused by ``signoff lock``: the project's list may only drop or narrow the locked rows).
+State: fixed. Magic's "rc" extraction ran on all three resistor arrays without a MOS (prims
+run on commit b99efd0): their extracted netlists hold the straps, contacts and buses as
+resistors. The 25 ohm rsil array reads 24.879 ohm on the schematic and 25.226 ohm extracted:
+the layout adds 0.35 ohm (1.4 %), which the row now sees (error 0.91 % against the stated
+25.000 ohm). ``tests/test_res_mim.py::test_res_cells_take_rc_parasitics`` fails if the
+configuration ever gives a resistor cell "c". The small MOS was not needed, so it was not
+added.

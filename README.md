@@ -10,7 +10,8 @@ and its LEF.
 ## Two commands
 
     make         # set-up, every view (build/spice, build/gds, build/lef), every sign-off
-    make test    # set-up, every view, the unit tests, every sign-off: what CI (.ci/run) runs
+    make test    # set-up, every view, the unit tests, the own checks, every sign-off: what CI runs
+    make check   # the own layout checks (structure, LEF SIZE against the GDS box)
 
 `make update-lef` copies the built LEF views to lef/ (committed; signoff's rebuilt check holds
 them equal to the built ones).
@@ -27,10 +28,13 @@ pending list, and is not a sign-off.
     sugiweave/units.py        lengths in integer nm, electrical units; strings with units only
     sugiweave/kit/            the one module that names the kit (layers, rules, models)
     sugiweave/cell.py         Cell base: name(), ports(), spice(), draw(), lef()
-    sugiweave/cells/          one cell per file: mos, guard_ring, pair, route (helpers)
+    sugiweave/cells/          one cell per file: mos, guard_ring, pair, mirror, res_array,
+                              mim_array; row.py and route.py are shared drawing helpers
+    sugiweave/checks/         own layout checks: structure (ring, dummies), lef_size
     sugiweave/catalog.py      the characterisation cells that signoff/prims.toml lists
     sugiweave/draw.py         the `klayout -zz -r` entry that writes one cell's GDS and LEF
     benches/prims/            ngspice decks that print the specification's figures
+    tests/                    unit tests (pytest); tests/faults/ the planted faults' patches
     signoff/                  sign-off configurations, the locked limits, the pending list
     reports/prims.md          areas, wiring capacitance, measured figures, sign-off time
     docs/review.md            the project's review table: each finding and what answers it
@@ -40,5 +44,6 @@ pending list, and is not a sign-off.
 One row a line: a key, then the reason. A key `prims:CHECK:ITEM` is a check or a row of the
 prims sign-off that still fails; signoff runs and prints it, and the run is OPEN, not PASS,
 while any such row stands. Keys under other names (`prims_cells:`, `prims_faults:`,
-`prims_checks:`, `lna_steps:` ...) are parts not built yet. A row is dropped when its part is
-met; CI prints the list at the end of every run.
+`lna_steps:` ...) are parts not built yet. A row is dropped when its part is met; CI prints
+the list at the end of every run. The prims sign-off holds no row: SIGNOFF PASS (commit
+b99efd0, reports/prims.md).

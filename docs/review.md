@@ -2,8 +2,8 @@
 
 Every finding of the plan's design review (first round) by its id, with the test or run that
 answers it and that run's result; "open" where nothing answers it yet, with the reason.
-Runs named "prims run" are `signoff run signoff/prims.toml` on commit dc6d771, signoff 1.6c,
-2026-12-23 (five cells, six faults; OPEN only through the res and mim rows).
+Runs named "prims run" are `signoff run signoff/prims.toml` on commit b99efd0, signoff 1.6c,
+2026-12-23 (ten cells, six faults): SIGNOFF PASS.
 
 | id | finding | answered by | result |
 |---|---|---|---|
@@ -15,9 +15,9 @@ Runs named "prims run" are `signoff run signoff/prims.toml` on commit dc6d771, s
 | L1 | balun pushes the DC bias through the 50 ohm source | open: the balun fixture is not built | - |
 | L3 | m3_quarter barely moves NF | open: hand analysis (issue 5) not built | - |
 | L5 | rsil loads lose tracking at corners | open: loads and op bench not built | - |
-| B1 | CI budget has no room for later designs | prims sign-off timed on two cores: reports/prims.md | 9.6 s against a 7 minute share |
-| B2 | units of work far over three hours | the issues as filed (2 to 5), each ending in a landing | issue 2 landed in one unit |
-| M1 | rows for unbuilt items under a design's name break the run | signoff/pending keeps unbuilt parts under prims_cells:; prims run | run OPEN only through the locked spec rows of unbuilt benches (res, mim) |
+| B1 | CI budget has no room for later designs | prims sign-off timed on two cores: reports/prims.md | 96 s against a 7 minute share |
+| B2 | units of work far over three hours | the issues as filed (2 to 5), each ending in a landing | issues 2, 3 and 4 each ended green in CI |
+| M1 | rows for unbuilt items under a design's name break the run | signoff/pending kept unbuilt parts under prims_cells:, prims_faults:, prims_checks: until each was built; prims run | every prims row dropped as met; SIGNOFF PASS |
 
 ## Found in the project's own work
 
@@ -31,3 +31,6 @@ Runs named "prims run" are `signoff run signoff/prims.toml` on commit dc6d771, s
 ## Second review (issue 7)
 
 The cases of the second review are entered in doc/design_review.rst with their resolution.
+Case 1 (resistor row blind to wiring resistance): fixed; the resistor arrays take "rc" (held
+by tests/test_res_mim.py::test_res_cells_take_rc_parasitics) and the 25 ohm rsil array shows
++0.35 ohm of wiring in its extracted netlist (reports/prims.md).
