@@ -12,14 +12,15 @@ SRC    := $(shell find sugiweave -name '*.py')
 SPICE  := $(CELLS:%=build/spice/%.spice)
 GDS    := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all test setup views unit check check-structure check-lef signoff update-lef clean
+.PHONY: all test setup views unit check check-structure check-lef check-design-point \
+	check-device design-point signoff update-lef clean
 all: setup views check signoff
 test: setup views unit check signoff
 
 setup: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv --system-site-packages $(VENV)
-	$(VPY) -m pip install -q --no-cache-dir --disable-pip-version-check -e ".[test]"
+	$(VPY) -m pip install -q --no-cache-dir --disable-pip-version-check -e ".[test,analysis]"
 	touch $@
 
 views: $(SPICE) $(GDS)
@@ -39,12 +40,25 @@ build/gds/%.gds: $(SRC)
 unit: setup views
 	$(VPY) -m pytest -q tests
 
-# own layout checks that signoff does not make (architecture section 6)
-check: check-structure check-lef
+# own checks that signoff does not make (architecture section 6) and the hand analysis's
+check: check-structure check-lef check-design-point check-device
 check-structure: views
 	$(PYTHON) -m sugiweave.checks.structure build/gds
 check-lef: views
 	$(PYTHON) -m sugiweave.checks.lef_size build/gds build/lef
+
+# the LNA's design point and its analysis report (committed; check-design-point holds them
+# equal to a fresh run)
+design-point:
+	$(PYTHON) -m sugiweave.analysis.design_point
+check-design-point:
+	rm -rf build/design-point
+	$(PYTHON) -m sugiweave.analysis.design_point build/design-point
+	cmp build/design-point/design/lna.toml design/lna.toml
+	cmp build/design-point/reports/lna-analysis.md reports/lna-analysis.md
+# M1 and M3 at the design point: the analysis's g_m, g_ds, gamma against ngspice
+check-device:
+	$(PYTHON) -m sugiweave.analysis.check
 
 signoff: views
 	signoff run signoff/prims.toml

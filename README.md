@@ -11,7 +11,9 @@ and its LEF.
 
     make         # set-up, every view (build/spice, build/gds, build/lef), every sign-off
     make test    # set-up, every view, the unit tests, the own checks, every sign-off: what CI runs
-    make check   # the own layout checks (structure, LEF SIZE against the GDS box)
+    make check   # the own checks: structure, LEF SIZE against the GDS box, the design point
+                 # equal to a fresh run, the single-device check of the hand analysis
+    make design-point   # sizing and design/lna.toml, reports/lna-analysis.md (committed)
 
 `make update-lef` copies the built LEF views to lef/ (committed; signoff's rebuilt check holds
 them equal to the built ones).
@@ -31,12 +33,17 @@ pending list, and is not a sign-off.
     sugiweave/cells/          one cell per file: mos, guard_ring, pair, mirror, res_array,
                               mim_array; row.py and route.py are shared drawing helpers
     sugiweave/checks/         own layout checks: structure (ring, dummies), lef_size
+    sugiweave/analysis/       the LNA's hand analysis: sympy derivation, device data from
+                              ngspice, sizing, fault predictions, the single-device check
+    design/lna.toml           the LNA's design point (generated)
     sugiweave/catalog.py      the characterisation cells that signoff/prims.toml lists
     sugiweave/draw.py         the `klayout -zz -r` entry that writes one cell's GDS and LEF
     benches/prims/            ngspice decks that print the specification's figures
     tests/                    unit tests (pytest); tests/faults/ the planted faults' patches
     signoff/                  sign-off configurations, the locked limits, the pending list
     reports/prims.md          areas, wiring capacitance, measured figures, sign-off time
+    reports/lna-analysis.md   the hand analysis: derivation against the paper, sizes, corners,
+                              predicted faults (generated)
     docs/review.md            the project's review table: each finding and what answers it
 
 ## Reading signoff/pending
