@@ -13,6 +13,7 @@ from pathlib import Path
 
 import sympy as sp
 
+from . import check
 from . import derivation as d
 from . import faults
 from . import model as m
@@ -154,7 +155,8 @@ def report_text(des: m.Design, best: sizing.Candidate, seen, rows, idd, version:
              "", f"Candidates over W3 {sizing.W3_UM} um, R5 {sizing.R5_OHM} ohm, C {tuple(c * 1e12 for c in sizing.C_F)} pF and "
              f"R C^2 {sizing.RC2} ohm F^2; W1 on 7.5 um steps for R_IN nearest 37.5 ohm; at tt "
              f"{len(seen)} candidates reached R_IN in 35-40 ohm, {sum(c.ok for c in seen)} met "
-             f"gain {sizing.GAIN_MIN_DB:g}-{sizing.GAIN_MAX_DB:g} dB and NF(170 MHz) <= {sizing.NF_MAX_DB:g} dB.",
+             f"gain {sizing.GAIN_MIN_DB:g}-{sizing.GAIN_MAX_DB:g} dB, NF(170 MHz) <= {sizing.NF_MAX_DB:g} dB "
+             f"and the saturation margins (M1 {sizing.MARGIN_M1_V:g} V, M3 {sizing.MARGIN_M3_V:g} V).",
              "", "| part | size | bias |", "|---|---|---|",
              f"| M1, M2 (pmos) | {des.w1_um:g} / {des.l1_um:g} um, {des.ng1} fingers | {des.i1_a * 1e3:.3g} mA, VSG {rows[0]['vsg1']:.3f} V |",
              f"| M3, M4 (nmos) | {des.w3_um:g} / {des.l3_um:g} um, {des.ng3} fingers | {des.i3_a * 1e3:.3g} mA, VGS {rows[0]['vgs3']:.3f} V |",
@@ -162,11 +164,36 @@ def report_text(des: m.Design, best: sizing.Candidate, seen, rows, idd, version:
              f"| C3/C4 with R1/R2 | {des.cx_f * 1e12:g} pF, {des.rx_ohm / 1e3:g} kohm | R C^2 = {des.rx_ohm * des.cx_f ** 2:.3g} |",
              f"| C1/C2 with R3/R4 | {des.cy_f * 1e12:g} pF, {des.ry_ohm / 1e3:g} kohm | R C^2 = {des.ry_ohm * des.cy_f ** 2:.3g} |",
              f"| bias replicas | pmos {des.w1_um / REPLICA:g} um, nmos {des.w3_um / REPLICA:g} um | 1/{REPLICA} of M1's and M3's current |",
+             "", "Cancellation: the derived condition asks A_y g_m3 = 2 / R_S = 40 mS. Along W3, at "
+             "the chosen R5, C and R C^2 (M3's current is what R5 leaves at 0.45 V), the noise "
+             "figure has a shallow minimum: past it, cancellation grows with W3 but M3's own noise "
+             "(gamma3 g_m3 R_S / 4 a side, not cancelled) grows faster than M1's residual falls; "
+             "below it, M3's margin and M1's residual cost more. The design cancels in part:",
+             "", "| W3 um | W1 um | A_y g_m3 R_S/2 | NF dB 170 MHz | NF dB 700 MHz | gain dB | M3 VDS-Vdsat V |",
+             "|---|---|---|---|---|---|---|"]
+    for c in sorted((c for c in seen if (c.design.r5_ohm, c.design.cy_f, c.design.ry_ohm)
+                     == (des.r5_ohm, des.cy_f, des.ry_ohm)), key=lambda c: c.design.w3_um):
+        lines.append(f"| {c.design.w3_um:g} | {c.design.w1_um:g} | "
+                     f"{m.cancellation(m.side(c.design, 'tt')):.2f} | {fmt(c.nf_low_db)} | "
+                     f"{fmt(c.nf_mid_db)} | {fmt(c.gain_db)} | {fmt(c.m3_margin, 3)} |")
+    lines += [
              "", f"Supply current: {idd['balun']:.2f} mA through the balun's centre tap, "
              f"{idd['pmos_replica'] + idd['nmos_replica']:.2f} mA in the replicas, "
              f"{idd['total']:.2f} mA in all against {BUDGET_MA:g} mA (the reference that feeds "
              "the replicas is not sized yet). Capacitors and gate resistors: "
              f"{best.area_um2:.0f} um2 by the prims' area figures.",
+             "", "## Hand values against ngspice at tt (sugiweave/analysis/check.py)",
+             "", "The analysis's figures for M1 and M3 at the design point beside a second "
+             "ngspice route to each (two DC points for g_m and g_ds; .noise of the device "
+             "with a noiseless load at 100 MHz for gamma):",
+             "", "| device | figure | analysis | ngspice | difference | tolerance |",
+             "|---|---|---|---|---|---|---|"]
+    for name, mos, i_a, vds in ((("M1", des.m1, des.i1_a, spice.corner("tt").vdd - sizing.OUTP_V),
+                                 ("M3", des.m3, des.i3_a, sizing.OUTP_V))):
+        for r in check.check_device(name, mos, i_a, vds):
+            lines.append(f"| {r.device} | {r.figure} | {r.analysis:.5g} | {r.reference:.5g} | "
+                         f"{100 * r.error:+.2f} % | {100 * r.tol:g} % |")
+    lines += [
              "", "## The design at every corner (hand model; currents held by the bias mirrors)",
              "", "| corner | R_IN ohm | gain dB (700 MHz) | NF dB 170 MHz | NF dB 700 MHz | NF 170 MHz without R1-R4 | R1-R4 share of F-1 at 170 MHz | A_y g_m3 R_S/2 | outp V | M1 VSD-Vdsat V | M3 VDS-Vdsat V |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]

@@ -2,18 +2,19 @@
 
 Every finding of the plan's design review (first round) by its id, with the test or run that
 answers it and that run's result; "open" where nothing answers it yet, with the reason.
-Runs named "prims run" are `signoff run signoff/prims.toml` on commit b99efd0, signoff 1.6c,
+Figures of the hand analysis are from `make design-point` (reports/lna-analysis.md, generated;
+`make check-design-point` holds it equal to a fresh run). Runs named "prims run" are `signoff run signoff/prims.toml` on commit b99efd0, signoff 1.6c,
 2026-12-23 (ten cells, six faults): SIGNOFF PASS.
 
 | id | finding | answered by | result |
 |---|---|---|---|
 | O1 | a guard ring alone cannot pass LVS | cell ring_ntap_mos_p_w2_l0p13_f2 (ring around one pmos whose body is the ring's net), prims run | lvs PASS (also drc, pex, lef PASS) |
-| O2 | gate-bias resistor noise left out of (5) | hand analysis carries R1-R4 as gate noise (sugiweave/analysis/model.py); reports/lna-analysis.md gives NF at 170 MHz with and without them at every corner; R C^2 = 1.44e-19 in the design point (design/lna.toml). The comparison against the whole LNA's .noise waits for the LNA netlist (lna_proofs:nf_expression) | R1-R4 take 0.08-0.16 of F - 1 at 170 MHz (under 0.3); NF 3.36 dB with, 3.08 dB without at tt; .noise comparison open |
+| O2 | gate-bias resistor noise left out of (5) | hand analysis carries R1-R4 as gate noise (sugiweave/analysis/model.py); reports/lna-analysis.md gives NF at 170 MHz with and without them at every corner; R C^2 = 1.44e-19 in the design point (design/lna.toml). The comparison against the whole LNA's .noise waits for the LNA netlist (lna_proofs:nf_expression) | R1-R4 take 0.06-0.14 of F - 1 at 170 MHz over the corners (under 0.3); NF 3.30 dB with them, 3.08 dB without at tt; .noise comparison open |
 | O3, L4 | c3_open may not trip the gain row or may void the run | open: the LNA and its faults are not built | - |
 | O4 | GDS box against LEF SIZE not checked by signoff | partly: tests/test_views.py holds each built LEF's SIZE to its GDS box (exact, in nm); the own check with its fault lef_size_dbu is issue 3 | tests pass (make test); check and fault open |
 | O5, L2 | IIP3 over the wrong set; signed spread passes | open: IIP3 bench not built | - |
 | L1 | balun pushes the DC bias through the 50 ohm source | open: the balun fixture is not built | - |
-| L3 | m3_quarter barely moves NF | reports/lna-analysis.md, predicted faults, every corner (sugiweave/analysis/faults.py: DC point solved on ngspice I-V curves, then the small-signal model) | NF moves -0.04 to +0.17 dB and stays 0.5 dB or more under 4.5 dB; gain falls 0.7 to 3.4 dB and stays over 16 dB; outp rises to 0.86-0.91 V and M1 leaves saturation at ss_hot. Neither row is predicted to catch it: lna_faults:m3_quarter and m3_quarter_gain are expected misses, to be listed when the faults run |
+| L3 | m3_quarter barely moves NF | reports/lna-analysis.md, predicted faults, every corner (sugiweave/analysis/faults.py: DC point solved on ngspice I-V curves, then the small-signal model) | NF moves -0.07 to +0.26 dB and stays 0.4 dB or more under 4.5 dB; gain falls 0.8 to 3.6 dB and stays over 16 dB (18.8 dB at ss_hot); outp rises to 0.88-0.93 V and M1 leaves saturation at ss_hot. Neither row is predicted to catch it: lna_faults:m3_quarter and m3_quarter_gain are expected misses, to be listed when the faults run |
 | L5 | rsil loads lose tracking at corners | open: loads and op bench not built | - |
 | B1 | CI budget has no room for later designs | prims sign-off timed on two cores: reports/prims.md | 96 s against a 7 minute share |
 | B2 | units of work far over three hours | the issues as filed (2 to 5), each ending in a landing | issues 2, 3 and 4 each ended green in CI |
