@@ -105,4 +105,4 @@ def test_missing_or_garbled_design_point_fails(tmp_path, capsys):
 
 def test_unknown_corner():
     with pytest.raises(ValueError, match="^corner:"):
-        spice.corner("nokit_corner")
+        spice.corner("lukewarm")

@@ -6,7 +6,6 @@ that the committed files are the generated ones).
 """
 from __future__ import annotations
 
-import math
 import subprocess
 import sys
 from pathlib import Path

@@ -63,6 +63,22 @@ def _line(m: Mos) -> str:
             f"l={Length.parse((m.l_um, 'um'), 'l')} ng={m.ng} m=1")
 
 
+def _figures(dev: str) -> str:
+    """Control lines that print FIGURES (but vgs) from the PSP device's operating point."""
+    return """let id = abs(i(vd))
+let gm = {dev}[gm]
+let gmb = {dev}[gmb]
+let gds = {dev}[gds]
+let cgg = {dev}[cgg] + {dev}[cgsol] + {dev}[cgdol]
+let cgd = abs({dev}[cgd]) + {dev}[cgdol]
+let sid = {dev}[sid]
+let sfl = {dev}[sfl]
+let vth = abs({dev}[vth])
+let vdsat = abs({dev}[vdss])
+echo vgs = $&vgs
+""".replace("{dev}", dev) + "".join(f"echo {n} = $&{n}\n" for n in FIGURES if n != "vgs")
+
+
 def bias(m: Mos, corner: str, id_a: float, vds: float, tag: str = "") -> OpPoint:
     """The device at |Id| = id_a and |VDS| = vds (gate searched), at a corner."""
     c = spice.corner(corner)
@@ -100,28 +116,7 @@ end
 alter vg dc = {sign} * $x1
 op
 let vgs = $x1
-let id = abs(i(vd))
-let gm = {dev}[gm]
-let gmb = {dev}[gmb]
-let gds = {dev}[gds]
-let cgg = {dev}[cgg] + {dev}[cgsol] + {dev}[cgdol]
-let cgd = abs({dev}[cgd]) + {dev}[cgdol]
-let sid = {dev}[sid]
-let sfl = {dev}[sfl]
-let vth = abs({dev}[vth])
-let vdsat = abs({dev}[vdss])
-echo vgs = $&vgs
-echo id = $&id
-echo gm = $&gm
-echo gmb = $&gmb
-echo gds = $&gds
-echo cgg = $&cgg
-echo cgd = $&cgd
-echo sid = $&sid
-echo sfl = $&sfl
-echo vth = $&vth
-echo vdsat = $&vdsat
-.endc
+{_figures(dev)}.endc
 .end
 """
     name = f"dev_{m.kind}_{m.w_um:g}_{m.l_um:g}_{corner}_{id_a * 1e3:.4g}mA_{vds:g}V{tag}"
@@ -145,28 +140,7 @@ Vg g 0 {sign * vgs}
 set num_threads=1
 op
 let vgs = {vgs}
-let id = abs(i(vd))
-let gm = {dev}[gm]
-let gmb = {dev}[gmb]
-let gds = {dev}[gds]
-let cgg = {dev}[cgg] + {dev}[cgsol] + {dev}[cgdol]
-let cgd = abs({dev}[cgd]) + {dev}[cgdol]
-let sid = {dev}[sid]
-let sfl = {dev}[sfl]
-let vth = abs({dev}[vth])
-let vdsat = abs({dev}[vdss])
-echo vgs = $&vgs
-echo id = $&id
-echo gm = $&gm
-echo gmb = $&gmb
-echo gds = $&gds
-echo cgg = $&cgg
-echo cgd = $&cgd
-echo sid = $&sid
-echo sfl = $&sfl
-echo vth = $&vth
-echo vdsat = $&vdsat
-.endc
+{_figures(dev)}.endc
 .end
 """
     name = f"dev_{m.kind}_{m.w_um:g}_{m.l_um:g}_{corner}_vgs{vgs:.4f}_{vds:.4f}V{tag}"

@@ -10,9 +10,8 @@ F = 1 + sum S_k |H_k|^2 / (4 k 290 K R_S |H_s|^2), the noise row's definition.
 """
 from __future__ import annotations
 
-import cmath
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from functools import lru_cache
 
 import sympy as sp

@@ -14,7 +14,6 @@ then the lowest noise figure.
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
 
 from . import model as m

@@ -11,10 +11,8 @@ from dataclasses import dataclass, field
 
 from ..cell import Cell, place_origin, tag
 from ..units import Length, count
-from .guard_ring import min_width
-from .mos import check_device
 from .route import Canvas
-from .row import check_bus_room, draw_row
+from .row import check_units, draw_row
 
 
 def pattern(units: int) -> str:
@@ -33,25 +31,14 @@ class Pair(Cell):
     ring_width: Length = field(default="0.36u")
 
     def __post_init__(self):
-        kit = self.kit
-        kit.device(self.kind)
-        fingers = count(self.fingers, "fingers", 2)
-        if fingers % 2:
-            raise ValueError(f"fingers: {fingers} is odd; a unit needs an even count so that "
-                             f"sources end it on both sides")
         units = count(self.units, "units", 2)
         if units % 2:
             raise ValueError(f"units: {units} per side is odd; the ABBA pattern needs an even "
                              f"count")
         if not isinstance(self.shared_source, bool):
             raise ValueError(f"shared_source: {self.shared_source!r} is not True or False")
-        w = kit.snap_finger(Length.parse(self.w, "w"))
-        l = kit.snap(Length.parse(self.l, "l"))
-        check_device(kit, self.kind, w, l, fingers)
-        check_bus_room(kit, w, 3 if self.shared_source else 4)
-        rw = kit.snap(Length.parse(self.ring_width, "ring_width"))
-        if rw.nm < min_width(kit):
-            raise ValueError(f"ring_width: {rw} is under the minimum {Length(min_width(kit))}")
+        w, l, rw = check_units(self.kit, self.kind, self.fingers, self.w, self.l,
+                               self.ring_width, 3 if self.shared_source else 4)
         for name, value in (("w", w), ("l", l), ("ring_width", rw)):
             object.__setattr__(self, name, value)
 

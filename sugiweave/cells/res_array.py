@@ -17,7 +17,6 @@ by LVS, so the bench (benches/prims/res.sp) is what holds R.
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, field
 
 from ..cell import Cell, place_origin, tag
@@ -175,9 +174,8 @@ class ResArray(Cell):
             y_r2 = a_bus.y1 - k.rule("Mn.e")
             r_bus = cv.rect("M2", Box(x1, y_r2 - BUS_NM, x2, y_r2))
             for h in ends:
-                stub = cv.rect("M2", Box(h.x1, r_bus.y1, h.x2, h.y2))
+                cv.rect("M2", Box(h.x1, r_bus.y1, h.x2, h.y2))
                 cv.cuts("V1", Box(h.x1, h.y1, h.x2, h.y2), k.rule("V1.c1"), k.rule("V1.c1"))
-                del stub
             r_metal = "M2"
         zone = zone.union(a_bus).union(r_bus) if r_metal == "M1" else zone.union(a_bus)
         ring = draw_ring(cv, zone, "ptap", self.ring_width.nm, clear=ring_clear(k))

@@ -12,8 +12,9 @@ Port labels sit at the buses' centres.
 """
 from __future__ import annotations
 
-from ..units import Length
-from .guard_ring import TAP_FOR, draw_ring
+from ..units import Length, count
+from .guard_ring import TAP_FOR, draw_ring, min_width
+from .mos import check_device
 from .mos import gate_strap, place, via1_strip
 from .route import Box, Canvas
 
@@ -39,6 +40,23 @@ def check_bus_room(kit, w: Length, buses: int) -> None:
         raise ValueError(f"w: finger width {w} leaves {Length(bus_room(w.nm))} for "
                          f"{buses} buses, under the {Length(need)} they need; the minimum "
                          f"finger width here is {Length(need + 2 * STRIP_MARGIN_NM - 100)}")
+
+
+def check_units(kit, kind: str, fingers, w, l, ring_width, buses: int) -> tuple:
+    """The checks every row cell makes of its unit; returns (w, l, ring_width) snapped."""
+    kit.device(kind)
+    fingers = count(fingers, "fingers", 2)
+    if fingers % 2:
+        raise ValueError(f"fingers: {fingers} is odd; a unit needs an even count so that "
+                         f"sources end it on both sides")
+    w = kit.snap_finger(Length.parse(w, "w"))
+    l = kit.snap(Length.parse(l, "l"))
+    check_device(kit, kind, w, l, fingers)
+    check_bus_room(kit, w, buses)
+    rw = kit.snap(Length.parse(ring_width, "ring_width"))
+    if rw.nm < min_width(kit):
+        raise ValueError(f"ring_width: {rw} is under the minimum {Length(min_width(kit))}")
+    return w, l, rw
 
 
 def bus_stack(kit, w: Length, order: list[str]) -> dict:
