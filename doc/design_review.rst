@@ -22,6 +22,8 @@ State: fixed. Magic's "rc" extraction ran on all three resistor arrays without a
 run on commit b99efd0): their extracted netlists hold the straps, contacts and buses as
 resistors. The 25 ohm rsil array reads 24.879 ohm on the schematic and 25.226 ohm extracted:
 the layout adds 0.35 ohm (1.4 %), which the row now sees (error 0.91 % against the stated
-25.000 ohm). ``tests/test_res_mim.py::test_res_cells_take_rc_parasitics`` fails if the
-configuration ever gives a resistor cell "c". The small MOS was not needed, so it was not
+25.000 ohm). The case stands in the project's configuration as a ``[[cell]]`` entry with
+``parasitics = "rc"`` for each resistor array (signoff/prims.toml), and
+``tests/test_res_mim.py::test_res_cells_take_rc_parasitics`` fails if a resistor cell lacks
+one or the configuration ever gives it "c". The small MOS was not needed, so it was not
 added.

@@ -108,3 +108,7 @@ def test_res_cells_take_rc_parasitics():
     assert cfg["library"]["parasitics"] == "rc"
     for c in cfg.get("cell", []):
         assert c.get("parasitics", "rc") == "rc", c
+    named = {c["name"]: c.get("parasitics") for c in cfg.get("cell", [])}
+    for name, cell in catalog.cells().items():
+        if isinstance(cell, ResArray):
+            assert named.get(name) == "rc", name
