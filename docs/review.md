@@ -17,7 +17,7 @@ Figures of the hand analysis are from `make design-point` (reports/lna-analysis.
 | L3 | m3_quarter barely moves NF | reports/lna-analysis.md, predicted faults, every corner (sugiweave/analysis/faults.py: DC point solved on ngspice I-V curves, then the small-signal model) | NF moves -0.07 to +0.26 dB and stays 0.4 dB or more under 4.5 dB; gain falls 0.8 to 3.6 dB and stays over 16 dB (18.8 dB at ss_hot); outp rises to 0.88-0.93 V and M1 leaves saturation at ss_hot. Neither row is predicted to catch it: lna_faults:m3_quarter and m3_quarter_gain are expected misses, to be listed when the faults run |
 | L5 | rsil loads lose tracking at corners | open: loads and op bench not built | - |
 | B1 | CI budget has no room for later designs | prims sign-off timed on two cores: reports/prims.md | 96 s against a 7 minute share |
-| B2 | units of work far over three hours | the issues as filed (2 to 5), each ending in a landing | issues 2, 3 and 4 each ended green in CI |
+| B2 | units of work far over three hours | the issues as filed (2 to 5), each ending in a landing | issues 2, 3, 4 and 5 each ended green in CI |
 | M1 | rows for unbuilt items under a design's name break the run | signoff/pending kept unbuilt parts under prims_cells:, prims_faults:, prims_checks: until each was built; prims run | every prims row dropped as met; SIGNOFF PASS |
 
 ## Found in the project's own work
