@@ -117,11 +117,6 @@ def r_in() -> sp.Expr:
     return sp.simplify(v_inp / i_1)
 
 
-def r_load() -> sp.Expr:
-    """R5 // r_o3, the load that the paper's (3) and (4) write as R_S // r_o3."""
-    return 1 / (1 / R_5 + g_o3)
-
-
 def cancellation_gm3() -> sp.Expr:
     """g_m3 that takes M1's channel noise out of v(outp, outn) (the paper's condition (6))."""
     sols = sp.solve(sp.numer(sp.together(transfer(i_n[0]))), g_m3)

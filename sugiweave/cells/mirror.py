@@ -15,9 +15,9 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from ..cell import Cell, place_origin, tag
-from ..units import Length, count
+from ..units import Length, count  # noqa: F401 (Length: field types)
 from .route import Canvas
-from .row import check_units, draw_row
+from .row import check_units, draw_row, unit_line
 
 
 def _spread(n: int, room: int) -> list[int]:
@@ -78,13 +78,10 @@ class Mirror(Cell):
         return ("iin", "iout", "s", "b")
 
     def body(self):
-        model = self.kit.device(self.kind).model
-        w_unit = Length(self.w.nm * self.fingers)
         out = []
         for ref, d, n in (("XR", "iin", self.ref_units), ("XO", "iout", self.ref_units * self.ratio)):
-            for i in range(n):
-                out.append(f"{ref}{i + 1} {d} iin s b {model} w={w_unit} l={self.l} "
-                           f"ng={self.fingers} m=1")
+            out += [unit_line(self.kit, self.kind, f"{ref}{i + 1}", d, "iin", "s", "b", self.w,
+                              self.fingers, self.l) for i in range(n)]
         return out
 
     def draw(self, layout):

@@ -10,9 +10,9 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from ..cell import Cell, place_origin, tag
-from ..units import Length, count
+from ..units import Length, count  # noqa: F401 (Length: field types)
 from .route import Canvas
-from .row import check_units, draw_row
+from .row import check_units, draw_row, unit_line
 
 
 def pattern(units: int) -> str:
@@ -42,10 +42,6 @@ class Pair(Cell):
         for name, value in (("w", w), ("l", l), ("ring_width", rw)):
             object.__setattr__(self, name, value)
 
-    @property
-    def w_side(self) -> Length:
-        return Length(self.w.nm * self.fingers * self.units)
-
     def name(self) -> str:
         src = "sh" if self.shared_source else "sep"
         return (f"pair_{self.kind[0]}_w{tag(self.w)}_l{tag(self.l)}_f{self.fingers}"
@@ -57,14 +53,12 @@ class Pair(Cell):
         return ("da", "db", "ga", "gb", "sa", "sb", "b")
 
     def body(self):
-        model = self.kit.device(self.kind).model
         out = []
-        w_unit = Length(self.w.nm * self.fingers)
         for side in ("a", "b"):
             s = "s" if self.shared_source else f"s{side}"
-            for i in range(self.units):
-                out.append(f"X{side.upper()}{i + 1} d{side} g{side} {s} b {model} "
-                           f"w={w_unit} l={self.l} ng={self.fingers} m=1")
+            out += [unit_line(self.kit, self.kind, f"X{side.upper()}{i + 1}", f"d{side}",
+                              f"g{side}", s, "b", self.w, self.fingers, self.l)
+                    for i in range(self.units)]
         return out
 
     def draw(self, layout):

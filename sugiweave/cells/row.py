@@ -59,6 +59,14 @@ def check_units(kit, kind: str, fingers, w, l, ring_width, buses: int) -> tuple:
     return w, l, rw
 
 
+def unit_line(kit, kind: str, ref: str, d: str, g: str, s: str, b: str, w: Length,
+              fingers: int, l: Length) -> str:
+    """The schematic line of one unit of `fingers` fingers of width w (the PCell's total w)."""
+    model = kit.device(kind).model
+    return (f"{ref} {d} {g} {s} {b} {model} w={Length(w.nm * fingers)} l={l} "
+            f"ng={fingers} m=1")
+
+
 def bus_stack(kit, w: Length, order: list[str]) -> dict:
     """In-row Metal3 buses in y, bottom to top in the given order, equal heights."""
     room = bus_room(w.nm)
