@@ -22,7 +22,7 @@ def dc_quarter(des: m.Design, corner: str) -> dict:
     c = spice.corner(corner)
     nominal = m.side(des, corner)
     vsg1, vgs3 = nominal.op1.vgs, nominal.op3.vgs
-    # a quarter of the width; the finger count is rounded to an even count of at least 2,
+    # a quarter of the width; the finger count is a quarter of the nominal, rounded down, at least 2,
     # so the fingers may be wider or narrower than the nominal device's
     q = dv.Mos("nmos", des.w3_um / 4, des.l3_um, max(2, des.ng3 // 4))
     v = [round(k * V_STEP, 4) for k in range(int(round(c.vdd / V_STEP)) + 1)]
