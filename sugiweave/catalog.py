@@ -18,8 +18,8 @@ def cells() -> dict:
     out = [
         # the LNA's input pair M1/M2 (architecture section 10: ~120 um a side, L = 0.13 um)
         Pair(kind="pmos", w="7.5u", l="0.13u", fingers=4, units=4, shared_source=False),
-        # a small nmos pair with a shared source
-        Pair(kind="nmos", w="2u", l="0.13u", fingers=2, units=2, shared_source=True),
+        # a small nmos pair with a shared source; four units a side give each side a row end
+        Pair(kind="nmos", w="2u", l="0.13u", fingers=2, units=4, shared_source=True),
         # the pmos bias mirror for the M1/M2 gates: 7.5 um units at M1's current density
         # (3.4 mA / 120 um), reference 2 units (15 um, 425 uA: a 1:8 replica of M1), 1:2
         Mirror(kind="pmos", w="3.75u", l="0.13u", fingers=2, ref_units=2, ratio=2),

@@ -102,3 +102,17 @@ def test_catalog():
     assert "pair_p_w7p5_l0p13_f4_u4_sep" in names
     with pytest.raises(ValueError, match="^cell:"):
         catalog.get("pair_nothing")
+
+
+@pytest.mark.parametrize("units,order", [(2, "ABBA"), (4, "ABBABAAB"), (6, "ABBA" * 3),
+                                         (8, "ABBABAAB" * 2)])
+def test_pair_pattern_shares_the_centroid(units, order):
+    from sugiweave.cells.pair import pattern
+    assert pattern(units) == order
+    a = [i for i, c in enumerate(order) if c == "A"]
+    b = [i for i, c in enumerate(order) if c == "B"]
+    assert len(a) == len(b) == units and sum(a) == sum(b)
+    if units % 4 == 0:
+        # one row end a side, and equal second moments (a quadratic gradient cancels)
+        assert {order[0], order[-1]} == {"A", "B"}
+        assert sum(i * i for i in a) == sum(i * i for i in b)

@@ -15,7 +15,7 @@ STANDIN = """
 Ba sa da I = 0.02 * max(v(sa, ga) - 0.4, 0) * (1 + {ea})
 Bb sb db I = 0.02 * max(v(sb, gb) - 0.4, 0) * (1 + {eb})
 .ends
-.subckt pair_n_w2_l0p13_f2_u2_sh da db ga gb s b
+.subckt pair_n_w2_l0p13_f2_u4_sh da db ga gb s b
 Ba da s I = 1e-3 * max(v(ga, s) - 0.4, 0) * (1 + {na})
 Bb db s I = 1e-3 * max(v(gb, s) - 0.4, 0) * (1 + {nb})
 .ends

@@ -19,7 +19,7 @@ X1 dpa dpb gp gp spa spb vdd pair_p_w7p5_l0p13_f4_u4_sep
 Vdna vdd dna 0.6
 Vdnb vdd dnb 0.6
 Vgn gn 0 0.5
-X2 dna dnb gn gn 0 0 pair_n_w2_l0p13_f2_u2_sh
+X2 dna dnb gn gn 0 0 pair_n_w2_l0p13_f2_u4_sh
 
 .control
 set num_threads=1

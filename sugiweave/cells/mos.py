@@ -70,24 +70,34 @@ def place(cv: Canvas, kind: str, w_finger: Length, l: Length, fingers: int,
     return Unit(box(a), strips, fingers_drawn)
 
 
-def gate_strap(cv: Canvas, unit: Unit, min_w: int = 0, full: bool = False) -> Box:
-    """Poly bar over the finger ends above Activ, contacts, Metal1 bar; returns the Metal1 bar.
+def gate_strap(cv: Canvas, unit: Unit, min_w: int = 0, full: bool = False,
+               below: bool = False) -> Box:
+    """Poly bar over the finger ends above Activ (below it with below=True), contacts, Metal1
+    bar; returns the Metal1 bar.
 
-    Heights from the rules: poly at Gat.d from Activ; the Metal1 bar at M1.b above the
-    source/drain strips (which end at the Activ edge); contacts at M1.c1 inside it."""
+    Distances from the Activ edge come from the rules: poly at Gat.d; the Metal1 bar at M1.b
+    from the source/drain strips (which end at the Activ edge); contacts at M1.c1 inside it."""
     k = cv.kit
-    top = unit.activ.y2
-    m1_y1 = top + k.rule("M1.b")
-    cnt_y1 = m1_y1 + k.rule("M1.c1")
-    cnt_y2 = cnt_y1 + k.rule("Cnt.a")
-    m1_y2 = cnt_y2 + k.rule("M1.c1")
-    poly_y1 = top + k.rule("Gat.d")
-    poly_y2 = cnt_y2 + k.rule("Cnt.d")
+    m1_near = k.rule("M1.b")
+    cnt_near = m1_near + k.rule("M1.c1")
+    cnt_far = cnt_near + k.rule("Cnt.a")
+    m1_far = cnt_far + k.rule("M1.c1")
+    poly_near = k.rule("Gat.d")
+    poly_far = cnt_far + k.rule("Cnt.d")
+
+    def span(near, far):
+        if below:
+            return unit.activ.y1 - far, unit.activ.y1 - near
+        return unit.activ.y2 + near, unit.activ.y2 + far
+
     x1, x2 = unit.fingers[0].x1, unit.fingers[-1].x2
     need = max(k.rule("Cnt.a") + 2 * k.rule("Cnt.d"), min_w)
     if x2 - x1 < need:
         grow = -(-(need - (x2 - x1)) // (2 * k.grid_nm)) * k.grid_nm
         x1, x2 = x1 - grow, x2 + grow
+    poly_y1, poly_y2 = span(poly_near, poly_far)
+    cnt_y1, cnt_y2 = span(cnt_near, cnt_far)
+    m1_y1, m1_y2 = span(m1_near, m1_far)
     cv.rect("GatPoly", Box(x1, poly_y1, x2, poly_y2))
     cv.cuts("Cont", Box(x1, cnt_y1, x2, cnt_y2), k.rule("Cnt.d"), 0)
     if full:

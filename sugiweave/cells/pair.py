@@ -1,9 +1,11 @@
 """Common-centroid matched pair with dummies and a guard ring.
 
 Units stand in the pattern ABBA, repeated (ABBAABBA, ...) for more units, in the row that
-row.py draws (dummies at both ends, ring, Via1/Metal2 strips, Metal3 buses). The in-row buses
-are stacked mirror-symmetrically about the row's centre line (sa, da | db, sb; or da, s, db for
-a shared source), so a unit of A and a unit of B see the same strip resistance to their bus.
+row.py draws (dummies at both ends, ring, Via1/Metal2 strips, Metal3 buses). The buses are
+placed mirror-symmetrically about the row's centre line: gb over the ring's bottom side, then
+sa, da | db, sb in the row (da, s, db for a shared source), then ga over the ring's top side.
+A unit of A and a unit of B so see the same strip resistance to their buses and the same
+wiring capacitance. ga lies next to sb, which the cross-coupled LNA drives ga from anyway.
 """
 from __future__ import annotations
 
@@ -16,7 +18,13 @@ from .row import check_units, draw_row, unit_line
 
 
 def pattern(units: int) -> str:
-    """'ABBA' repeated: units per side 2 -> ABBA, 4 -> ABBAABBA."""
+    """Row order of the units, units per side given.
+
+    A multiple of 4 takes ABBABAAB repeated: the two sides share their centroid and their
+    second moment, and each holds one row end, so the end strips beside the dummies load A
+    and B alike. Otherwise ABBA repeated, where A holds both ends."""
+    if units % 4 == 0:
+        return "ABBABAAB" * (units // 4)
     return "ABBA" * (units // 2)
 
 

@@ -5,10 +5,11 @@ Units of `fingers` fingers each (S D ... S, so sources at both ends) stand in on
 order the caller's pattern gives; a one-finger dummy at each row end has gate, source and
 drain under one Metal1 plate tied to the ring, so it is off and LVS drops it as a shorted
 device. Each source/drain strip carries a Via1 column and a Metal2 strip; Metal3 buses run
-along the row over the devices and take Via2 only from their own net's strips. Gate straps
-reach Metal3 gate buses above the row through Metal2 stubs. A net that has both a drain bus
-and a gate bus (a diode-connected reference) is joined by Metal4 straps at both row ends.
-Port labels sit at the buses' centres.
+along the row over the devices and take Via2 only from their own net's strips. The first
+gate net's units have their gate strap above the row, the second's below; Metal2 stubs reach
+Metal3 gate buses over the ring's top and bottom sides. A net that has both a drain bus and a
+gate bus (a diode-connected reference) is joined by Metal4 straps at both row ends. Port
+labels sit at the buses' centres.
 """
 from __future__ import annotations
 
@@ -87,6 +88,10 @@ def draw_row(cv: Canvas, kind: str, w: Length, l: Length, fingers: int, pattern:
     """Draws the row. nets maps each pattern letter to its (source, drain, gate) nets.
     Returns the boxes by kind, for the caller and for checks."""
     k = cv.kit
+    if not 1 <= len(gate_order) <= 2:
+        raise ValueError(f"gate_order: {len(gate_order)} gate buses; the row has room for one "
+                         f"above and one below")
+    below = {net: i == 1 for i, net in enumerate(gate_order)}
     x = 0
     ends, units = [], []
     ends.append(place(cv, kind, w, l, 1, x, 0))
@@ -97,12 +102,15 @@ def draw_row(cv: Canvas, kind: str, w: Length, l: Length, fingers: int, pattern:
         x = u.activ.x2 + GAP_NM
     ends.append(place(cv, kind, w, l, 1, x, 0))
     top = units[0][1].activ.y2
-    gates = [gate_strap(cv, u, full=True) for _, u in units]
+    gates = [gate_strap(cv, u, full=True, below=below[nets[letter][2]]) for letter, u in units]
+
+    # dummies: straps on each side that the units use, under one Metal1 plate
     plates = []
     for d in ends:
-        g = gate_strap(cv, d)
-        # a Metal1 plate over the dummy ties its gate, source and drain together
-        plates.append(cv.rect("M1", Box(d.activ.x1, d.activ.y1, d.activ.x2, g.y2)))
+        straps = [gate_strap(cv, d, below=side) for side in sorted(set(below.values()))]
+        y1 = min([d.activ.y1] + [g.y1 for g in straps])
+        y2 = max([d.activ.y2] + [g.y2 for g in straps])
+        plates.append(cv.rect("M1", Box(d.activ.x1, y1, d.activ.x2, y2)))
     zone = units[0][1].activ
     for _, u in units:
         zone = zone.union(u.activ)
@@ -114,10 +122,10 @@ def draw_row(cv: Canvas, kind: str, w: Length, l: Length, fingers: int, pattern:
         for f in d.fingers:
             zone = zone.union(f)
     ring = draw_ring(cv, zone, TAP_FOR[kind], ring_width.nm)
-    # dummy plates out to the ring's Metal1
     cv.rect("M1", Box(ring["outer"].x1, plates[0].y1, plates[0].x2, plates[0].y2))
     cv.rect("M1", Box(plates[1].x1, plates[1].y1, ring["outer"].x2, plates[1].y2))
 
+    # in-row buses and the strips under them
     v_lo, v_hi = STRIP_MARGIN_NM, top - STRIP_MARGIN_NM
     x_lo = units[0][1].strips[0].x1 - 200
     x_hi = units[-1][1].strips[-1].x2 + 200
@@ -130,22 +138,34 @@ def draw_row(cv: Canvas, kind: str, w: Length, l: Length, fingers: int, pattern:
             m2 = cv.rect("M2", Box(m2.x1, v_lo - 50, m2.x2, v_hi + 50))
             hit = m2.intersect(buses[s_net if i % 2 == 0 else d_net])
             cv.cuts("V2", hit, 35, k.rule("Vn.c1"))
-    # gate stubs on Metal2 from each strap up to its gate bus on Metal3
-    gbus, y = {}, gates[0].y2 + 260
+
+    # Gate buses run over the ring's top and bottom sides, so that two gate nets see the same
+    # surroundings (mirror images about the row's centre line) and cost no height of their own.
+    gbus = {}
     for net in gate_order:
-        gbus[net] = cv.rect("M3", Box(x_lo, y, x_hi, y + GATE_BUS_NM))
-        y += GATE_BUS_NM + BUS_GAP_NM
+        side = Box(ring["outer"].x1, ring["outer"].y1, ring["outer"].x2, ring["inner"].y1) \
+            if below[net] else \
+            Box(ring["outer"].x1, ring["inner"].y2, ring["outer"].x2, ring["outer"].y2)
+        y1 = (side.cy - GATE_BUS_NM // 2) // k.grid_nm * k.grid_nm
+        gbus[net] = cv.rect("M3", Box(x_lo, y1, x_hi, y1 + GATE_BUS_NM))
     for (letter, u), gate in zip(units, gates):
         g_net = nets[letter][2]
         cx = u.strips[0].cx
-        stub = cv.rect("M2", Box(cx - 130, gate.y1 - 15, cx + 130, gbus[g_net].y2))
+        if below[g_net]:
+            stub = cv.rect("M2", Box(cx - 130, gbus[g_net].y1, cx + 130, gate.y2 + 15))
+        else:
+            stub = cv.rect("M2", Box(cx - 130, gate.y1 - 15, cx + 130, gbus[g_net].y2))
         cv.cuts("V1", stub.intersect(gate), 35, 35)  # the bar reaches 55 nm past it (V1.c1)
         cv.cuts("V2", stub.intersect(gbus[g_net]), 35, k.rule("Vn.c1"))
+
+    # diode connection: Metal4 straps at both row ends
     joins = []
     for net in gbus:
         if net in buses:
+            y1 = min(buses[net].y1, gbus[net].y1)
+            y2 = max(buses[net].y2, gbus[net].y2)
             for x1 in (x_lo, x_hi - JOIN_NM):
-                strap = cv.rect("M4", Box(x1, buses[net].y1, x1 + JOIN_NM, gbus[net].y2))
+                strap = cv.rect("M4", Box(x1, y1, x1 + JOIN_NM, y2))
                 for b in (buses[net], gbus[net]):
                     cv.cuts("V3", strap.intersect(b), k.rule("Vn.c1"), k.rule("Vn.c1"))
                 joins.append(strap)
