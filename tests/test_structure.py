@@ -1,4 +1,5 @@
-"""The structure check on the built pair and mirror, and on copies with a part taken away."""
+"""The structure check on the built pairs and mirrors, and on copies with a part taken away
+or moved."""
 from pathlib import Path
 
 import pytest
@@ -31,6 +32,11 @@ def variant(tmp_path, name, change):
     out = tmp_path / f"{name}.gds"
     ly.write(str(out))
     return str(out)
+
+
+def units_of(top):
+    """The row's unit instances left to right, the two dummies left out."""
+    return sorted(top.each_inst(), key=lambda i: i.bbox().left)[1:-1]
 
 
 def test_catalog_has_pairs_and_mirrors():
@@ -107,3 +113,122 @@ def test_command_line_fails_on_a_bad_cell(tmp_path, capsys):
     assert capsys.readouterr().out.startswith(f"FAIL {PAIR}: no GDS file")
     assert structure.main(["--cell", PAIR, gds(PAIR)]) == 0
     assert structure.main([]) == 2
+
+
+# PLACEMENT: ORDER AND CENTROIDS
+
+PAIR_SIDES = {"A": ("sa", "da", "ga"), "B": ("sb", "db", "gb")}
+MIRROR_SIDES = {"R": ("s", "iin", "iin"), "O": ("s", "iout", "iin")}
+
+
+def test_declared_order_must_match():
+    # the drawn pair is ABBABAAB and the drawn nmos mirror OOROO
+    reasons = structure.check(gds(PAIR), PAIR, declared=("ABBAABBA", PAIR_SIDES))
+    assert reasons == ["units stand as ABBABAAB, not as the declared ABBAABBA"]
+    reasons = structure.check(gds(MIRROR), MIRROR, declared=("ROOOO", MIRROR_SIDES))
+    assert reasons == ["units stand as OOROO, not as the declared ROOOO"]
+
+
+def shift_unit(index, dx, dy=0):
+    def change(db, ly, top, idx):
+        units_of(top)[index].transform(db.Trans(dx, dy))
+    return change
+
+
+# The pair's units stand ABBABAAB: index 0 is an A unit, index 1 a B unit. A unit moved by
+# d shifts its side's centroid by d / 4; the contacts and strips still overlap its wiring.
+@pytest.mark.parametrize("index,dx,dy,fails", [
+    (0, 24, 0, True), (0, -24, 0, True), (1, 24, 0, True), (1, -24, 0, True),
+    (0, 0, 24, True), (1, 0, -24, True),
+    (0, 16, 0, False), (1, 0, 16, False),         # 4 nm: inside the 5 nm grid step
+])
+def test_centroid_tolerance(tmp_path, index, dx, dy, fails):
+    reasons = structure.check(variant(tmp_path, PAIR, shift_unit(index, dx, dy)), PAIR)
+    if fails:
+        assert len(reasons) == 1 and reasons[0].startswith("gate centroids of A and B differ")
+        gap = (dx if index else -dx, dy if index else -dy)   # B minus A, in nm
+        assert f"{gap[0] / 4000:+.3f} um in x and {gap[1] / 4000:+.3f} um in y" in reasons[0]
+    else:
+        assert reasons == []
+
+
+@pytest.mark.parametrize("first,second,gap", [
+    ([(0, 0, 100, 100)], [(6, 0, 106, 100)], (6, 0)),
+    ([(6, 0, 106, 100)], [(0, 0, 100, 100)], (-6, 0)),
+    ([(0, 0, 100, 100), (200, 0, 300, 100)], [(100, 0, 200, 100), (100, 6, 200, 106)], (0, 3)),
+])
+def test_centroid_gap_by_hand(first, second, gap):
+    import klayout.db as db
+    boxes = [[db.Box(*b) for b in side] for side in (first, second)]
+    assert structure.centroid_gap(*boxes) == pytest.approx(gap)
+
+
+# PLACEMENT: CUTS PER STRIP
+
+def drop_via2(bus, index):
+    """Deletes one Via2 on bus within the x span of unit index."""
+    def change(db, ly, top, idx):
+        labels = {s.text.string: s.text for s in top.shapes(idx("M3.text")).each() if s.is_text()}
+        at = labels[bus]
+        bars = db.Region(top.shapes(idx("M3"))).merged()
+        bar = [p for p in bars.each() if p.bbox().contains(db.Point(at.x, at.y))][0].bbox()
+        span = units_of(top)[index].bbox()
+        vias = [s for s in top.shapes(idx("V2")).each()
+                if bar.contains(s.bbox().center()) and span.left <= s.bbox().center().x <= span.right]
+        assert vias
+        top.shapes(idx("V2")).erase(vias[0])
+    return change
+
+
+# a gate stub has one Via2, so a gate without it is a unit off its nets (below)
+@pytest.mark.parametrize("bus,index,role,side", [
+    ("da", 0, "drain", "A"), ("db", 1, "drain", "B"), ("sa", 3, "source", "A"),
+    ("sb", 2, "source", "B"),
+])
+def test_one_via2_fewer_fails(tmp_path, bus, index, role, side):
+    reasons = structure.check(variant(tmp_path, PAIR, drop_via2(bus, index)), PAIR)
+    assert len(reasons) == 1 and reasons[0].startswith(f"{role} strips carry unequal cuts")
+    other = "B" if side == "A" else "A"
+    assert f"{side} 22/17/3 x1, 22/17/4 x" in reasons[0]
+    assert f"against {other} 22/17/4 x" in reasons[0] or f"{other} 22/17/4 x" in reasons[0]
+
+
+def test_cut_profile_compares_per_unit():
+    ref = [("R", "unit", ()), ("R", "drain", (3, 2, 1))]
+    out = [("O", "unit", ())] * 2 + [("O", "drain", (3, 2, 1))] * 2
+    assert structure.cut_profile(ref + out, ("R", "O")) == []
+    short = out[:-1] + [("O", "drain", (3, 2, 0))]
+    assert "drain strips" in structure.cut_profile(ref + short, ("R", "O"))[0]
+    assert "drain strips" in structure.cut_profile(ref + short, ("O", "R"))[0]
+    assert "drain strips" in structure.cut_profile([ref[0], ("R", "drain", (3, 1, 1))] + out,
+                                                   ("R", "O"))[0]
+
+
+# PLACEMENT: DIODE STRAPS AND NETS
+
+def drop_right_strap(db, ly, top, idx):
+    shapes = top.shapes(idx("M4"))
+    top_strap = max(shapes.each(), key=lambda s: s.bbox().left)
+    shapes.erase(top_strap)
+
+
+@pytest.mark.parametrize("name", ["mirror_n_w5_l0p13_f2_r1x4", "mirror_p_w3p75_l0p13_f2_r2x2"])
+def test_one_ended_diode_strap_fails(tmp_path, name):
+    reasons = structure.check(variant(tmp_path, name, drop_right_strap), name)
+    assert len(reasons) == 1 and reasons[0].startswith("the Metal4 diode straps (1) sit -")
+
+
+def test_a_unit_off_its_nets_fails(tmp_path):
+    def cut_gate_stub(db, ly, top, idx):
+        drop_via2("gb", 1)(db, ly, top, idx)
+    reasons = structure.check(variant(tmp_path, PAIR, cut_gate_stub), PAIR)
+    assert len(reasons) == 1 and "belongs to no side" in reasons[0]
+
+
+def test_a_cell_without_a_declaration_fails(tmp_path):
+    def rename(db, ly, top, idx):
+        top.name = "pair_unknown"
+    path = variant(tmp_path, PAIR, rename)
+    reasons = structure.check(path, "pair_unknown")
+    assert reasons == ["no declared row pattern for pair_unknown (not a pair or mirror of the "
+                       "catalog)"]

@@ -63,6 +63,10 @@ class Mirror(Cell):
     def pattern(self) -> str:
         return mirror_pattern(self.ref_units, self.ratio)
 
+    def row_nets(self) -> dict:
+        """Each pattern letter's (source, drain, gate) nets."""
+        return {"R": ("s", "iin", "iin"), "O": ("s", "iout", "iin")}
+
     @property
     def common_centroid(self) -> bool:
         p = self.pattern
@@ -87,9 +91,8 @@ class Mirror(Cell):
     def draw(self, layout):
         cell = layout.create_cell(self.name())
         cv = Canvas(layout, cell, self.kit)
-        nets = {"R": ("s", "iin", "iin"), "O": ("s", "iout", "iin")}
-        row = draw_row(cv, self.kind, self.w, self.l, self.fingers, self.pattern, nets,
-                       ["iin", "s", "iout"], ["iin"], self.ring_width)
+        row = draw_row(cv, self.kind, self.w, self.l, self.fingers, self.pattern,
+                       self.row_nets(), ["iin", "s", "iout"], ["iin"], self.ring_width)
         cv.label("M1", *row["ring"]["net_at"], "b")
         place_origin(cell)
         return cell

@@ -50,6 +50,16 @@ class Pair(Cell):
         for name, value in (("w", w), ("l", l), ("ring_width", rw)):
             object.__setattr__(self, name, value)
 
+    @property
+    def pattern(self) -> str:
+        return pattern(self.units)
+
+    def row_nets(self) -> dict:
+        """Each pattern letter's (source, drain, gate) nets."""
+        if self.shared_source:
+            return {"A": ("s", "da", "ga"), "B": ("s", "db", "gb")}
+        return {"A": ("sa", "da", "ga"), "B": ("sb", "db", "gb")}
+
     def name(self) -> str:
         src = "sh" if self.shared_source else "sep"
         return (f"pair_{self.kind[0]}_w{tag(self.w)}_l{tag(self.l)}_f{self.fingers}"
@@ -72,14 +82,9 @@ class Pair(Cell):
     def draw(self, layout):
         cell = layout.create_cell(self.name())
         cv = Canvas(layout, cell, self.kit)
-        if self.shared_source:
-            nets = {"A": ("s", "da", "ga"), "B": ("s", "db", "gb")}
-            order = ["da", "s", "db"]
-        else:
-            nets = {"A": ("sa", "da", "ga"), "B": ("sb", "db", "gb")}
-            order = ["sa", "da", "db", "sb"]
-        row = draw_row(cv, self.kind, self.w, self.l, self.fingers, pattern(self.units), nets,
-                       order, ["ga", "gb"], self.ring_width)
+        order = ["da", "s", "db"] if self.shared_source else ["sa", "da", "db", "sb"]
+        row = draw_row(cv, self.kind, self.w, self.l, self.fingers, self.pattern,
+                       self.row_nets(), order, ["ga", "gb"], self.ring_width)
         cv.label("M1", *row["ring"]["net_at"], "b")
         place_origin(cell)
         return cell
