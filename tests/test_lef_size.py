@@ -54,6 +54,23 @@ def test_gds_larger_fails(tmp_path):
     assert reasons and "width" in reasons[0]
 
 
+def test_database_units_give_the_ratio(tmp_path):
+    lef = with_size(tmp_path, lambda w, h: f"SIZE {round(w * 1000)} BY {round(h * 1000)} ;")
+    reasons = lef_size.check(NAME, GDS, lef)
+    assert [r.split(" (")[0] for r in reasons] == [
+        "SIZE width is 1000 times the GDS box", "SIZE height is 1000 times the GDS box"]
+
+
+def test_empty_gds_cell_fails(tmp_path):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.create_cell(NAME)
+    out = tmp_path / "empty.gds"
+    ly.write(str(out))
+    reasons = lef_size.check(NAME, str(out), str(ROOT / "build" / "lef" / f"{NAME}.lef"))
+    assert len(reasons) == 2 and reasons[0].startswith("SIZE width ")
+
+
 def test_missing_inputs_fail(tmp_path):
     assert "no file" in lef_size.check(NAME, GDS, str(tmp_path / "none.lef"))[0]
     assert "no file" in lef_size.check(NAME, str(tmp_path / "none.gds"),

@@ -59,7 +59,12 @@ def check(name: str, gds: str, lef: str) -> list[str]:
     out = []
     for axis, s, b in (("width", size[0], box[0]), ("height", size[1], box[1])):
         if abs(s - b) >= TOLERANCE_NM:
-            out.append(f"SIZE {axis} {s / 1000:.3f} um against the GDS box {b / 1000:.3f} um")
+            lengths = f"{s / 1000:.3f} um against the GDS box {b / 1000:.3f} um"
+            if b > 0:
+                # the ratio shows a unit error (1000 for nm written as um) at any cell size
+                out.append(f"SIZE {axis} is {s / b:.6g} times the GDS box ({lengths})")
+            else:
+                out.append(f"SIZE {axis} {lengths}")
     return out
 
 
