@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DRIVER = ROOT / "benches" / "prims" / "pair_cap.py"
 CASES = ROOT / "tests" / "cases"
 LNA = "pair_p_w7p5_l0p13_f4_u4_sep"
-NMOS = "pair_n_w2_l0p13_f2_u2_sh"
+NMOS = "pair_n_w2_l0p13_f2_u4_sh"
 PAIRS = {"lna": ("d", "g", "s"), "n": ("d", "g")}
 
 BALANCED = dict(lna_da=47.0, lna_db=47.0, lna_ga=11.5, lna_gb=11.5, lna_sa=53.0, lna_sb=53.0,

@@ -8,11 +8,11 @@ from pathlib import Path
 DECK = Path(__file__).with_name("pair_cap.sp")
 PORTS = {
     "pair_p_w7p5_l0p13_f4_u4_sep": ("da", "db", "ga", "gb", "sa", "sb", "b"),
-    "pair_n_w2_l0p13_f2_u2_sh": ("da", "db", "ga", "gb", "s", "b"),
+    "pair_n_w2_l0p13_f2_u4_sh": ("da", "db", "ga", "gb", "s", "b"),
 }
 MEASURED = {
     "pair_p_w7p5_l0p13_f4_u4_sep": ("da", "db", "ga", "gb", "sa", "sb"),
-    "pair_n_w2_l0p13_f2_u2_sh": ("da", "db", "ga", "gb"),
+    "pair_n_w2_l0p13_f2_u4_sh": ("da", "db", "ga", "gb"),
 }
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|[tgkmunpfa])?", re.I)

@@ -21,13 +21,13 @@ Xlsb 0 0 0 0 0 lsb 0 pair_p_w7p5_l0p13_f4_u4_sep
 
 * shared-source nmos pair (da db ga gb s b), likewise
 Vnda nda 0 dc 0 ac 1
-Xnda nda 0 0 0 0 0 pair_n_w2_l0p13_f2_u2_sh
+Xnda nda 0 0 0 0 0 pair_n_w2_l0p13_f2_u4_sh
 Vndb ndb 0 dc 0 ac 1
-Xndb 0 ndb 0 0 0 0 pair_n_w2_l0p13_f2_u2_sh
+Xndb 0 ndb 0 0 0 0 pair_n_w2_l0p13_f2_u4_sh
 Vnga nga 0 dc 0 ac 1
-Xnga 0 0 nga 0 0 0 pair_n_w2_l0p13_f2_u2_sh
+Xnga 0 0 nga 0 0 0 pair_n_w2_l0p13_f2_u4_sh
 Vngb ngb 0 dc 0 ac 1
-Xngb 0 0 0 ngb 0 0 pair_n_w2_l0p13_f2_u2_sh
+Xngb 0 0 0 ngb 0 0 pair_n_w2_l0p13_f2_u4_sh
 
 .control
 set num_threads=1

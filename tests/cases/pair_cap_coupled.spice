@@ -29,7 +29,7 @@ Rfloat0 untied_substrate 0 1e15
 Rsubstrate untied_substrate 0 1m
 .ends pair_p_w7p5_l0p13_f4_u4_sep
 
-.subckt pair_n_w2_l0p13_f2_u2_sh da db ga gb s b
+.subckt pair_n_w2_l0p13_f2_u4_sh da db ga gb s b
 X0 da__label0xt0 ga__label3xt0 s__label1xt0 b sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.13u pre_layout=0
 X1 db__label2xt0 gb__label4xt0 s__label1xt0 b sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.13u pre_layout=0
 Rw0 da da__label0xt0 15.8454
@@ -43,4 +43,4 @@ Cw2 b db__label2xt0 3f
 Cw3 s__label1xt0 ga__label3xt0 2.5f
 Cw4 ga__label3xt0 gb__label4xt0 0.6f
 Cw5 s__label1xt0 gb__label4xt0 2.4f
-.ends pair_n_w2_l0p13_f2_u2_sh
+.ends pair_n_w2_l0p13_f2_u4_sh
