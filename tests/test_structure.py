@@ -39,8 +39,15 @@ def units_of(top):
     return sorted(top.each_inst(), key=lambda i: i.bbox().left)[1:-1]
 
 
-def test_catalog_has_pairs_and_mirrors():
-    assert PAIR in CELLS and MIRROR in CELLS and len(CELLS) == 4
+RES = "res_rppd_50k_w0p5_s8_p1"
+
+
+def test_catalog_cells_checked():
+    rows = [n for n in CELLS if structure.cell_kind(n) == "row"]
+    rings = [n for n in CELLS if structure.cell_kind(n) == "ring"]
+    assert PAIR in rows and MIRROR in rows and len(rows) == 4
+    assert RES in rings and "ring_ntap_mos_p_w2_l0p13_f2" in rings and len(rings) == 4
+    assert structure.cell_kind("mim_1p2p_u4_r2") is None
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -230,5 +237,51 @@ def test_a_cell_without_a_declaration_fails(tmp_path):
         top.name = "pair_unknown"
     path = variant(tmp_path, PAIR, rename)
     reasons = structure.check(path, "pair_unknown")
-    assert reasons == ["no declared row pattern for pair_unknown (not a pair or mirror of the "
-                       "catalog)"]
+    assert reasons == ["pair_unknown is no pair, mirror, resistor array or ring cell of the "
+                       "catalog"]
+    assert structure.check(path, "pair_unknown", kind="row") == [
+        "no declared row pattern for pair_unknown"]
+
+
+# RING CONTACTS
+
+def drop_ring_contacts(side, count=None):
+    """Deletes the top cell's contacts on one ring side: all of them, or the count nearest
+    the side's middle."""
+    def change(db, ly, top, idx):
+        activ = db.Region(top.shapes(idx("Activ"))).merged()
+        ring = [p for p in activ.each() if p.holes()][0]
+        outer = ring.bbox()
+        hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
+        box = {"bottom": db.Box(outer.left, outer.bottom, outer.right, hole.bottom),
+               "top": db.Box(outer.left, hole.top, outer.right, outer.top),
+               "left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
+               "right": db.Box(hole.right, hole.bottom, outer.right, hole.top)}[side]
+        shapes = top.shapes(idx("Cont"))
+        gone = [s for s in shapes.each() if box.contains(s.bbox().center())]
+        assert gone
+        if count is not None:
+            middle = box.center()
+            gone = sorted(gone, key=lambda s: s.bbox().center().distance(middle))[:count]
+        for s in gone:
+            shapes.erase(s)
+    return change
+
+
+@pytest.mark.parametrize("name", [PAIR, RES, "ring_ntap_mos_p_w2_l0p13_f2"])
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_a_ring_side_without_contacts_fails(tmp_path, name, side):
+    reasons = structure.check(variant(tmp_path, name, drop_ring_contacts(side)), name)
+    assert reasons == [f"the guard ring's {side} side carries no contact"]
+
+
+# The contacts stand at a 0.34 um pitch: two taken out leave 1.02 um between their
+# neighbours, one leaves 0.68 um.
+@pytest.mark.parametrize("count,fails", [(2, True), (1, False)])
+def test_a_gap_in_the_ring_contacts(tmp_path, count, fails):
+    reasons = structure.check(variant(tmp_path, RES, drop_ring_contacts("top", count)), RES)
+    if fails:
+        assert reasons == ["the guard ring's top side has 1.020 um without a contact (at most "
+                           "1 um)"]
+    else:
+        assert reasons == []

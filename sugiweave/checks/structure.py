@@ -1,9 +1,12 @@
-"""Structure check on the GDS of every pair and mirror: guard ring, dummies and matched
-placement, which extraction cannot see (its devices carry no position).
+"""Structure check on the GDS of every pair, mirror, resistor array and ring cell: guard
+ring, dummies and matched placement, which extraction cannot see (its devices carry no
+position).
 
 A cell passes when
 - a tap ring is there: an Activ polygon with no gate on it that has a hole, whose hull holds
-  every device's Activ, with a Metal1 strap that covers the whole ring and is closed too;
+  every device's Activ (every resistor body, for a resistor array), with a Metal1 strap that
+  covers the whole ring and is closed too, and contacts along each of its four sides;
+and a pair or mirror also when
 - each device row (device Activ islands that overlap in y) holds at least three islands, and
   the first and last in x are dummies: every contact on the island and on its gate poly lies
   in one Metal1 polygon, and that polygon is the ring's strap;
@@ -15,7 +18,7 @@ A cell passes when
 - Metal4 straps that join a drain bus to a gate bus sit symmetrically about the row.
 One line per cell: 'PASS NAME' or 'FAIL NAME: reason'. Any unreadable input fails.
 
-    python3 -m sugiweave.checks.structure build/gds          every pair and mirror of the catalog
+    python3 -m sugiweave.checks.structure build/gds          every such cell of the catalog
     python3 -m sugiweave.checks.structure --cell NAME FILE   one cell of one GDS
 """
 from __future__ import annotations
@@ -27,6 +30,7 @@ from collections import Counter
 from .. import kit as kits
 
 TOLERANCE_NM = 5        # one drawing grid step (Layout Rules 3.1)
+RING_GAP_NM = 1000      # longest stretch of a ring side without a contact
 ROLES = ("source", "drain", "gate")
 
 
@@ -196,9 +200,36 @@ def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
     return out
 
 
-def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None) -> list[str]:
+def ring_contacts(db, ring, cont) -> list[str]:
+    """Reasons the ring's sides lack contacts: none on a side, or a stretch over RING_GAP_NM
+    (from a side's end or between neighbours) without one."""
+    outer = ring.bbox()
+    hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
+    sides = (("bottom", db.Box(outer.left, outer.bottom, outer.right, hole.bottom), 0),
+             ("top", db.Box(outer.left, hole.top, outer.right, outer.top), 0),
+             ("left", db.Box(outer.left, hole.bottom, hole.left, hole.top), 1),
+             ("right", db.Box(hole.right, hole.bottom, outer.right, hole.top), 1))
+    out = []
+    for side, box, axis in sides:
+        at = sorted(c.bbox().center().x if axis == 0 else c.bbox().center().y
+                    for c in (cont & db.Region(box)).each())
+        if not at:
+            out.append(f"the guard ring's {side} side carries no contact")
+            continue
+        lo, hi = (box.left, box.right) if axis == 0 else (box.bottom, box.top)
+        gap = max([at[0] - lo, hi - at[-1]] + [b - a for a, b in zip(at, at[1:])])
+        if gap > RING_GAP_NM:
+            out.append(f"the guard ring's {side} side has {gap / 1000:.3f} um without a "
+                       f"contact (at most {RING_GAP_NM / 1000:g} um)")
+    return out
+
+
+def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None,
+          kind: str | None = None) -> list[str]:
     """Reasons the cell fails; empty when it passes. Never raises for a bad input.
-    declared: (pattern, row nets); taken from the catalog cell of that name when not given."""
+    kind: "row" (a pair or mirror) or "ring" (a resistor array or ring cell); declared:
+    (pattern, row nets) of a row. Both are taken from the catalog cell of that name when not
+    given."""
     try:
         import klayout.db as db
     except ImportError as err:
@@ -214,6 +245,10 @@ def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None) -> 
     cell = layout.cell(name)
     if cell is None:
         return [f"no cell {name} in {path}"]
+    if kind is None:
+        kind = cell_kind(name)
+    if kind not in ("row", "ring"):
+        return [f"{name} is no pair, mirror, resistor array or ring cell of the catalog"]
 
     def r(short):
         return _region(db, layout, cell, kit, short)
@@ -221,15 +256,18 @@ def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None) -> 
     activ, poly, cont, m1 = r("Activ"), r("GatPoly"), r("Cont"), r("M1")
     devices = activ.interacting(poly)
     taps = activ.not_interacting(poly)
-    if devices.is_empty():
+    if kind == "row" and devices.is_empty():
         return ["no device (no Activ under GatPoly)"]
+    inside = devices + poly
+    if inside.is_empty():
+        return ["no device and no resistor body (no GatPoly)"]
     reasons = []
 
     ring = None
     closed = [p for p in taps.each() if p.holes() > 0]
     for p in closed:
         hull = db.Region(db.Polygon(list(p.each_point_hull())))
-        if (devices - hull).is_empty() and not devices.interacting(db.Region(p)).count():
+        if (inside - hull).is_empty() and not devices.interacting(db.Region(p)).count():
             ring = db.Region(p)
             break
     if ring is None:
@@ -248,6 +286,9 @@ def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None) -> 
     strap_region = db.Region()
     for p in strap_closed:
         strap_region.insert(p)
+    reasons += ring_contacts(db, next(ring.each()), cont)
+    if kind == "ring":
+        return reasons
 
     # device rows: islands grouped by overlap in y, each row sorted by x
     islands = sorted((p for p in devices.each()), key=lambda p: p.bbox().left)
@@ -289,27 +330,40 @@ def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None) -> 
     if declared is None:
         declared = declaration(name)
     if declared is None:
-        reasons.append(f"no declared row pattern for {name} (not a pair or mirror of the "
-                       f"catalog)")
+        reasons.append(f"no declared row pattern for {name}")
     else:
         reasons += placement(db, layout, cell, kit, declared, devices, poly)
     return reasons
 
 
+def cell_kind(name: str) -> str | None:
+    """"row" for the catalog's pairs and mirrors, "ring" for its resistor arrays and ring
+    cells, None otherwise."""
+    from .. import catalog
+    from ..cells.guard_ring import GuardRing
+    from ..cells.mirror import Mirror
+    from ..cells.pair import Pair
+    from ..cells.res_array import ResArray
+    c = catalog.cells().get(name)
+    if isinstance(c, (Pair, Mirror)):
+        return "row"
+    if isinstance(c, (ResArray, GuardRing)):
+        return "ring"
+    return None
+
+
 def declaration(name: str):
     """(pattern, row nets) of the catalog's pair or mirror of that name, or None."""
     from .. import catalog
-    from ..cells.mirror import Mirror
-    from ..cells.pair import Pair
     c = catalog.cells().get(name)
-    if isinstance(c, (Pair, Mirror)):
+    if cell_kind(name) == "row":
         return c.pattern, c.row_nets()
     return None
 
 
 def catalog_cells() -> list[str]:
     from .. import catalog
-    return [n for n in catalog.cells() if declaration(n) is not None]
+    return [n for n in catalog.cells() if cell_kind(n) is not None]
 
 
 def main(argv: list[str]) -> int:
