@@ -32,13 +32,15 @@ pending list, and is not a sign-off.
     sugiweave/cell.py         Cell base: name(), ports(), spice(), draw(), lef()
     sugiweave/cells/          one cell per file: mos, guard_ring, pair, mirror, res_array,
                               mim_array; row.py and route.py are shared drawing helpers
-    sugiweave/checks/         own layout checks: structure (ring, dummies), lef_size
+    sugiweave/checks/         own layout checks: structure (ring and its contacts, dummies,
+                              unit order, centroids, cuts per strip), lef_size
     sugiweave/analysis/       the LNA's hand analysis: sympy derivation, device data from
                               ngspice, sizing, fault predictions, the single-device check
     design/lna.toml           the LNA's design point (generated)
     sugiweave/catalog.py      the characterisation cells that signoff/prims.toml lists
     sugiweave/draw.py         the `klayout -zz -r` entry that writes one cell's GDS and LEF
-    benches/prims/            ngspice decks that print the specification's figures
+    benches/prims/            ngspice decks that print the specification's figures;
+                              pair_cap.py runs pair_cap.sp on the extracted R and C network
     tests/                    unit tests (pytest); tests/faults/ the planted faults' patches
     signoff/                  sign-off configurations, the locked limits, the pending list
     reports/prims.md          areas, wiring capacitance, measured figures, sign-off time
@@ -53,4 +55,4 @@ prims sign-off that still fails; signoff runs and prints it, and the run is OPEN
 while any such row stands. Keys under other names (`prims_cells:`, `prims_faults:`,
 `lna_steps:` ...) are parts not built yet. A row is dropped when its part is met; CI prints
 the list at the end of every run. The prims sign-off holds no row: SIGNOFF PASS (commit
-b99efd0, reports/prims.md).
+776fc22, reports/prims.md).

@@ -37,3 +37,10 @@ The cases of the second review are entered in doc/design_review.rst with their r
 Case 1 (resistor row blind to wiring resistance): fixed; the resistor arrays take "rc" (held
 by tests/test_res_mim.py::test_res_cells_take_rc_parasitics) and the 25 ohm rsil array shows
 +0.35 ohm of wiring in its extracted netlist (reports/prims.md).
+
+## Third review (issue 9)
+
+Findings V1, V4 and D1-D4 of the review of the signed-off primitives, with its side
+findings, are entered in doc/design_review.rst as a table with the fault or test that covers
+each and the prims run on commit 776fc22 (SIGNOFF PASS, 13 of 13 faults caught).
+

@@ -1,18 +1,17 @@
 # Primitives: characterisation report
 
-Figures from `signoff run signoff/prims.toml` and `signoff sim signoff/prims.toml BENCH
---corner C` on commit b99efd0, signoff 1.6c, 2026-12-23 (extracted netlists, parasitics "rc").
-The pair's figures were first made on commit da477f1 and the mirror's on dc6d771; their
-layouts are the same at b99efd0 (LEF views unchanged) and the runs there gave the same values.
+Figures from `signoff run signoff/prims.toml` on commit 776fc22, signoff 1.6c, 2026-12-23
+(extracted netlists, parasitics "rc"), unless a section names another run. The resistor and
+MIM layouts are the same as on b99efd0, and their figures did not move.
 
 ## Cells
 
 | cell | what | area_um2 | wiring_fF |
 |---|---|---|---|
-| pair_p_w7p5_l0p13_f4_u4_sep | LNA input pair M1/M2: pmos, 4 units x 4 fingers x 7.5 um a side (120 um), L 0.13 um, separate sources, ABBAABBA, ntap ring | 271.70 | 121.6 |
-| pair_n_w2_l0p13_f2_u2_sh | small nmos pair: 2 units x 2 fingers x 2 um a side (8 um), shared source, ABBA, ptap ring | 50.98 | 12.2 |
-| mirror_p_w3p75_l0p13_f2_r2x2 | pmos bias mirror (M1/M2 gates): 7.5 um units, reference 2 units, 1:2, pattern OROORO, ntap ring | 95.05 | 26.5 |
-| mirror_n_w5_l0p13_f2_r1x4 | nmos bias mirror (M3/M4 gates): 10 um units, reference 1 unit, 1:4, pattern OOROO, ptap ring | 90.03 | 26.9 |
+| pair_p_w7p5_l0p13_f4_u4_sep | LNA input pair M1/M2: pmos, 4 units x 4 fingers x 7.5 um a side (120 um), L 0.13 um, separate sources, ABBABAAB, ntap ring | 274.24 | 120.6 |
+| pair_n_w2_l0p13_f2_u4_sh | small nmos pair: 4 units x 2 fingers x 2 um a side (16 um), shared source, ABBABAAB, ptap ring | 80.64 | 22.0 |
+| mirror_p_w3p75_l0p13_f2_r2x2 | pmos bias mirror (M1/M2 gates): 7.5 um units, reference 2 units, 1:2, pattern OROORO, ntap ring | 95.05 | 26.6 |
+| mirror_n_w5_l0p13_f2_r1x4 | nmos bias mirror (M3/M4 gates): 10 um units, reference 1 unit, 1:4, pattern OOROO, ptap ring | 90.03 | 27.0 |
 | res_rppd_50k_w0p5_s8_p1 | 50 kohm rppd: 8 units of 0.5 x 11.89 um in series, dummies, ptap ring | 178.11 | 20.0 |
 | res_rppd_200_w2_s1_p4 | 200 ohm rppd load: 4 units of 2 x 5.90 um in parallel | 187.55 | 15.4 |
 | res_rsil_25_w2_s1_p2 | 25 ohm rsil: 2 units of 2 x 13.06 um in parallel | 212.15 | 20.3 |
@@ -21,9 +20,36 @@ layouts are the same at b99efd0 (LEF views unchanged) and the runs there gave th
 | ring_ntap_mos_p_w2_l0p13_f2 | ntap ring around one pmos (2 um, 2 fingers), body = ring | 18.41 | 1.6 |
 
 drc, lvs, pex ("rc" on every cell, the resistor and MIM arrays included), lef and rebuilt:
-PASS on all ten cells; faults: 6 of 6 caught; SIGNOFF PASS (run on commit b99efd0).
-The own checks (`make check`): structure PASS on the two pairs and two mirrors, LEF SIZE
-against the GDS box PASS on all ten cells.
+PASS on all ten cells; spec: 6 of 6 rows met; faults: 13 of 13 caught; SIGNOFF PASS.
+The own checks (`make check`): structure PASS on the two pairs, the two mirrors, the three
+resistor arrays and the ring cell, LEF SIZE against the GDS box PASS on all ten cells.
+
+The LNA pair grew from 271.70 to 274.24 um2 (+0.9 %) when side B's gate straps moved below
+the row. Its gate buses now run over the ring and no longer stick out past the NWell.
+
+## Placement: what the rows see and what the structure check adds
+
+The mismatch and mirror rows simulate the extracted netlist. That netlist carries each
+device's W, L, AD, AS, PD and PS and the wiring as resistors and capacitors, so the rows see
+the IR drop along strips and buses and any difference in drawn device size. It carries no
+device position. A threshold or oxide gradient, well proximity, stress from the trench
+isolation and the row order never reach the simulation. On 6b92869 the LNA pair drawn
+AAAABBBB read 0.00045 % where its common-centroid order read 0.106 % (design review V1),
+and a gradient of 0.073 mV/um would cost the 0.5 % limit on that AAAABBBB layout (gm/Id
+6.5 /V, centroids 10.6 um apart). The present ABBABAAB reads 0.00045 % as well, for the
+same reason: each unit of A mirrors a unit of B about the row's centre, so the two sides'
+wiring is alike. The row tells whether the wiring is alike, not whether the placement is
+matched. Random mismatch is not simulated by these rows either.
+
+The structure check (`make check-structure`) reads the placement from the GDS. It traces
+each unit's gate and diffusion nets from Activ up to Metal4, names them by the labels and
+tells the sides apart by those nets. It then fails a row whose unit order differs from the
+order the cell declares, whose two sides' gate centroids differ by more than one 5 nm grid
+step in x or in y, whose strips carry a different count of Cont, Via1 or Via2 on one side
+than on the other (per unit, so a 1:N mirror compares too), or whose Metal4 diode straps
+are not centred on the row. Every ring of the catalog must also carry contacts along each
+side, with no stretch over 1 um without one. The faults that plant each of these are in
+signoff/prims.toml.
 
 ## Matched-pair mismatch (row pair_mismatch_pct, limit 0.5 %)
 
@@ -31,18 +57,17 @@ Both halves at equal terminal voltages; the gate voltage is searched for the bia
 
 | corner | LNA pair: Id a / b (mA) | VSG (V) | mismatch (%) | nmos pair: Id a / b (uA) | mismatch (%) | row figure (%) |
 |---|---|---|---|---|---|---|
-| tt | 3.4018 / 3.3982 | 0.694 | 0.106 | 199.94 / 200.06 | 0.055 | 0.106 |
-| ss_hot | 3.4016 / 3.3984 | 0.759 | 0.096 | 199.95 / 200.05 | 0.053 | 0.096 |
-| ff_cold | 3.4020 / 3.3980 | 0.636 | 0.118 | 199.94 / 200.06 | 0.058 | 0.118 |
+| tt | 3.39998 / 3.40000 | 0.694 | 0.00045 | 200.001 / 200.001 | 1.1e-6 | 0.00045 |
+| ss_hot | 3.39999 / 3.40000 | 0.759 | 0.00041 | 199.999 / 199.999 | 1.1e-6 | 0.00041 |
+| ff_cold | 3.40000 / 3.40002 | 0.636 | 0.00050 | 200.001 / 200.001 | 1.2e-6 | 0.00050 |
 
-The schematic netlist gives 0 % at tt (`--schematic` run), so the figure is the layout's.
-
-Hand estimate of the order, for the LNA pair: each side's Metal3 source bus is 1.525 um wide
-with a unit pitch of 2.64 um, r = 0.103 ohm/sq x 2.64 / 1.525 = 0.18 ohm a pitch. With the
-label at the bus centre, the B units (inner, 1.5 and 2.5 pitches out) sit one r x I_unit
-further down their bus than the A units (0.5 and 3.5 out) on average: 0.18 ohm x 0.85 mA =
-0.15 mV of VSG; at gm of about 25 mS (an assumed value, not simulated here) that is 3.8 uA,
-0.11 %, against the 3.6 uA (0.106 %) simulated at tt. The sense agrees too: A draws more.
+On b99efd0 (ABBAABBA) the row read 0.106 % at tt, 0.118 % at ff_cold. The B units stood
+1.5 and 2.5 pitches from the bus labels and the A units 0.5 and 3.5, so the sides drew
+current through different lengths of their Metal3 source buses. A hand estimate gave 0.11 %
+for that layout (0.18 ohm a pitch of bus, 0.85 mA a unit, gm of about 25 mS assumed).
+ABBABAAB places unit k of A where unit 7 - k of B mirrors it about the row's centre, and the
+buses and their labels are mirror images too, so both sides see the same drops and the hand
+estimate gives zero. The residue of 0.0005 % is 17 nA on 3.4 mA.
 
 ## Mirror ratio error (row mirror_error_pct, limit 1 %)
 
@@ -54,7 +79,8 @@ Output drain held at the input's drain voltage by an ideal E-source (bench only)
 | ss_hot | 850.10 | 0.012 | 531.81 | 0.036 | 0.036 |
 | ff_cold | 850.12 | 0.014 | 531.79 | 0.040 | 0.040 |
 
-The schematic netlist gives under 2e-5 % at tt (`--schematic` run).
+The schematic netlist gave under 2e-5 % at tt (`--schematic` run on b99efd0). The gate bus
+now runs over the ring's top side and the figures did not move from b99efd0's.
 
 Hand estimate for the nmos mirror: the shared Metal3 source bus is 1.333 um wide, unit pitch
 1.62 um, r = 0.103 x 1.62 / 1.333 = 0.125 ohm a pitch. The reference sits at the label (the
@@ -62,6 +88,39 @@ centre); the output units 1 and 2 pitches out see 0.125 x 266 uA = 33 uV and 33 
 of source drop, 42 uV on average, which lowers their current by gm/Id x 42 uV: 0.04 % at an
 assumed gm/Id of 10 /V (not simulated here), against 0.038 % simulated, with the output low
 in both.
+
+## Pair capacitance balance (row pair_cap_balance_pct, limit 1 %)
+
+A project row of its own, not in the locked specification. `benches/prims/pair_cap.py` takes
+the extracted netlist, drops the MOS devices (their capacitances are equal on both sides by
+construction and would dilute the figure) and runs `pair_cap.sp` on the R and C network:
+C = |Im(I)| / (2 pi f V) at 1 MHz with 1 V on the port and every other port at 0 V. The
+network is the same at every corner, so the three corner runs give one value.
+
+| port | LNA pair A (fF) | LNA pair B (fF) | imbalance (%) | nmos pair A (fF) | nmos pair B (fF) | imbalance (%) |
+|---|---|---|---|---|---|---|
+| d | 47.139 | 47.139 | 0.000 | 7.549 | 7.549 | 0.000 |
+| g | 8.751 | 8.745 | 0.065 | 3.763 | 3.758 | 0.115 |
+| s | 55.201 | 55.201 | 0.000 | (shared) | | |
+
+Row figure: 0.115 %, the nmos pair's gates. The same bench on commit 6b92869's layout read
+3.28 % (LNA pair sa/sb, 54.57 against 52.81 fF), 1.80 % (ga/gb) and 4.83 % for the two-unit
+nmos pair's gates. Two changes took it there. The gate buses now run over the ring's top
+(ga) and bottom (gb) sides, with side B's gate straps below the row, where gb used to lie
+above ga and past the NWell. The LNA pair's order went from ABBAABBA to ABBABAAB, so each
+side holds one row end: in ABBAABBA both end units are A and their outer source strips face
+the dummies, which put 1.9 fF more on sa than on sb. The fault pair_ends_on_one_side (ABBA
+order back at four units a side) reads 3.91 %.
+
+A pair of two units a side has no such order. The bench on commit 776fc22 with the nmos
+catalog pair set back to two units (a scratch copy) read ga 1.991 against gb 1.876 fF,
+5.93 %, so the catalog now holds that pair at four units and two-unit pairs stay
+uncharacterised.
+
+Check of the bench: tests/test_pair_cap_bench.py runs it on stand-in netlists of known
+capacitance and compares every measured port of both extracted pairs with the plain sum of
+the extracted capacitors on that net, within 0.5 %; the largest difference was 0.01 % (sa of
+the LNA pair: 54.5729 fF simulated against 54.573 fF summed, on 6b92869's layout).
 
 ## Resistor arrays (row res_error_pct, limit 2 %, tt)
 
@@ -106,13 +165,16 @@ of the cell is capacitor); 1088 um2/pF for the matched pair with its straps.
 
 ## Sign-off time
 
-`taskset -c 0,1 signoff run signoff/prims.toml` (views already built), ten cells and six
-faults: 96 s wall on commit b99efd0, 2026-12-23 (faults 83 s, drc 12 s, spec 9 s; the checks
-overlap). Budget for the prims sign-off: 7 minutes (architecture section 10). Earlier: 9.6 s
-on da477f1 (three cells, no faults), 56 s on dc6d771 (five cells, six faults).
+`taskset -c 0,1 signoff run signoff/prims.toml` (views already built), ten cells and 13
+faults: 171 s wall on commit 776fc22, 2026-12-23 (faults 159 s, drc 11 s, spec 9 s; the
+checks overlap). A 30 s scratch simulation ran on other cores during it. Budget for the
+prims sign-off: 7 minutes (architecture section 10). Earlier: 96 s on b99efd0 (six faults),
+56 s on dc6d771 (five cells, six faults), 9.6 s on da477f1 (three cells, no faults).
 
 ## Not measured
 
 - ring_ntap_mos_p_w2_l0p13_f2 has no bench; signoff notes it as a cell no bench measured.
   Its checks are drc, lvs, pex and lef.
 - The resistor and MIM rows are measured at tt only, as the specification states.
+- Random mismatch: no row here takes samples, so none of the figures above holds it.
+- Pairs of two units a side: not characterised (see the balance section).
