@@ -194,10 +194,11 @@ def drop_via2(bus, index):
 ])
 def test_one_via2_fewer_fails(tmp_path, bus, index, role, side):
     reasons = structure.check(variant(tmp_path, PAIR, drop_via2(bus, index)), PAIR)
-    assert len(reasons) == 1 and reasons[0].startswith(f"{role} strips carry unequal cuts")
-    other = "B" if side == "A" else "A"
-    assert f"{side} 22/17/3 x1, 22/17/4 x" in reasons[0]
-    assert f"against {other} 22/17/4 x" in reasons[0] or f"{other} 22/17/4 x" in reasons[0]
+    full, short = (8, 7) if role == "drain" else (12, 11)     # strips a side of that role
+    profile = {side: f"{side} 22/17/3 x1, 22/17/4 x{short}",
+               "B" if side == "A" else "A": f"{'B' if side == 'A' else 'A'} 22/17/4 x{full}"}
+    assert reasons == [f"{role} strips carry unequal cuts (Cont/Via1/Via2 per strip): "
+                       f"{profile['A']} against {profile['B']}"]
 
 
 def test_cut_profile_compares_per_unit():
