@@ -94,7 +94,11 @@ class Length:
 
     def spice(self) -> str:
         """SPICE text in micrometres, exact to the nm: 130 -> '0.13u'."""
-        return f"{self.nm / 1000:.4g}u" if self.nm % 1000 else f"{self.nm // 1000}u"
+        sign = "-" if self.nm < 0 else ""
+        whole, frac = divmod(abs(self.nm), 1000)
+        if frac == 0:
+            return f"{sign}{whole}u"
+        return f"{sign}{whole}." + f"{frac:03d}".rstrip("0") + "u"
 
     def pcell(self) -> str:
         """The string form that SG13_dev PCells take ('2u')."""

@@ -39,6 +39,14 @@ def test_spice_text_is_exact():
     assert Length(30000).spice() == "30u"
 
 
+@pytest.mark.parametrize("nm,text", [(13065, "13.065u"), (123455, "123.455u"), (1, "0.001u"),
+                                     (100005, "100.005u"), (1010, "1.01u"), (-7505, "-7.505u"),
+                                     (0, "0u")])
+def test_spice_text_keeps_every_nanometre(nm, text):
+    assert Length(nm).spice() == text
+    assert Length.parse(text, "l").nm == nm
+
+
 @pytest.mark.parametrize("cls,text,si", [(Resistance, "50k", 50e3), (Resistance, "50kohm", 50e3),
                                          (Resistance, "1meg", 1e6), (Capacitance, "1.2pF", 1.2e-12),
                                          (Capacitance, "300f", 300e-15), (Current, "3.4mA", 3.4e-3),
