@@ -26,6 +26,11 @@ def cells() -> dict:
         # the nmos bias mirror for the M3/M4 gates: 10 um units at M3's current density
         # (3.2 mA / 240 um), reference 1 unit (133 uA), 1:4
         Mirror(kind="nmos", w="5u", l="0.13u", fingers=2, ref_units=1, ratio=4),
+        # long-channel bias mirrors that carry the reference to the replicas, for a ratio
+        # spread under 1 % sigma where the 0.13 um mirrors spread 2 to 5 % (nmos 1:4 sinking
+        # the pmos replica's 425 uA, pmos 1:4 feeding the nmos replica's 133 uA)
+        Mirror(kind="nmos", w="5u", l="2u", fingers=2, ref_units=1, ratio=4),
+        Mirror(kind="pmos", w="5u", l="1u", fingers=2, ref_units=1, ratio=4),
         # the gate-bias resistor size of architecture section 1: 50 kohm rppd
         ResArray(kind="rppd", value="50k", w="0.5u", series=8, parallel=1),
         # a load R5/R6: 200 ohm rppd, four 2 um units in parallel (8 um for the load current)

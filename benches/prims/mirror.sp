@@ -1,44 +1,93 @@
 * mirror: ratio error of each current mirror, output held at the input's drain voltage
-* Row mirror_error_pct = ratio_error_pct = |Iout/Iin - N| / N, the worse of the two, in %.
+* Row mirror_error_pct = ratio_error_pct = |Iout/Iin - N| / N, the worst of the four, in %.
+* ratio_dev_*_pct = 100 (Iout/Iin/N - 1) keep their sign for the mismatch rows' sigma.
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}
 
-* pmos bias mirror (M1/M2 gate bias), 1:2, reference 425 uA out of iin; source and body at vdd
+* PMOS BIAS MIRROR FOR THE M1/M2 GATES
+* 1:2, reference 425 uA out of iin; source and body at vdd
 Irp ipin 0 425u
 Ep ep 0 ipin 0 1
 Vmp ipout ep 0
 X1 ipin ipout vdd vdd mirror_p_w3p75_l0p13_f2_r2x2
 
-* nmos bias mirror (M3/M4 gate bias), 1:4, reference 133 uA into iin; source and body at 0
+* NMOS BIAS MIRROR FOR THE M3/M4 GATES
+* 1:4, reference 133 uA into iin; source and body at 0
 Irn vdd inin 133u
 En en 0 inin 0 1
 Vmn en inout 0
 X2 inin inout 0 0 mirror_n_w5_l0p13_f2_r1x4
 
+* LONG-CHANNEL NMOS MIRROR
+* 1:4, 106.25 uA in, 425 uA out: the current the pmos replica draws
+Irln vdd lnin 106.25u
+Eln eln 0 lnin 0 1
+Vmln eln lnout 0
+X3 lnin lnout 0 0 mirror_n_w5_l2_f2_r1x4
+
+* LONG-CHANNEL PMOS MIRROR
+* 1:4, 33.25 uA out of iin, 133 uA out: the current the nmos replica takes
+Irlp lpin 0 33.25u
+Elp elp 0 lpin 0 1
+Vmlp lpout elp 0
+X4 lpin lpout vdd vdd mirror_p_w5_l1_f2_r1x4
+
 .control
 set num_threads=1
 op
-* output currents: out of the pmos output into Ep; from En into the nmos output
+
+* output currents, each counted positive in its own direction
 let iop = i(vmp)
 let ion = i(vmn)
-let ep_pct = 100 * abs(iop / 425u - 2) / 2
-let en_pct = 100 * abs(ion / 133u - 4) / 4
+let ioln = i(vmln)
+let iolp = i(vmlp)
+let dp = 100 * (iop / 425u / 2 - 1)
+let dn = 100 * (ion / 133u / 4 - 1)
+let dln = 100 * (ioln / 106.25u / 4 - 1)
+let dlp = 100 * (iolp / 33.25u / 4 - 1)
+let ep_pct = abs(dp)
+let en_pct = abs(dn)
+let eln_pct = abs(dln)
+let elp_pct = abs(dlp)
+
 let iop_ua = iop * 1e6
 let ion_ua = ion * 1e6
+let ioln_ua = ioln * 1e6
+let iolp_ua = iolp * 1e6
 let vinp = v(ipin)
 let vinn = v(inin)
+let vinln = v(lnin)
+let vinlp = v(lpin)
 echo iout_p_ua = $&iop_ua
 echo vin_p_v = $&vinp
 echo ratio_error_p_pct = $&ep_pct
+echo ratio_dev_p_pct = $&dp
 echo iout_n_ua = $&ion_ua
 echo vin_n_v = $&vinn
 echo ratio_error_n_pct = $&en_pct
-* a mirror whose output runs the wrong way (iout at or under 0) gets no figure
-let sane = (iop gt 0) * (ion gt 0)
+echo ratio_dev_n_pct = $&dn
+echo iout_ln_ua = $&ioln_ua
+echo vin_ln_v = $&vinln
+echo ratio_error_ln_pct = $&eln_pct
+echo ratio_dev_ln_pct = $&dln
+echo iout_lp_ua = $&iolp_ua
+echo vin_lp_v = $&vinlp
+echo ratio_error_lp_pct = $&elp_pct
+echo ratio_dev_lp_pct = $&dlp
+
+* WORST OF THE FOUR
+* A mirror whose output runs the wrong way (iout at or under 0) gets no figure.
+let sane = (iop gt 0) * (ion gt 0) * (ioln gt 0) * (iolp gt 0)
 let worst = en_pct
-if ep_pct > en_pct
+if ep_pct > worst
   let worst = ep_pct
+end
+if eln_pct > worst
+  let worst = eln_pct
+end
+if elp_pct > worst
+  let worst = elp_pct
 end
 if sane > 0.5
   echo ratio_error_pct = $&worst
