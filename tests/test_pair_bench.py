@@ -46,6 +46,9 @@ def test_worse_pair_is_the_row_figure(tmp_path, p, n):
     assert f["mismatch_lna_pct"] == pytest.approx(pct(*p), rel=1e-3)
     assert f["mismatch_n_pct"] == pytest.approx(pct(*n), rel=1e-3)
     assert f["id_mismatch_pct"] == pytest.approx(max(pct(*p), pct(*n)), rel=1e-3)
+    # the signed figures that the mismatch samples' sigma is taken of: A - B
+    assert f["id_dev_lna_pct"] == pytest.approx(pct(*p) * (1 if p[0] > p[1] else -1), rel=1e-3)
+    assert f["id_dev_n_pct"] == pytest.approx(pct(*n) * (1 if n[0] > n[1] else -1), rel=1e-3)
 
 
 def test_search_lands_on_the_bias(tmp_path):

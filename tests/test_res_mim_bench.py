@@ -52,3 +52,5 @@ def test_mim_worst_of_three(tmp_path, e):
     assert f["value_error_pct"] == pytest.approx(100 * max(map(abs, e)), rel=1e-4)
     ca, cb = 1 + e[1], 1 + e[2]
     assert f["match_ab_pct"] == pytest.approx(100 * abs(ca - cb) / ((ca + cb) / 2), rel=1e-4)
+    # one pair's A and B with its sign, from the bench's second run
+    assert f["match_dev_ab_pct"] == pytest.approx(100 * (ca - cb) / ((ca + cb) / 2), rel=1e-4)

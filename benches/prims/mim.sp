@@ -12,6 +12,10 @@ V2 t2 0 dc 0 ac 1
 X2 t2 0 0 0 mim_600f_u2x2
 V3 t3 0 dc 0 ac 1
 X3 0 0 t3 0 mim_600f_u2x2
+* one matched pair whose A and B are both measured, in two runs, for the mismatch rows
+V4a t4a 0 dc 0 ac 1
+V4b t4b 0 dc 0 ac 0
+X4 t4a 0 t4b 0 mim_600f_u2x2
 
 .control
 set num_threads=1
@@ -19,6 +23,8 @@ ac lin 1 10meg 10meg
 let c1 = abs(imag(i(v1))) / (2 * pi * 10e6)
 let c2 = abs(imag(i(v2))) / (2 * pi * 10e6)
 let c3 = abs(imag(i(v3))) / (2 * pi * 10e6)
+let c4a = abs(imag(i(v4a))) / (2 * pi * 10e6)
+set c4a = $&c4a
 * the cells' stated values (a .param does not reach .control)
 let c1_stated = 1.2001862e-12
 let c2_stated = 6.000931e-13
@@ -44,5 +50,13 @@ if e3 > worst
   let worst = e3
 end
 echo value_error_pct = $&worst
+
+* B of the same pair, then A - B with its sign
+alter @v4a[acmag] = 0
+alter @v4b[acmag] = 1
+ac lin 1 10meg 10meg
+let c4b = abs(imag(i(v4b))) / (2 * pi * 10e6)
+let dev = 100 * ($c4a - c4b) / (($c4a + c4b) / 2)
+echo match_dev_ab_pct = $&dev
 .endc
 .end

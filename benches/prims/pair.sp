@@ -1,5 +1,6 @@
 * pair: systematic current mismatch of each matched pair, both halves at equal terminal voltages
 * Row pair_mismatch_pct = id_mismatch_pct, the worse of the two pairs, in %.
+* id_dev_*_pct = 100 (Id_a - Id_b) / mean keep their sign for the mismatch samples' sigma.
 * The gate voltage of each pair is searched (secant steps, a fixed count) so that the mean
 * current a side is the LNA's bias; both halves always share that one gate voltage.
 .param vdd=1.2
@@ -68,6 +69,8 @@ echo id_a_lna_ma = $&ipa_ma
 echo id_b_lna_ma = $&ipb_ma
 echo vsg_lna_v = $&vsg
 echo mismatch_lna_pct = $&mp
+let dp = 100 * (ipa - ipb) / ((ipa + ipb) / 2 + 1e-30)
+echo id_dev_lna_pct = $&dp
 set mp = $&mp
 * nmos: the same search towards 0.2 mA a side
 set x0 = 0.45
@@ -104,6 +107,8 @@ echo id_a_n_ua = $&ina_ua
 echo id_b_n_ua = $&inb_ua
 echo vgs_n_v = $x1
 echo mismatch_n_pct = $&mn
+let dn = 100 * (ina - inb) / ((ina + inb) / 2 + 1e-30)
+echo id_dev_n_pct = $&dn
 * the row takes the worse pair
 let worst = mn
 if $mp > mn
