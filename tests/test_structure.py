@@ -45,7 +45,7 @@ RES = "res_rppd_50k_w0p5_s8_p1"
 def test_catalog_cells_checked():
     rows = [n for n in CELLS if structure.cell_kind(n) == "row"]
     rings = [n for n in CELLS if structure.cell_kind(n) == "ring"]
-    assert PAIR in rows and MIRROR in rows and len(rows) == 4
+    assert PAIR in rows and MIRROR in rows and "mirror_n_w5_l2_f2_r1x4" in rows and len(rows) == 6
     assert RES in rings and "ring_ntap_mos_p_w2_l0p13_f2" in rings and len(rings) == 4
     assert structure.cell_kind("mim_1p2p_u4_r2") is None
 
