@@ -1,119 +1,330 @@
-Design review: cases held for the plan
-======================================
+Design review
+=============
 
-Cases of the second review (issue 7) that held for the plan, each in short, with its state.
-The first review's findings and the runs that answer them are in docs/review.md.
+Every finding so far, from the reviews and from our own work, is listed here with its
+severity for the circuit, its fix and what covers it. A "prims run" is ``signoff run
+signoff/prims.toml`` on commit 776fc22 (SIGNOFF PASS, 13 of 13 faults caught, every fault
+named below among them), and the "b99efd0 run" is the same command on commit b99efd0
+(SIGNOFF PASS, six faults). Hand-analysis figures come from ``make design-point``
+(reports/lna-analysis.md), and the tests and own checks named here pass on commit 37408a1
+(``make unit`` with 313 passed, ``make check``).
 
-Case 1: the resistor-array row cannot see wiring resistance from a "c" netlist
--------------------------------------------------------------------------------
-
-Row ``res_error_pct`` compares the extracted array's resistance with the value the cell
-states. Extracted with parasitics "c" (the plan's fallback for cells with no MOS, where
-Magic's resistance extraction can fail), the netlist joins the resistor bodies with ideal
-wires, so straps and vias between units and pins never reach the bench. For a low-value
-parallel array the straps are a large share: 1 ohm of wiring on a 25 ohm rsil array is a
-4 % error that such a run would report as almost none.
-
-Rule for the resistor array: ``res_error_pct`` is taken only from an "rc" netlist; where
-Magic's resistance extraction fails on the array, its characterisation cell holds a small
-MOS so that "rc" runs, and until it does the row stays on signoff/pending.
-
-State: fixed. Magic's "rc" extraction ran on all three resistor arrays without a MOS (prims
-run on commit b99efd0): their extracted netlists hold the straps, contacts and buses as
-resistors. The 25 ohm rsil array reads 24.879 ohm on the schematic and 25.226 ohm extracted:
-the layout adds 0.35 ohm (1.4 %), which the row now sees (error 0.91 % against the stated
-25.000 ohm). The case stands in the project's configuration as a ``[[cell]]`` entry with
-``parasitics = "rc"`` for each resistor array (signoff/prims.toml), and
-``tests/test_res_mim.py::test_res_cells_take_rc_parasitics`` fails if a resistor cell lacks
-one or the configuration ever gives it "c". The small MOS was not needed, so it was not
-added.
-
-Third review: matching that the checks can see (issue 9)
---------------------------------------------------------
-
-Findings V1, V4 and D1-D4 of the review of the signed-off primitives (commit 6b92869), its
-side findings, and one case found while mending them. Runs named "prims run" are
-``signoff run signoff/prims.toml`` on commit 776fc22 (SIGNOFF PASS, 13 of 13 faults caught).
+First review of the plan
+------------------------
 
 .. list-table::
    :header-rows: 1
    :widths: 8 30 8 30 24
 
-   * - case
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1
+     - A cell holding only a guard ring cannot pass LVS, because ntap1 and ptap1 are wires
+       to signoff's LVS ("the schematic holds no device").
+     - low
+     - The ring's characterisation cell is a ring around one pmos whose body is the ring's
+       net (ring_ntap_mos_p_w2_l0p13_f2).
+     - The prims run passes drc, lvs, pex and lef on the ring cell.
+   * - O2
+     - The paper's (5) leaves out the gate-bias resistors. With R3 = 10 kohm and C1 = 1 pF,
+       R3 and R4 alone give F - 1 of about 2.1 at 170 MHz (NF of 4.9 dB or more).
+     - high
+     - The hand analysis carries R1 to R4 as gate noise (sugiweave/analysis/model.py). Every
+       gate network has R C^2 of at least 7e-20 ohm F^2, and the design point has 1.44e-19.
+     - R1 to R4 take 0.06 to 0.14 of F - 1 at 170 MHz over the corners. NF at tt is 3.30 dB
+       with them and 3.08 dB without. The check against ``.noise`` of the whole LNA
+       (lna_proofs:nf_expression) is open until the LNA netlist exists.
+   * - O3, L4
+     - C3 open leaves a plate with no DC path, which can void the run. One side keeps its
+       boost, so the gain drop of 1 to 3 dB can stay inside the design's margin.
+     - medium
+     - Planned: rshunt = 1e12 in ``[spice]``, c3_open against a gain floor 1 dB under the
+       first signed-off worst-corner gain, and c3_open_lvs for lvs.
+     - Open, because the LNA and its faults are not built (lna_faults:c3_open,
+       lna_goals:gain_floor). The predicted drop is 1.39 to 1.42 dB (see V10).
+   * - O4
+     - signoff's lef check accepts a LEF larger than the GDS box, and a SIZE written in
+       database units (80000 BY 60000) passes.
+     - medium
+     - The check ``make check-lef`` holds SIZE to the GDS box within one 5 nm grid step on
+       each axis, in both directions.
+     - Fault lef_size_dbu. tests/test_lef_size.py fails one step wider, taller or smaller,
+       passes 4 nm, and fails a missing or garbled input. ``make check-lef`` passes all ten
+       cells.
+   * - O5, L2
+     - IIP3 taken from one IM3 product reads +11 dBm where the true value is +9 dBm, and a
+       signed spread of -2.5 dB passes its limit of 1 dB.
+     - high
+     - Planned: IIP3 is the lowest over both products and both levels, spread and slope come
+       from the larger product, and the spread is printed as its magnitude.
+     - Open, because the IIP3 bench is not built (lna_steps:netlist_benches).
+   * - L1
+     - A centre-tapped balun with primary current equal to secondary current pushes 3 mA of
+       bias through the 50 ohm source. That puts 150 mV on rfin and a 37 % bias imbalance
+       into every bench.
+     - high
+     - Planned: two half-windings, with primary current (ia - ib) / 2.
+     - Open, because the balun fixture and its self-test are not built
+       (lna_steps:netlist_benches).
+   * - L3
+     - M3 at a quarter of its width barely moves NF, so m3_quarter may pass the NF row.
+     - medium
+     - The hand analysis predicts NF, gain and DC point under the fault at every corner.
+       Fault m3_quarter_gain holds the same change against the gain row. A miss is listed,
+       not designed toward.
+     - Predicted NF moves by -0.07 to +0.26 dB and stays 0.4 dB or more under 4.5 dB. Gain
+       falls 0.8 to 3.6 dB, to 18.8 dB at ss_hot. outp rises to 0.88 to 0.93 V and M1 leaves
+       saturation at ss_hot. Both faults are expected misses, open until the LNA's faults
+       run.
+   * - L5
+     - With rsil loads (a 14 % spread, +3100 ppm/K) R5 is about 1.35 times nominal at
+       ss_hot, outp rises from 0.55 to 0.74 V and M1 keeps 0.34 V at 1.08 V. At ff_cold the
+       gain drops 3.3 dB.
+     - high
+     - Loads and bias reference in rppd (a 10 % spread, +170 ppm/K). The op bench prints
+       outp and the saturation margins at every corner.
+     - R5 and R6 are rppd in design/lna.toml, and the hand model holds outp at 0.403 to
+       0.499 V over the corners. The op bench and the bias reference are not built, so the
+       row stays open.
+   * - B1
+     - Sign-off times of 5, 10, 35 and 35 min (DS as a design of its own) use 85 min before
+       the DLL, past CI's budget.
+     - medium
+     - A budget for every design on two cores that sums to 60 min, DS as a change to cell
+       lna, and every sign-off timed on two cores when it lands.
+     - The prims run on two cores took 171 s (96 s for the b99efd0 run) against a share of
+       7 min (reports/prims.md). The LNA is not timed yet.
+   * - B2
+     - One LNA layout step (a 35 min sign-off, three fault plants and CI) is about 1 h
+       45 min of flow runs, so a unit of work runs far past three hours.
+     - low
+     - The order of work is split into units that each land (architecture section 9).
+     - The issues as filed. Issues 2 to 5 each ended green in CI.
+   * - M1
+     - A pending row for an unbuilt item under a design's name breaks the run.
+       ``lna:views:verilog_a`` gives SIGNOFF ERROR, and ``tres:faults:foo`` fails with
+       "nothing fails under the pending row".
+     - low
+     - Unbuilt parts stand under names of their own (prims_cells:, lna_steps:, lna_faults:
+       and others). A built part that misses gets a row under the design's name.
+     - signoff/pending holds no prims row, and the prims run passes.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - case 1
+     - A "c" netlist joins the resistor bodies with ideal wires, so res_error_pct cannot see
+       straps and vias. 1 ohm of wiring on the 25 ohm rsil array is a 4 % error.
+     - medium
+     - Every resistor array is extracted "rc" (a ``[[cell]]`` entry each in
+       signoff/prims.toml). Magic's rc extraction ran on the arrays without a MOS, so the
+       planned small MOS was not added.
+     - In the prims run the rsil array reads 24.879 ohm on the schematic and 25.226 ohm
+       extracted (+0.35 ohm), 0.91 % from the stated 25.000 ohm. tests/test_res_mim.py
+       ``test_res_cells_take_rc_parasitics`` fails a resistor cell without "rc".
+
+Review of the signed-off primitives and the design point
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - id
      - failing case
      - severity
      - fix
      - covered by
    * - V1
      - A pair drawn AAAABBBB and a mirror with its reference at one row end pass drc, lvs,
-       the structure check and their rows: extracted devices carry no position.
+       the structure check and their rows, because extracted devices carry no position.
      - high
-     - The structure check traces each unit's gate and diffusion nets from Activ to Metal4
-       and fails a row whose order is not the cell's declared pattern or whose two sides'
-       gate centroids differ by more than 5 nm in x or y.
-     - faults ``pair_not_common_centroid`` (10.56 um apart) and
-       ``mirror_not_common_centroid`` (4.05 um); ``tests/test_structure.py`` (a unit moved
-       by 24 nm fails, by 16 nm passes, both sides and both senses)
+     - The structure check traces each unit's gate and diffusion nets from Activ to Metal4.
+       It fails a row out of its declared order, or with side centroids more than 5 nm apart
+       in x or y.
+     - Faults pair_not_common_centroid (10.56 um apart) and mirror_not_common_centroid
+       (4.05 um). tests/test_structure.py fails a unit moved by 24 nm and passes 16 nm.
+   * - V2
+     - Random mismatch was never characterised. 20 samples at tt gave a sigma of 1.0 % on
+       the LNA pair and 3.4 % on the ratio of the nmos mirror at L 0.13 um.
+     - high
+     - Sigma over 40 fixed-seed samples at tt for every matched catalog cell, beside a
+       Pelgrom hand calculation. Long-channel mirror cells (L of 0.5 um or more) bias the
+       LNA, with a project row on sigma(ratio) of at most 1 %.
+     - FILL-V2
+   * - V3
+     - The resistor formula is 1.15 % off the kit model.
+     - medium
+     - The stated value follows the kit's simulation model, which counts the width bias
+       twice. A hazard comment stands at the formula.
+     - FILL-V3
    * - V4
-     - The pair's gate buses were stacked ga then gb above the row, gb outside the ring and
-       past the NWell edge; side A also held both row ends, so its end strips faced the
-       dummies. LNA pair sa/sb 54.57/52.81 fF (3.28 %), ga/gb 1.80 %; the two-unit nmos
-       pair ga/gb 4.83 %.
+     - The pair's gate buses were stacked ga then gb, with gb outside the ring, and side A
+       held both row ends. LNA pair sa/sb 54.57/52.81 fF (3.28 %), two-unit nmos pair ga/gb
+       4.83 %.
      - medium
-     - Gate buses over the ring's top (ga) and bottom (gb) sides with the B units' gate
-       straps below the row; ABBABAAB for four units a side, so each side holds one row
-       end; the nmos catalog pair at four units. New project row ``pair_cap_balance_pct``
-       (max 1 %) from ``benches/prims/pair_cap.sp`` on the extracted R and C network.
-     - prims run: 0.115 % worst (nmos ga/gb), LNA pair sa = sb = 55.201 fF; fault
-       ``pair_ends_on_one_side`` (3.91 %); ``tests/test_pair_cap_bench.py`` (stand-ins and
-       each port against the sum of its extracted capacitors)
+     - Gate buses over the ring's top (ga) and bottom (gb) sides, ABBABAAB for four units a
+       side, and the nmos catalog pair at four units. Project row pair_cap_balance_pct (at
+       most 1 %) on the extracted R and C network.
+     - The prims run reads 0.115 % at worst (nmos ga/gb) and sa = sb = 55.201 fF on the LNA
+       pair. Fault pair_ends_on_one_side reads 3.91 %. tests/test_pair_cap_bench.py checks
+       the bench.
+   * - V5
+     - The LEF is unsafe for a placer. The MIM and two resistor cells have no OBS in their
+       LEF, NWell reaches the box edge, and a source-bus pin fed at one end carries
+       2.23 mA/um on Metal3 (limit 2).
+     - high
+     - None yet. It is left for issue 14.
+     - Open.
+   * - V6
+     - Lengths were written with four significant digits, so 13065 nm became 13.06u.
+     - medium
+     - Length.spice() writes every nanometre (commit deca38d).
+     - tests/test_units.py ``test_spice_text_keeps_every_nanometre`` (13065, 123455, 1 nm
+       and more). The rsil unit now reaches the netlist and the PCell as 13.065u. The prims
+       run predates the fix, so its rsil figures are for the 13.06 um unit.
+   * - V7
+     - The coupling gains ignore Cgs and Miller. A_x is 0.89 by hand and 0.445 simulated,
+       R_IN moves from 37.4 to 47.4 ohm and gain from 22.95 to 20.7 dB.
+     - high
+     - None yet, because the LNA is built in issues 11 to 13.
+     - Open.
+   * - V8
+     - The design point misses binding rows. S11 is -8.0 dB at worst (1.7 GHz at tt, ss_hot
+       and ff_cold) and IIP3 is -1.5 dBm at tt.
+     - high
+     - None yet, because the LNA is built in issues 11 to 13.
+     - Open.
+   * - V9
+     - The bias replicas sit at VDS = VGS while M1 runs at 0.63 to 0.81 V, so I1 moves -5 %
+       at ss_hot and +8 % at ff_cold. A VDS-tracking servo held 0.7 % but cost IIP3 and S11
+       at ss_hot.
+     - medium
+     - None yet, because the LNA is built in issues 11 to 13.
+     - Open.
+   * - V10
+     - c3_open drops the gain 4.0 dB in simulation against 1.4 dB predicted. The open gate
+       floats behind 100 kohm and follows its source and drain (v(g1)/v(inp) = +1.43).
+     - medium
+     - None yet, because the LNA is built in issues 11 to 13.
+     - Open.
+   * - V11
+     - The code does not follow the house style (26 % bare-label comments, summary headers
+       in 29 of 30 files, comments citing the plan, short names, two review documents).
+     - low
+     - The two review documents are now this one. The rest is left for issue 14.
+     - Open.
    * - D1
-     - One Via2 fewer (4 to 3) on one of side A's drain strips of the LNA pair: nothing
-       failed.
+     - One Via2 fewer (4 to 3) on one of side A's drain strips of the LNA pair passed every
+       check.
      - medium
-     - The structure check compares the Cont, Via1 and Via2 counts of every source, drain
-       and gate strip of one side with the other's, per unit.
-     - fault ``pair_via2_missing``; ``tests/test_structure.py::test_one_via2_fewer_fails``
+     - The structure check compares the Cont, Via1 and Via2 counts of every strip of one
+       side with the other's, per unit.
+     - Fault pair_via2_missing. tests/test_structure.py ``test_one_via2_fewer_fails``.
    * - D2
-     - Mirror reference units moved to one row end (OOROO to ROOOO): nothing failed.
+     - Mirror reference units moved to one row end (OOROO to ROOOO) passed every check.
      - medium
      - As V1.
-     - fault ``mirror_not_common_centroid``
+     - Fault mirror_not_common_centroid.
    * - D3
-     - ``Canvas.cuts`` without its big-array space branch: no catalog cell draws such an
-       array.
+     - ``Canvas.cuts`` without its big-array space branch passed, because no catalog cell
+       draws such an array.
      - low
-     - Unit tests of ``cuts()`` on boxes past the 4 x 4 (Cont) and 3 x 3 (Via1-Via4) limits,
-       measured from the drawn shapes against Cnt.b1, V1.b1 and Vn.b1.
-     - fault ``cuts_no_big_space``; ``tests/test_route.py``
+     - Unit tests of ``cuts()`` past the 4 x 4 (Cont) and 3 x 3 (Via1 to Via4) limits,
+       measured against Cnt.b1, V1.b1 and Vn.b1.
+     - Fault cuts_no_big_space. tests/test_route.py.
    * - D4
-     - The mirror's Metal4 diode strap at one row end only: only the rebuilt check saw it.
+     - The mirror's Metal4 diode strap at one row end was seen only by the rebuilt check.
      - low
-     - The structure check fails Metal4 joins whose centroid is more than 5 nm off the
+     - The structure check fails Metal4 straps whose centroid is more than 5 nm off the
        row's centre, or fewer than two.
-     - fault ``mirror_diode_strap_one_end``
+     - Fault mirror_diode_strap_one_end.
+
+Found in our work
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The pair bench printed id_mismatch_pct = 0 (a pass) for a pair that drew no current,
+       because a failed gate search did not stop the figure.
+     - high
+     - The bench prints the figure only when both searches land within 0.1 % of the bias.
+     - tests/test_pair_bench.py ``test_a_pair_off_its_bias_prints_no_figure``.
+   * - P2
+     - The mirror bench would print a ratio error for an output running backwards.
+     - medium
+     - The bench prints no figure unless both output currents are positive.
+     - tests/test_mirror_bench.py ``test_an_output_running_backwards_gets_no_figure``.
+   * - P3
+     - klayout runs started together lose the kit's PCell library, which writes and deletes
+       its modules as $TMPDIR/NAME_pre.py. With 8 runs at once 6 of 24 failed, in signoff's
+       faults check too.
+     - medium
+     - The Makefile gives every klayout run a TMPDIR of its own.
+     - On commit 37408a1, 40 runs, 8 at a time on three cores (``make -j8`` of the GDS
+       views, four times), all passed with every LEF equal to the committed one. The prims
+       run caught 13 of 13 faults.
+   * - P4
+     - The ntap ring is a plain NWell tie without nBuLay, so the 1 um width of NBL.a does
+       not bind it.
+     - low
+     - Ring width is a cell parameter, 0.36 um by default.
+     - The prims run passes drc on the cells with an ntap ring.
+   * - P5
+     - The first hand analysis took white channel noise only. M1's drain noise at 100 MHz
+       came out 53 % over it, because the flicker corner of these devices lies near the
+       band.
+     - high
+     - The analysis takes S_id as white plus flicker (PSP's sid and sfl).
+     - ``make check-device`` against ``.noise`` at 100 MHz: gamma of M1 -0.04 %, of M3 -3.39
+       % (tolerance 10 %).
+   * - P6
+     - The paper's (4) is twice the gain from the source's EMF, and its (6) is not this
+       balun's cancellation condition, A_y g_m3 = 2 / R_S.
+     - high
+     - The design uses the derived forms.
+     - tests/test_analysis.py (sympy) and reports/lna-analysis.md. The review's simulation
+       with an ideal balun confirmed both.
    * - S1
-     - A resistor array's ring without contacts passes drc and lvs (only pex crashed), and
+     - A resistor array's ring without contacts passed drc and lvs (only pex crashed), and
        the structure check covered pairs and mirrors only.
      - medium
-     - The structure check covers every ring of the catalog (pairs, mirrors, resistor
-       arrays, the ring cell) and fails a ring side with no contact or with more than 1 um
-       between neighbouring contacts.
-     - fault ``res_ring_no_contacts``; ``tests/test_structure.py`` (each side emptied; two
-       contacts taken out fail at 1.02 um, one passes at 0.68 um)
+     - The structure check covers every ring of the catalog. It fails a ring side with no
+       contact or with more than 1 um between neighbouring contacts.
+     - Fault res_ring_no_contacts. tests/test_structure.py fails two contacts out at 1.02 um
+       and passes one out at 0.68 um.
    * - S2
-     - The ``lef_size_dbu`` fault expected a message with the pair's width, so any change of
-       the pair's width broke it.
+     - The lef_size_dbu fault expected a message with the pair's width, so any change of the
+       pair's width broke it.
      - low
-     - The LEF check gives a failing axis as a ratio of the GDS box; the fault expects
-       "SIZE width is 1000 times the GDS box".
-     - fault ``lef_size_dbu``; ``tests/test_lef_size.py``
+     - The LEF check gives a failing axis as a ratio of the GDS box ("SIZE width is 1000
+       times the GDS box").
+     - Fault lef_size_dbu. tests/test_lef_size.py.
    * - P7
-     - A pair of two units a side (ABBA) cannot give each side a row end, so side A's end
-       strips and gate straps still face the dummies. The pair_cap bench on commit 776fc22
-       with the catalog's nmos pair set back to two units (a scratch copy) read ga 1.991
-       against gb 1.876 fF, 5.93 %.
+     - A pair of two units a side (ABBA) cannot give each side a row end. The pair_cap bench
+       on commit 776fc22 with the nmos catalog pair at two units (a scratch copy) read ga
+       1.991 against gb 1.876 fF, 5.93 %.
      - low
-     - Documented at ``pair.pattern``; the catalog holds no such pair, so the balance row
+     - Documented at ``pair.pattern``. The catalog holds no such pair, so the balance row
        does not cover one.
-     - open: a pair of two units a side is not characterised
+     - Open, because a pair of two units a side is not characterised.

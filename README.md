@@ -46,7 +46,7 @@ pending list, and is not a sign-off.
     reports/prims.md          areas, wiring capacitance, measured figures, sign-off time
     reports/lna-analysis.md   the hand analysis: derivation against the paper, sizes, corners,
                               predicted faults (generated)
-    docs/review.md            the project's review table: each finding and what answers it
+    doc/design_review.rst     the review table: each finding, its severity, fix and coverage
 
 ## Reading signoff/pending
 
