@@ -89,6 +89,55 @@ of source drop, 42 uV on average, which lowers their current by gm/Id x 42 uV: 0
 assumed gm/Id of 10 /V (not simulated here), against 0.038 % simulated, with the output low
 in both.
 
+## Random mismatch (40 samples at tt)
+
+`signoff sim signoff/prims.toml BENCH --corner tt --samples 40` on commit ccb40b6, extracted
+netlists, fixed seeds. Each bench prints a signed figure for every matched cell:
+(Id_a - Id_b) / mean for the pairs, Iout / (N Iin) - 1 for the mirrors and (C_a - C_b) / mean
+for the matched MIM pair. The table gives its sigma over the 40 samples beside a Pelgrom
+estimate from the kit's mismatch parameters (`python3 -m sugiweave.analysis.pelgrom`, same
+commit). The two long-channel bias mirrors have project rows of their own,
+bias_mirror_n_sigma_pct and bias_mirror_p_sigma_pct (at most 1 %).
+
+| cell | bias | simulated sigma (%) | Pelgrom sigma (%) | simulated / Pelgrom |
+|---|---|---|---|---|
+| pair_p_w7p5_l0p13_f4_u4_sep | 3.4 mA a side | 0.976 | 1.033 | 0.94 |
+| pair_n_w2_l0p13_f2_u4_sh | 0.2 mA a side | 5.19 | 4.77 | 1.09 |
+| mirror_p_w3p75_l0p13_f2_r2x2 | 425 uA in, 1:2 | 2.34 | 1.98 | 1.18 |
+| mirror_n_w5_l0p13_f2_r1x4 | 133 uA in, 1:4 | 4.51 | 5.06 | 0.89 |
+| mirror_n_w5_l2_f2_r1x4 | 106.25 uA in, 1:4 | 0.624 | 0.565 | 1.10 |
+| mirror_p_w5_l1_f2_r1x4 | 33.25 uA in, 1:4 | 0.561 | 0.555 | 1.01 |
+| mim_600f_u2x2 | 0.6 pF a side | 0.0727 | 0.071 | 1.03 |
+
+The kit's model (sg13g2_moslv_mismatch.lib) gives every device instance a threshold shift
+of A_VT / sqrt(W L) and a mobility factor of A_beta / sqrt(W L), with A_VT = 3.9 mV um and
+A_beta = 0.5 % um for nmos (2.2 mV um and 0.33 % um for pmos). It also draws a width error
+of 4 nm and a length error of 2 nm once an instance, whatever its size. The MIM model scales
+1 % um by 1 / sqrt(W L) of each unit. The estimate takes gm/Id and the slopes of ln Id
+against ln L and ln W from one device at the bench's current (two ngspice operating points
+each, tests/test_pelgrom.py holds gm/Id to PSP's own within 1 %).
+
+Worked for the long nmos mirror: the reference is two fingers of 5 x 2 um (20 um2) at
+gm/Id = 5.56 /V. Its threshold term is 5.56 x 3.9 mV um / sqrt(20 um2) = 0.485 %, the
+mobility term 0.112 %, the length term 0.84 x 2 nm / 2 um / sqrt(2) = 0.059 % and the width
+term 0.064 %, 0.505 % together. The eight output fingers give half of that, 0.253 %, and the
+ratio spreads sqrt(0.505^2 + 0.253^2) = 0.565 %. With 40 samples a sigma is known to about
+11 % (one standard error), and every cell lands within 0.89 to 1.18 of its estimate.
+
+The length term dominates the 0.13 um cells, so their spread depends on how the netlist
+splits a device. The extracted netlists hold one instance a finger. The schematics hold one
+a unit, which draws the 2 nm length error over fewer instances: the LNA pair spreads 1.78 %
+on the schematic (`--schematic`, same command), where the estimate with one instance a unit
+gives 1.86 %. The long mirrors hardly move between the two (0.554 and 0.583 % on the
+schematic), because 2 nm is small against 1 or 2 um.
+
+The LNA's replicas must stay at 0.13 um to track M1 and M3, so the current that feeds them
+goes through the long mirrors. The 0.13 um mirrors would spread 2.3 and 4.5 % there. The
+faults bias_mirror_n_short_channel (L 0.5 um, 2.31 %) and bias_mirror_p_short_channel
+(L 0.13 um, 3.57 %) show that the rows fail a short-channel mirror. The long nmos mirror
+takes 259.2 um2 and the long pmos mirror 183.3 um2, against 90.0 and 95.1 um2 for the
+0.13 um mirrors.
+
 ## Pair capacitance balance (row pair_cap_balance_pct, limit 1 %)
 
 A project row of its own, not in the locked specification. `benches/prims/pair_cap.py` takes
@@ -176,5 +225,6 @@ prims sign-off: 7 minutes (architecture section 10). Earlier: 96 s on b99efd0 (s
 - ring_ntap_mos_p_w2_l0p13_f2 has no bench; signoff notes it as a cell no bench measured.
   Its checks are drc, lvs, pex and lef.
 - The resistor and MIM rows are measured at tt only, as the specification states.
-- Random mismatch: no row here takes samples, so none of the figures above holds it.
+- Random mismatch is simulated at tt only, on the extracted netlists; the pair rows and the
+  0.13 um mirrors have no sigma limit, and their sigma is reported, not gated.
 - Pairs of two units a side: not characterised (see the balance section).
