@@ -1,24 +1,85 @@
 import re
 import tomllib
+from functools import cache
 from pathlib import Path
 
 import pytest
 
 from sugiweave import catalog
+from sugiweave import kit as kits
+from sugiweave.analysis import spice
 from sugiweave.cells.mim_array import MimArray
 from sugiweave.cells.res_array import ResArray
 
 ROOT = Path(__file__).resolve().parents[1]
+KIT = kits.get("ihp-sg13g2")
+TYPICAL = spice.Corner("typical", "tt", "typ", "typ", 1.2, 27.0)
 
 
-def test_unit_formula_is_the_pcells():
-    # the SG13_dev PCells print R = 397 ohm (rppd) and 24.9 ohm (rsil) for 0.5 x 0.5 um, and
-    # C = 74.6 fF for a 6.99 um cmim
-    from sugiweave import kit as kits
-    k = kits.get("ihp-sg13g2")
-    assert k.resistor("rppd").unit_ohm(500, 500) == pytest.approx(397, abs=0.5)
-    assert k.resistor("rsil").unit_ohm(500, 500) == pytest.approx(24.9, abs=0.05)
-    assert k.mim.unit_f(6990, 6990) == pytest.approx(74.6e-15, rel=3e-3)
+@cache
+def unit_sim(kind, w_nm, l_nm):
+    """R of one straight unit in ngspice, 10 mV across it, body at 0 V."""
+    deck = f"""* one {kind} unit, {w_nm} x {l_nm} nm
+{spice.header(TYPICAL)}
+V1 a 0 10m
+XR1 a 0 0 {kind} w={w_nm}n l={l_nm}n b=0 m=1
+.control
+set num_threads=1
+set numdgt=10
+op
+let r = 10m / abs(i(v1))
+print r
+.endc
+.end
+"""
+    return spice.run(f"res_unit_{kind}_{w_nm}_{l_nm}", deck, ("r",))["r"]
+
+
+# SIMULATED UNITS
+@pytest.mark.parametrize("kind", ["rppd", "rsil"])
+@pytest.mark.parametrize("w_nm,l_nm", [
+    (500, 80000),           # long thin: the width bias weighs most
+    (2000, 5000),
+    (10000, 1000),          # wide short: the heads are a fifth (rppd) and over half (rsil) of R
+])
+def test_unit_formula_is_the_models(kind, w_nm, l_nm):
+    assert KIT.resistor(kind).unit_ohm(w_nm, l_nm) == pytest.approx(
+        unit_sim(kind, w_nm, l_nm), rel=1e-3)
+
+
+@pytest.mark.parametrize("kind", ["rppd", "rsil"])
+def test_unit_heads_are_rz_over_w(kind):
+    # R at two lengths of a 10 um wide unit: the slope is the body, the intercept both heads
+    res = KIT.resistor(kind)
+    short, long = unit_sim(kind, 10000, 1000), unit_sim(kind, 10000, 3000)
+    per_nm = (long - short) / 2000
+    heads = res.unit_ohm(10000, 0)
+    assert heads == pytest.approx(2 * res.rz_ohm_m / 10e-6)
+    assert short - 1000 * per_nm == pytest.approx(heads, rel=1e-3)
+    assert per_nm == pytest.approx((res.unit_ohm(10000, 1000) - heads) / 1000, rel=1e-3)
+
+
+def test_unit_formula_counts_the_bias_twice():
+    # The 50 kohm array's unit, 0.5 x 11.89 um: ngspice gives 6177.9 ohm. With the bias
+    # counted once, as in the PCell's R, the formula would read 6249.5 ohm, 1.15 % high.
+    res = KIT.resistor("rppd")
+    sim = unit_sim("rppd", 500, 11890)
+    once = res.rsh_ohm * 11890 / (500 + res.dw_nm) + 2 * res.rz_ohm_m / 500e-9
+    assert sim == pytest.approx(6177.9, abs=0.1)
+    assert 100 * (once - sim) / once == pytest.approx(1.15, abs=0.01)
+    assert res.unit_ohm(500, 11890) == pytest.approx(sim, rel=1e-4)
+
+
+def test_unit_formula_at_the_minimum_size():
+    # ngspice gives 393.906 ohm (rppd) and 24.7308 ohm (rsil) for 0.5 x 0.5 um. The PCells
+    # print 397 and 24.9 ohm for the same units, because they count the width bias once.
+    assert KIT.resistor("rppd").unit_ohm(500, 500) == pytest.approx(393.906, rel=1e-5)
+    assert KIT.resistor("rsil").unit_ohm(500, 500) == pytest.approx(24.7308, rel=1e-5)
+
+
+def test_mim_formula_is_the_pcells():
+    # the SG13_dev PCell prints C = 74.6 fF for a 6.99 um cmim
+    assert KIT.mim.unit_f(6990, 6990) == pytest.approx(74.6e-15, rel=3e-3)
 
 
 def test_res_array_states_its_value():
@@ -48,7 +109,7 @@ def test_res_array_bad_parameters(kw, field):
 
 
 def test_res_array_length_bound():
-    # one 0.5 x 0.5 um rppd unit states 396.9 ohm; 400 ohm needs l just over the minimum
+    # one 0.5 x 0.5 um rppd unit states 393.9 ohm; 400 ohm needs l just over the minimum
     ResArray(kind="rppd", value="400", w="0.5u")
     with pytest.raises(ValueError, match="^value: .*minimum length"):
         ResArray(kind="rppd", value="385", w="0.5u")

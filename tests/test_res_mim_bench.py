@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches" / "prims"
-R_STATED = (49995.89, 199.9265, 25.0)
+R_STATED = (49991.88, 200.0025, 25.0)
 C_STATED = (1.2001862e-12, 6.000931e-13)
 
 

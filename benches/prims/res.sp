@@ -15,8 +15,8 @@ X3 a3 0 0 res_rsil_25_w2_s1_p2
 set num_threads=1
 op
 * the cells' stated values (a .param does not reach .control)
-let r1_stated = 49995.89
-let r2_stated = 199.9265
+let r1_stated = 49991.88
+let r2_stated = 200.0025
 let r3_stated = 25.00000
 let r1 = 10m / abs(i(va1))
 let r2 = 10m / abs(i(va2))

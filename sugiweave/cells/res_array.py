@@ -1,10 +1,11 @@
 """Resistor array: straight rppd or rsil units, `series` in each string and `parallel`
 strings, with a dummy unit at each end of the row and a ptap guard ring (the body, port b).
 
-The cell states its value R from the kit's nominal formula (ResistorKind.unit_ohm, the
-PCell's own R): R = series / parallel x (rsh l / (w + dw) + 2 rz / w). Given the value asked
-for, it finds the unit length on the 5 nm grid; a value that the grid or the kit's minimum
-length cannot reach within 1 % raises. Units are straight (b = 0), so the PCells' broken
+The cell states the value that the kit's ngspice model gives (ResistorKind.unit_ohm):
+R = series / parallel x (rsh l / (w + 2 dw) + 2 rz / w). The model counts the width bias dw
+twice, so this is lower than the R the PCell prints. Given the value asked for, the cell
+finds the unit length on the 5 nm grid; a value that the grid or the kit's minimum length
+cannot reach within 1 % raises. Units are straight (b = 0), so the PCells' broken
 cases (an even b with ps >= 0.4 um, overlapping segments) cannot arise; 'bar 0' (CntB.h1) is
 the model's default b = 0 and is written in the netlist.
 
@@ -65,9 +66,7 @@ class ResArray(Cell):
         rw = kit.snap(Length.parse(self.ring_width, "ring_width"))
         if rw.nm < min_width(kit):
             raise ValueError(f"ring_width: {rw} is under the minimum {Length(min_width(kit))}")
-        unit = value.si * self.parallel / self.series
-        heads = 2 * res.rz_ohm_m / (w.nm * 1e-9)
-        l_nm = (unit - heads) * (w.nm + res.dw_nm) / res.rsh_ohm
+        l_nm = res.length_nm(w.nm, value.si * self.parallel / self.series)
         l_nm = max(0, int(round(l_nm / kit.grid_nm)) * kit.grid_nm)
         if l_nm < res.l_min_nm:
             raise ValueError(f"value: {value} needs units of {Length(l_nm)}, under the kit's "
@@ -87,7 +86,7 @@ class ResArray(Cell):
 
     @property
     def value_ohm(self) -> float:
-        """The value the cell states (the kit's formula at the drawn size)."""
+        """The value the cell states (the kit's model at the drawn size)."""
         return self.kit.resistor(self.kind).unit_ohm(self.w.nm, self.l.nm) * \
             self.series / self.parallel
 

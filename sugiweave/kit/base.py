@@ -41,19 +41,26 @@ class Device:
 
 @dataclass(frozen=True)
 class ResistorKind:
-    """A poly resistor: PCell, model subcircuit and the kit's nominal value formula
-    R = rsh * l / (w + dw) + 2 * rz / w (the PCell's own R, from its CDF parameters)."""
+    """A poly resistor: PCell, model subcircuit and the R its ngspice model gives a straight
+    unit at typical sheet resistance and 27 C, R = rsh * l / (w + 2 dw) + 2 * rz / w."""
     kind: str
     model: str
     pcell: str
     rsh_ohm: float          # Rspec, ohm per square
     rz_ohm_m: float         # Rzspec, head resistance times width, ohm m
-    dw_nm: int              # width bias of the model (weff = w + dw)
+    dw_nm: int              # width bias (weff = w + dw in the model subcircuit)
     w_min_nm: int
     l_min_nm: int
 
     def unit_ohm(self, w_nm: int, l_nm: int) -> float:
-        return self.rsh_ohm * l_nm / (w_nm + self.dw_nm) + 2 * self.rz_ohm_m / (w_nm * 1e-9)
+        # The model subcircuit passes weff = w + dw to an r3_cmc model whose xw adds dw again,
+        # so the body is taken 2 dw wider than drawn. The PCell's printed R counts dw once and
+        # reads higher (6249 against 6178 ohm for a 0.5 x 11.89 um rppd unit).
+        return self.rsh_ohm * l_nm / (w_nm + 2 * self.dw_nm) + 2 * self.rz_ohm_m / (w_nm * 1e-9)
+
+    def length_nm(self, w_nm: int, ohm: float) -> float:
+        """The unit length that unit_ohm gives ohm at width w_nm, off grid."""
+        return (ohm - 2 * self.rz_ohm_m / (w_nm * 1e-9)) * (w_nm + 2 * self.dw_nm) / self.rsh_ohm
 
 
 @dataclass(frozen=True)

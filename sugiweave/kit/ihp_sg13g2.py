@@ -96,7 +96,8 @@ DEVICES = {
 
 RESISTORS = {
     # Rspec, Rzspec and the width bias from the kit's PCell CDF parameters and its ngspice
-    # models (libs.tech/ngspice/models/resistors_mod.lib: weff = w + 0.006u / + 0.01u)
+    # models (libs.tech/ngspice/models/resistors_mod.lib: weff = w + 0.006u / + 0.01u, and
+    # the same bias once more as the r3_cmc model's xw)
     "rppd": ResistorKind("rppd", "rppd", "rppd", 260.0, 35e-6, 6, 500, 500),
     "rsil": ResistorKind("rsil", "rsil", "rsil", 7.0, 4.5e-6, 10, 500, 500),
 }
