@@ -1,8 +1,10 @@
 # Primitives: characterisation report
 
 Figures from `signoff run signoff/prims.toml` on commit 776fc22, signoff 1.6c, 2026-12-23
-(extracted netlists, parasitics "rc"), unless a section names another run. The resistor and
-MIM layouts are the same as on b99efd0, and their figures did not move.
+(extracted netlists, parasitics "rc"), unless a section names another run. The MIM layouts
+are the same as on b99efd0, and their figures did not move. The resistor arrays were redrawn
+on 322caec. Their rows in the cells table are from `make test` on that commit (signoff 1.6c),
+and the resistor section names its own runs.
 
 ## Cells
 
@@ -12,9 +14,9 @@ MIM layouts are the same as on b99efd0, and their figures did not move.
 | pair_n_w2_l0p13_f2_u4_sh | small nmos pair: 4 units x 2 fingers x 2 um a side (16 um), shared source, ABBABAAB, ptap ring | 80.64 | 22.0 |
 | mirror_p_w3p75_l0p13_f2_r2x2 | pmos bias mirror (M1/M2 gates): 7.5 um units, reference 2 units, 1:2, pattern OROORO, ntap ring | 95.05 | 26.6 |
 | mirror_n_w5_l0p13_f2_r1x4 | nmos bias mirror (M3/M4 gates): 10 um units, reference 1 unit, 1:4, pattern OOROO, ptap ring | 90.03 | 27.0 |
-| res_rppd_50k_w0p5_s8_p1 | 50 kohm rppd: 8 units of 0.5 x 11.89 um in series, dummies, ptap ring | 178.11 | 20.0 |
-| res_rppd_200_w2_s1_p4 | 200 ohm rppd load: 4 units of 2 x 5.90 um in parallel | 187.55 | 15.4 |
-| res_rsil_25_w2_s1_p2 | 25 ohm rsil: 2 units of 2 x 13.06 um in parallel | 212.15 | 20.3 |
+| res_rppd_50k_w0p5_s8_p1 | 50 kohm rppd: 8 units of 0.5 x 12.03 um in series, dummies, ptap ring | 179.63 | 20.2 |
+| res_rppd_200_w2_s1_p4 | 200 ohm rppd load: 4 units of 2 x 5.92 um in parallel | 187.87 | 15.4 |
+| res_rsil_25_w2_s1_p2 | 25 ohm rsil: 2 units of 2 x 13.13 um in parallel | 212.95 | 20.4 |
 | mim_1p2p_u4_r2 | 1.2 pF cap_cmim: 4 units of 14.09 um square, 2 x 2, one top plate | 935.14 | 19.4 |
 | mim_600f_u2x2 | two matched 0.6 pF cap_cmim, ABBA, straps above (A) and below (B) | 1306.24 | 57.4 |
 | ring_ntap_mos_p_w2_l0p13_f2 | ntap ring around one pmos (2 um, 2 fingers), body = ring | 18.41 | 1.6 |
@@ -23,6 +25,7 @@ drc, lvs, pex ("rc" on every cell, the resistor and MIM arrays included), lef an
 PASS on all ten cells; spec: 6 of 6 rows met; faults: 13 of 13 caught; SIGNOFF PASS.
 The own checks (`make check`): structure PASS on the two pairs, the two mirrors, the three
 resistor arrays and the ring cell, LEF SIZE against the GDS box PASS on all ten cells.
+`make test` on 322caec gave the same verdicts.
 
 The LNA pair grew from 271.70 to 274.24 um2 (+0.9 %) when side B's gate straps moved below
 the row. Its gate buses now run over the ring and no longer stick out past the NWell.
@@ -173,25 +176,41 @@ the LNA pair: 54.5729 fF simulated against 54.573 fF summed, on 6b92869's layout
 
 ## Resistor arrays (row res_error_pct, limit 2 %, tt)
 
-R = 10 mV / I, far end and body at 0 V. Stated: the kit's formula at the drawn size,
-R_unit = 260 ohm x l / (w + 0.006 um) + 2 x 35 ohm um / w for rppd (7 ohm, 4.5 ohm um and
-0.01 um for rsil), the PCells' own R (tests/test_res_mim.py: 397 and 24.9 ohm at 0.5 x 0.5 um).
+R = 10 mV / I, far end and body at 0 V. Each array states the R that the kit's ngspice model
+gives at the drawn size, at typical sheet resistance and 27 C:
+R_unit = 260 ohm x l / (w + 0.012 um) + 2 x 35 ohm um / w for rppd (7 ohm, 0.02 um and
+4.5 ohm um for rsil). The model subcircuits add the width bias (0.006 um, 0.01 um) to w, and
+the r3_cmc model adds it again as xw. The PCells print R with the bias counted once, so they
+read higher than the simulation (397 against 393.9 ohm for a 0.5 x 0.5 um rppd unit).
+tests/test_res_mim.py holds the formula to single-unit ngspice runs at three sizes of each
+kind, and the two heads (rz = Rzspec / w each) to the intercept of two lengths of a 10 um
+unit, within 0.1 %. In `make test` on 322caec the largest difference was 1e-5 %.
 
-| cell | stated (ohm) | extracted (ohm) | error (%) | schematic (ohm) | layout - schematic |
-|---|---|---|---|---|---|
-| res_rppd_50k_w0p5_s8_p1 | 49995.9 | 49532 | 0.93 | 49423 | +109 ohm |
-| res_rppd_200_w2_s1_p4 | 199.93 | 199.62 | 0.15 | 199.36 | +0.26 ohm |
-| res_rsil_25_w2_s1_p2 | 25.000 | 25.226 | 0.91 | 24.879 | +0.35 ohm (+1.4 %) |
+Figures from `signoff sim signoff/prims.toml res --corner tt --schematic` (schematic) and
+`signoff sim signoff/prims.toml res --corner tt` (extracted) on 322caec, signoff 1.6c. The
+formula part of the error is (schematic - stated) / stated and the wiring part is
+(extracted - schematic) / stated.
+
+| cell | unit (um) | area (um2) | stated (ohm) | schematic (ohm) | extracted (ohm) | error (%) | formula part (%) | wiring part (%) |
+|---|---|---|---|---|---|---|---|---|
+| res_rppd_50k_w0p5_s8_p1 | 0.5 x 12.03 | 179.63 | 49991.9 | 49991.9 | 50100.2 | 0.217 | < 1e-5 | +0.217 |
+| res_rppd_200_w2_s1_p4 | 2 x 5.92 | 187.87 | 200.002 | 200.002 | 200.271 | 0.134 | < 1e-5 | +0.134 |
+| res_rsil_25_w2_s1_p2 | 2 x 13.13 | 212.95 | 25.000 | 25.000 | 25.348 | 1.390 | < 1e-5 | +1.390 |
+
+Row figure: 1.39 %, the rsil array. The areas are the LEF SIZE of each cell. On 776fc22 the
+arrays stated the PCells' R and the row read 0.93 % (the 50 kohm array, -1.15 % formula part
+and +0.22 % wiring part). In the rsil array the formula part of -0.48 % then hid most of its
++1.39 % of wiring, which now stands alone with 0.61 % to spare.
 
 The extracted netlists carry the straps, contacts and buses as resistors (Magic's "rc"
-extraction ran on these cells with no MOS in them); the kit's models take postsim=1 there
-and drop their own head-contact part, so the difference to the schematic is the layout's.
-The rsil array shows why that matters (review case 1, doc/design_review.rst): its wiring adds
-1.4 % to 25 ohm, which a "c" netlist would not show.
+extraction ran on these cells with no MOS in them). The kit's models take postsim=1 there and
+drop their own head-contact part, so the wiring part is the layout's. The rsil array shows
+why that matters (review case 1, doc/design_review.rst): a "c" netlist would not show its
+1.4 %.
 
 Sizing: area per kohm, ring and dummies included: 3.6 um2/kohm for the 50 kohm rppd array
-at 0.5 um width (50 kohm in 178 um2). Low values are set by width (current) rather than by
-value: 200 ohm rppd at 8 um of width in 188 um2; 25 ohm rsil at 4 um in 212 um2.
+at 0.5 um width (50 kohm in 180 um2). Low values are set by width (current) rather than by
+value: 200 ohm rppd at 8 um of width in 188 um2; 25 ohm rsil at 4 um in 213 um2.
 
 ## MIM arrays (row mim_error_pct, limit 5 %, tt)
 
