@@ -3,11 +3,11 @@ Design review
 
 Every finding so far, from the reviews and from our own work, is listed here with its
 severity for the circuit, its fix and what covers it. A "prims run" is ``signoff run
-signoff/prims.toml`` on commit 776fc22 (SIGNOFF PASS, 13 of 13 faults caught, every fault
-named below among them), and the "b99efd0 run" is the same command on commit b99efd0
-(SIGNOFF PASS, six faults). Hand-analysis figures come from ``make design-point``
-(reports/lna-analysis.md), and the tests and own checks named here pass on commit 37408a1
-(``make unit`` with 313 passed, ``make check``).
+signoff/prims.toml`` on commit a756ced (SIGNOFF PASS, 8 of 8 rows, 15 of 15 faults caught,
+every fault named below among them), and the "b99efd0 run" is the same command on commit
+b99efd0 (SIGNOFF PASS, six faults). Hand-analysis figures come from ``make design-point``
+(reports/lna-analysis.md). The tests and own checks named here pass in ``make test`` on
+commit a756ced (``make unit`` and ``make check``).
 
 First review of the plan
 ------------------------
@@ -52,7 +52,7 @@ First review of the plan
      - The check ``make check-lef`` holds SIZE to the GDS box within one 5 nm grid step on
        each axis, in both directions.
      - Fault lef_size_dbu. tests/test_lef_size.py fails one step wider, taller or smaller,
-       passes 4 nm, and fails a missing or garbled input. ``make check-lef`` passes all ten
+       passes 4 nm, and fails a missing or garbled input. ``make check-lef`` passes all twelve
        cells.
    * - O5, L2
      - IIP3 taken from one IM3 product reads +11 dBm where the true value is +9 dBm, and a
@@ -95,8 +95,8 @@ First review of the plan
      - medium
      - A budget for every design on two cores that sums to 60 min, DS as a change to cell
        lna, and every sign-off timed on two cores when it lands.
-     - The prims run on two cores took 171 s (96 s for the b99efd0 run) against a share of
-       7 min (reports/prims.md). The LNA is not timed yet.
+     - The prims run on two cores took 249 s (171 s on 776fc22, 96 s for the b99efd0 run)
+       against a share of 7 min (reports/prims.md). The LNA is not timed yet.
    * - B2
      - One LNA layout step (a 35 min sign-off, three fault plants and CI) is about 1 h
        45 min of flow runs, so a unit of work runs far past three hours.
@@ -131,8 +131,8 @@ Second review
      - Every resistor array is extracted "rc" (a ``[[cell]]`` entry each in
        signoff/prims.toml). Magic's rc extraction ran on the arrays without a MOS, so the
        planned small MOS was not added.
-     - In the prims run the rsil array reads 24.879 ohm on the schematic and 25.226 ohm
-       extracted (+0.35 ohm), 0.91 % from the stated 25.000 ohm. tests/test_res_mim.py
+     - In the prims run the rsil array reads 25.000 ohm on the schematic and 25.348 ohm
+       extracted (+0.35 ohm), 1.39 % from the stated 25.000 ohm. tests/test_res_mim.py
        ``test_res_cells_take_rc_parasitics`` fails a resistor cell without "rc".
 
 Review of the signed-off primitives and the design point
@@ -163,13 +163,22 @@ Review of the signed-off primitives and the design point
      - Sigma over 40 fixed-seed samples at tt for every matched catalog cell, beside a
        Pelgrom hand calculation. Long-channel mirror cells (L of 0.5 um or more) bias the
        LNA, with a project row on sigma(ratio) of at most 1 %.
-     - FILL-V2
+     - ``signoff sim signoff/prims.toml BENCH --corner tt --samples 40`` on commit ccb40b6:
+       LNA pair 0.976 %, nmos pair 5.19 %, the 0.13 um mirrors 2.34 and 4.51 %, the long
+       mirrors 0.624 and 0.561 %, the matched MIM pair 0.073 %, each within 0.89 to 1.18
+       of its Pelgrom estimate (reports/prims.md, tests/test_pelgrom.py). Rows
+       bias_mirror_n_sigma_pct and bias_mirror_p_sigma_pct in the prims run. Faults
+       bias_mirror_n_short_channel (2.31 %) and bias_mirror_p_short_channel (3.57 %).
    * - V3
      - The resistor formula is 1.15 % off the kit model.
      - medium
      - The stated value follows the kit's simulation model, which counts the width bias
        twice. A hazard comment stands at the formula.
-     - FILL-V3
+     - tests/test_res_mim.py ``test_unit_formula_is_the_models`` (three sizes of rppd and
+       rsil against single-unit ngspice runs, 0.1 %) and
+       ``test_unit_formula_counts_the_bias_twice`` (6177.9 against 6249.5 ohm). In the
+       prims run res_error_pct reads 1.39 % (the rsil array), all of it wiring. The formula
+       parts are under 1e-5 % and the wiring parts +0.22, +0.13 and +1.39 %.
    * - V4
      - The pair's gate buses were stacked ga then gb, with gb outside the ring, and side A
        held both row ends. LNA pair sa/sb 54.57/52.81 fF (3.28 %), two-unit nmos pair ga/gb
@@ -193,8 +202,8 @@ Review of the signed-off primitives and the design point
      - medium
      - Length.spice() writes every nanometre (commit deca38d).
      - tests/test_units.py ``test_spice_text_keeps_every_nanometre`` (13065, 123455, 1 nm
-       and more). The rsil unit now reaches the netlist and the PCell as 13.065u. The prims
-       run predates the fix, so its rsil figures are for the 13.06 um unit.
+       and more). The rsil unit reached the netlist and the PCell as 13.065u until V3 moved
+       it to 13.13 um.
    * - V7
      - The coupling gains ignore Cgs and Miller. A_x is 0.89 by hand and 0.445 simulated,
        R_IN moves from 37.4 to 47.4 ohm and gain from 22.95 to 20.7 dB.
@@ -273,7 +282,7 @@ Found in our work
    * - P2
      - The mirror bench would print a ratio error for an output running backwards.
      - medium
-     - The bench prints no figure unless both output currents are positive.
+     - The bench prints no figure unless every output current is positive.
      - tests/test_mirror_bench.py ``test_an_output_running_backwards_gets_no_figure``.
    * - P3
      - klayout runs started together lose the kit's PCell library, which writes and deletes
@@ -283,7 +292,7 @@ Found in our work
      - The Makefile gives every klayout run a TMPDIR of its own.
      - On commit 37408a1, 40 runs, 8 at a time on three cores (``make -j8`` of the GDS
        views, four times), all passed with every LEF equal to the committed one. The prims
-       run caught 13 of 13 faults.
+       run caught 15 of 15 faults.
    * - P4
      - The ntap ring is a plain NWell tie without nBuLay, so the 1 um width of NBL.a does
        not bind it.

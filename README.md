@@ -55,4 +55,4 @@ prims sign-off that still fails; signoff runs and prints it, and the run is OPEN
 while any such row stands. Keys under other names (`prims_cells:`, `prims_faults:`,
 `lna_steps:` ...) are parts not built yet. A row is dropped when its part is met; CI prints
 the list at the end of every run. The prims sign-off holds no row: SIGNOFF PASS (commit
-776fc22, reports/prims.md).
+a756ced, reports/prims.md).

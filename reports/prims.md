@@ -1,10 +1,7 @@
 # Primitives: characterisation report
 
-Figures from `signoff run signoff/prims.toml` on commit 776fc22, signoff 1.6c, 2026-12-23
-(extracted netlists, parasitics "rc"), unless a section names another run. The MIM layouts
-are the same as on b99efd0, and their figures did not move. The resistor arrays were redrawn
-on 322caec. Their rows in the cells table are from `make test` on that commit (signoff 1.6c),
-and the resistor section names its own runs.
+Figures from `signoff run signoff/prims.toml` on commit a756ced, signoff 1.6c, 2026-12-23
+(extracted netlists, parasitics "rc"), unless a section names another run.
 
 ## Cells
 
@@ -14,6 +11,8 @@ and the resistor section names its own runs.
 | pair_n_w2_l0p13_f2_u4_sh | small nmos pair: 4 units x 2 fingers x 2 um a side (16 um), shared source, ABBABAAB, ptap ring | 80.64 | 22.0 |
 | mirror_p_w3p75_l0p13_f2_r2x2 | pmos bias mirror (M1/M2 gates): 7.5 um units, reference 2 units, 1:2, pattern OROORO, ntap ring | 95.05 | 26.6 |
 | mirror_n_w5_l0p13_f2_r1x4 | nmos bias mirror (M3/M4 gates): 10 um units, reference 1 unit, 1:4, pattern OOROO, ptap ring | 90.03 | 27.0 |
+| mirror_n_w5_l2_f2_r1x4 | long-channel nmos bias mirror: 10 um units at L 2 um, reference 1 unit, 1:4, OOROO, ptap ring | 259.23 | 41.4 |
+| mirror_p_w5_l1_f2_r1x4 | long-channel pmos bias mirror: 10 um units at L 1 um, reference 1 unit, 1:4, OOROO, ntap ring | 183.34 | 31.3 |
 | res_rppd_50k_w0p5_s8_p1 | 50 kohm rppd: 8 units of 0.5 x 12.03 um in series, dummies, ptap ring | 179.63 | 20.2 |
 | res_rppd_200_w2_s1_p4 | 200 ohm rppd load: 4 units of 2 x 5.92 um in parallel | 187.87 | 15.4 |
 | res_rsil_25_w2_s1_p2 | 25 ohm rsil: 2 units of 2 x 13.13 um in parallel | 212.95 | 20.4 |
@@ -22,10 +21,9 @@ and the resistor section names its own runs.
 | ring_ntap_mos_p_w2_l0p13_f2 | ntap ring around one pmos (2 um, 2 fingers), body = ring | 18.41 | 1.6 |
 
 drc, lvs, pex ("rc" on every cell, the resistor and MIM arrays included), lef and rebuilt:
-PASS on all ten cells; spec: 6 of 6 rows met; faults: 13 of 13 caught; SIGNOFF PASS.
-The own checks (`make check`): structure PASS on the two pairs, the two mirrors, the three
-resistor arrays and the ring cell, LEF SIZE against the GDS box PASS on all ten cells.
-`make test` on 322caec gave the same verdicts.
+PASS on all twelve cells; spec: 8 of 8 rows met; faults: 15 of 15 caught; SIGNOFF PASS.
+The own checks (`make check`): structure PASS on the two pairs, the four mirrors, the three
+resistor arrays and the ring cell, LEF SIZE against the GDS box PASS on all twelve cells.
 
 The LNA pair grew from 271.70 to 274.24 um2 (+0.9 %) when side B's gate straps moved below
 the row. Its gate buses now run over the ring and no longer stick out past the NWell.
@@ -76,11 +74,14 @@ estimate gives zero. The residue of 0.0005 % is 17 nA on 3.4 mA.
 
 Output drain held at the input's drain voltage by an ideal E-source (bench only).
 
-| corner | pmos 1:2: Iout (uA), Iin 425 uA | ratio error (%) | nmos 1:4: Iout (uA), Iin 133 uA | ratio error (%) | row figure (%) |
-|---|---|---|---|---|---|
-| tt | 850.11 | 0.013 | 531.80 | 0.038 | 0.038 |
-| ss_hot | 850.10 | 0.012 | 531.81 | 0.036 | 0.036 |
-| ff_cold | 850.12 | 0.014 | 531.79 | 0.040 | 0.040 |
+| corner | pmos 1:2, 425 uA in: Iout (uA) | error (%) | nmos 1:4, 133 uA in: Iout (uA) | error (%) | long nmos 1:4, 106.25 uA in: Iout (uA) | error (%) | long pmos 1:4, 33.25 uA in: Iout (uA) | error (%) | row figure (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 850.11 | 0.013 | 531.80 | 0.038 | 424.85 | 0.036 | 132.99 | 0.010 | 0.038 |
+| ss_hot | 850.10 | 0.012 | 531.81 | 0.036 | 424.87 | 0.030 | 132.99 | 0.008 | 0.036 |
+| ff_cold | 850.12 | 0.014 | 531.79 | 0.040 | 424.81 | 0.046 | 132.99 | 0.011 | 0.046 |
+
+The long mirrors' inputs sit at VGS 0.569 V (nmos) and VSG 0.633 V (pmos) at tt, and at
+0.637 and 0.675 V at ss_hot.
 
 The schematic netlist gave under 2e-5 % at tt (`--schematic` run on b99efd0). The gate bus
 now runs over the ring's top side and the figures did not move from b99efd0's.
@@ -88,9 +89,9 @@ now runs over the ring's top side and the figures did not move from b99efd0's.
 Hand estimate for the nmos mirror: the shared Metal3 source bus is 1.333 um wide, unit pitch
 1.62 um, r = 0.103 x 1.62 / 1.333 = 0.125 ohm a pitch. The reference sits at the label (the
 centre); the output units 1 and 2 pitches out see 0.125 x 266 uA = 33 uV and 33 + 17 = 50 uV
-of source drop, 42 uV on average, which lowers their current by gm/Id x 42 uV: 0.04 % at an
-assumed gm/Id of 10 /V (not simulated here), against 0.038 % simulated, with the output low
-in both.
+of source drop, 42 uV on average, which lowers their current by gm/Id x 42 uV: 0.05 % at
+gm/Id = 11.9 /V (the unit at 133 uA, from the mismatch section's operating point), against
+0.038 % simulated, with the output low in both.
 
 ## Random mismatch (40 samples at tt)
 
@@ -100,7 +101,8 @@ netlists, fixed seeds. Each bench prints a signed figure for every matched cell:
 for the matched MIM pair. The table gives its sigma over the 40 samples beside a Pelgrom
 estimate from the kit's mismatch parameters (`python3 -m sugiweave.analysis.pelgrom`, same
 commit). The two long-channel bias mirrors have project rows of their own,
-bias_mirror_n_sigma_pct and bias_mirror_p_sigma_pct (at most 1 %).
+bias_mirror_n_sigma_pct and bias_mirror_p_sigma_pct (at most 1 %), which the sign-off on
+a756ced read as 0.624 and 0.561 %, the same samples as below.
 
 | cell | bias | simulated sigma (%) | Pelgrom sigma (%) | simulated / Pelgrom |
 |---|---|---|---|---|
@@ -184,10 +186,10 @@ the r3_cmc model adds it again as xw. The PCells print R with the bias counted o
 read higher than the simulation (397 against 393.9 ohm for a 0.5 x 0.5 um rppd unit).
 tests/test_res_mim.py holds the formula to single-unit ngspice runs at three sizes of each
 kind, and the two heads (rz = Rzspec / w each) to the intercept of two lengths of a 10 um
-unit, within 0.1 %. In `make test` on 322caec the largest difference was 1e-5 %.
+unit, within 0.1 %. In `make test` on 68c9ebf the largest difference was 1e-5 %.
 
 Figures from `signoff sim signoff/prims.toml res --corner tt --schematic` (schematic) and
-`signoff sim signoff/prims.toml res --corner tt` (extracted) on 322caec, signoff 1.6c. The
+`signoff sim signoff/prims.toml res --corner tt` (extracted) on 68c9ebf, signoff 1.6c. The
 formula part of the error is (schematic - stated) / stated and the wiring part is
 (extracted - schematic) / stated.
 
@@ -233,10 +235,10 @@ of the cell is capacitor); 1088 um2/pF for the matched pair with its straps.
 
 ## Sign-off time
 
-`taskset -c 0,1 signoff run signoff/prims.toml` (views already built), ten cells and 13
-faults: 171 s wall on commit 776fc22, 2026-12-23 (faults 159 s, drc 11 s, spec 9 s; the
-checks overlap). A 30 s scratch simulation ran on other cores during it. Budget for the
-prims sign-off: 7 minutes (architecture section 10). Earlier: 96 s on b99efd0 (six faults),
+`taskset -c 0,1 signoff run signoff/prims.toml` (views already built), twelve cells and 15
+faults: 249 s wall on commit a756ced, 2026-12-23 (faults 231 s, drc 13 s, spec 18 s with
+the 40 mismatch samples; the checks overlap). Budget for the prims sign-off: 7 minutes
+(architecture section 10). Earlier: 171 s on 776fc22 (13 faults), 96 s on b99efd0 (six faults),
 56 s on dc6d771 (five cells, six faults), 9.6 s on da477f1 (three cells, no faults).
 
 ## Not measured
