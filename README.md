@@ -35,7 +35,8 @@ pending list, and is not a sign-off.
     sugiweave/checks/         own layout checks: structure (ring and its contacts, dummies,
                               unit order, centroids, cuts per strip), lef_size
     sugiweave/analysis/       the LNA's hand analysis: sympy derivation, device data from
-                              ngspice, sizing, fault predictions, the single-device check
+                              ngspice, sizing, fault predictions, the single-device check;
+                              pelgrom.py, the matched cells' mismatch estimate
     design/lna.toml           the LNA's design point (generated)
     sugiweave/catalog.py      the characterisation cells that signoff/prims.toml lists
     sugiweave/draw.py         the `klayout -zz -r` entry that writes one cell's GDS and LEF
