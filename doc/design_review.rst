@@ -7,10 +7,9 @@ signoff/prims.toml`` on commit a756ced (SIGNOFF PASS, 8 of 8 rows, 15 of 15 faul
 every fault named below among them), and the "b99efd0 run" is the same command on commit
 b99efd0 (SIGNOFF PASS, six faults). Hand-analysis figures come from ``make design-point``
 (reports/lna-analysis.md). The tests and own checks named here pass in ``make test`` on
-commit a756ced (``make unit`` and ``make check``).
-
-First review of the plan
-------------------------
+commit a756ced (``make unit`` and ``make check``). Ids O, L, B and M are the plan's first
+review, case 1 the second review, V and D the review of the signed-off primitives, and P and
+S our own findings.
 
 .. list-table::
    :header-rows: 1
@@ -111,19 +110,6 @@ First review of the plan
      - Unbuilt parts stand under names of their own (prims_cells:, lna_steps:, lna_faults:
        and others). A built part that misses gets a row under the design's name.
      - signoff/pending holds no prims row, and the prims run passes.
-
-Second review
--------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 30 8 30 24
-
-   * - id
-     - failing case
-     - severity
-     - fix
-     - covered by
    * - case 1
      - A "c" netlist joins the resistor bodies with ideal wires, so res_error_pct cannot see
        straps and vias. 1 ohm of wiring on the 25 ohm rsil array is a 4 % error.
@@ -134,19 +120,6 @@ Second review
      - In the prims run the rsil array reads 25.000 ohm on the schematic and 25.348 ohm
        extracted (+0.35 ohm), 1.39 % from the stated 25.000 ohm. tests/test_res_mim.py
        ``test_res_cells_take_rc_parasitics`` fails a resistor cell without "rc".
-
-Review of the signed-off primitives and the design point
---------------------------------------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 30 8 30 24
-
-   * - id
-     - failing case
-     - severity
-     - fix
-     - covered by
    * - V1
      - A pair drawn AAAABBBB and a mirror with its reference at one row end pass drc, lvs,
        the structure check and their rows, because extracted devices carry no position.
@@ -260,19 +233,6 @@ Review of the signed-off primitives and the design point
      - The structure check fails Metal4 straps whose centroid is more than 5 nm off the
        row's centre, or fewer than two.
      - Fault mirror_diode_strap_one_end.
-
-Found in our work
------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 30 8 30 24
-
-   * - id
-     - failing case
-     - severity
-     - fix
-     - covered by
    * - P1
      - The pair bench printed id_mismatch_pct = 0 (a pass) for a pair that drew no current,
        because a failed gate search did not stop the figure.

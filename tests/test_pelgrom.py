@@ -1,9 +1,12 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 
 from sugiweave.analysis import devices as dv
 from sugiweave.analysis import pelgrom as pg
+from sugiweave.units import Current
 
 KIT_TEXT = """* ngspice mismatch parameters
 .param sg13g2_lv_nmos_delvto_mm  = 0.0039
@@ -12,6 +15,7 @@ KIT_TEXT = """* ngspice mismatch parameters
 .param sg13g2_lv_nmos_dl_mm      = 2e-9
 """
 NONE = pg.MosMismatch(0.0, 0.0, 0.0, 0.0)
+BENCHES = Path(__file__).resolve().parents[1] / "benches" / "prims"
 
 
 def test_kit_coefficients_are_read_in_um():
@@ -90,3 +94,25 @@ def test_every_matched_cell_has_a_bias():
     assert "mim_600f_u2x2" in names and "mirror_n_w5_l2_f2_r1x4" in names
     for name in names:
         assert name in pg.BIAS_A or name.startswith("mim_")
+
+
+def test_mirror_bias_is_the_benchs():
+    # each mirror's reference current in benches/prims/mirror.sp, through the node on its iin
+    deck = (BENCHES / "mirror.sp").read_text()
+    cells = {c.name(): c for c in pg.matched_cells()}
+    found = 0
+    for node, name in re.findall(r"^X\d+ (\w+) \w+ \w+ \w+ (mirror_\w+)$", deck, re.M):
+        source = re.search(rf"^I\w+ (?:\w+ {node}|{node} \w+) (\S+)$", deck, re.M)
+        assert source, f"no current source on {node}"
+        per_unit = Current.parse(source.group(1) + "A", "iin").si / cells[name].ref_units
+        assert per_unit == pytest.approx(pg.BIAS_A[name], rel=1e-9)
+        found += 1
+    assert found == 4
+
+
+def test_pair_bias_is_the_benchs():
+    deck = (BENCHES / "pair.sp").read_text()
+    # the gate searches aim both sides' mean at these currents
+    assert deck.count(") / 2 - 3.4e-3") == 3 and deck.count(") / 2 - 0.2e-3") == 3
+    assert pg.BIAS_A["pair_p_w7p5_l0p13_f4_u4_sep"] == 3.4e-3
+    assert pg.BIAS_A["pair_n_w2_l0p13_f2_u4_sh"] == 0.2e-3
