@@ -204,6 +204,14 @@ arrays stated the PCells' R and the row read 0.93 % (the 50 kohm array, -1.15 % 
 and +0.22 % wiring part). In the rsil array the formula part of -0.48 % then hid most of its
 +1.39 % of wiring, which now stands alone with 0.61 % to spare.
 
+Most of that 1.39 % sits at the heads. The extracted rsil netlist (prims run) holds one
+2.598 ohm resistor from each port to each unit's head, for the head's contacts and its
+Metal1 path, where the unextracted model counts rz = 4.5 ohm um / 2 um = 2.25 ohm a head.
+That is 0.35 ohm more at each of a unit's two heads, and with two units in parallel it is
+the array's 0.35 ohm. The heads' share of
+a unit is 2 rz / (rsh l), so only longer units (and wider ones, for the same value) would
+shrink it. That costs area, and the row holds, so the array was left as it is.
+
 The extracted netlists carry the straps, contacts and buses as resistors (Magic's "rc"
 extraction ran on these cells with no MOS in them). The kit's models take postsim=1 there and
 drop their own head-contact part, so the wiring part is the layout's. The rsil array shows
