@@ -16,7 +16,7 @@ from .cells.res_array import ResArray
 
 def cells() -> dict:
     out = [
-        # the LNA's input pair M1/M2 (architecture section 10: ~120 um a side, L = 0.13 um)
+        # the LNA's input pair M1/M2, about 120 um a side at L = 0.13 um
         Pair(kind="pmos", w="7.5u", l="0.13u", fingers=4, units=4, shared_source=False),
         # a small nmos pair with a shared source; four units a side give each side a row end
         Pair(kind="nmos", w="2u", l="0.13u", fingers=2, units=4, shared_source=True),
@@ -31,17 +31,17 @@ def cells() -> dict:
         # the pmos replica's 425 uA, pmos 1:4 feeding the nmos replica's 133 uA)
         Mirror(kind="nmos", w="5u", l="2u", fingers=2, ref_units=1, ratio=4),
         Mirror(kind="pmos", w="5u", l="1u", fingers=2, ref_units=1, ratio=4),
-        # the gate-bias resistor size of architecture section 1: 50 kohm rppd
+        # gate-bias resistor, 50 kohm rppd
         ResArray(kind="rppd", value="50k", w="0.5u", series=8, parallel=1),
         # a load R5/R6: 200 ohm rppd, four 2 um units in parallel (8 um for the load current)
         ResArray(kind="rppd", value="200", w="2u", series=1, parallel=4),
-        # a low-value rsil array, where wiring resistance weighs most (review case 1)
+        # a low-value rsil array, where wiring resistance weighs most
         ResArray(kind="rsil", value="25", w="2u", series=1, parallel=2),
         # coupling capacitor of the LNA's gate networks: 1.2 pF (R C^2 >= 7e-20 with 50 kohm)
         MimArray(value="1.2p", units=4, rows=2),
         # two matched 0.6 pF capacitors, ABBA (the cross-coupled C3/C4 of the LNA)
         MimArray(value="0.6p", units=2, rows=1, matched=True),
-        # the guard ring around one device whose body is the ring's net (design review O1)
+        # a guard ring alone has no device for LVS, so it rings one whose body is its net
         GuardRing(device=Mos(kind="pmos", w="2u", l="0.13u", fingers=2)),
     ]
     return {c.name(): c for c in out}

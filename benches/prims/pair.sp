@@ -8,7 +8,7 @@
 Vdd vdd 0 {vdd}
 
 * the LNA input pair M1/M2: sources at vdd (the balun's centre tap), drains at 0.45 V
-* (outp's DC level, architecture section 10), target 3.4 mA a side
+* (outp's DC level), target 3.4 mA a side
 Vspa vdd spa 0
 Vspb vdd spb 0
 Vdpa dpa 0 0.45
