@@ -120,8 +120,8 @@ A_beta = 0.5 % um for nmos (2.2 mV um and 0.33 % um for pmos). It also draws a w
 of 4 nm and a length error of 2 nm once an instance, whatever its size. The MIM model scales
 1 % um by 1 / sqrt(W L) of each unit. The estimate takes gm/Id and the slopes of ln Id
 against ln L and ln W from one device at the bench's current, with its gate and drain at
-the VGS it takes as a diode (for the pairs the bench's drain voltage differs by up to
-0.1 V). tests/test_pelgrom.py holds that gm/Id to PSP's own within 1 %.
+the VGS it takes as a diode (for the pairs the bench's drain voltage differs by about
+0.05 V). tests/test_pelgrom.py holds that gm/Id to PSP's own within 1 %.
 
 Worked for the long nmos mirror: the reference is two fingers of 5 x 2 um (20 um2) at
 gm/Id = 5.56 /V. Its threshold term is 5.56 x 3.9 mV um / sqrt(20 um2) = 0.485 %, the
