@@ -164,7 +164,7 @@ def test_benches_state_the_cells_values():
 
 
 def test_res_cells_take_rc_parasitics():
-    # review case 1: res_error_pct is taken only from a netlist with wiring resistance
+    # res_error_pct is taken only from a netlist with wiring resistance
     cfg = tomllib.loads((ROOT / "signoff" / "prims.toml").read_text())
     assert cfg["library"]["parasitics"] == "rc"
     for c in cfg.get("cell", []):
