@@ -9,7 +9,7 @@ export KLAYOUT_PATH
 CELLS  := $(shell $(PYTHON) -m sugiweave.catalog names)
 SRC    := $(shell find sugiweave -name '*.py')
 
-SPICE  := $(CELLS:%=build/spice/%.spice)
+SPICE  := $(CELLS:%=build/spice/%.spice) build/spice/lna.spice
 GDS    := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all test setup views unit check check-structure check-lef check-design-point \
@@ -24,6 +24,10 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 views: $(SPICE) $(GDS)
+
+build/spice/lna.spice: $(SRC) design/lna.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m sugiweave.cells.lna spice design/lna.toml > $@.tmp && mv $@.tmp $@
 
 build/spice/%.spice: $(SRC)
 	@mkdir -p $(@D)
@@ -62,6 +66,7 @@ check-device:
 
 signoff: views
 	signoff run signoff/prims.toml
+	signoff run signoff/lna.toml
 
 # the committed LEF views are these generated files ([[rebuilt]] holds them equal)
 update-lef: views

@@ -43,6 +43,28 @@ class Cell:
         lines += [f".ends {self.name()}", ""]
         return "\n".join(lines)
 
+    def children(self) -> tuple:
+        """The cells that body() instantiates."""
+        return ()
+
+    def netlist(self) -> str:
+        """This cell's subcircuit after those of every cell below it, each written once."""
+        done, out = {}, []
+
+        def walk(c):
+            for child in c.children():
+                walk(child)
+            name = c.name()
+            if name in done:
+                if done[name] != c:
+                    raise ValueError(f"{self.name()}: two different cells are named {name}")
+                return
+            done[name] = c
+            out.append(c.spice())
+
+        walk(self)
+        return "".join(out)
+
     def draw(self, layout):
         """Draws the cell in layout and returns the klayout.db cell, lower-left at (0, 0)."""
         raise NotImplementedError

@@ -42,13 +42,15 @@ RC2 = (7.2e-20, 1.44e-19, 2.88e-19)
 
 
 def fingers(w_um: float, finger_um: float) -> int:
-    return max(2, int(round(w_um / finger_um / 2)) * 2)
+    """A multiple of 4, so that a pair cell can draw it as an even number of units of an even
+    number of fingers."""
+    return max(4, int(round(w_um / finger_um / 4)) * 4)
 
 
 def design(w1: float, w3: float, r5: float, c: float, rc2: float) -> m.Design:
     r = rc2 / c ** 2
     return m.Design(I1_A, w1, L_UM, fingers(w1, 7.5), I1_A - OUTP_V / r5, w3, L_UM,
-                    fingers(w3, 10.0), r5, c, r, c, r)
+                    fingers(w3, 7.5), r5, c, r, c, r)
 
 
 def area_um2(des: m.Design) -> float:

@@ -1,0 +1,30 @@
+* ac: differential gain 20 log |v(outp,outn) / v(rfin)| over 170-1700 MHz
+.param vdd=1.2
+
+Vdd vdd 0 {vdd}
+Vrf src 0 dc 0 ac 1
+Rsrc src rfin 50
+.include balun.inc
+Xdut vdd 0 inp inn outp outn lna
+
+.control
+set num_threads=1
+* 10 MHz steps, so that both band edges are points of the sweep
+ac lin 154 170e6 1700e6
+let gain = db(v(outp, outn) / v(rfin))
+let gain_min_db = vecmin(gain)
+let gain_max_db = vecmax(gain)
+* point 53 of the sweep is 700 MHz
+let gain_700mhz_db = gain[53]
+
+* A sweep with a NaN or a dead output gets no figure.
+let sane = (gain_min_db gt -200) * (gain_max_db lt 200)
+if sane > 0.5
+  echo gain_min_db = $&gain_min_db
+  echo gain_max_db = $&gain_max_db
+  echo gain_700mhz_db = $&gain_700mhz_db
+else
+  echo ac bench: the gain is not finite and gets no figure
+end
+.endc
+.end

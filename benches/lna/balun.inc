@@ -1,0 +1,20 @@
+* LNA BENCH FIXTURE
+* Every LNA bench includes this after its source, which drives node rfin. Nodes: rfin, vdd
+* (the centre tap), inp, inn, outp, outn. Ideal elements, so benches only.
+
+* IDEAL 1:1 BALUN, CENTRE TAP ON VDD
+* Each half-winding carries half the primary voltage and the primary current is half the
+* difference of the half-winding currents, so the DC bias through the centre tap puts nothing
+* on the source. Va and Vb read the currents into inp and inn (M1's and M2's).
+Ebal_a bal_a vdd rfin 0 0.5
+Va bal_a inp 0
+Fbal_a rfin 0 Va 0.5
+Ebal_b vdd bal_b rfin 0 0.5
+Vb bal_b inn 0
+Fbal_b rfin 0 Vb -0.5
+
+* PADS AND THE NEXT STAGE
+Cpad_p inp 0 300f
+Cpad_n inn 0 300f
+Cload_p outp 0 100f
+Cload_n outn 0 100f

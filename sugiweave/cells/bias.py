@@ -1,0 +1,93 @@
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from ..cell import Cell, tag
+from ..units import Resistance, count
+from .guard_ring import GuardRing
+from .mirror import Mirror
+from .mos import Mos
+from .res_array import ResArray
+
+
+@dataclass(frozen=True)
+class Bias(Cell):
+    """Gate bias of the LNA: a beta-multiplier reference, its start-up, two long-channel
+    mirrors and the diode replicas of M1 and M3.
+
+    The reference current Ib is the difference of the gate voltages of a one-unit diode and a
+    `k`-unit device over r_ref (rppd). The nmos mirror sinks sink_ratio x Ib out of the pmos
+    replica (vbp), the pmos mirror feeds source_ratio x Ib into the nmos replica (vbn).
+    """
+    pmos_replica: Mos = field(default_factory=lambda: Mos(kind="pmos", w="7.5u", l="0.13u",
+                                                          fingers=1))
+    nmos_replica: Mos = field(default_factory=lambda: Mos(kind="nmos", w="3.75u", l="0.13u",
+                                                          fingers=1))
+    r_ref: Resistance = field(default="3.9k")
+    k: int = 4
+    sink_ratio: int = 8
+    source_ratio: int = 6
+
+    def __post_init__(self):
+        for name in ("pmos_replica", "nmos_replica"):
+            dev = getattr(self, name)
+            if not isinstance(dev, Mos):
+                raise ValueError(f"{name}: expected a Mos, got {type(dev).__name__}")
+        if self.pmos_replica.kind != "pmos" or self.nmos_replica.kind != "nmos":
+            raise ValueError("pmos_replica, nmos_replica: a pmos and an nmos device are needed")
+        count(self.k, "k", 2)
+        count(self.sink_ratio, "sink_ratio", 1)
+        count(self.source_ratio, "source_ratio", 1)
+        object.__setattr__(self, "r_ref", Resistance.parse(self.r_ref, "r_ref"))
+        self.resistor    # the array raises for a value the grid cannot reach
+
+    # PARTS
+    @property
+    def sink_mirror(self) -> Mirror:
+        return Mirror(kind="nmos", w="5u", l="2u", fingers=2, ref_units=1, ratio=self.sink_ratio)
+
+    @property
+    def source_mirror(self) -> Mirror:
+        return Mirror(kind="pmos", w="5u", l="1u", fingers=2, ref_units=1,
+                      ratio=self.source_ratio)
+
+    @property
+    def resistor(self) -> ResArray:
+        return ResArray(kind="rppd", value=self.r_ref, w="1u", series=1, parallel=1)
+
+    @property
+    def devices(self) -> dict:
+        """Single devices, each in its own ring: (cell, d, g, s)."""
+        return {
+            "P2": (GuardRing(device=Mos(kind="pmos", w="10u", l="1u", fingers=2)), "nr", "nl", "vdd"),
+            "N1": (GuardRing(device=Mos(kind="nmos", w=f"{10 * self.k}u", l="2u",
+                                        fingers=2 * self.k)), "nl", "nr", "rs"),
+            # start-up: S3 holds su high until the reference runs and S2 pulls it down;
+            # meanwhile S1 pulls the pmos gates low
+            "S3": (GuardRing(device=Mos(kind="pmos", w="0.5u", l="10u", fingers=1)), "su", "vss", "vdd"),
+            "S2": (GuardRing(device=Mos(kind="nmos", w="1u", l="1u", fingers=1)), "su", "nr", "vss"),
+            "S1": (GuardRing(device=Mos(kind="nmos", w="1u", l="0.5u", fingers=1)), "nl", "su", "vss"),
+            "RP": (GuardRing(device=self.pmos_replica), "vbp", "vbp", "vdd"),
+            "RN": (GuardRing(device=self.nmos_replica), "vbn", "vbn", "vss"),
+        }
+
+    def name(self) -> str:
+        p, n = self.pmos_replica, self.nmos_replica
+        return (f"bias_p{tag(p.w)}_n{tag(n.w)}_r{self.r_ref.si / 1e3:g}k_k{self.k}"
+                f"_{self.sink_ratio}x{self.source_ratio}").replace(".", "p")
+
+    def ports(self):
+        return ("vdd", "vss", "vbp", "vbn")
+
+    def children(self):
+        return (self.sink_mirror, self.source_mirror, self.resistor,
+                *(c for c, *_ in self.devices.values()))
+
+    def body(self):
+        out = [f"XMN nr vbp vss vss {self.sink_mirror.name()}",
+               f"XMP nl vbn vdd vdd {self.source_mirror.name()}",
+               f"XRREF rs vss vss {self.resistor.name()}"]
+        for ref, (c, d, g, s) in self.devices.items():
+            b = "vdd" if c.device.kind == "pmos" else "vss"
+            out.append(f"X{ref} {d} {g} {s} {b} {c.name()}")
+        return out

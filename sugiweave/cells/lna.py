@@ -1,0 +1,142 @@
+from __future__ import annotations
+
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..cell import Cell
+from ..units import Length
+from .bias import Bias
+from .mim_array import MimArray
+from .mos import Mos
+from .pair import Pair
+from .res_array import ResArray
+
+GATE_RES_UNIT_OHM = 6250.0    # the 0.5 um rppd unit of the 50 kohm catalog array
+LOAD_STRING_OHM = 1000.0      # R5/R6 as 2 um strings of about 1 kohm in parallel
+
+
+def split_fingers(fingers: int, field_name: str) -> tuple[int, int]:
+    """(units a side, fingers a unit) for a pair: even counts of both, four units if they fit."""
+    for units in (4, 2):
+        if fingers % (2 * units) == 0:
+            return units, fingers // units
+    raise ValueError(f"{field_name}: {fingers} fingers cannot be split into an even number of "
+                     f"units of an even number of fingers (a multiple of 4 is needed)")
+
+
+def pair_for(section: dict, kind: str, shared_source: bool, key: str) -> Pair:
+    w = Length.parse(section["w"], f"{key}.w")
+    fingers = int(section["fingers"])
+    units, per_unit = split_fingers(fingers, f"{key}.fingers")
+    if w.nm % fingers:
+        raise ValueError(f"{key}.w: {w} is not a whole number of nm a finger over {fingers}")
+    return Pair(kind=kind, w=Length(w.nm // fingers), l=section["l"], fingers=per_unit,
+                units=units, shared_source=shared_source)
+
+
+@dataclass(frozen=True)
+class Lna(Cell):
+    """The noise-cancelling LNA: M1/M2 common gate, M3/M4 common source, cross-coupled gates."""
+    input_pair: Pair = field(default_factory=lambda: Pair(kind="pmos", w="7.5u", l="0.13u",
+                                                           fingers=4, units=4))
+    gm_pair: Pair = field(default_factory=lambda: Pair(kind="nmos", w="7.5u", l="0.13u",
+                                                        fingers=2, units=4, shared_source=True))
+    load: ResArray = field(default_factory=lambda: ResArray(kind="rppd", value="500", w="2u",
+                                                            parallel=2))
+    gate_res_x: ResArray = field(default_factory=lambda: ResArray(kind="rppd", value="100k",
+                                                                  w="0.5u", series=16))
+    gate_res_y: ResArray = field(default_factory=lambda: ResArray(kind="rppd", value="100k",
+                                                                  w="0.5u", series=16))
+    cap_x: MimArray = field(default_factory=lambda: MimArray(value="1.2p", units=4, rows=2))
+    cap_y: MimArray = field(default_factory=lambda: MimArray(value="1.2p", units=4, rows=2))
+    bias: Bias = field(default_factory=Bias)
+
+    def __post_init__(self):
+        checks = (("input_pair", Pair, "pmos"), ("gm_pair", Pair, "nmos"))
+        for name, cls, kind in checks:
+            part = getattr(self, name)
+            if not isinstance(part, cls) or part.kind != kind:
+                raise ValueError(f"{name}: expected an {kind} Pair")
+        if self.input_pair.shared_source or not self.gm_pair.shared_source:
+            raise ValueError("input_pair, gm_pair: M1/M2 need separate sources (the two inputs) "
+                             "and M3/M4 one shared source")
+        for name in ("load", "gate_res_x", "gate_res_y"):
+            if not isinstance(getattr(self, name), ResArray):
+                raise ValueError(f"{name}: expected a ResArray")
+        for name in ("cap_x", "cap_y"):
+            c = getattr(self, name)
+            if not isinstance(c, MimArray) or c.matched:
+                raise ValueError(f"{name}: expected a single (unmatched) MimArray")
+        if not isinstance(self.bias, Bias):
+            raise ValueError("bias: expected a Bias")
+
+    @classmethod
+    def from_design(cls, path: Path) -> "Lna":
+        d = tomllib.loads(Path(path).read_text())
+        g, b = d["gates"], d["bias"]
+
+        def gate_res(kohm, key):
+            series = round(kohm * 1e3 / GATE_RES_UNIT_OHM)
+            if series < 1:
+                raise ValueError(f"gates.{key}: {kohm} kohm is under one unit")
+            return ResArray(kind="rppd", value=f"{kohm}k", w="0.5u", series=series)
+
+        r5 = float(d["loads"]["r5_ohm"])
+        replica = {k: Mos(kind=k, w=b[f"{k}_replica_w"], l=d["m1" if k == "pmos" else "m3"]["l"],
+                          fingers=1) for k in ("pmos", "nmos")}
+        return cls(
+            input_pair=pair_for(d["m1"], "pmos", False, "m1"),
+            gm_pair=pair_for(d["m3"], "nmos", True, "m3"),
+            load=ResArray(kind="rppd", value=f"{r5:g}", w="2u",
+                          parallel=max(1, round(LOAD_STRING_OHM / r5))),
+            gate_res_x=gate_res(g["rx_kohm"], "rx_kohm"),
+            gate_res_y=gate_res(g["ry_kohm"], "ry_kohm"),
+            cap_x=MimArray(value=f"{g['cx_pf']}p", units=4, rows=2),
+            cap_y=MimArray(value=f"{g['cy_pf']}p", units=4, rows=2),
+            bias=Bias(pmos_replica=replica["pmos"], nmos_replica=replica["nmos"]),
+        )
+
+    def name(self) -> str:
+        return "lna"
+
+    def ports(self):
+        return ("vdd", "vss", "inp", "inn", "outp", "outn")
+
+    def children(self):
+        return (self.input_pair, self.gm_pair, self.load, self.gate_res_x, self.gate_res_y,
+                self.cap_x, self.cap_y, self.bias)
+
+    def body(self):
+        p, n = self.input_pair.name(), self.gm_pair.name()
+        rx, ry, rl = self.gate_res_x.name(), self.gate_res_y.name(), self.load.name()
+        # MIM bottom plates (Metal5, the larger parasitic) face the inputs, tops the gates
+        cx, cy = self.cap_x.name(), self.cap_y.name()
+        return [
+            f"XM12 outp outn g1 g2 inp inn vdd {p}",
+            f"XM34 outp outn g3 g4 vss vss {n}",
+            f"XR5 outp vss vss {rl}",
+            f"XR6 outn vss vss {rl}",
+            f"XC3 g1 inn {cx}",
+            f"XC4 g2 inp {cx}",
+            f"XC1 g3 inn {cy}",
+            f"XC2 g4 inp {cy}",
+            f"XR1 g1 vbp vss {rx}",
+            f"XR2 g2 vbp vss {rx}",
+            f"XR3 g3 vbn vss {ry}",
+            f"XR4 g4 vbn vss {ry}",
+            f"XBIAS vdd vss vbp vbn {self.bias.name()}",
+        ]
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) == 2 and argv[0] == "spice":
+        sys.stdout.write(Lna.from_design(Path(argv[1])).netlist())
+        return 0
+    print("usage: python3 -m sugiweave.cells.lna spice DESIGN.toml", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -22,31 +22,31 @@ Against the paper (equations (1)-(6)):
 
 ## Sizing (sugiweave/analysis/sizing.py)
 
-Candidates over W3 (30, 45, 60, 90, 120, 180, 240, 360) um, R5 (400, 500, 600, 800) ohm, C (1.2, 1.6) pF and R C^2 (7.2e-20, 1.44e-19, 2.88e-19) ohm F^2; W1 on 7.5 um steps for R_IN nearest 37.5 ohm; at tt 192 candidates reached R_IN in 35-40 ohm, 37 met gain 20-23 dB, NF(170 MHz) <= 3.4 dB and the saturation margins (M1 0.2 V, M3 0.15 V).
+Candidates over W3 (30, 45, 60, 90, 120, 180, 240, 360) um, R5 (400, 500, 600, 800) ohm, C (1.2, 1.6) pF and R C^2 (7.2e-20, 1.44e-19, 2.88e-19) ohm F^2; W1 on 7.5 um steps for R_IN nearest 37.5 ohm; at tt 192 candidates reached R_IN in 35-40 ohm, 39 met gain 20-23 dB, NF(170 MHz) <= 3.4 dB and the saturation margins (M1 0.2 V, M3 0.15 V).
 
 | part | size | bias |
 |---|---|---|
 | M1, M2 (pmos) | 120 / 0.13 um, 16 fingers | 3.4 mA, VSG 0.692 V |
-| M3, M4 (nmos) | 60 / 0.13 um, 6 fingers | 2.5 mA, VGS 0.644 V |
+| M3, M4 (nmos) | 60 / 0.13 um, 8 fingers | 2.5 mA, VGS 0.652 V |
 | R5, R6 (rppd) | 500 ohm | outp 0.45 V |
 | C3/C4 with R1/R2 | 1.2 pF, 100 kohm | R C^2 = 1.44e-19 |
 | C1/C2 with R3/R4 | 1.2 pF, 100 kohm | R C^2 = 1.44e-19 |
-| bias replicas | pmos 15 um, nmos 7.5 um | 1/8 of M1's and M3's current |
+| bias replicas | pmos 7.5 um, nmos 3.75 um | 1/16 of M1's and M3's current |
 
 Cancellation: the derived condition asks A_y g_m3 = 2 / R_S = 40 mS. Along W3, at the chosen R5, C and R C^2 (M3's current is what R5 leaves at 0.45 V), the noise figure has a shallow minimum: past it, cancellation grows with W3 but M3's own noise (gamma3 g_m3 R_S / 4 a side, not cancelled) grows faster than M1's residual falls; below it, M3's margin and M1's residual cost more. The design cancels in part:
 
 | W3 um | W1 um | A_y g_m3 R_S/2 | NF dB 170 MHz | NF dB 700 MHz | gain dB | M3 VDS-Vdsat V |
 |---|---|---|---|---|---|---|
 | 30 | 112.5 | 0.36 | 3.39 | 2.95 | 22.47 | 0.168 |
-| 45 | 120 | 0.43 | 3.31 | 2.88 | 22.88 | 0.204 |
-| 60 | 120 | 0.48 | 3.30 | 2.88 | 22.95 | 0.224 |
-| 90 | 120 | 0.55 | 3.32 | 2.91 | 22.97 | 0.249 |
-| 120 | 120 | 0.59 | 3.36 | 2.96 | 22.89 | 0.263 |
-| 180 | 112.5 | 0.64 | 3.46 | 3.06 | 22.58 | 0.280 |
-| 240 | 105 | 0.67 | 3.56 | 3.16 | 22.24 | 0.290 |
-| 360 | 97.5 | 0.69 | 3.70 | 3.33 | 21.70 | 0.301 |
+| 45 | 112.5 | 0.43 | 3.34 | 2.91 | 22.68 | 0.202 |
+| 60 | 120 | 0.48 | 3.30 | 2.89 | 22.91 | 0.224 |
+| 90 | 120 | 0.54 | 3.33 | 2.92 | 22.92 | 0.248 |
+| 120 | 120 | 0.58 | 3.37 | 2.96 | 22.85 | 0.263 |
+| 180 | 112.5 | 0.63 | 3.47 | 3.07 | 22.53 | 0.280 |
+| 240 | 105 | 0.66 | 3.56 | 3.17 | 22.18 | 0.290 |
+| 360 | 97.5 | 0.68 | 3.71 | 3.34 | 21.63 | 0.301 |
 
-Supply current: 6.80 mA through the balun's centre tap, 0.74 mA in the replicas, 7.54 mA in all against 8 mA (the reference that feeds the replicas is not sized yet). Capacitors and gate resistors: 5179 um2 by the prims' area figures.
+Supply current: 6.80 mA through the balun's centre tap, 0.37 mA in the replicas, 0.053 mA in the reference (sugiweave/cells/bias.py), 7.22 mA in all against 8 mA. Capacitors and gate resistors: 5179 um2 by the prims' area figures.
 
 ## Hand values against ngspice at tt (sugiweave/analysis/check.py)
 
@@ -57,19 +57,19 @@ The analysis's figures for M1 and M3 at the design point beside a second ngspice
 | M1 | gm | 0.021982 | 0.02198 | +0.01 % | 3 % |
 | M1 | gds | 0.0014 | 0.0014005 | -0.04 % | 5 % |
 | M1 | gamma | 2.2652 | 2.2661 | -0.04 % | 10 % |
-| M3 | gm | 0.020563 | 0.020562 | +0.00 % | 3 % |
-| M3 | gds | 0.0012755 | 0.001276 | -0.04 % | 5 % |
-| M3 | gamma | 0.97986 | 1.0142 | -3.39 % | 10 % |
+| M3 | gm | 0.020422 | 0.020423 | -0.00 % | 3 % |
+| M3 | gds | 0.0012856 | 0.0012855 | +0.00 % | 5 % |
+| M3 | gamma | 0.98176 | 1.0159 | -3.36 % | 10 % |
 
 ## The design at every corner (hand model; currents held by the bias mirrors)
 
 | corner | R_IN ohm | gain dB (700 MHz) | NF dB 170 MHz | NF dB 700 MHz | NF 170 MHz without R1-R4 | R1-R4 share of F-1 at 170 MHz | A_y g_m3 R_S/2 | outp V | M1 VSD-Vdsat V | M3 VDS-Vdsat V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 37.4 | 22.95 | 3.30 | 2.88 | 3.08 | 0.09 | 0.48 | 0.450 | 0.479 | 0.224 |
-| ss_hot | 46.7 | 22.39 | 3.81 | 3.40 | 3.64 | 0.06 | 0.44 | 0.499 | 0.284 | 0.266 |
-| ff_cold | 31.9 | 23.31 | 2.73 | 2.30 | 2.45 | 0.14 | 0.51 | 0.403 | 0.678 | 0.186 |
-| sf | 36.7 | 23.13 | 3.29 | 2.87 | 3.07 | 0.09 | 0.48 | 0.450 | 0.480 | 0.228 |
-| fs | 38.1 | 22.85 | 3.31 | 2.89 | 3.09 | 0.09 | 0.48 | 0.450 | 0.479 | 0.224 |
+| tt | 37.3 | 22.91 | 3.30 | 2.89 | 3.08 | 0.09 | 0.48 | 0.450 | 0.479 | 0.224 |
+| ss_hot | 46.6 | 22.35 | 3.81 | 3.41 | 3.65 | 0.06 | 0.44 | 0.499 | 0.284 | 0.265 |
+| ff_cold | 31.8 | 23.27 | 2.73 | 2.30 | 2.45 | 0.14 | 0.51 | 0.403 | 0.678 | 0.186 |
+| sf | 36.6 | 23.09 | 3.29 | 2.87 | 3.07 | 0.09 | 0.48 | 0.450 | 0.480 | 0.227 |
+| fs | 37.9 | 22.82 | 3.31 | 2.90 | 3.09 | 0.09 | 0.48 | 0.450 | 0.479 | 0.223 |
 
 Device figures behind the table (ngspice operating points of single devices):
 
@@ -77,11 +77,11 @@ gamma is S_id / (4 k T g_m): white part, and white plus flicker at 170 MHz (the 
 
 | corner | g_m1 mS | gamma1 white | gamma1 170 MHz | g_m3 mS | gamma3 white | gamma3 170 MHz |
 |---|---|---|---|---|---|---|
-| tt | 21.98 | 1.48 | 1.94 | 20.56 | 0.79 | 0.90 |
-| ss_hot | 19.49 | 1.54 | 2.02 | 18.79 | 0.83 | 0.95 |
-| ff_cold | 25.00 | 1.46 | 1.91 | 22.08 | 0.76 | 0.86 |
-| sf | 22.47 | 1.46 | 1.91 | 20.49 | 0.80 | 0.91 |
-| fs | 21.68 | 1.49 | 1.97 | 20.72 | 0.79 | 0.90 |
+| tt | 21.98 | 1.48 | 1.94 | 20.42 | 0.80 | 0.91 |
+| ss_hot | 19.49 | 1.54 | 2.02 | 18.68 | 0.83 | 0.95 |
+| ff_cold | 25.00 | 1.46 | 1.91 | 21.91 | 0.77 | 0.86 |
+| sf | 22.47 | 1.46 | 1.91 | 20.35 | 0.80 | 0.91 |
+| fs | 21.68 | 1.49 | 1.97 | 20.57 | 0.79 | 0.90 |
 
 ## Predicted faults
 
@@ -89,12 +89,12 @@ m3_quarter: M3 alone at a quarter width, gate at its bias voltage (faults.py). c
 
 | corner | m3_quarter outp V | M1 VSD-Vdsat V | M3 VDS-Vdsat V | gain dB | NF dB 170 MHz | NF dB 700 MHz | crosses gain 16 dB | crosses NF 4.5 dB | c3_open gain dB | c3_open drop dB |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.925 | 0.015 | 0.702 | 20.94 | 3.34 | 2.96 | no | no | 21.54 | 1.40 |
-| ss_hot | 0.899 | -0.109 | 0.669 | 18.80 | 4.07 | 3.68 | no | no | 21.00 | 1.39 |
-| ff_cold | 0.881 | 0.211 | 0.667 | 22.49 | 2.66 | 2.29 | no | no | 21.89 | 1.42 |
-| sf | 0.927 | 0.014 | 0.707 | 21.14 | 3.31 | 2.93 | no | no | 21.72 | 1.41 |
-| fs | 0.923 | 0.016 | 0.700 | 20.83 | 3.36 | 2.98 | no | no | 21.46 | 1.40 |
+| tt | 0.916 | 0.023 | 0.689 | 21.03 | 3.33 | 2.96 | no | no | 21.51 | 1.41 |
+| ss_hot | 0.894 | -0.104 | 0.660 | 18.86 | 4.06 | 3.67 | no | no | 20.96 | 1.39 |
+| ff_cold | 0.870 | 0.222 | 0.652 | 22.52 | 2.66 | 2.29 | no | no | 21.85 | 1.42 |
+| sf | 0.918 | 0.022 | 0.694 | 21.23 | 3.30 | 2.93 | no | no | 21.68 | 1.41 |
+| fs | 0.915 | 0.025 | 0.687 | 20.91 | 3.35 | 2.98 | no | no | 21.42 | 1.40 |
 
-Worst-corner gain 22.39 dB (ss_hot); a gain floor 1 dB under it is 21.39 dB, and c3_open predicts 21.00 dB there (a drop of 1.39 dB; 1.39 to 1.42 dB over the corners).
+Worst-corner gain 22.35 dB (ss_hot); a gain floor 1 dB under it is 21.35 dB, and c3_open predicts 20.96 dB there (a drop of 1.39 dB; 1.39 to 1.42 dB over the corners).
 
 Where M1's VSD - Vdsat is negative, M1 has left saturation under the fault and the small-signal figures there are the model's at that DC point, not a linear amplifier's.
