@@ -20,15 +20,13 @@ def cells() -> dict:
         Pair(kind="pmos", w="7.5u", l="0.13u", fingers=4, units=4, shared_source=False),
         # a small nmos pair with a shared source; four units a side give each side a row end
         Pair(kind="nmos", w="2u", l="0.13u", fingers=2, units=4, shared_source=True),
-        # the pmos bias mirror for the M1/M2 gates: 7.5 um units at M1's current density
-        # (3.4 mA / 120 um), reference 2 units (15 um, 425 uA: a 1:8 replica of M1), 1:2
+        # a pmos mirror of 7.5 um units at M1's current density (3.4 mA / 120 um),
+        # reference 2 units (15 um, 425 uA), 1:2
         Mirror(kind="pmos", w="3.75u", l="0.13u", fingers=2, ref_units=2, ratio=2),
-        # the nmos bias mirror for the M3/M4 gates: 10 um units at M3's current density
-        # (3.2 mA / 240 um), reference 1 unit (133 uA), 1:4
+        # an nmos mirror of 10 um units at 133 uA a unit, 1:4
         Mirror(kind="nmos", w="5u", l="0.13u", fingers=2, ref_units=1, ratio=4),
-        # long-channel bias mirrors that carry the reference to the replicas, for a ratio
-        # spread under 1 % sigma where the 0.13 um mirrors spread 2 to 5 % (nmos 1:4 sinking
-        # the pmos replica's 425 uA, pmos 1:4 feeding the nmos replica's 133 uA)
+        # long-channel mirrors at the units of the LNA's bias mirrors (cells/bias.py), for a
+        # ratio spread under 1 % sigma where the 0.13 um mirrors spread 2 to 5 %
         Mirror(kind="nmos", w="5u", l="2u", fingers=2, ref_units=1, ratio=4),
         Mirror(kind="pmos", w="5u", l="1u", fingers=2, ref_units=1, ratio=4),
         # gate-bias resistor, 50 kohm rppd

@@ -20,14 +20,14 @@ Vmn en inout 0
 X2 inin inout 0 0 mirror_n_w5_l0p13_f2_r1x4
 
 * LONG-CHANNEL NMOS MIRROR
-* 1:4, 106.25 uA in, 425 uA out: the current the pmos replica draws
+* 1:4, 106.25 uA in, 425 uA out
 Irln vdd lnin 106.25u
 Eln eln 0 lnin 0 1
 Vmln eln lnout 0
 X3 lnin lnout 0 0 mirror_n_w5_l2_f2_r1x4
 
 * LONG-CHANNEL PMOS MIRROR
-* 1:4, 33.25 uA out of iin, 133 uA out: the current the nmos replica takes
+* 1:4, 33.25 uA out of iin, 133 uA out
 Irlp lpin 0 33.25u
 Elp elp 0 lpin 0 1
 Vmlp lpout elp 0

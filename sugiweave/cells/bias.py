@@ -29,10 +29,14 @@ class Bias(Cell):
     source_ratio: int = 6
 
     def __post_init__(self):
+        self.kit
         for name in ("pmos_replica", "nmos_replica"):
             dev = getattr(self, name)
             if not isinstance(dev, Mos):
                 raise ValueError(f"{name}: expected a Mos, got {type(dev).__name__}")
+            if dev.kit_name != self.kit_name:
+                raise ValueError(f"{name}: drawn for kit {dev.kit_name}, the bias for "
+                                 f"{self.kit_name}")
         if self.pmos_replica.kind != "pmos" or self.nmos_replica.kind != "nmos":
             raise ValueError("pmos_replica, nmos_replica: a pmos and an nmos device are needed")
         count(self.k, "k", 2)

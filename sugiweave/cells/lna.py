@@ -71,6 +71,12 @@ class Lna(Cell):
                 raise ValueError(f"{name}: expected a single (unmatched) MimArray")
         if not isinstance(self.bias, Bias):
             raise ValueError("bias: expected a Bias")
+        self.kit
+        for name in ("input_pair", "gm_pair", "load", "gate_res_x", "gate_res_y", "cap_x",
+                     "cap_y", "bias"):
+            if getattr(self, name).kit_name != self.kit_name:
+                raise ValueError(f"{name}: drawn for kit {getattr(self, name).kit_name}, the "
+                                 f"LNA for {self.kit_name}")
 
     @classmethod
     def from_design(cls, path: Path) -> "Lna":

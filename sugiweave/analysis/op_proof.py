@@ -1,0 +1,136 @@
+from __future__ import annotations
+
+import math
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from . import spice
+
+ROOT = Path(__file__).resolve().parents[2]
+DESIGN = ROOT / "design" / "lna.toml"
+FIXTURE = ROOT / "benches" / "lna" / "balun.inc"
+F_HZ = 700e6
+PAD_F = 300e-15          # Cpad_p in the fixture: taken off the input admittance
+TIMEOUT_S = 300
+SIMULATED = ("i1_ma", "outp_v", "r_in_ohm", "a_x", "a_y", "gain_db")
+
+
+class ProofError(RuntimeError):
+    pass
+
+
+def hand(design: dict) -> dict:
+    """The analysis's figures at tt, as design/lna.toml states them."""
+    try:
+        p = design["predicted_tt"]
+        return {"i1_ma": float(design["m1"]["id_ma"]), "i3_ma": float(design["m3"]["id_ma"]),
+                "outp_v": float(design["loads"]["outp_dc_v"]),
+                "r_in_ohm": float(p["r_in_ohm"]), "a_x": float(p["a_x_700mhz"]),
+                "a_y": float(p["a_y_700mhz"]), "gain_db": float(p["gain_db"])}
+    except (KeyError, TypeError, ValueError) as err:
+        raise ProofError(f"design: no usable figure {err}") from None
+
+
+def deck(header: str, netlist: str, fixture: str) -> str:
+    w = 2 * math.pi * F_HZ
+    return f"""* op_proof: the LNA's operating point and its figures at 700 MHz
+.include {header}
+.include {netlist}
+
+Vdd vdd 0 {{vdd}}
+Vrf src 0 dc 0 ac 1
+Rsrc src rfin 50
+{fixture}
+Xdut vdd 0 inp inn outp outn lna
+
+.control
+set num_threads=1
+op
+let i1_ma = i(va) * 1e3
+let outp_v = v(outp)
+echo i1_ma = $&i1_ma
+echo outp_v = $&outp_v
+
+ac lin 1 {F_HZ:g} {F_HZ:g}
+* one side's admittance into inp without the pad, M1's gate and M3's gate against inn
+let y_in = (i(va) - j({w * PAD_F:.6e}) * v(inp)) / v(inp)
+let r_in_ohm = 1 / real(y_in)
+let a_x = abs(v(xdut.g1) / v(inn))
+let a_y = abs(v(xdut.g3) / v(inn))
+let gain_db = db(v(outp, outn) / v(rfin))
+echo r_in_ohm = $&r_in_ohm
+echo a_x = $&a_x
+echo a_y = $&a_y
+echo gain_db = $&gain_db
+.endc
+.end
+"""
+
+
+def simulate(folder: Path, text: str) -> dict:
+    (folder / "op_proof.sp").write_text(text)
+    env = {**os.environ, "HOME": str(folder)}
+    try:
+        out = subprocess.run(["ngspice", "-b", "op_proof.sp"], cwd=folder, capture_output=True,
+                             text=True, timeout=TIMEOUT_S, env=env)
+    except FileNotFoundError:
+        raise ProofError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise ProofError(f"ngspice did not finish in {TIMEOUT_S} s") from None
+    (folder / "op_proof.log").write_text(out.stdout + out.stderr)
+    if out.returncode != 0:
+        raise ProofError(f"ngspice exited with {out.returncode}; see op_proof.log")
+    try:
+        return spice.parse(out.stdout + out.stderr, SIMULATED)
+    except spice.SpiceError as err:
+        raise ProofError(str(err)) from None
+
+
+def compare(h: dict, s: dict, r5_ohm: float) -> dict:
+    """Simulated and hand values, and the differences the rows hold. M3's current is M1's
+    less R5's, R5 at its stated value: this holds on any netlist, with no device names."""
+    i3 = s["i1_ma"] - s["outp_v"] / r5_ohm * 1e3
+    out = {}
+    for name, sim in (("i1_ma", s["i1_ma"]), ("i3_ma", i3), ("outp_v", s["outp_v"]),
+                      ("r_in_ohm", s["r_in_ohm"]), ("a_x", s["a_x"]), ("a_y", s["a_y"]),
+                      ("gain_db", s["gain_db"])):
+        out[f"sim_{name}"] = sim
+        out[f"hand_{name}"] = h[name]
+    for short, name in (("i1", "i1_ma"), ("i3", "i3_ma"), ("r_in", "r_in_ohm"), ("a_x", "a_x"),
+                        ("a_y", "a_y")):
+        out[f"{short}_dev_pct"] = 100 * abs(out[f"sim_{name}"] / h[name] - 1)
+    out["outp_dev_mv"] = 1e3 * abs(s["outp_v"] - h["outp_v"])
+    out["gain_dev_db"] = abs(s["gain_db"] - h["gain_db"])
+    return out
+
+
+def main() -> int:
+    from ..cells.lna import Lna
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as err:
+        print(f"op_proof: {err.args[0]} is not set", file=sys.stderr)
+        return 2
+    try:
+        design_path = Path(os.environ.get("OP_PROOF_DESIGN", DESIGN))
+        design = tomllib.loads(design_path.read_text())
+        h = hand(design)
+        r5 = Lna.from_design(design_path).load.value_ohm
+        for path in (header, netlist):
+            if not Path(path).is_file():
+                raise ProofError(f"{path} does not exist")
+        s = simulate(folder, deck(header, netlist, FIXTURE.read_text()))
+    except (ProofError, OSError, tomllib.TOMLDecodeError, KeyError, ValueError) as err:
+        print(f"op_proof: {err}", file=sys.stderr)
+        return 1
+    for name, value in compare(h, s, r5).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

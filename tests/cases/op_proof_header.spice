@@ -1,0 +1,2 @@
+* stand-in header: no kit models
+.param vdd=1.2

@@ -1,0 +1,133 @@
+"""The LNA and bias cells: composition from the design point, netlist, bad parameters."""
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from sugiweave.cells.bias import Bias
+from sugiweave.cells.lna import Lna, split_fingers
+from sugiweave.cells.mim_array import MimArray
+from sugiweave.cells.mos import Mos
+from sugiweave.cells.pair import Pair
+from sugiweave.cells.res_array import ResArray
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "lna.toml"
+
+
+@pytest.fixture(scope="module")
+def lna():
+    return Lna.from_design(DESIGN)
+
+
+def width_um(pair):
+    return pair.w.nm * pair.fingers * pair.units / 1000
+
+
+def test_sizes_follow_the_design_point(lna):
+    d = tomllib.loads(DESIGN.read_text())
+    assert width_um(lna.input_pair) == pytest.approx(120) and lna.input_pair.kind == "pmos"
+    assert lna.input_pair.fingers * lna.input_pair.units == d["m1"]["fingers"]
+    assert width_um(lna.gm_pair) == pytest.approx(60) and lna.gm_pair.shared_source
+    assert lna.gm_pair.fingers * lna.gm_pair.units == d["m3"]["fingers"]
+    assert lna.load.value_ohm == pytest.approx(d["loads"]["r5_ohm"], rel=0.01)
+    assert lna.gate_res_x.value_ohm == pytest.approx(d["gates"]["rx_kohm"] * 1e3, rel=0.01)
+    assert lna.gate_res_y.value_ohm == pytest.approx(d["gates"]["ry_kohm"] * 1e3, rel=0.01)
+    assert lna.cap_x.value.si == pytest.approx(d["gates"]["cx_pf"] * 1e-12, rel=0.01)
+    assert lna.bias.pmos_replica.w.um == pytest.approx(120 / 16)
+    assert lna.bias.nmos_replica.w.um == pytest.approx(60 / 16)
+
+
+def test_netlist_holds_each_subcircuit_once_and_the_lna_last(lna):
+    text = lna.netlist()
+    names = re.findall(r"^\.subckt (\S+)", text, re.M)
+    assert len(names) == len(set(names))
+    assert names[-1] == "lna"
+    assert re.search(r"^\.subckt lna vdd vss inp inn outp outn$", text, re.M)
+    for child in lna.children():
+        assert child.name() in names
+
+
+def test_no_own_subcircuit_is_multiplied(lna):
+    own = set(re.findall(r"^\.subckt (\S+)", lna.netlist(), re.M))
+    for line in lna.netlist().splitlines():
+        if line.startswith("X") and line.split()[-1] in own:
+            assert "m=" not in line
+
+
+def test_built_schematic_is_the_cells_netlist(lna):
+    assert (ROOT / "build" / "spice" / "lna.spice").read_text() == lna.netlist()
+
+
+def test_every_core_net_is_wired(lna):
+    body = "\n".join(lna.body())
+    for net in ("g1", "g2", "g3", "g4", "vbp", "vbn", "inp", "inn", "outp", "outn"):
+        assert len(re.findall(rf"\b{net}\b", body)) >= 2, net
+
+
+@pytest.mark.parametrize("fingers, expected", [(16, (4, 4)), (8, (4, 2)), (4, (2, 2)),
+                                               (12, (2, 6)), (24, (4, 6))])
+def test_fingers_split_into_units(fingers, expected):
+    assert split_fingers(fingers, "m3.fingers") == expected
+
+
+@pytest.mark.parametrize("fingers", [6, 2, 10])
+def test_fingers_that_cannot_split_raise(fingers):
+    with pytest.raises(ValueError, match="m3.fingers"):
+        split_fingers(fingers, "m3.fingers")
+
+
+def test_a_design_with_six_fingers_raises(tmp_path):
+    path = tmp_path / "lna.toml"
+    path.write_text(DESIGN.read_text().replace("fingers = 8", "fingers = 6"))
+    with pytest.raises(ValueError, match="m3.fingers"):
+        Lna.from_design(path)
+
+
+@pytest.mark.parametrize("field, value, match", [
+    ("input_pair", Pair(kind="nmos", w="7.5u", fingers=4, units=4), "pmos Pair"),
+    ("gm_pair", Pair(kind="nmos", w="7.5u", fingers=2, units=4, shared_source=False),
+     "shared source"),
+    ("input_pair", Pair(kind="pmos", w="7.5u", fingers=4, units=4, shared_source=True),
+     "separate sources"),
+    ("load", MimArray(value="1.2p"), "ResArray"),
+    ("cap_x", MimArray(value="0.6p", units=2, rows=1, matched=True), "unmatched"),
+    ("bias", ResArray(value="50k"), "Bias"),
+])
+def test_wrong_parts_raise(field, value, match):
+    with pytest.raises(ValueError, match=match):
+        Lna(**{field: value})
+
+
+@pytest.mark.parametrize("kwargs, match", [
+    ({"k": 1}, "k"),
+    ({"sink_ratio": 0}, "sink_ratio"),
+    ({"source_ratio": -2}, "source_ratio"),
+    ({"pmos_replica": Mos(kind="nmos", w="7.5u")}, "pmos and an nmos"),
+    ({"nmos_replica": "3.75u"}, "expected a Mos"),
+    ({"r_ref": 3900}, "bare number"),
+    ({"r_ref": "1"}, "r_ref|value"),
+])
+def test_bad_bias_parameters_raise(kwargs, match):
+    with pytest.raises(ValueError, match=match):
+        Bias(**kwargs)
+
+
+def test_unknown_kit_raises():
+    with pytest.raises(ValueError, match="nokit"):
+        Bias(kit_name="nokit")
+
+
+def test_bias_netlist_is_a_beta_multiplier():
+    body = "\n".join(Bias().body())
+    # the k-unit device's source sits on the reference resistor, the diode's on vss
+    assert re.search(r"^XN1 nl nr rs vss ", body, re.M)
+    assert re.search(r"^XRREF rs vss vss res_rppd_", body, re.M)
+    assert re.search(r"^XMN nr vbp vss vss mirror_n_", body, re.M)
+    assert re.search(r"^XMP nl vbn vdd vdd mirror_p_", body, re.M)
+
+
+def test_unknown_kit_raises_for_the_lna():
+    with pytest.raises(ValueError, match="nokit"):
+        Lna(kit_name="nokit")
