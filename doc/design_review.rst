@@ -5,7 +5,9 @@ Every finding so far, from the reviews and from our own work, is listed here wit
 severity for the circuit, its fix and what covers it. A "prims run" is ``signoff run
 signoff/prims.toml`` on commit a756ced (SIGNOFF PASS, 8 of 8 rows, 15 of 15 faults caught,
 every fault named below among them), and the "b99efd0 run" is the same command on commit
-b99efd0 (SIGNOFF PASS, six faults). Hand-analysis figures come from ``make design-point``
+b99efd0 (SIGNOFF PASS, six faults). An "lna run" is ``signoff run signoff/lna.toml`` on
+commit 7fca27e (SIGNOFF OPEN, schematic items only, reports/lna.md). Hand-analysis figures
+come from ``make design-point``
 (reports/lna-analysis.md). The tests and own checks named here pass in ``make test`` on
 commit a756ced (``make unit`` and ``make check``). Ids O, L, B and M are the plan's first
 review, case 1 the second review, V and D the review of the signed-off primitives, and P and
@@ -35,7 +37,7 @@ S our own findings.
        gate network has R C^2 of at least 7e-20 ohm F^2, and the design point has 1.44e-19.
      - R1 to R4 take 0.06 to 0.14 of F - 1 at 170 MHz over the corners. NF at tt is 3.30 dB
        with them and 3.08 dB without. The check against ``.noise`` of the whole LNA
-       (lna_proofs:nf_expression) is open until the LNA netlist exists.
+       (lna_proofs:nf_expression) is open until the noise bench exists.
    * - O3, L4
      - C3 open leaves a plate with no DC path, which can void the run. One side keeps its
        boost, so the gain drop of 1 to 3 dB can stay inside the design's margin.
@@ -65,9 +67,10 @@ S our own findings.
        bias through the 50 ohm source. That puts 150 mV on rfin and a 37 % bias imbalance
        into every bench.
      - high
-     - Planned: two half-windings, with primary current (ia - ib) / 2.
-     - Open, because the balun fixture and its self-test are not built
-       (lna_steps:netlist_benches).
+     - Two half-windings, with primary current (ia - ib) / 2 (benches/lna/balun.inc, which
+       every LNA bench includes).
+     - tests/test_lna_fixture.py: 3 mA sinks on each side read 0 V at rfin, 25 ohm a side is
+       matched, 50 ohm a side reads -9.54 dB, a common-mode drive puts nothing on rfin.
    * - L3
      - M3 at a quarter of its width barely moves NF, so m3_quarter may pass the NF row.
      - medium
@@ -85,9 +88,9 @@ S our own findings.
      - high
      - Loads and bias reference in rppd (a 10 % spread, +170 ppm/K). The op bench prints
        outp and the saturation margins at every corner.
-     - R5 and R6 are rppd in design/lna.toml, and the hand model holds outp at 0.403 to
-       0.499 V over the corners. The op bench and the bias reference are not built, so the
-       row stays open.
+     - The lna run: R5, R6 and the bias reference are rppd. outp reads 0.395 to 0.516 V over
+       the five corners, M1's margin 0.40 V and M3's 0.16 V at ss_hot at the least (rows
+       sat_margin_m1_v and sat_margin_m3_v, 0.1 V).
    * - B1
      - Sign-off times of 5, 10, 35 and 35 min (DS as a design of its own) use 85 min before
        the DLL, past CI's budget.
@@ -95,7 +98,8 @@ S our own findings.
      - A budget for every design on two cores that sums to 60 min, DS as a change to cell
        lna, and every sign-off timed on two cores when it lands.
      - The prims run on two cores took 249 s (171 s on 776fc22, 96 s for the b99efd0 run)
-       against a share of 7 min (reports/prims.md). The LNA is not timed yet.
+       against a share of 7 min (reports/prims.md). The lna run took 12 s on two cores with
+       op, ac, sp, startup and op_proof on the schematic (reports/lna.md).
    * - B2
      - One LNA layout step (a 35 min sign-off, three fault plants and CI) is about 1 h
        45 min of flow runs, so a unit of work runs far past three hours.
@@ -181,21 +185,29 @@ S our own findings.
      - The coupling gains ignore Cgs and Miller. A_x is 0.89 by hand and 0.445 simulated,
        R_IN moves from 37.4 to 47.4 ohm and gain from 22.95 to 20.7 dB.
      - high
-     - None yet, because the LNA is built in issues 11 to 13.
-     - Open.
+     - Not fixed yet. Bench op_proof sets the analysis beside the whole LNA at tt, with rows
+       of 5 % on R_IN, A_x and A_y and 0.5 dB on the gain.
+     - The lna run: A_x 0.451 against 0.890, A_y 0.675 against 0.938, R_IN 44.45 against
+       37.33 ohm, gain 20.48 against 22.91 dB. All four rows miss and are listed in
+       signoff/pending. The currents and outp meet theirs (0.31 %, 0.07 %, 4.6 mV).
    * - V8
      - The design point misses binding rows. S11 is -8.0 dB at worst (1.7 GHz at tt, ss_hot
        and ff_cold) and IIP3 is -1.5 dBm at tt.
      - high
-     - None yet, because the LNA is built in issues 11 to 13.
-     - Open.
+     - Not fixed yet. Row s11_db runs on the schematic at five corners.
+     - The lna run: S11 -8.37 dB at worst (1.7 GHz, ss_hot), -8.64 dB at best, listed in
+       signoff/pending. Gain 19.52 dB at worst meets 16 dB. IIP3 is not built yet.
    * - V9
      - The bias replicas sit at VDS = VGS while M1 runs at 0.63 to 0.81 V, so I1 moves -5 %
        at ss_hot and +8 % at ff_cold. A VDS-tracking servo held 0.7 % but cost IIP3 and S11
        at ss_hot.
      - medium
-     - None yet, because the LNA is built in issues 11 to 13.
-     - Open.
+     - Diode replicas at 1/16 from an on-chip beta-multiplier reference (rppd), chosen with
+       the benches (reports/lna.md). M1's current follows the supply, which keeps headroom at
+       1.08 V. No servo was simulated in the project.
+     - The lna run: I1 3.10 to 3.67 mA over the corners at their own supply, 3.31 to 3.48 mA
+       at 1.2 V, idd 7.00 to 7.36 mA at 1.2 V. Start-up at every corner in 1.10 us at the
+       most (row startup_time_us).
    * - V10
      - c3_open drops the gain 4.0 dB in simulation against 1.4 dB predicted. The open gate
        floats behind 100 kohm and follows its source and drain (v(g1)/v(inp) = +1.43).
@@ -297,3 +309,23 @@ S our own findings.
      - Documented at ``pair.pattern``. The catalog holds no such pair, so the balance row
        does not cover one.
      - Open, because a pair of two units a side is not characterised.
+   * - P8
+     - The replicas are small against M1 and M3, so random mismatch moves the core
+       currents. Over 40 samples at tt, I1 spreads 2.9 % sigma, I3 4.9 %, outp 33 mV and
+       idd reaches 7.78 mA.
+     - medium
+     - Not fixed yet. Larger replicas cost supply current (0.37 mA more at 1/8).
+     - ``signoff sim signoff/lna.toml op --schematic --samples 40`` on commit 7fca27e
+       (reports/lna.md). No row holds the spread.
+   * - P9
+     - The LNA's bias mirrors (1:8 nmos at L 2 um, 1:6 pmos at L 1 um, about 25 uA a unit)
+       are not the characterised catalog mirrors (1:4 at 106.25 and 33.25 uA a unit).
+     - low
+     - Not fixed yet.
+     - Open. Their spread is inside the lna run's op mismatch figures only.
+   * - P10
+     - In an ngspice control block, ``>`` and ``<`` redirect output, so ``let x = (a > b)``
+       writes a file and leaves x undefined. The first ac and sp decks printed no figure.
+     - low
+     - The decks compare with ``gt`` and ``lt``.
+     - signoff failed both rows ("not measured") until the decks were mended.

@@ -11,6 +11,7 @@ and its LEF.
 
     make         # set-up, every view (build/spice, build/gds, build/lef), every sign-off
     make test    # set-up, every view, the unit tests, the own checks, every sign-off: what CI runs
+                 # (signoff/prims.toml and signoff/lna.toml)
     make check   # the own checks: structure, LEF SIZE against the GDS box, the design point
                  # equal to a fresh run, the single-device check of the hand analysis
     make design-point   # sizing and design/lna.toml, reports/lna-analysis.md (committed)
@@ -31,29 +32,37 @@ pending list, and is not a sign-off.
     sugiweave/kit/            the one module that names the kit (layers, rules, models)
     sugiweave/cell.py         Cell base: name(), ports(), spice(), draw(), lef()
     sugiweave/cells/          one cell per file: mos, guard_ring, pair, mirror, res_array,
-                              mim_array; row.py and route.py are shared drawing helpers
+                              mim_array, bias, lna; row.py and route.py are shared drawing
+                              helpers
     sugiweave/checks/         own layout checks: structure (ring and its contacts, dummies,
                               unit order, centroids, cuts per strip), lef_size
     sugiweave/analysis/       the LNA's hand analysis: sympy derivation, device data from
                               ngspice, sizing, fault predictions, the single-device check;
-                              pelgrom.py, the matched cells' mismatch estimate
+                              pelgrom.py, the matched cells' mismatch estimate;
+                              op_proof.py, the analysis against the whole LNA
     design/lna.toml           the LNA's design point (generated)
     sugiweave/catalog.py      the characterisation cells that signoff/prims.toml lists
     sugiweave/draw.py         the `klayout -zz -r` entry that writes one cell's GDS and LEF
     benches/prims/            ngspice decks that print the specification's figures;
                               pair_cap.py runs pair_cap.sp on the extracted R and C network
+    benches/lna/              the LNA's decks (op, ac, sp, startup) and balun.inc, the
+                              fixture every one of them includes (ideal balun, pads, loads)
     tests/                    unit tests (pytest); tests/faults/ the planted faults' patches
     signoff/                  sign-off configurations, the locked limits, the pending list
     reports/prims.md          areas, wiring capacitance, measured figures, sign-off time
+    reports/lna.md            the LNA on the schematic: bias, figures at every corner, the
+                              hand analysis beside them, start-up, mismatch, sign-off time
     reports/lna-analysis.md   the hand analysis: derivation against the paper, sizes, corners,
                               predicted faults (generated)
     doc/design_review.rst     the review table: each finding, its severity, fix and coverage
 
 ## Reading signoff/pending
 
-One row a line: a key, then the reason. A key `prims:CHECK:ITEM` is a check or a row of the
-prims sign-off that still fails; signoff runs and prints it, and the run is OPEN, not PASS,
-while any such row stands. Keys under other names (`prims_cells:`, `prims_faults:`,
-`lna_steps:` ...) are parts not built yet. A row is dropped when its part is met; CI prints
+One row a line: a key, then the reason. A key `NAME:CHECK:ITEM` (`lna:spec:s11_db`) is a
+check or a row of that sign-off that still fails; signoff runs and prints it, and the run is
+OPEN, not PASS, while any such row stands. An item ending in `/schematic` is a row held to
+the schematic until the layout exists. Keys under other names (`lna_steps:`,
+`lna_faults:` ...) are parts not built yet. A row is dropped when its part is met; CI prints
 the list at the end of every run. The prims sign-off holds no row: SIGNOFF PASS (commit
-a756ced, reports/prims.md).
+a756ced, reports/prims.md). The LNA sign-off (signoff/lna.toml) is OPEN: the layout is not
+drawn, and on the schematic S11 and four hand-analysis rows miss (reports/lna.md).

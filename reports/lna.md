@@ -1,0 +1,122 @@
+# LNA on the schematic
+
+The LNA cell (sugiweave/cells/lna.py) is built from the library at the design point of
+design/lna.toml. Its netlist, build/spice/lna.spice, holds only kit devices: no ideal source
+stays in the block. Every figure below comes from `signoff run signoff/lna.toml` on commit
+7fca27e (SIGNOFF OPEN: the layout is not drawn, so each row is met or missed only on the
+schematic) and from `signoff sim signoff/lna.toml BENCH --schematic` on the same commit for
+the figures no row names.
+
+## Parts
+
+| instance | cell | size |
+|---|---|---|
+| M1, M2 | pair_p_w7p5_l0p13_f4_u4_sep | 120 / 0.13 um a side, 4 units of 4 fingers, separate sources |
+| M3, M4 | pair_n_w7p5_l0p13_f2_u4_sh | 60 / 0.13 um a side, 4 units of 2 fingers, shared source |
+| R5, R6 | res_rppd_500_w2_s1_p2 | 500 ohm, two 2 um strings |
+| R1 to R4 | res_rppd_100k_w0p5_s16_p1 | 100 kohm, 16 units of 0.5 um |
+| C1 to C4 | mim_1p2p_u4_r2 | 1.2 pF, bottom plate on the input |
+| bias | bias_p7p5_n3p75_r3p9k_k4_8x6 | reference, start-up, two mirrors, two replicas |
+
+The design point moved M3 from 6 fingers of 10 um to 8 fingers of 7.5 um, since a pair cell
+needs an even number of units with an even number of fingers each. The hand analysis was
+run again at that size (reports/lna-analysis.md). Its figures changed by under 0.05 dB.
+
+## Bias
+
+The bias cell (sugiweave/cells/bias.py) is a beta multiplier. A one-unit nmos diode and a
+four-unit device with 3.9 kohm of rppd in its source carry the same current Ib, set by the
+difference of their gate voltages. Ib is about 25 uA (bias_ma / 16). The diode is the
+reference unit of a 1:8 nmos mirror (L 2 um) that sinks the pmos replica's current, and the
+pmos diode of the loop is the reference unit of a 1:6 pmos mirror (L 1 um) that feeds the
+nmos replica. The replicas are single devices at 1/16 of M1's and M3's width (7.5 um and
+3.75 um, L 0.13 um). They set the gates through R1 to R4. A start-up branch pulls the pmos
+gates low until the loop runs.
+
+We chose this with the benches. At 1.2 V the reference holds M1's current over the five
+corners within -2.9 % to +1.9 % (3.31 to 3.48 mA), because the rppd spread (wcs at ss_hot,
+bcs at ff_cold) works against the temperature slope of the gate-voltage difference, so idd
+stays within 7.00 to 7.36 mA. With the supply, the current follows VDD. At tt, I1 is 3.07,
+3.41 and 3.74 mA at 1.08, 1.2 and 1.32 V. The reference gives about ±7 % of that (bias_ma
+0.379 to 0.435 mA), and M1's drain voltage, which the diode replica does not see, gives the
+rest. The review (V9) found that a VDS-tracking servo held M1's current within 0.7 % but
+left M1 short of headroom at 1.08 V. We did not run a servo here. With this bias, M1 keeps
+0.40 V of saturation margin and M3 0.16 V at ss_hot.
+
+The bias draws 0.40 to 0.41 mA, of which the replicas take about 0.35 mA and the reference
+loop and start-up the rest.
+
+## Operating point at every corner
+
+Each corner at its own supply. The hand model holds the currents at 3.4 and 2.5 mA.
+
+| corner | vdd V | I1 mA | I3 mA | outp V | hand outp V | M1 margin V | hand | M3 margin V | hand | idd mA | idd at 1.2 V mA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 | 3.411 | 2.502 | 0.455 | 0.450 | 0.474 | 0.479 | 0.228 | 0.224 | 7.229 | 7.229 |
+| ss_hot | 1.08 | 3.100 | 2.387 | 0.395 | 0.499 | 0.399 | 0.284 | 0.161 | 0.265 | 6.598 | 7.310 |
+| ff_cold | 1.32 | 3.672 | 2.522 | 0.516 | 0.403 | 0.557 | 0.678 | 0.302 | 0.186 | 7.751 | 7.005 |
+| sf | 1.2 | 3.476 | 2.533 | 0.472 | 0.450 | 0.456 | 0.480 | 0.248 | 0.227 | 7.365 | 7.365 |
+| fs | 1.2 | 3.343 | 2.472 | 0.436 | 0.450 | 0.496 | 0.479 | 0.209 | 0.223 | 7.089 | 7.089 |
+
+M2 and M4 read the same as M1 and M3. The margins are VDS - Vdsat of one unit, Vdsat
+from the PSP device (op bench). outp moves the other way from the hand table at ss_hot and
+ff_cold, because there the real currents follow the supply.
+
+## Gain and input match
+
+| corner | gain_min_db | gain at 700 MHz dB | hand gain at 700 MHz dB | s11_max_db | S11 at 700 MHz dB |
+|---|---|---|---|---|---|
+| tt | 20.02 | 20.48 | 22.91 | -8.54 | -9.88 |
+| ss_hot | 19.52 | 20.08 | 22.35 | -8.37 | -9.07 |
+| ff_cold | 20.40 | 20.78 | 23.27 | -8.64 | -10.74 |
+| sf | 20.21 | 20.67 | 23.09 | -8.46 | -9.89 |
+| fs | 19.89 | 20.36 | 22.82 | -8.60 | -9.89 |
+
+The gain row (16 dB) is met with 3.5 dB to spare. S11 misses -10 dB at every corner, worst
+at 1.7 GHz. At ss_hot it misses at 700 MHz as well, where the hand analysis puts R_IN highest (46.6 ohm). This is review
+V8, and the design point must be chosen again with S11(f) in the analysis.
+
+## Hand analysis against the whole LNA at tt
+
+Bench op_proof (sugiweave/analysis/op_proof.py) runs the schematic at tt and sets each
+figure beside design/lna.toml's. R_IN is 1 / Re(Y) of one side at 700 MHz with the 300 fF
+pad taken off. M3's current is M1's less R5's, which tests/test_op_proof.py holds to the
+sum of M3's PSP units within 0.1 %.
+
+| figure | hand | simulated | difference | row bound |
+|---|---|---|---|---|
+| I1 | 3.4 mA | 3.411 mA | 0.31 % | 2 % |
+| I3 | 2.5 mA | 2.502 mA | 0.07 % | 2 % |
+| outp | 0.450 V | 0.455 V | 4.6 mV | 20 mV |
+| R_IN | 37.33 ohm | 44.45 ohm | 19.1 % | 5 % |
+| A_x | 0.890 | 0.451 | 49.4 % | 5 % |
+| A_y | 0.938 | 0.675 | 28.0 % | 5 % |
+| gain at 700 MHz | 22.91 dB | 20.48 dB | 2.43 dB | 0.5 dB |
+
+The bias meets the design point. The analysis's coupling gains miss, as review V7 found (C_gs1
+ties M1's gate to its moving source, C_gd1 to outp), and R_IN and the gain miss with them.
+The four rows stay in signoff/pending until the analysis writes the nodal equation at each
+gate.
+
+## Start-up
+
+Bench startup ramps the supply from 0 V to VDD in 1 us with every node at 0 V. M1's current
+first reaches 90 % of its operating point at 0.96 us (tt), 1.10 us (ss_hot), 0.89 us
+(ff_cold), 0.95 us (sf) and 0.97 us (fs), and 3 us after the ramp it equals the operating
+point within 0.0002 %. Rows startup_time_us (2 us) and startup_error_pct (1 %) hold it.
+
+## Mismatch
+
+Over 40 fixed-seed samples at tt (`signoff sim signoff/lna.toml op --schematic --samples
+40`, and the gain_mc_db row), the gain stays within 19.87 to 20.16 dB (sigma 0.058 dB), but
+the bias spreads: I1 sigma 0.098 mA (2.9 %), I3 sigma 0.123 mA (4.9 %), outp 0.398 to
+0.531 V (sigma 33 mV), idd 6.82 to 7.78 mA and M3's margin down to 0.154 V. The spread comes
+from the small replicas against M1 and M3. The long-channel mirrors in the bias (1:8 and 1:6
+at about 25 uA a unit) run below the currents at which the catalog's long mirrors are
+characterised (106.25 and 33.25 uA a unit), so their own sigma is not measured.
+
+## Sign-off run
+
+`taskset -c 0,1 signoff run signoff/lna.toml` took 12 s on two cores (commit 7fca27e),
+against the LNA's share of 22 minutes. It runs op at five corners at their own supply and at
+1.2 V, ac at five corners and 40 samples, sp, startup and op_proof.
