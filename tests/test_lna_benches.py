@@ -1,0 +1,183 @@
+"""The LNA benches' arithmetic on ideal stand-in cells with known gain, S11 and currents."""
+import os
+import re
+import shutil
+import subprocess
+from math import log10, pi
+from pathlib import Path
+
+import pytest
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches" / "lna"
+SWEEP = [170e6 + 10e6 * k for k in range(154)]
+PAD = 300e-15
+LOAD = 100e-15
+VDD = 1.2
+
+
+def run(tmp_path, text):
+    shutil.copy(BENCHES / "balun.inc", tmp_path / "balun.inc")
+    (tmp_path / "bench.sp").write_text(text)
+    out = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=60, env={**os.environ, "HOME": str(tmp_path)})
+    return out, {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", out.stdout, re.M)}
+
+
+def bench(deck, *lines):
+    cell = "\n.subckt lna vdd vss inp inn outp outn\n" + "".join(f"{line}\n" for line in lines)
+    return (BENCHES / deck).read_text().replace("\n.control", cell + ".ends\n.control", 1)
+
+
+def both_sides(*lines):
+    return [line.format(side) for side in "pn" for line in lines]
+
+
+def capacitor(farads, freq):
+    return 1 / (2j * pi * freq * farads)
+
+
+def parallel(*impedances):
+    return 1 / sum(1 / z for z in impedances)
+
+
+def impedance(element, freq):
+    kind, value = element
+    return value if kind == "R" else capacitor(value, freq)
+
+
+# AC: SERIES ELEMENT FROM INx TO OUTx, SHUNT ELEMENT FROM OUTx TO VDD
+def two_port(series, shunt):
+    return both_sides(f"{series[0]}s{{0}} in{{0}} out{{0}} {series[1]}",
+                      f"{shunt[0]}h{{0}} out{{0}} vdd {shunt[1]}")
+
+
+def gain_db(series, shunt, freq):
+    load = parallel(impedance(shunt, freq), capacitor(LOAD, freq))
+    return 20 * log10(abs(load / (impedance(series, freq) + load)))
+
+
+@pytest.mark.parametrize("series,shunt,lowest", [
+    (("R", 1e3), ("R", 1e3), 153),
+    (("C", 0.2e-12), ("R", 1e3), 0),
+    (("R", 1e3), ("C", 1e-12), 153),
+], ids=["divider", "high-pass", "low-pass"])
+def test_gain_figures_follow_the_stand_in(tmp_path, series, shunt, lowest):
+    out, f = run(tmp_path, bench("ac.sp", *two_port(series, shunt)))
+    assert out.returncode == 0, out.stdout + out.stderr
+    gain = [gain_db(series, shunt, freq) for freq in SWEEP]
+    assert gain.index(min(gain)) == lowest
+    assert f["gain_min_db"] == pytest.approx(min(gain), abs=1e-4)
+    assert f["gain_max_db"] == pytest.approx(max(gain), abs=1e-4)
+    assert f["gain_700mhz_db"] == pytest.approx(gain[53], abs=1e-4)
+
+
+def test_one_dead_side_reads_6_db_low(tmp_path):
+    # A dead outp still leaves a finite differential gain, so the bench gives a figure.
+    series, shunt = ("R", 1e3), ("R", 1e3)
+    cell = [line for line in two_port(series, shunt) if "outn" in line]
+    out, f = run(tmp_path, bench("ac.sp", *cell))
+    assert out.returncode == 0, out.stdout + out.stderr
+    gain = [gain_db(series, shunt, freq) - 20 * log10(2) for freq in SWEEP]
+    assert f["gain_min_db"] == pytest.approx(min(gain), abs=1e-4)
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    ["Bout outp vss V = sqrt(v(inp, inn))", "Rout outn vss 100"],
+], ids=["dead outputs", "unbounded gain"])
+def test_gain_that_is_not_finite_gets_no_figure(tmp_path, lines):
+    out, f = run(tmp_path, bench("ac.sp", *lines))
+    assert "gain_min_db" not in f and "gain_700mhz_db" not in f
+    assert "ac bench: the gain is not finite" in out.stdout
+
+
+# SP: TERMINATION FROM INx TO VDD
+TERMINATIONS = {
+    "25 ohm": (["Rt{0} in{0} vdd 25"], lambda freq: 25, 153),
+    "50 ohm": (["Rt{0} in{0} vdd 50"], lambda freq: 50, 153),
+    "25 ohm across 1 pF": (["Rt{0} in{0} vdd 25", "Ct{0} in{0} vdd 1p"],
+                           lambda freq: parallel(25, capacitor(1e-12, freq)), 153),
+    "25 ohm and 10 pF in series": (["Rt{0} in{0} mid{0} 25", "Ct{0} mid{0} vdd 10p"],
+                                   lambda freq: 25 + capacitor(10e-12, freq), 0),
+}
+
+
+def s11_db(termination, freq):
+    zin = 2 * parallel(termination(freq), capacitor(PAD, freq))
+    return 20 * log10(abs((zin - 50) / (zin + 50)))
+
+
+@pytest.mark.parametrize("name", TERMINATIONS)
+def test_s11_figures_follow_the_termination(tmp_path, name):
+    lines, termination, worst = TERMINATIONS[name]
+    out, f = run(tmp_path, bench("sp.sp", *both_sides(*lines)))
+    assert out.returncode == 0, out.stdout + out.stderr
+    s11 = [s11_db(termination, freq) for freq in SWEEP]
+    assert s11.index(max(s11)) == worst
+    assert f["s11_max_db"] == pytest.approx(max(s11), abs=1e-4)
+    assert f["s11_700mhz_db"] == pytest.approx(s11[53], abs=1e-4)
+    assert f["s11_1700mhz_db"] == pytest.approx(s11[153], abs=1e-4)
+
+
+def test_s11_that_is_not_finite_gets_no_figure(tmp_path):
+    # Negative capacitors cancel the pads, so rfin draws no current and Z_in is a division by 0.
+    out, f = run(tmp_path, bench("sp.sp", *both_sides("Cx{0} in{0} vss -300f")))
+    assert "s11_max_db" not in f and "s11_700mhz_db" not in f
+    assert "sp bench: S11 is not finite" in out.stdout
+
+
+# OP: CURRENT SINKS AND DIVIDERS
+SINKS = {"inp": 3.0e-3, "inn": 2.9e-3}
+BIAS = 0.4e-3
+DIVIDERS = {"outp": (1e3, 2e3), "outn": (2e3, 1e3), "vbp": (1e3, 3e3), "vbn": (3e3, 1e3)}
+SUPPLY_CELL = [f"I{node} {node} vss {amps}" for node, amps in SINKS.items()]
+SUPPLY_CELL += [f"Ibias vdd vss {BIAS}"]
+for node, (top, bottom) in DIVIDERS.items():
+    SUPPLY_CELL += [f"R{node}_top vdd {node} {top}", f"R{node}_bottom {node} vss {bottom}"]
+
+
+def op_without_devices():
+    # The stand-in has no kit devices, so the copy loses the CORE DEVICES group and its @ vectors.
+    text = bench("op.sp", *SUPPLY_CELL)
+    head, _, devices = text.partition("* CORE DEVICES")
+    return head + devices[devices.index(".endc"):]
+
+
+def test_supply_and_bias_figures(tmp_path):
+    out, f = run(tmp_path, op_without_devices())
+    assert out.returncode == 0, out.stdout + out.stderr
+    bias = BIAS + sum(VDD / (top + bottom) for top, bottom in DIVIDERS.values())
+    assert f["i1_ma"] == pytest.approx(SINKS["inp"] * 1e3, rel=1e-5)
+    assert f["i2_ma"] == pytest.approx(SINKS["inn"] * 1e3, rel=1e-5)
+    assert f["bias_ma"] == pytest.approx(bias * 1e3, rel=1e-5)
+    assert f["idd_ma"] == pytest.approx((sum(SINKS.values()) + bias) * 1e3, rel=1e-5)
+    for node, (top, bottom) in DIVIDERS.items():
+        assert f[f"{node}_v"] == pytest.approx(VDD * bottom / (top + bottom), rel=1e-5), node
+
+
+def test_device_figures_need_the_kit_devices(tmp_path):
+    out, f = run(tmp_path, bench("op.sp", *SUPPLY_CELL))
+    assert "no such device" in out.stdout + out.stderr
+    assert "idd_ma" in f
+    assert not {"i3_ma", "i4_ma", "m1_margin_v", "m4_margin_v"} & set(f)
+
+
+# START-UP: RESISTIVE LOADS FOLLOW THE RAMP
+def test_startup_figures_on_a_resistive_cell(tmp_path):
+    # M1's current is vdd / 400 ohm, so it reaches 90 % at 0.9 of the 1 us ramp. The outputs
+    # are tied down because a floating node sends op to its transient fallback, which starts
+    # from the ramp's 0 V and gives i1_op = 0.
+    cell = ["Rp inp vss 400", "Rn inn vss 400", "Rop outp vss 1k", "Ron outn vss 1k"]
+    out, f = run(tmp_path, bench("startup.sp", *cell))
+    assert out.returncode == 0, out.stdout + out.stderr
+    assert f["i1_op_ma"] == pytest.approx(VDD / 400 * 1e3, rel=1e-5)
+    assert f["startup_time_us"] == pytest.approx(0.9, abs=1e-3)
+    assert f["startup_error_pct"] == pytest.approx(0, abs=1e-3)
+
+
+# NO CELL
+@pytest.mark.parametrize("deck", ["op.sp", "ac.sp", "sp.sp", "startup.sp"])
+def test_bench_without_the_cell_fails(tmp_path, deck):
+    out, f = run(tmp_path, (BENCHES / deck).read_text())
+    assert out.returncode != 0
+    assert not f
