@@ -13,7 +13,7 @@ SPICE  := $(CELLS:%=build/spice/%.spice) build/spice/lna.spice
 GDS    := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all test setup views unit check check-structure check-lef check-design-point \
-	check-device design-point signoff update-lef clean
+	check-device design-point signoff update-lef bias-study clean
 all: setup views check signoff
 test: setup views unit check signoff
 
@@ -67,6 +67,17 @@ check-device:
 signoff: views
 	signoff run signoff/prims.toml
 	signoff run signoff/lna.toml
+
+# bias study, outside CI (reports/lna.md): the replicas at twice their size, and the spread
+# of M1's current taken apart by device group
+# signoff sim exits 1 while a row misses (S11 does), and the figures are wanted either way
+bias-study: views
+	$(PYTHON) -m sugiweave.cells.lna spice design/lna.toml 2 > build/spice/lna-replica2.spice
+	-signoff sim signoff/lna.toml op ac sp -D netlist=lna-replica2 --schematic \
+		--out build/signoff/study-replica2
+	-signoff sim signoff/lna.toml op -D netlist=lna-replica2 --schematic --samples 40 \
+		--corner tt --out build/signoff/study-replica2-mc
+	$(PYTHON) -m sugiweave.analysis.mismatch_parts 100
 
 # the committed LEF views are these generated files ([[rebuilt]] holds them equal)
 update-lef: views

@@ -310,13 +310,15 @@ S our own findings.
        does not cover one.
      - Open, because a pair of two units a side is not characterised.
    * - P8
-     - The replicas are small against M1 and M3, so random mismatch moves the core
-       currents. Over 40 samples at tt, I1 spreads 2.9 % sigma, I3 4.9 %, outp 33 mV and
-       idd reaches 7.78 mA.
+     - The shared bias spreads the core currents. Over 40 samples at tt, I1 spreads 2.9 %
+       sigma, I3 4.9 %, outp 33 mV and idd reaches 7.78 mA. The replicas lead (the kit's
+       2 nm length error a instance is 1.5 % at 0.13 um), then the long-channel mirrors and
+       the reference loop.
      - medium
-     - Not fixed yet. Larger replicas cost supply current (0.37 mA more at 1/8).
-     - ``signoff sim signoff/lna.toml op --schematic --samples 40`` on commit 7fca27e
-       (reports/lna.md). No row holds the spread.
+     - Not fixed yet. Doubled replicas cost 0.36 mA and gave no measurable gain over 40
+       samples. More replica instances and larger mirror units are the next candidates.
+     - ``signoff sim signoff/lna.toml op --schematic --samples 40`` and ``make
+       bias-study`` (reports/lna.md). No row holds the spread.
    * - P9
      - The LNA's bias mirrors (1:8 nmos at L 2 um, 1:6 pmos at L 1 um, about 25 uA a unit)
        are not the characterised catalog mirrors (1:4 at 106.25 and 33.25 uA a unit).

@@ -175,6 +175,18 @@ def test_startup_figures_on_a_resistive_cell(tmp_path):
     assert f["startup_error_pct"] == pytest.approx(0, abs=1e-3)
 
 
+
+@pytest.mark.parametrize("cell", [
+    ["Rp inp vdd 400", "Rn inn vdd 400", "Rop outp vss 1k", "Ron outn vss 1k"],
+    ["Rop outp vss 1k", "Ron outn vss 1k"],
+])
+def test_startup_without_current_at_the_operating_point_gets_no_figure(tmp_path, cell):
+    # inp to vdd draws nothing at the operating point, so there is no current to reach
+    out, f = run(tmp_path, bench("startup.sp", *cell))
+    assert not {"startup_time_us", "startup_error_pct", "i1_op_ma"} & set(f)
+    assert "gets no figure" in out.stdout
+
+
 # NO CELL
 @pytest.mark.parametrize("deck", ["op.sp", "ac.sp", "sp.sp", "startup.sp"])
 def test_bench_without_the_cell_fails(tmp_path, deck):

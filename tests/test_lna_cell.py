@@ -131,3 +131,36 @@ def test_bias_netlist_is_a_beta_multiplier():
 def test_unknown_kit_raises_for_the_lna():
     with pytest.raises(ValueError, match="nokit"):
         Lna(kit_name="nokit")
+
+
+@pytest.mark.parametrize("kwargs, match", [
+    ({"unit_n": Mos(kind="pmos", w="10u", l="2u", fingers=2)}, "unit_p, unit_n"),
+    ({"unit_p": Mos(kind="pmos", w="10u", l="1u", fingers=3)}, "even finger count"),
+    ({"r_split": 0}, "r_split"),
+])
+def test_bad_reference_parameters_raise(kwargs, match):
+    with pytest.raises(ValueError, match=match):
+        Bias(**kwargs)
+
+
+def test_bias_names_differ_with_every_parameter():
+    names = {Bias().name(), Bias(r_split=2).name(), Bias(k=8).name(),
+             Bias(unit_n=Mos(kind="nmos", w="10u", l="4u", fingers=2)).name(),
+             Bias(unit_p=Mos(kind="pmos", w="20u", l="1u", fingers=4)).name(),
+             Bias(pmos_replica=Mos(kind="pmos", w="15u", l="0.13u", fingers=2)).name(),
+             Bias(pmos_replica=Mos(kind="pmos", w="7.5u", l="0.13u", fingers=2)).name(),
+             Bias(sink_ratio=16).name(), Bias(r_ref="4.7k").name()}
+    assert len(names) == 9
+
+
+@pytest.mark.parametrize("scale", [1, 2])
+def test_replica_scale_keeps_the_core_currents_ratios(scale):
+    lna = Lna.from_design(DESIGN, scale)
+    assert lna.bias.pmos_replica.fingers == scale
+    assert lna.bias.pmos_replica.w.um == pytest.approx(7.5 * scale)
+    assert lna.bias.sink_ratio == 8 * scale and lna.bias.source_ratio == 6 * scale
+
+
+def test_replica_scale_under_one_raises():
+    with pytest.raises(ValueError, match="replica_scale"):
+        Lna.from_design(DESIGN, 0)

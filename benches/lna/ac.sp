@@ -17,7 +17,7 @@ let gain_max_db = vecmax(gain)
 * point 53 of the sweep is 700 MHz
 let gain_700mhz_db = gain[53]
 
-* A sweep with a NaN or a dead output gets no figure.
+* A sweep with a NaN or with both outputs dead gets no figure.
 let sane = (gain_min_db gt -200) * (gain_max_db lt 200)
 if sane > 0.5
   echo gain_min_db = $&gain_min_db

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..cell import Cell
-from ..units import Length
+from ..units import Length, count
 from .bias import Bias
 from .mim_array import MimArray
 from .mos import Mos
@@ -79,7 +79,10 @@ class Lna(Cell):
                                  f"LNA for {self.kit_name}")
 
     @classmethod
-    def from_design(cls, path: Path) -> "Lna":
+    def from_design(cls, path: Path, replica_scale: int = 1) -> "Lna":
+        """The design point's LNA. replica_scale repeats each replica's fingers and the
+        mirror ratios that feed them, for the bias study (make bias-study)."""
+        count(replica_scale, "replica_scale", 1)
         d = tomllib.loads(Path(path).read_text())
         g, b = d["gates"], d["bias"]
 
@@ -90,8 +93,13 @@ class Lna(Cell):
             return ResArray(kind="rppd", value=f"{kohm}k", w="0.5u", series=series)
 
         r5 = float(d["loads"]["r5_ohm"])
-        replica = {k: Mos(kind=k, w=b[f"{k}_replica_w"], l=d["m1" if k == "pmos" else "m3"]["l"],
-                          fingers=1) for k in ("pmos", "nmos")}
+        replica = {}
+        for k in ("pmos", "nmos"):
+            w = Length.parse(b[f"{k}_replica_w"], f"bias.{k}_replica_w")
+            replica[k] = Mos(kind=k, w=Length(w.nm * replica_scale),
+                             l=d["m1" if k == "pmos" else "m3"]["l"], fingers=replica_scale)
+        ratios = {"sink_ratio": Bias().sink_ratio * replica_scale,
+                  "source_ratio": Bias().source_ratio * replica_scale}
         return cls(
             input_pair=pair_for(d["m1"], "pmos", False, "m1"),
             gm_pair=pair_for(d["m3"], "nmos", True, "m3"),
@@ -101,7 +109,7 @@ class Lna(Cell):
             gate_res_y=gate_res(g["ry_kohm"], "ry_kohm"),
             cap_x=MimArray(value=f"{g['cx_pf']}p", units=4, rows=2),
             cap_y=MimArray(value=f"{g['cy_pf']}p", units=4, rows=2),
-            bias=Bias(pmos_replica=replica["pmos"], nmos_replica=replica["nmos"]),
+            bias=Bias(pmos_replica=replica["pmos"], nmos_replica=replica["nmos"], **ratios),
         )
 
     def name(self) -> str:
@@ -137,10 +145,12 @@ class Lna(Cell):
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) == 2 and argv[0] == "spice":
-        sys.stdout.write(Lna.from_design(Path(argv[1])).netlist())
+    if len(argv) in (2, 3) and argv[0] == "spice":
+        scale = int(argv[2]) if len(argv) == 3 else 1
+        sys.stdout.write(Lna.from_design(Path(argv[1]), scale).netlist())
         return 0
-    print("usage: python3 -m sugiweave.cells.lna spice DESIGN.toml", file=sys.stderr)
+    print("usage: python3 -m sugiweave.cells.lna spice DESIGN.toml [REPLICA_SCALE]",
+          file=sys.stderr)
     return 2
 
 

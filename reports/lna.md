@@ -16,7 +16,7 @@ the figures no row names.
 | R5, R6 | res_rppd_500_w2_s1_p2 | 500 ohm, two 2 um strings |
 | R1 to R4 | res_rppd_100k_w0p5_s16_p1 | 100 kohm, 16 units of 0.5 um |
 | C1 to C4 | mim_1p2p_u4_r2 | 1.2 pF, bottom plate on the input |
-| bias | bias_p7p5_n3p75_r3p9k_k4_8x6 | reference, start-up, two mirrors, two replicas |
+| bias | bias_p7p5f1_n3p75f1_un10x2f2_up10x1f2_r3p9k_k4_8x6 | reference, start-up, two mirrors, two replicas |
 
 The design point moved M3 from 6 fingers of 10 um to 8 fingers of 7.5 um, since a pair cell
 needs an even number of units with an even number of fingers each. The hand analysis was
@@ -64,16 +64,20 @@ ff_cold, because there the real currents follow the supply.
 
 ## Gain and input match
 
-| corner | gain_min_db | gain at 700 MHz dB | hand gain at 700 MHz dB | s11_max_db | S11 at 700 MHz dB |
-|---|---|---|---|---|---|
-| tt | 20.02 | 20.48 | 22.91 | -8.54 | -9.88 |
-| ss_hot | 19.52 | 20.08 | 22.35 | -8.37 | -9.07 |
-| ff_cold | 20.40 | 20.78 | 23.27 | -8.64 | -10.74 |
-| sf | 20.21 | 20.67 | 23.09 | -8.46 | -9.89 |
-| fs | 19.89 | 20.36 | 22.82 | -8.60 | -9.89 |
+| corner | gain_min_db | gain at 700 MHz dB | hand gain at 700 MHz dB | s11_max_db | S11 at 700 MHz dB | S11 from hand R_IN dB |
+|---|---|---|---|---|---|---|
+| tt | 20.02 | 20.48 | 22.91 | -8.54 | -9.88 | -14.09 |
+| ss_hot | 19.52 | 20.08 | 22.35 | -8.37 | -9.07 | -10.41 |
+| ff_cold | 20.40 | 20.78 | 23.27 | -8.64 | -10.74 | -18.44 |
+| sf | 20.21 | 20.67 | 23.09 | -8.46 | -9.89 | -14.50 |
+| fs | 19.89 | 20.36 | 22.82 | -8.60 | -9.89 | -13.76 |
+
+The last column is the resistive match that the analysis's R_IN alone gives, (2 R_IN - 50) /
+(2 R_IN + 50), because the balun shows the source twice one side's resistance.
 
 The gain row (16 dB) is met with 3.5 dB to spare. S11 misses -10 dB at every corner, worst
-at 1.7 GHz. At ss_hot it misses at 700 MHz as well, where the hand analysis puts R_IN highest (46.6 ohm). This is review
+at 1.7 GHz. At 700 MHz the simulated R_IN of 44.45 ohm alone would give -11.06 dB at tt, and the
+input capacitance takes it to -9.88 dB. At ss_hot it misses at 700 MHz as well, where the hand analysis puts R_IN highest (46.6 ohm). This is review
 V8, and the design point must be chosen again with S11(f) in the analysis.
 
 ## Hand analysis against the whole LNA at tt
@@ -110,10 +114,35 @@ point within 0.0002 %. Rows startup_time_us (2 us) and startup_error_pct (1 %) h
 Over 40 fixed-seed samples at tt (`signoff sim signoff/lna.toml op --schematic --samples
 40`, and the gain_mc_db row), the gain stays within 19.87 to 20.16 dB (sigma 0.058 dB), but
 the bias spreads: I1 sigma 0.098 mA (2.9 %), I3 sigma 0.123 mA (4.9 %), outp 0.398 to
-0.531 V (sigma 33 mV), idd 6.82 to 7.78 mA and M3's margin down to 0.154 V. The spread comes
-from the small replicas against M1 and M3. The long-channel mirrors in the bias (1:8 and 1:6
-at about 25 uA a unit) run below the currents at which the catalog's long mirrors are
-characterised (106.25 and 33.25 uA a unit), so their own sigma is not measured.
+0.531 V (sigma 33 mV), idd 6.82 to 7.78 mA and M3's margin down to 0.154 V. I1 and I2 move
+together (correlation 0.95 over the samples), so the spread is in the shared bias, and the
+differential output and CMRR see little of it.
+
+`make bias-study` takes the spread apart. It runs 100 samples of the kit's MOS mismatch
+with every device but one group set to mm_ok=0, and 100 of the resistors' mismatch alone
+(sugiweave/analysis/mismatch_parts.py, commit of this report):
+
+| mismatch in | sigma of I1 % | sigma of the bias current % |
+|---|---|---|
+| the two replicas | 2.08 | 0.06 |
+| the two long-channel mirrors | 1.64 | 1.74 |
+| the reference loop and start-up | 1.01 | 1.11 |
+| M1 to M4 | 0.87 | 0 |
+| the resistors | 0.54 | 0.64 |
+| every MOS device together | 2.36 | 1.91 |
+
+The parts' root-sum-square (3.01 %) exceeds the whole (2.36 %), so the parts are not
+independent in these draws, and we take only the ranking from the table. The replicas lead
+because the kit draws a length error of 2 nm sigma once for each instance, which is 1.5 % of
+0.13 um whatever the width. The same study doubled the replicas (two fingers each, with
+1:16 and 1:12 mirrors): I1's sigma read 0.102 mA over 40 samples, no better within the
+samples' 11 % uncertainty, for 0.36 mA more supply current (idd 7.73 mA at sf). We kept the
+1/16 replicas. Splitting the replicas into more instances, and larger mirror units, are the
+next steps when a row holds the spread.
+
+The long-channel mirrors in the bias (1:8 and 1:6 at about 25 uA a unit) run below the
+currents at which the catalog's long mirrors are characterised (106.25 and 33.25 uA a unit),
+so their own sigma is measured only through this table.
 
 ## Sign-off run
 
