@@ -6,10 +6,9 @@ severity for the circuit, its fix and what covers it. A "prims run" is ``signoff
 signoff/prims.toml`` on commit a756ced (SIGNOFF PASS, 8 of 8 rows, 15 of 15 faults caught,
 every fault named below among them), and the "b99efd0 run" is the same command on commit
 b99efd0 (SIGNOFF PASS, six faults). An "lna run" is ``signoff run signoff/lna.toml`` on
-commit 7fca27e (SIGNOFF OPEN, schematic items only, reports/lna.md). Hand-analysis figures
-come from ``make design-point``
-(reports/lna-analysis.md). The tests and own checks named here pass in ``make test`` on
-commit a756ced (``make unit`` and ``make check``). Ids O, L, B and M are the plan's first
+commit 7aeb98a (SIGNOFF OPEN, schematic items only, reports/lna.md). Hand-analysis figures
+come from ``make design-point`` (reports/lna-analysis.md). The tests and own checks named
+here pass in ``make test`` on commit 7aeb98a (``make unit`` and ``make check``). Ids O, L, B and M are the plan's first
 review, case 1 the second review, V and D the review of the signed-off primitives, and P and
 S our own findings.
 
@@ -312,7 +311,7 @@ S our own findings.
    * - P8
      - The shared bias spreads the core currents. Over 40 samples at tt, I1 spreads 2.9 %
        sigma, I3 4.9 %, outp 33 mV and idd reaches 7.78 mA. The replicas lead (the kit's
-       2 nm length error a instance is 1.5 % at 0.13 um), then the long-channel mirrors and
+       2 nm length error an instance is 1.5 % at 0.13 um), then the long-channel mirrors and
        the reference loop.
      - medium
      - Not fixed yet. Doubled replicas cost 0.36 mA and gave no measurable gain over 40

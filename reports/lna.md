@@ -3,7 +3,7 @@
 The LNA cell (sugiweave/cells/lna.py) is built from the library at the design point of
 design/lna.toml. Its netlist, build/spice/lna.spice, holds only kit devices: no ideal source
 stays in the block. Every figure below comes from `signoff run signoff/lna.toml` on commit
-7fca27e (SIGNOFF OPEN: the layout is not drawn, so each row is met or missed only on the
+7aeb98a (SIGNOFF OPEN: the layout is not drawn, so each row is met or missed only on the
 schematic) and from `signoff sim signoff/lna.toml BENCH --schematic` on the same commit for
 the figures no row names.
 
@@ -120,7 +120,7 @@ differential output and CMRR see little of it.
 
 `make bias-study` takes the spread apart. It runs 100 samples of the kit's MOS mismatch
 with every device but one group set to mm_ok=0, and 100 of the resistors' mismatch alone
-(sugiweave/analysis/mismatch_parts.py, commit of this report):
+(sugiweave/analysis/mismatch_parts.py, commit 7aeb98a):
 
 | mismatch in | sigma of I1 % | sigma of the bias current % |
 |---|---|---|
@@ -146,6 +146,6 @@ so their own sigma is measured only through this table.
 
 ## Sign-off run
 
-`taskset -c 0,1 signoff run signoff/lna.toml` took 12 s on two cores (commit 7fca27e),
+`taskset -c 0,1 signoff run signoff/lna.toml` took 12 s on two cores (commit 7aeb98a),
 against the LNA's share of 22 minutes. It runs op at five corners at their own supply and at
 1.2 V, ac at five corners and 40 samples, sp, startup and op_proof.
