@@ -310,7 +310,7 @@ S our own findings.
      - Open, because a pair of two units a side is not characterised.
    * - P8
      - The shared bias spreads the core currents. Over 40 samples at tt, I1 spreads 2.9 %
-       sigma, I3 4.9 %, outp 33 mV and idd reaches 7.78 mA. The replicas lead (the kit's
+       sigma, I3 4.6 %, outp 33 mV and idd reaches 7.78 mA. The replicas lead (the kit's
        2 nm length error an instance is 1.5 % at 0.13 um), then the long-channel mirrors and
        the reference loop.
      - medium

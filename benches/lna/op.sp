@@ -31,10 +31,12 @@ echo vbp_v = $&vbp_v
 echo vbn_v = $&vbn_v
 
 * CORE DEVICES
-* Each side of a pair is four equal units in parallel; a unit's figures come from the PSP
-* instance inside the kit's subcircuit, so these lines need the schematic's device names.
-let i3_ma = 4e3 * @n.xdut.xm34.xa1.nsg13_lv_nmos[ids]
-let i4_ma = 4e3 * @n.xdut.xm34.xb1.nsg13_lv_nmos[ids]
+* Each side of a pair is four units in parallel. The figures come from the PSP instances
+* inside the kit's subcircuits, so these lines need the schematic's device names. Every unit
+* is summed because under mismatch no unit carries a quarter; a pair of other than four
+* units a side fails here (no such device) or in the test that holds this count to the cell.
+let i3_ma = 1e3 * (@n.xdut.xm34.xa1.nsg13_lv_nmos[ids] + @n.xdut.xm34.xa2.nsg13_lv_nmos[ids] + @n.xdut.xm34.xa3.nsg13_lv_nmos[ids] + @n.xdut.xm34.xa4.nsg13_lv_nmos[ids])
+let i4_ma = 1e3 * (@n.xdut.xm34.xb1.nsg13_lv_nmos[ids] + @n.xdut.xm34.xb2.nsg13_lv_nmos[ids] + @n.xdut.xm34.xb3.nsg13_lv_nmos[ids] + @n.xdut.xm34.xb4.nsg13_lv_nmos[ids])
 let m1_margin_v = v(inp) - v(outp) - abs(@n.xdut.xm12.xa1.nsg13_lv_pmos[vdss])
 let m2_margin_v = v(inn) - v(outn) - abs(@n.xdut.xm12.xb1.nsg13_lv_pmos[vdss])
 let m3_margin_v = v(outp) - abs(@n.xdut.xm34.xa1.nsg13_lv_nmos[vdss])

@@ -113,10 +113,12 @@ point within 0.0002 %. Rows startup_time_us (2 us) and startup_error_pct (1 %) h
 
 Over 40 fixed-seed samples at tt (`signoff sim signoff/lna.toml op --schematic --samples
 40`, and the gain_mc_db row), the gain stays within 19.87 to 20.16 dB (sigma 0.058 dB), but
-the bias spreads: I1 sigma 0.098 mA (2.9 %), I3 sigma 0.123 mA (4.9 %), outp 0.398 to
+the bias spreads: I1 sigma 0.098 mA (2.9 %), I3 sigma 0.116 mA (4.6 %), outp 0.398 to
 0.531 V (sigma 33 mV), idd 6.82 to 7.78 mA and M3's margin down to 0.154 V. I1 and I2 move
 together (correlation 0.95 over the samples), so the spread is in the shared bias, and the
-differential output and CMRR see little of it.
+differential output and CMRR see little of it. The op bench sums all four units of M3 and
+of M4 (commit 7aeb98a took four times one unit, which under mismatch read I3's sigma as
+4.9 %).
 
 `make bias-study` takes the spread apart. It runs 100 samples of the kit's MOS mismatch
 with every device but one group set to mm_ok=0, and 100 of the resistors' mismatch alone
