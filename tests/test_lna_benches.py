@@ -1,35 +1,14 @@
 """The LNA benches' arithmetic on ideal stand-in cells with known gain, S11 and currents."""
-import os
-import re
-import shutil
-import subprocess
 from math import log10, pi
-from pathlib import Path
 
 import pytest
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches" / "lna"
+from lna_standin import BENCHES, bench, both_sides, run
+
 SWEEP = [170e6 + 10e6 * k for k in range(154)]
 PAD = 300e-15
 LOAD = 100e-15
 VDD = 1.2
-
-
-def run(tmp_path, text):
-    shutil.copy(BENCHES / "balun.inc", tmp_path / "balun.inc")
-    (tmp_path / "bench.sp").write_text(text)
-    out = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=60, env={**os.environ, "HOME": str(tmp_path)})
-    return out, {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", out.stdout, re.M)}
-
-
-def bench(deck, *lines):
-    cell = "\n.subckt lna vdd vss inp inn outp outn\n" + "".join(f"{line}\n" for line in lines)
-    return (BENCHES / deck).read_text().replace("\n.control", cell + ".ends\n.control", 1)
-
-
-def both_sides(*lines):
-    return [line.format(side) for side in "pn" for line in lines]
 
 
 def capacitor(farads, freq):
