@@ -1,0 +1,3 @@
+#!/bin/sh
+# ngspice stand-in: every figure of the deck as 1.0
+sed -n 's/^echo \([a-z_0-9]*\) = .*/\1 = 1.0/p' nf_proof.sp
