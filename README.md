@@ -39,14 +39,18 @@ pending list, and is not a sign-off.
     sugiweave/analysis/       the LNA's hand analysis: sympy derivation, device data from
                               ngspice, sizing, fault predictions, the single-device check;
                               pelgrom.py, the matched cells' mismatch estimate;
-                              op_proof.py, the analysis against the whole LNA
+                              op_proof.py and nf_proof.py, the analysis against the
+                              whole LNA (operating point, noise figure)
+    sugiweave/measure/        the post scripts of the transient benches: one-period DFT,
+                              the two-tone intercept (iip3.py), the transient gain
     design/lna.toml           the LNA's design point (generated)
     sugiweave/catalog.py      the characterisation cells that signoff/prims.toml lists
     sugiweave/draw.py         the `klayout -zz -r` entry that writes one cell's GDS and LEF
     benches/prims/            ngspice decks that print the specification's figures;
                               pair_cap.py runs pair_cap.sp on the extracted R and C network
-    benches/lna/              the LNA's decks (op, ac, sp, startup) and balun.inc, the
-                              fixture every one of them includes (ideal balun, pads, loads)
+    benches/lna/              the LNA's decks (op, ac, sp, noise, iip3, tran, startup) and
+                              balun.inc, the fixture every one of them includes (ideal
+                              balun, pads, loads)
     tests/                    unit tests (pytest); tests/faults/ the planted faults' patches
     signoff/                  sign-off configurations, the locked limits, the pending list
     reports/prims.md          areas, wiring capacitance, measured figures, sign-off time
@@ -65,4 +69,5 @@ the schematic until the layout exists. Keys under other names (`lna_steps:`,
 `lna_faults:` ...) are parts not built yet. A row is dropped when its part is met; CI prints
 the list at the end of every run. The prims sign-off holds no row: SIGNOFF PASS (commit
 a756ced, reports/prims.md). The LNA sign-off (signoff/lna.toml) is OPEN: the layout is not
-drawn, and on the schematic S11 and four hand-analysis rows miss (reports/lna.md).
+drawn, on the schematic S11, IIP3 and four hand-analysis rows miss, and two fault entries
+(m3_quarter, m3_quarter_gain) are not caught (reports/lna.md).
