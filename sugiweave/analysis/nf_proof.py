@@ -2,28 +2,22 @@ from __future__ import annotations
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 from . import devices as dv
 from . import model
-from . import spice
+from .op_proof import ProofError, simulate
 
 ROOT = Path(__file__).resolve().parents[2]
 FIXTURE = ROOT / "benches" / "lna" / "balun.inc"
 FREQUENCIES = {"170mhz": 170e6, "708mhz": 708e6}
-TIMEOUT_S = 300
 PROBE_V = 0.1            # across each resistor copy
 CAP_HZ = 100e6           # where the capacitor copies are read
 CORE = {1: ("xm12", "xa"), 2: ("xm12", "xb"), 3: ("xm34", "xa"), 4: ("xm34", "xb")}  # pair, units
 PASSIVES = ("xr1", "xr2", "xr3", "xr4", "xr5", "xr6", "xc1", "xc2", "xc3", "xc4")
 SUMMED = ("i_d", "g_m", "g_mb", "g_ds", "c_gg", "c_gd", "s_id", "s_fl")
 AVERAGED = ("v_gs", "v_th", "v_dsat")
-
-
-class ProofError(RuntimeError):
-    pass
 
 
 # NETLIST
@@ -185,25 +179,6 @@ def figure_names(cell: dict) -> tuple[str, ...]:
     return tuple(names)
 
 
-def simulate(folder: Path, text: str, names: tuple[str, ...]) -> dict:
-    (folder / "nf_proof.sp").write_text(text)
-    env = {**os.environ, "HOME": str(folder)}
-    try:
-        out = subprocess.run(["ngspice", "-b", "nf_proof.sp"], cwd=folder, capture_output=True,
-                             text=True, timeout=TIMEOUT_S, env=env)
-    except FileNotFoundError:
-        raise ProofError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise ProofError(f"ngspice did not finish in {TIMEOUT_S} s") from None
-    (folder / "nf_proof.log").write_text(out.stdout + out.stderr)
-    if out.returncode != 0:
-        raise ProofError(f"ngspice exited with {out.returncode}; see nf_proof.log")
-    try:
-        return spice.parse(out.stdout + out.stderr, names)
-    except spice.SpiceError as err:
-        raise ProofError(str(err)) from None
-
-
 # HAND ANALYSIS
 def op_point(s: dict, k: int, corner: str) -> dv.OpPoint:
     return dv.OpPoint(corner, s["temp_c"], vgs=s[f"v_gs{k}"], id=s[f"i_d{k}"],
@@ -251,7 +226,8 @@ def main() -> int:
                 raise ProofError(f"{path} does not exist")
         cell = structure(Path(netlist).read_text())
         names = figure_names(cell)
-        s = simulate(folder, deck(header, netlist, FIXTURE.read_text(), cell), names)
+        s = simulate(folder, deck(header, netlist, FIXTURE.read_text(), cell), names,
+                     "nf_proof")
 
         p, q = points(s, corner)
         sim = {tag: s[f"nf_sim_{tag}_db"] for tag in FREQUENCIES}

@@ -70,21 +70,23 @@ echo gain_db = $&gain_db
 """
 
 
-def simulate(folder: Path, text: str) -> dict:
-    (folder / "op_proof.sp").write_text(text)
+def simulate(folder: Path, text: str, names: tuple[str, ...] = SIMULATED,
+             stem: str = "op_proof") -> dict:
+    """Runs the deck as STEM.sp in folder, its output kept in STEM.log."""
+    (folder / f"{stem}.sp").write_text(text)
     env = {**os.environ, "HOME": str(folder)}
     try:
-        out = subprocess.run(["ngspice", "-b", "op_proof.sp"], cwd=folder, capture_output=True,
+        out = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True,
                              text=True, timeout=TIMEOUT_S, env=env)
     except FileNotFoundError:
         raise ProofError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
         raise ProofError(f"ngspice did not finish in {TIMEOUT_S} s") from None
-    (folder / "op_proof.log").write_text(out.stdout + out.stderr)
+    (folder / f"{stem}.log").write_text(out.stdout + out.stderr)
     if out.returncode != 0:
-        raise ProofError(f"ngspice exited with {out.returncode}; see op_proof.log")
+        raise ProofError(f"ngspice exited with {out.returncode}; see {stem}.log")
     try:
-        return spice.parse(out.stdout + out.stderr, SIMULATED)
+        return spice.parse(out.stdout + out.stderr, names)
     except spice.SpiceError as err:
         raise ProofError(str(err)) from None
 
