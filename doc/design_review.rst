@@ -6,7 +6,9 @@ severity for the circuit, its fix and what covers it. A "prims run" is ``signoff
 signoff/prims.toml`` on commit a756ced (SIGNOFF PASS, 8 of 8 rows, 15 of 15 faults caught,
 every fault named below among them), and the "b99efd0 run" is the same command on commit
 b99efd0 (SIGNOFF PASS, six faults). An "lna run" is ``signoff run signoff/lna.toml`` on
-commit 7aeb98a (SIGNOFF OPEN, schematic items only, reports/lna.md). Hand-analysis figures
+commit 7aeb98a (SIGNOFF OPEN, schematic items only, reports/lna.md), and the "8cb17b3 run"
+is the same command on commit 8cb17b3, with the noise, iip3, tran and nf_proof benches and
+the m3_quarter faults (SIGNOFF OPEN, schematic items only). Hand-analysis figures
 come from ``make design-point`` (reports/lna-analysis.md). The tests and own checks named
 here pass in ``make test`` on commit 7aeb98a (``make unit`` and ``make check``). Ids O, L, B and M are the plan's first
 review, case 1 the second review, V and D the review of the signed-off primitives, and P and
@@ -35,8 +37,9 @@ S our own findings.
      - The hand analysis carries R1 to R4 as gate noise (sugiweave/analysis/model.py). Every
        gate network has R C^2 of at least 7e-20 ohm F^2, and the design point has 1.44e-19.
      - R1 to R4 take 0.06 to 0.14 of F - 1 at 170 MHz over the corners. NF at tt is 3.30 dB
-       with them and 3.08 dB without. The check against ``.noise`` of the whole LNA
-       (lna_proofs:nf_expression) is open until the noise bench exists.
+       with them and 3.08 dB without. In the 8cb17b3 run, row proof_nf_db holds the hand
+       noise factor, evaluated at the simulated operating point, within 0.107 to 0.120 dB
+       of ``.noise`` at 170 and 708 MHz over the five corners (see P12).
    * - O3, L4
      - C3 open leaves a plate with no DC path, which can void the run. One side keeps its
        boost, so the gain drop of 1 to 3 dB can stay inside the design's margin.
@@ -58,9 +61,14 @@ S our own findings.
      - IIP3 taken from one IM3 product reads +11 dBm where the true value is +9 dBm, and a
        signed spread of -2.5 dB passes its limit of 1 dB.
      - high
-     - Planned: IIP3 is the lowest over both products and both levels, spread and slope come
-       from the larger product, and the spread is printed as its magnitude.
-     - Open, because the IIP3 bench is not built (lna_steps:netlist_benches).
+     - IIP3 is the lowest over both products and both levels, the slope follows the
+       product larger at the higher level, and the spread, from the worse product at each
+       level, is printed as its magnitude (sugiweave/measure/iip3.py).
+     - tests/test_iip3_bench.py: synthetic spectra with the larger product on either side,
+       a spread of +0.5 and -0.5 dB both printed as 0.5 dB, and a cubic stand-in cell behind
+       a tank tuned above and then below the tones, whose intercepts agree with the hand
+       values within 0.02 dB. In the 8cb17b3 run the lowest product and level give
+       -2.12 dBm at tt.
    * - L1
      - A centre-tapped balun with primary current equal to secondary current pushes 3 mA of
        bias through the 50 ohm source. That puts 150 mV on rfin and a 37 % bias imbalance
@@ -78,8 +86,10 @@ S our own findings.
        not designed toward.
      - Predicted NF moves by -0.07 to +0.26 dB and stays 0.4 dB or more under 4.5 dB. Gain
        falls 0.8 to 3.6 dB, to 18.8 dB at ss_hot. outp rises to 0.88 to 0.93 V and M1 leaves
-       saturation at ss_hot. Both faults are expected misses, open until the LNA's faults
-       run.
+       saturation at ss_hot. In the 8cb17b3 run, neither entry is caught. NF rises to
+       4.17 dB at ss_hot and gain falls to 16.88 dB there. Both are listed in
+       signoff/pending (lna:faults:m3_quarter, lna:faults:m3_quarter_gain). A third entry,
+       m3_quarter_headroom, is caught by sat_margin_m1_v (-0.070 V at ss_hot).
    * - L5
      - With rsil loads (a 14 % spread, +3100 ppm/K) R5 is about 1.35 times nominal at
        ss_hot, outp rises from 0.55 to 0.74 V and M1 keeps 0.34 V at 1.08 V. At ff_cold the
@@ -98,7 +108,8 @@ S our own findings.
        lna, and every sign-off timed on two cores when it lands.
      - The prims run on two cores took 249 s (171 s on 776fc22, 96 s for the b99efd0 run)
        against a share of 7 min (reports/prims.md). The lna run took 12 s on two cores with
-       op, ac, sp, startup and op_proof on the schematic (reports/lna.md).
+       op, ac, sp, startup and op_proof on the schematic, and the 8cb17b3 run 3 min 56 s
+       against a share of 22 min (reports/lna.md).
    * - B2
      - One LNA layout step (a 35 min sign-off, three fault plants and CI) is about 1 h
        45 min of flow runs, so a unit of work runs far past three hours.
@@ -195,7 +206,9 @@ S our own findings.
      - high
      - Not fixed yet. Row s11_db runs on the schematic at five corners.
      - The lna run: S11 -8.37 dB at worst (1.7 GHz, ss_hot), -8.64 dB at best, listed in
-       signoff/pending. Gain 19.52 dB at worst meets 16 dB. IIP3 is not built yet.
+       signoff/pending. Gain 19.52 dB at worst meets 16 dB. The 8cb17b3 run: IIP3 -5.24 dBm
+       at ss_hot and -2.12 dBm at tt (+1.18 dBm at ff_cold, the only corner that meets
+       0 dBm), listed in signoff/pending.
    * - V9
      - The bias replicas sit at VDS = VGS while M1 runs at 0.63 to 0.81 V, so I1 moves -5 %
        at ss_hot and +8 % at ff_cold. A VDS-tracking servo held 0.7 % but cost IIP3 and S11
@@ -330,3 +343,21 @@ S our own findings.
      - low
      - The decks compare with ``gt`` and ``lt``.
      - signoff failed both rows ("not measured") until the decks were mended.
+   * - P11
+     - The first noise bench printed 0 dB for a cell with neither gain nor noise, because
+       ngspice gives such a cell an inoise of 0, which passed the bench's finiteness test.
+     - medium
+     - The noise bench runs an ac sweep first and gives no figure when the gain is under
+       -200 dB anywhere in the band.
+     - tests/test_lna_noise_bench.py ``test_empty_cell_gets_no_figure``.
+   * - P12
+     - The hand noise factor meets its 0.3 dB proof row partly because two of its errors
+       offset each other. It leaves out the induced gate and gate-resistance noise of M3
+       and M4 (about 0.145 of F - 1 at tt), and it gives their channel noise too large a
+       share (0.379 against 0.324 a side at 708 MHz) because its gate networks ignore the
+       feedback through C_gd (V7).
+     - medium
+     - Not fixed yet. The analysis is redone from a small-signal netlist in the next issue,
+       where proof_nf_db must still hold.
+     - A breakdown of ``.noise`` by source at tt, outside CI. Row proof_nf_db in the
+       8cb17b3 run.

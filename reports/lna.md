@@ -5,7 +5,9 @@ design/lna.toml. Its netlist, build/spice/lna.spice, holds only kit devices: no 
 stays in the block. Every figure below comes from `signoff run signoff/lna.toml` on commit
 7aeb98a (SIGNOFF OPEN: the layout is not drawn, so each row is met or missed only on the
 schematic) and from `signoff sim signoff/lna.toml BENCH --schematic` on the same commit for
-the figures no row names.
+the figures no row names. The noise, two-tone, transient, NF-proof and m3_quarter sections
+come from `signoff run signoff/lna.toml` on commit 8cb17b3, at the same design point, and
+from the logs of that run.
 
 ## Parts
 
@@ -80,6 +82,117 @@ at 1.7 GHz. At 700 MHz the simulated R_IN of 44.45 ohm alone would give -11.06 d
 input capacitance takes it to -9.88 dB. At ss_hot it misses at 700 MHz as well, where the hand analysis puts R_IN highest (46.6 ohm). This is review
 V8, and the design point must be chosen again with S11(f) in the analysis.
 
+## Noise figure
+
+Bench noise runs `.noise` from the source to v(outp,outn) at 1 MHz steps over the band.
+The source resistor is noiseless (`noisy=0`), so inoise holds only the cell's noise, and
+F = 1 + inoise^2 / (4 k 290 K 50 ohm) keeps the 290 K reference at every corner. The highest
+NF is at the band's low edge at every corner, where the flicker noise of the 0.13 um
+devices and the gate-bias resistors count most.
+
+| corner | nf_max_db (170 MHz) | NF at 708 MHz dB | NF at 1700 MHz dB | hand NF at 170 MHz dB |
+|---|---|---|---|---|
+| tt | 3.43 | 3.01 | 3.00 | 3.30 |
+| ss_hot | 3.96 | 3.58 | 3.58 | 3.81 |
+| ff_cold | 2.83 | 2.39 | 2.37 | 2.73 |
+| sf | 3.41 | 2.99 | 2.98 | 3.29 |
+| fs | 3.44 | 3.03 | 3.02 | 3.31 |
+
+The last column is reports/lna-analysis.md's. The nf_db row (4.5 dB) is met with 0.54 dB to
+spare at ss_hot. Over 40 mismatch samples at tt (row nf_mc_db) NF stays within 3.41 to
+3.45 dB (sigma 0.012 dB). The 3 dB stretch row is missed at every corner but ff_cold.
+
+## Noise figure against the hand analysis
+
+Bench nf_proof (sugiweave/analysis/nf_proof.py) reads every core device's PSP operating
+point from one run, summed over the four units of each side, and the resistors and
+capacitors of the cell at the corner from copies of them in the same deck. It evaluates the
+hand analysis's noise factor (sugiweave/analysis/model.py) with those values and sets it
+beside `.noise` of the same deck at 170 and 708 MHz. Row proof_nf_db holds the larger
+difference to 0.3 dB at every corner.
+
+| corner | simulated 170 MHz dB | hand 170 MHz dB | simulated 708 MHz dB | hand 708 MHz dB | proof_nf_db |
+|---|---|---|---|---|---|
+| tt | 3.43 | 3.31 | 3.01 | 2.90 | 0.117 |
+| ss_hot | 3.96 | 3.85 | 3.58 | 3.46 | 0.120 |
+| ff_cold | 2.83 | 2.72 | 2.39 | 2.29 | 0.107 |
+| sf | 3.41 | 3.30 | 2.99 | 2.87 | 0.116 |
+| fs | 3.44 | 3.33 | 3.03 | 2.91 | 0.117 |
+
+The row is met, but the agreement is partly two errors that offset each other. A breakdown
+of `.noise` by source at tt (a run outside CI) shows that the hand model leaves out the
+induced gate noise and the gate-resistance noise of M3 and M4, about 0.145 of F - 1. It also
+gives M3's and M4's channel noise a larger share than the simulation (0.379 against 0.324 a
+side at 708 MHz), because its gate networks take C_gg to ground and leave out the feedback
+through C_gd, the same fault that puts A_x at 0.89 where the simulation has 0.45 (review V7).
+The analysis is repaired in the next issue and the proof must hold there too.
+
+## Two-tone intercept
+
+Bench iip3 drives two tones of equal available power at 708 and 720 MHz, at -35 and then
+-30 dBm a tone. The transient starts from the operating point, settles for 100 ns and keeps
+one 83.33 ns period of the 12 MHz grid at a fixed step of 5.21 ps, so both tones and both
+IM3 products (696, 732 MHz) fall on bins of one DFT (sugiweave/measure/iip3.py). The tone
+power is read from the EMF's own spectrum. Each product's intercept is taken against its own
+tone, and iip3_dbm is the lowest of the four. The slope follows the product that is larger at
+-30 dBm, and the spread is the difference of the worse intercepts at the two levels.
+
+| corner | IIP3 696 / 732 MHz at -35 dBm | at -30 dBm | iip3_dbm | im3_slope dB/dB | iip3_delta_db | floor margin dB |
+|---|---|---|---|---|---|---|
+| tt | -1.82 / -1.78 | -2.12 / -2.07 | -2.12 | 3.12 | 0.31 | 44.5 |
+| ss_hot | -4.98 / -4.95 | -5.24 / -5.21 | -5.24 | 3.09 | 0.26 | 52.4 |
+| ff_cold | 1.45 / 1.49 | 1.18 / 1.26 | 1.18 | 3.11 | 0.27 | 37.3 |
+| sf | -1.29 / -1.26 | -1.60 / -1.55 | -1.60 | 3.12 | 0.31 | 43.0 |
+| fs | -2.46 / -2.43 | -2.77 / -2.72 | -2.77 | 3.12 | 0.31 | 46.4 |
+
+IIP3 misses 0 dBm at every corner but ff_cold, by 5.24 dB at ss_hot, where M1 has the
+least headroom at 1.08 V. This is review V8 (-1.5 dBm at tt there, with another bench), and
+the design point is chosen again with IIP3 in the analysis. The slope and the spread meet
+their rows, so the two levels lie in the weakly nonlinear region.
+
+The floor margin is the weaker IM3 product over the largest bin within 20 bins of the
+products that no mixing product of the tones under order 21 reaches (456-588 and
+840-972 MHz). The post gives no intercept under 30 dB, and row im3_floor_margin_db prints the
+margin at every corner. In trial runs at tt (outside CI) the floor fell as the window started
+later and hardly moved with the step, so it comes from settling, not from the integration. A trial of the same deck at tt and
+-35 dBm with a 2.08 ps step (outside CI) moved the IM3 products by 0.09 and 0.14 dB, so the
+intercepts by under 0.07 dB, for 2.4 times the run time.
+
+## Transient gain
+
+Bench tran drives a 708 MHz sine of -40 dBm available and sets the gain of one DFT period
+against the ac gain of the same deck (row gain_proof_db, 0.5 dB).
+
+| corner | ac gain dB | transient gain dB | gain_delta_db |
+|---|---|---|---|
+| tt | 20.482 | 20.480 | 0.0012 |
+| ss_hot | 20.073 | 20.071 | 0.0025 |
+| ff_cold | 20.776 | 20.775 | 0.0005 |
+| sf | 20.667 | 20.666 | 0.0011 |
+| fs | 20.354 | 20.352 | 0.0014 |
+
+## M3 at a quarter of its width
+
+The patch tests/faults/m3_quarter.patch ties M3's pair side off and puts one device of a
+quarter of its fingers in its place. Its three entries run the NF row, the gain row and M1's
+saturation margin on the patched schematic. The fault lifts outp by about 0.5 V. M1's margin
+falls under the row's 0.1 V at every corner and below zero at three, which
+m3_quarter_headroom catches. The NF and gain entries
+are not caught and are listed, as the hand analysis predicted for NF.
+
+| corner | gain_min_db clean / fault | hand fault gain dB | NF max clean / fault dB | hand fault NF 170 MHz dB | outp under the fault V | M1 margin under the fault V |
+|---|---|---|---|---|---|---|
+| tt | 20.02 / 18.08 | 21.03 | 3.43 / 3.49 | 3.33 | 0.951 | -0.010 |
+| ss_hot | 19.52 / 16.88 | 18.86 | 3.96 / 4.17 | 4.06 | 0.876 | -0.070 |
+| ff_cold | 20.40 / 19.22 | 22.52 | 2.83 / 2.77 | 2.66 | 1.001 | 0.085 |
+| sf | 20.21 / 18.09 | 21.23 | 3.41 / 3.46 | 3.30 | 0.966 | -0.026 |
+| fs | 19.89 / 18.14 | 20.91 | 3.44 / 3.51 | 3.35 | 0.935 | 0.009 |
+
+The gain and NF columns under the fault are the fault runs' rows. outp and the margin come
+from `signoff sim signoff/lna.toml op` on a netlist built from a patched copy, at each
+corner's own supply. NF rises by at most 0.21 dB (ss_hot), under the review's 0.27 dB, and
+gain falls by 1.2 to 2.6 dB, less than the 4.7 dB of the first hand estimate.
+
 ## Hand analysis against the whole LNA at tt
 
 Bench op_proof (sugiweave/analysis/op_proof.py) runs the schematic at tt and sets each
@@ -148,6 +261,10 @@ so their own sigma is measured only through this table.
 
 ## Sign-off run
 
-`taskset -c 0,1 signoff run signoff/lna.toml` took 12 s on two cores (commit 7aeb98a),
-against the LNA's share of 22 minutes. It runs op at five corners at their own supply and at
-1.2 V, ac at five corners and 40 samples, sp, startup and op_proof.
+`taskset -c 0,1 signoff run signoff/lna.toml` took 3 min 56 s on two cores (commit 8cb17b3),
+against the LNA's share of 22 minutes. Of that, the iip3 bench takes about 50 s a corner
+(two 183 ns transients at a 5.21 ps step); the spec check took 228 s and the fault check 7 s.
+The run covers op at five corners at their own supply and at 1.2 V, ac and noise at five
+corners and 40 samples, sp, noise, iip3, tran, startup and nf_proof at five corners, op_proof
+at tt, and the three m3_quarter entries. On commit 7aeb98a, with op, ac, sp, startup and
+op_proof only, it took 12 s.
