@@ -267,4 +267,6 @@ against the LNA's share of 22 minutes. Of that, the iip3 bench takes about 50 s 
 The run covers op at five corners at their own supply and at 1.2 V, ac and noise at five
 corners and 40 samples, sp, noise, iip3, tran, startup and nf_proof at five corners, op_proof
 at tt, and the three m3_quarter entries. On commit 7aeb98a, with op, ac, sp, startup and
-op_proof only, it took 12 s.
+op_proof only, it took 12 s. A whole `bash .ci/run` on a clean clone of commit 8cb17b3 with an
+empty HOME, pinned to two cores, took 13 min 2 s, of which the prims sign-off's fault check
+alone took 341 s.
