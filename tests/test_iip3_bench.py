@@ -1,5 +1,3 @@
-"""The two-tone bench's arithmetic: synthetic spectra with known products, a polynomial
-stand-in cell with a known intercept, and the inputs it must refuse."""
 import math
 import os
 import re

@@ -1,5 +1,3 @@
-"""The transient gain bench on stand-in cells: a linear one whose transient gain is its ac
-gain, cubic ones that move it by a known amount either way, and the inputs it must refuse."""
 import math
 import os
 import re
