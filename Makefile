@@ -13,7 +13,7 @@ SPICE  := $(CELLS:%=build/spice/%.spice) build/spice/lna.spice
 GDS    := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all test setup views unit check check-structure check-lef check-design-point \
-	check-device design-point signoff update-lef bias-study clean
+	check-device design-point signoff update-lef bias-study c3-open-study clean
 all: setup views check signoff
 test: setup views unit check signoff
 
@@ -53,11 +53,11 @@ check-lef: views
 
 # the LNA's design point and its analysis report (committed; check-design-point holds them
 # equal to a fresh run)
-design-point:
-	$(PYTHON) -m sugiweave.analysis.design_point
-check-design-point:
+design-point: setup
+	$(VPY) -m sugiweave.analysis.design_point
+check-design-point: setup
 	rm -rf build/design-point
-	$(PYTHON) -m sugiweave.analysis.design_point build/design-point
+	$(VPY) -m sugiweave.analysis.design_point build/design-point
 	cmp build/design-point/design/lna.toml design/lna.toml
 	cmp build/design-point/reports/lna-analysis.md reports/lna-analysis.md
 # M1 and M3 at the design point: the analysis's g_m, g_ds, gamma against ngspice
@@ -78,6 +78,14 @@ bias-study: views
 	-signoff sim signoff/lna.toml op -D netlist=lna-replica2 --schematic --samples 40 \
 		--corner tt --out build/signoff/study-replica2-mc
 	$(PYTHON) -m sugiweave.analysis.mismatch_parts 100
+
+# C3 left open on the schematic, outside CI (reports/lna-analysis.md holds the prediction):
+# the netlist copy loses C3's line, so M1's gate hangs on R1 and its own capacitances
+c3-open-study: views
+	sed '/^XC3 g1 inn /d' build/spice/lna.spice > build/spice/lna-c3open.spice
+	! cmp -s build/spice/lna.spice build/spice/lna-c3open.spice
+	-signoff sim signoff/lna.toml ac sp -D netlist=lna-c3open --schematic \
+		--out build/signoff/study-c3open
 
 # the committed LEF views are these generated files ([[rebuilt]] holds them equal)
 update-lef: views

@@ -8,7 +8,9 @@ every fault named below among them), and the "b99efd0 run" is the same command o
 b99efd0 (SIGNOFF PASS, six faults). An "lna run" is ``signoff run signoff/lna.toml`` on
 commit 7aeb98a (SIGNOFF OPEN, schematic items only, reports/lna.md), and the "8cb17b3 run"
 is the same command on commit 8cb17b3, with the noise, iip3, tran and nf_proof benches and
-the m3_quarter faults (SIGNOFF OPEN, schematic items only). Hand-analysis figures
+the m3_quarter faults (SIGNOFF OPEN, schematic items only). The "RUNC run" is the same
+command on commit RUNC, at the design point that the small-signal analysis chose (SIGNOFF
+OPEN, schematic items only). Hand-analysis figures
 come from ``make design-point`` (reports/lna-analysis.md). The tests and own checks named
 here pass in ``make test`` on commit 7aeb98a (``make unit`` and ``make check``). Ids O, L, B and M are the plan's first
 review, case 1 the second review, V and D the review of the signed-off primitives, and P and
@@ -35,19 +37,21 @@ S our own findings.
        R3 and R4 alone give F - 1 of about 2.1 at 170 MHz (NF of 4.9 dB or more).
      - high
      - The hand analysis carries R1 to R4 as gate noise (sugiweave/analysis/model.py). Every
-       gate network has R C^2 of at least 7e-20 ohm F^2, and the design point has 1.44e-19.
-     - R1 to R4 take 0.06 to 0.14 of F - 1 at 170 MHz over the corners. NF at tt is 3.30 dB
-       with them and 3.08 dB without. In the 8cb17b3 run, row proof_nf_db holds the hand
-       noise factor, evaluated at the simulated operating point, within 0.107 to 0.120 dB
-       of ``.noise`` at 170 and 708 MHz over the five corners (see P12).
+       gate network has R C^2 of at least 7e-20 ohm F^2. The sizing asks 9e-20 and the
+       design point has 1.44e-19 on both networks. The small-signal netlist
+       (sugiweave/analysis/smallsignal.py) carries 4kT/R of each of R1 to R4 as well.
+     - In the 8cb17b3 run, row proof_nf_db held the hand noise factor, evaluated at the
+       simulated operating point, within 0.107 to 0.120 dB of ``.noise`` at 170 and 708 MHz
+       over the five corners. In the RUNC run it holds within 0.059 to 0.071 dB (see P12).
    * - O3, L4
      - C3 open leaves a plate with no DC path, which can void the run. One side keeps its
        boost, so the gain drop of 1 to 3 dB can stay inside the design's margin.
      - medium
      - Planned: rshunt = 1e12 in ``[spice]``, c3_open against a gain floor 1 dB under the
        first signed-off worst-corner gain, and c3_open_lvs for lvs.
-     - Open, because the LNA and its faults are not built (lna_faults:c3_open,
-       lna_goals:gain_floor). The predicted drop is 1.39 to 1.42 dB (see V10).
+     - Open, because the LNA's layout and its faults are not built (lna_faults:c3_open,
+       lna_goals:gain_floor). The predicted drop is 3.91 to 4.12 dB on the schematic (see
+       V10).
    * - O4
      - signoff's lef check accepts a LEF larger than the GDS box, and a SIZE written in
        database units (80000 BY 60000) passes.
@@ -84,12 +88,13 @@ S our own findings.
      - The hand analysis predicts NF, gain and DC point under the fault at every corner.
        Fault m3_quarter_gain holds the same change against the gain row. A miss is listed,
        not designed toward.
-     - Predicted NF moves by -0.07 to +0.26 dB and stays 0.4 dB or more under 4.5 dB. Gain
-       falls 0.8 to 3.6 dB, to 18.8 dB at ss_hot. outp rises to 0.88 to 0.93 V and M1 leaves
-       saturation at ss_hot. In the 8cb17b3 run, neither entry is caught. NF rises to
-       4.17 dB at ss_hot and gain falls to 16.88 dB there. Both are listed in
-       signoff/pending (lna:faults:m3_quarter, lna:faults:m3_quarter_gain). A third entry,
-       m3_quarter_headroom, is caught by sat_margin_m1_v (-0.070 V at ss_hot).
+     - In the 8cb17b3 run, neither entry was caught (NF 4.17 dB, gain 16.88 dB at ss_hot),
+       and m3_quarter_headroom was caught by sat_margin_m1_v (-0.070 V at ss_hot). At the
+       new design point R5 is 225 ohm, so outp rises only about 0.2 V under the fault, and
+       the analysis predicted that none of the three would catch it (NF 4.05 dB, gain
+       16.70 dB, M1's margin 0.197 V at ss_hot). In the RUNC run none does (NF 4.07 dB,
+       gain 16.68 dB, margin 0.190 V, listed in signoff/pending). Entry m3_quarter_offset
+       catches it on the new row dc_offset_mv (see P14).
    * - L5
      - With rsil loads (a 14 % spread, +3100 ppm/K) R5 is about 1.35 times nominal at
        ss_hot, outp rises from 0.55 to 0.74 V and M1 keeps 0.34 V at 1.08 V. At ff_cold the
@@ -99,7 +104,8 @@ S our own findings.
        outp and the saturation margins at every corner.
      - The lna run: R5, R6 and the bias reference are rppd. outp reads 0.395 to 0.516 V over
        the five corners, M1's margin 0.40 V and M3's 0.16 V at ss_hot at the least (rows
-       sat_margin_m1_v and sat_margin_m3_v, 0.1 V).
+       sat_margin_m1_v and sat_margin_m3_v, 0.1 V). In the RUNC run outp reads 0.413 to
+       0.465 V, M1's margin 0.38 V and M3's 0.23 V at ss_hot at the least.
    * - B1
      - Sign-off times of 5, 10, 35 and 35 min (DS as a design of its own) use 85 min before
        the DLL, past CI's budget.
@@ -109,7 +115,8 @@ S our own findings.
      - The prims run on two cores took 249 s (171 s on 776fc22, 96 s for the b99efd0 run)
        against a share of 7 min (reports/prims.md). The lna run took 12 s on two cores with
        op, ac, sp, startup and op_proof on the schematic, and the 8cb17b3 run 3 min 56 s
-       against a share of 22 min (reports/lna.md).
+       against a share of 22 min (reports/lna.md). ``make check-design-point`` now runs the
+       small-signal sizing over 54 candidates, about 2 min 10 s on one core.
    * - B2
      - One LNA layout step (a 35 min sign-off, three fault plants and CI) is about 1 h
        45 min of flow runs, so a unit of work runs far past three hours.
@@ -195,20 +202,27 @@ S our own findings.
      - The coupling gains ignore Cgs and Miller. A_x is 0.89 by hand and 0.445 simulated,
        R_IN moves from 37.4 to 47.4 ohm and gain from 22.95 to 20.7 dB.
      - high
-     - Not fixed yet. Bench op_proof sets the analysis beside the whole LNA at tt, with rows
-       of 5 % on R_IN, A_x and A_y and 0.5 dB on the gain.
-     - The lna run: A_x 0.451 against 0.890, A_y 0.675 against 0.938, R_IN 44.45 against
-       37.33 ohm, gain 20.48 against 22.91 dB. All four rows miss and are listed in
-       signoff/pending. The currents and outp meet theirs (0.31 %, 0.07 %, 4.6 mV).
+     - The sizing now uses a small-signal netlist of the whole LNA in lcapy
+       (sugiweave/analysis/smallsignal.py): C_gs, C_gd, C_gb and the junctions of every
+       device from its operating point, the fixture, the resistors' substrate capacitance.
+       The nodal equation at each gate comes with it. Each corner's DC point comes from the
+       bias cell and the devices' I-V curves (sugiweave/analysis/operating.py).
+     - tests/test_smallsignal.py holds the failed case (tests/cases/lna_v7_point.toml):
+       A_x 0.451 at 700 MHz within 5 % of 0.445, and R_IN 46.43 ohm at 170 MHz within 5 % of
+       47.4 ohm. In the RUNC run, bench op_proof at tt and ss_hot meets every row: currents
+       0.15 %, outp under 1 mV, R_IN 0.18 %, A_x 0.08 %, A_y 0.17 %, gain 0.005 dB and S11
+       at 1.7 GHz 0.16 dB at the most.
    * - V8
      - The design point misses binding rows. S11 is -8.0 dB at worst (1.7 GHz at tt, ss_hot
        and ff_cold) and IIP3 is -1.5 dBm at tt.
      - high
-     - Not fixed yet. Row s11_db runs on the schematic at five corners.
-     - The lna run: S11 -8.37 dB at worst (1.7 GHz, ss_hot), -8.64 dB at best, listed in
-       signoff/pending. Gain 19.52 dB at worst meets 16 dB. The 8cb17b3 run: IIP3 -5.24 dBm
-       at ss_hot and -2.12 dBm at tt (+1.18 dBm at ff_cold, the only corner that meets
-       0 dBm), listed in signoff/pending.
+     - A new design point chosen by the small-signal analysis with IIP3 on paper
+       (sugiweave/analysis/taylor.py, volterra.py) over a grid at ss_hot, smallest area
+       first, every aim met at all five corners: W3 88 um, R5 225 ohm, C3 2.5 pF, C1 1.2 pF,
+       M3 at 1.46 mA (reports/lna-analysis.md).
+     - The RUNC run meets every row on the schematic at the five corners: S11 -11.19 dB,
+       IIP3 3.29 dBm (at -25 dBm a tone), gain 17.16 dB and NF 3.98 dB at ss_hot, the worst
+       corner for each. The 8cb17b3 run had S11 -8.37 dB and IIP3 -5.24 dBm there.
    * - V9
      - The bias replicas sit at VDS = VGS while M1 runs at 0.63 to 0.81 V, so I1 moves -5 %
        at ss_hot and +8 % at ff_cold. A VDS-tracking servo held 0.7 % but cost IIP3 and S11
@@ -224,8 +238,12 @@ S our own findings.
      - c3_open drops the gain 4.0 dB in simulation against 1.4 dB predicted. The open gate
        floats behind 100 kohm and follows its source and drain (v(g1)/v(inp) = +1.43).
      - medium
-     - None yet, because the LNA is built in issues 11 to 13.
-     - Open.
+     - c3_open is predicted on the small-signal netlist with C3 removed, so M1's gate keeps
+       R1 and its own capacitances to its source, drain and body (sugiweave/analysis/faults.py).
+     - At the previous point the netlist gives v(g1)/v(inp) = +1.43 and 16.44 dB at tt,
+       where the schematic with C3 removed gave 16.43 dB. At the new point it predicts
+       13.25 dB at ss_hot and 13.57 dB at tt; ``make c3-open-study`` on the schematic of
+       commit RUNC gives 13.21 and 13.54 dB (a drop of 3.95 dB at ss_hot).
    * - V11
      - The code does not follow the house style (26 % bare-label comments, summary headers
        in 29 of 30 files, comments citing the plan, short names, two review documents).
@@ -351,13 +369,30 @@ S our own findings.
        -200 dB anywhere in the band.
      - tests/test_lna_noise_bench.py ``test_empty_cell_gets_no_figure``.
    * - P12
-     - The hand noise factor meets its 0.3 dB proof row partly because two of its errors
+     - The hand noise factor met its 0.3 dB proof row partly because two of its errors
        offset each other. It leaves out the induced gate and gate-resistance noise of M3
-       and M4 (about 0.145 of F - 1 at tt), and it gives their channel noise too large a
-       share (0.379 against 0.324 a side at 708 MHz) because its gate networks ignore the
+       and M4 (about 0.145 of F - 1 at tt), and it gave their channel noise too large a
+       share (0.379 against 0.324 a side at 708 MHz) because its gate networks ignored the
        feedback through C_gd (V7).
      - medium
-     - Not fixed yet. The analysis is redone from a small-signal netlist in the next issue,
-       where proof_nf_db must still hold.
-     - A breakdown of ``.noise`` by source at tt, outside CI. Row proof_nf_db in the
-       8cb17b3 run.
+     - The sizing's NF now comes from the small-signal netlist, which holds C_gd. Bench
+       nf_proof still evaluates the mid-band model (sugiweave/analysis/model.py), and
+       neither model carries the induced gate noise.
+     - Row proof_nf_db: 0.059 to 0.071 dB in the RUNC run. The netlist's NF lies 0.02 to
+       0.06 dB under the noise bench at the five corners (reports/lna.md).
+   * - P13
+     - At the new design point the iip3 bench at -35 and -30 dBm a tone gave no intercept
+       at ff_cold: the IM3 products stood 26.2 dB over the numerical floor. The gate
+       networks now settle with about 0.28 us (100 kohm and 2.5 pF), longer than the
+       bench's 100 ns, and a reltol of 1e-5 or 1e-6 did not move the floor.
+     - medium
+     - The tones are -30 and -25 dBm, so IM3 rises 10 dB against the floor.
+     - Row im3_floor_margin_db: 32.9 dB at ff_cold in the RUNC run. At -25 dBm the
+       intercept reads 0.5 dB lower at ss_hot (row iip3_spread_db, 0.51 dB).
+   * - P14
+     - With R5 at 225 ohm no row catches M3 at a quarter of its width (L3).
+     - medium
+     - Row dc_offset_mv holds |v(outp) - v(outn)| at the operating point to 20 mV, and
+       fault m3_quarter_offset plants the same patch against it.
+     - tests/test_lna_benches.py ``test_offset_is_the_size_of_the_difference`` (outp high
+       and outn high). In the RUNC run the fault reads 178.8 to 204.6 mV.

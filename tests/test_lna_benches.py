@@ -134,6 +134,20 @@ def test_supply_and_bias_figures(tmp_path):
         assert f[f"{node}_v"] == pytest.approx(VDD * bottom / (top + bottom), rel=1e-5), node
 
 
+@pytest.mark.parametrize("swap", [False, True], ids=["outp-high", "outn-high"])
+def test_offset_is_the_size_of_the_difference(tmp_path, swap):
+    text = op_without_devices()
+    if swap:
+        text = text.replace("outp_top vdd outp 1000.0", "outp_top vdd outp 2000.0")
+        text = text.replace("outp_bottom outp vss 2000.0", "outp_bottom outp vss 1000.0")
+        text = text.replace("outn_top vdd outn 2000.0", "outn_top vdd outn 1000.0")
+        text = text.replace("outn_bottom outn vss 1000.0", "outn_bottom outn vss 2000.0")
+    out, f = run(tmp_path, text)
+    assert out.returncode == 0, out.stdout + out.stderr
+    assert (f["outp_v"] < f["outn_v"]) == swap
+    assert f["offset_mv"] == pytest.approx(VDD * (2 / 3 - 1 / 3) * 1e3, rel=1e-5)
+
+
 def test_device_figures_need_the_kit_devices(tmp_path):
     out, f = run(tmp_path, bench("op.sp", *SUPPLY_CELL))
     assert "no such device" in out.stdout + out.stderr

@@ -11,6 +11,7 @@ from sugiweave.cells.mim_array import MimArray
 from sugiweave.cells.mos import Mos
 from sugiweave.cells.pair import Pair
 from sugiweave.cells.res_array import ResArray
+from sugiweave.units import Length
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "lna.toml"
@@ -27,16 +28,19 @@ def width_um(pair):
 
 def test_sizes_follow_the_design_point(lna):
     d = tomllib.loads(DESIGN.read_text())
-    assert width_um(lna.input_pair) == pytest.approx(120) and lna.input_pair.kind == "pmos"
+    w1, w3 = (Length.parse(d[key]["w"], key).um for key in ("m1", "m3"))
+    assert width_um(lna.input_pair) == pytest.approx(w1) and lna.input_pair.kind == "pmos"
     assert lna.input_pair.fingers * lna.input_pair.units == d["m1"]["fingers"]
-    assert width_um(lna.gm_pair) == pytest.approx(60) and lna.gm_pair.shared_source
+    assert width_um(lna.gm_pair) == pytest.approx(w3) and lna.gm_pair.shared_source
     assert lna.gm_pair.fingers * lna.gm_pair.units == d["m3"]["fingers"]
     assert lna.load.value_ohm == pytest.approx(d["loads"]["r5_ohm"], rel=0.01)
     assert lna.gate_res_x.value_ohm == pytest.approx(d["gates"]["rx_kohm"] * 1e3, rel=0.01)
     assert lna.gate_res_y.value_ohm == pytest.approx(d["gates"]["ry_kohm"] * 1e3, rel=0.01)
     assert lna.cap_x.value.si == pytest.approx(d["gates"]["cx_pf"] * 1e-12, rel=0.01)
-    assert lna.bias.pmos_replica.w.um == pytest.approx(120 / 16)
-    assert lna.bias.nmos_replica.w.um == pytest.approx(60 / 16)
+    assert lna.bias.pmos_replica.w.um == pytest.approx(w1 / 16)
+    assert lna.bias.nmos_replica.w.um == pytest.approx(w3 / 16)
+    assert (lna.bias.sink_ratio, lna.bias.source_ratio) == (d["bias"]["sink_ratio"],
+                                                           d["bias"]["source_ratio"])
 
 
 def test_netlist_holds_each_subcircuit_once_and_the_lna_last(lna):
@@ -80,7 +84,7 @@ def test_fingers_that_cannot_split_raise(fingers):
 
 def test_a_design_with_six_fingers_raises(tmp_path):
     path = tmp_path / "lna.toml"
-    path.write_text(DESIGN.read_text().replace("fingers = 8", "fingers = 6"))
+    path.write_text(re.sub(r"(\[m3\][^\[]*?fingers = )\d+", r"\g<1>6", DESIGN.read_text()))
     with pytest.raises(ValueError, match="m3.fingers"):
         Lna.from_design(path)
 
@@ -155,10 +159,13 @@ def test_bias_names_differ_with_every_parameter():
 
 @pytest.mark.parametrize("scale", [1, 2])
 def test_replica_scale_keeps_the_core_currents_ratios(scale):
+    d = tomllib.loads(DESIGN.read_text())
     lna = Lna.from_design(DESIGN, scale)
     assert lna.bias.pmos_replica.fingers == scale
-    assert lna.bias.pmos_replica.w.um == pytest.approx(7.5 * scale)
-    assert lna.bias.sink_ratio == 8 * scale and lna.bias.source_ratio == 6 * scale
+    assert lna.bias.pmos_replica.w.um == pytest.approx(
+        Length.parse(d["bias"]["pmos_replica_w"], "w").um * scale)
+    assert lna.bias.sink_ratio == d["bias"]["sink_ratio"] * scale
+    assert lna.bias.source_ratio == d["bias"]["source_ratio"] * scale
 
 
 def test_replica_scale_under_one_raises():

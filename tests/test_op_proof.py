@@ -14,21 +14,21 @@ from sugiweave.cells.lna import Lna
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-HAND = {"i1_ma": 3.4, "i3_ma": 2.5, "outp_v": 0.45, "r_in_ohm": 37.33, "a_x": 0.8904,
-        "a_y": 0.9378, "gain_db": 22.91}
+HAND = {"i1_ma": 3.4, "i3_ma": 2.5, "outp_v": 0.45, "r5_ohm": 500.0, "r_in_ohm": 37.33,
+        "a_x": 0.8904, "a_y": 0.9378, "gain_db": 22.91, "s11_1700mhz_db": -12.0}
 
 
 def sim_like(**changes):
     s = {"i1_ma": 3.4, "outp_v": 0.45, "r_in_ohm": 37.33, "a_x": 0.8904, "a_y": 0.9378,
-         "gain_db": 22.91}
+         "gain_db": 22.91, "s11_1700mhz_db": -12.0}
     s.update(changes)
     return s
 
 
 def test_equal_figures_give_zero_differences():
-    out = op_proof.compare(HAND, sim_like(), 500.0)
+    out = op_proof.compare(HAND, sim_like())
     for name in ("i1_dev_pct", "i3_dev_pct", "r_in_dev_pct", "a_x_dev_pct", "a_y_dev_pct",
-                 "outp_dev_mv", "gain_dev_db"):
+                 "outp_dev_mv", "gain_dev_db", "s11_dev_db"):
         assert out[name] == pytest.approx(0, abs=1e-9)
 
 
@@ -43,23 +43,31 @@ def test_equal_figures_give_zero_differences():
     ("outp_v", 0.4295, "outp_dev_mv", 20.5),
     ("gain_db", 22.91 + 0.51, "gain_dev_db", 0.51),
     ("gain_db", 22.91 - 0.51, "gain_dev_db", 0.51),
+    ("s11_1700mhz_db", -12.0 + 0.51, "s11_dev_db", 0.51),
+    ("s11_1700mhz_db", -12.0 - 0.51, "s11_dev_db", 0.51),
 ])
 def test_difference_just_past_the_bound(figure, sim, printed, expected):
-    out = op_proof.compare(HAND, sim_like(**{figure: sim}), 0.45 / 0.9e-3)
+    out = op_proof.compare({**HAND, "r5_ohm": 0.45 / 0.9e-3}, sim_like(**{figure: sim}))
     assert out[printed] == pytest.approx(expected, rel=1e-6)
 
 
 def test_m3_current_is_m1_less_the_load():
     # I1 3.4 mA and outp 0.45 V on 450 ohm: R5 takes 1.0 mA, M3 2.4 mA (4 % under 2.5)
-    out = op_proof.compare(HAND, sim_like(), 450.0)
+    out = op_proof.compare({**HAND, "r5_ohm": 450.0}, sim_like())
     assert out["sim_i3_ma"] == pytest.approx(2.4)
     assert out["i3_dev_pct"] == pytest.approx(4.0)
 
 
 def test_a_design_without_predictions_fails():
     design = tomllib.loads((CASES / "op_proof_no_prediction.toml").read_text())
-    with pytest.raises(op_proof.ProofError, match="predicted_tt"):
-        op_proof.hand(design)
+    with pytest.raises(op_proof.ProofError, match=r"predicted\.tt"):
+        op_proof.hand(design, "tt")
+
+
+def test_a_corner_without_predictions_fails():
+    design = tomllib.loads((ROOT / "design" / "lna.toml").read_text())
+    with pytest.raises(op_proof.ProofError, match=r"predicted\.nocorner"):
+        op_proof.hand(design, "nocorner")
 
 
 def run_standin(tmp_path, netlist):
@@ -78,6 +86,11 @@ def test_standin_figures_are_the_hand_values(tmp_path):
     assert s["a_x"] == pytest.approx(0.5, rel=1e-6)
     assert s["a_y"] == pytest.approx(0.7, rel=1e-6)
     assert s["gain_db"] == pytest.approx(20 * math.log10(abs(2 * 0.02 * z_load)), abs=1e-4)
+    # the primary sees both sides in series through the 1:1 balun
+    w_top = 2 * math.pi * op_proof.F_S11_HZ
+    z_primary = 2 / (1 / 40 + 1j * w_top * 300e-15)
+    s11 = 20 * math.log10(abs((z_primary - 50) / (z_primary + 50)))
+    assert s["s11_1700mhz_db"] == pytest.approx(s11, abs=1e-3)
 
 
 def test_a_netlist_without_the_lna_fails(tmp_path):
@@ -99,7 +112,8 @@ def test_main_without_the_signoff_variables_fails(tmp_path):
 
 def test_main_with_a_missing_netlist_fails(tmp_path):
     out = run_main(tmp_path, SIGNOFF_HEADER=str(CASES / "op_proof_header.spice"),
-                   SIGNOFF_NETLIST=str(tmp_path / "none.spice"), SIGNOFF_DIR=str(tmp_path))
+                   SIGNOFF_NETLIST=str(tmp_path / "none.spice"), SIGNOFF_DIR=str(tmp_path),
+                   SIGNOFF_CORNER="tt")
     assert out.returncode == 1 and "does not exist" in out.stderr
     assert not re.search(r"^\w+ = ", out.stdout, re.M)
 
@@ -108,8 +122,9 @@ def test_main_with_a_design_lacking_predictions_fails(tmp_path):
     out = run_main(tmp_path, SIGNOFF_HEADER=str(CASES / "op_proof_header.spice"),
                    SIGNOFF_NETLIST=str(CASES / "op_proof_standin.spice"),
                    SIGNOFF_DIR=str(tmp_path),
-                   OP_PROOF_DESIGN=str(CASES / "op_proof_no_prediction.toml"))
-    assert out.returncode == 1 and "predicted_tt" in out.stderr
+                   OP_PROOF_DESIGN=str(CASES / "op_proof_no_prediction.toml"),
+                   SIGNOFF_CORNER="tt")
+    assert out.returncode == 1 and "predicted.tt" in out.stderr
 
 
 def test_m3_current_agrees_with_the_devices_own(tmp_path):
@@ -131,8 +146,8 @@ def test_m3_current_agrees_with_the_devices_own(tmp_path):
                          text=True, timeout=120, env={**os.environ, "HOME": str(tmp_path)})
     assert out.returncode == 0, out.stdout[-2000:]
     f = spice.parse(out.stdout, ("i1_ma", "outp_v", "i3_dev_ma") + op_proof.SIMULATED[2:])
-    proof = op_proof.compare(op_proof.hand(tomllib.loads((ROOT / "design" / "lna.toml").read_text())),
-                             f, lna.load.value_ohm)
+    design = tomllib.loads((ROOT / "design" / "lna.toml").read_text())
+    proof = op_proof.compare(op_proof.hand(design, "tt"), f)
     assert proof["sim_i3_ma"] == pytest.approx(f["i3_dev_ma"], rel=1e-3)
 
 

@@ -1,7 +1,7 @@
 * iip3: two-tone intercept at 708 and 720 MHz, available power per tone at two levels
 .param vdd=1.2
-* EMF amplitude of each tone: -35 dBm available from 50 ohm is sqrt(8 * 50 ohm * P)
-.param tone_v=0.01124683
+* EMF amplitude of each tone: -30 dBm available from 50 ohm is sqrt(8 * 50 ohm * P)
+.param tone_v=0.02
 
 Vdd vdd 0 {vdd}
 Vtone1 src mid dc 0 sin(0 {tone_v} 708e6)
@@ -21,8 +21,8 @@ tran 5.2083333333p 183.3333333n 100n 5.2083333333p
 linearize v(outp) v(outn) v(src)
 wrdata iip3_1.txt v(outp,outn) v(src)
 
-* -30 dBm a tone
-alterparam tone_v=0.02
+* -25 dBm a tone
+alterparam tone_v=0.03556559
 reset
 tran 5.2083333333p 183.3333333n 100n 5.2083333333p
 linearize v(outp) v(outn) v(src)

@@ -27,6 +27,8 @@ echo i2_ma = $&i2_ma
 echo bias_ma = $&bias_ma
 echo outp_v = $&outp_v
 echo outn_v = $&outn_v
+let offset_mv = abs(outp_v - outn_v) * 1e3
+echo offset_mv = $&offset_mv
 echo vbp_v = $&vbp_v
 echo vbn_v = $&vbn_v
 

@@ -8,6 +8,7 @@ gamma is the channel-noise factor defined by the drain noise current, S_id = 4 k
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from .. import kit as kits
@@ -16,7 +17,8 @@ from . import spice
 
 K_B = 1.380649e-23
 SEARCH_STEPS = 12
-FIGURES = ("vgs", "id", "gm", "gmb", "gds", "cgg", "cgd", "sid", "sfl", "vth", "vdsat")
+FIGURES = ("vgs", "id", "gm", "gmb", "gds", "cgg", "cgd", "sid", "sfl", "vth", "vdsat", "cgs",
+           "cgb", "cjs", "cjd")
 
 
 @dataclass(frozen=True)
@@ -42,6 +44,10 @@ class OpPoint:
     sfl: float          # flicker drain noise current at 1 Hz, A^2 (S = sfl / f)
     vth: float
     vdsat: float
+    cgs: float = math.nan    # gate row: intrinsic gate-source plus overlap
+    cgb: float = math.nan    # gate row: intrinsic gate-bulk (cgg = cgs + cgb + signed gate-drain)
+    cjs: float = math.nan    # source junction to bulk
+    cjd: float = math.nan    # drain junction to bulk
 
     @property
     def gamma(self) -> float:
@@ -75,6 +81,10 @@ let sid = {dev}[sid]
 let sfl = {dev}[sfl]
 let vth = abs({dev}[vth])
 let vdsat = abs({dev}[vdss])
+let cgs = {dev}[cgs] + {dev}[cgsol]
+let cgb = {dev}[cgb]
+let cjs = {dev}[cjs]
+let cjd = {dev}[cjd]
 echo vgs = $&vgs
 """.replace("{dev}", dev) + "".join(f"echo {n} = $&{n}\n" for n in FIGURES if n != "vgs")
 

@@ -1,59 +1,47 @@
-"""Predicted effect of the LNA's faults, at every corner, from the hand model.
-
-m3_quarter: M3 alone at a quarter of its width, its gate at the same bias voltage. Its
-current falls, so outp's DC level rises until M1's current (at its own gate bias) equals
-M3's plus R5's: solved on the devices' I-V curves from ngspice. The small-signal figures then
-take M1 and M3 at that DC point. c3_open: C3 left open, so M1's gate gets no signal
-(A_x1 = 0) and keeps R1's noise; the DC point is unchanged.
-"""
 from __future__ import annotations
+
+import dataclasses
 
 import numpy as np
 
 from . import devices as dv
-from . import model as m
+from . import model
+from . import operating
+from . import sizing
+from . import smallsignal as ss
 from . import spice
 
-V_STEP = 0.01
+
+def quarter(k: sizing.Knobs) -> dv.Mos:
+    """M3 as tests/faults/m3_quarter.patch leaves it: one device of a quarter of the fingers."""
+    return dv.Mos("nmos", k.w3_um / 4, sizing.L_UM, k.ng3 // 4)
 
 
-def dc_quarter(des: m.Design, corner: str) -> dict:
-    """outp's DC level with M3 at a quarter width, and the devices there."""
+def m3_quarter(k: sizing.Knobs, corner: str) -> dict:
+    """M3 alone at a quarter of its width, its gate on the same vbn. Its current falls, so
+    outp rises until M1's current equals M3's plus R5's, on the devices' I-V curves; the outp
+    side then takes M1 and M3 at that point, the outn side stays as it was."""
     c = spice.corner(corner)
-    nominal = m.side(des, corner)
-    vsg1, vgs3 = nominal.op1.vgs, nominal.op3.vgs
-    # a quarter of the width; the finger count is a quarter of the nominal, rounded down, at least 2,
-    # so the fingers may be wider or narrower than the nominal device's
-    q = dv.Mos("nmos", des.w3_um / 4, des.l3_um, max(2, des.ng3 // 4))
-    v = [round(k * V_STEP, 4) for k in range(int(round(c.vdd / V_STEP)) + 1)]
-    i1 = dv.iv(des.m1, corner, vsg1, [round(c.vdd - x, 4) for x in v])
-    i3 = dv.iv(q, corner, vgs3, v)
-    r5 = des.r5_ohm * m.r_factor(corner)
-    excess = np.array(i1) - np.array(i3) - np.array(v) / r5     # falls as outp rises
-    if not (excess[0] > 0 > excess[-1]):
-        raise ValueError(f"m3_quarter at {corner}: no DC solution between 0 V and vdd")
-    k = int(np.argmax(excess < 0))
-    x0, x1, f0, f1 = v[k - 1], v[k], excess[k - 1], excess[k]
-    outp = round(x0 + f0 * (x1 - x0) / (f0 - f1), 4)
-    op1 = dv.at_vgs(des.m1, corner, vsg1, round(c.vdd - outp, 4))
-    op3 = dv.at_vgs(q, corner, vgs3, outp)
-    return {"outp": outp, "op1": op1, "op3": op3, "r5": r5, "nominal": nominal}
+    nominal = sizing.at_corner(k, corner)
+    m3q = quarter(k)
+    dc = operating.solve(k.m1, m3q, k.r5_ohm, model.r_factor(corner), k.cell.bias, corner)
+    op1 = dv.at_vgs(nominal.unit1, corner, dc.vsg1, round(dc.vdd - dc.outp, 4))
+    op3 = dv.at_vgs(m3q, corner, dc.vgs3, round(dc.outp, 4))
+    el = dataclasses.replace(nominal.elements, **ss.mos_values(op1, nominal.units1, 1),
+                             **ss.mos_values(op3, 1, 3))
+    band = ss.band(el)
+    noise = ss.nf(el, ss.BAND_HZ, c.temp)
+    return {"outp_v": dc.outp, "m1_margin_v": dc.vdd - dc.outp - op1.vdsat,
+            "m3_margin_v": dc.outp - op3.vdsat, "gain_min_db": band["gain_min_db"],
+            "nf_max_db": float(np.max(noise["nf_db"]))}
 
 
-def m3_quarter(des: m.Design, corner: str, f_hz: float) -> dict:
-    c = spice.corner(corner)
-    s = dc_quarter(des, corner)
-    n = s["nominal"]
-    p = m.Point(s["op1"], s["op3"], n.r5, n.cx, n.rx, n.cy, n.ry)
-    r = m.evaluate(p, n, f_hz, c.temp)
-    return {"outp": s["outp"], "m1_margin": c.vdd - s["outp"] - s["op1"].vdsat,
-            "m3_margin": s["outp"] - s["op3"].vdsat, "m1_id": s["op1"].id,
-            "gain_db": r["gain_db"], "nf_db": r["nf_db"]}
-
-
-def c3_open(des: m.Design, corner: str, f_hz: float) -> dict:
-    c = spice.corner(corner)
-    n = m.side(des, corner)
-    p = m.Point(n.op1, n.op3, n.r5, 0.0, n.rx, n.cy, n.ry)
-    r = m.evaluate(p, n, f_hz, c.temp)
-    return {"gain_db": r["gain_db"], "nf_db": r["nf_db"]}
+def c3_open(k: sizing.Knobs, corner: str) -> dict:
+    """C3 left open: M1's gate keeps R1 to vbp and its own capacitances to its source, drain
+    and body, so it follows inp in part instead of inn."""
+    el = sizing.at_corner(k, corner).elements.replace(c_3=0.0)
+    band = ss.band(el)
+    v = ss.solve(el, sizing.F_MID_HZ)
+    return {"gain_min_db": band["gain_min_db"],
+            "gain_db": ss.figures(el, sizing.F_MID_HZ)["gain_db"],
+            "s11_max_db": band["s11_max_db"], "g1_per_inp": complex(v["g1"] / v["inp"])}

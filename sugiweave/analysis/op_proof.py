@@ -15,28 +15,28 @@ FIXTURE = ROOT / "benches" / "lna" / "balun.inc"
 F_HZ = 700e6
 PAD_F = 300e-15          # Cpad_p in the fixture: taken off the input admittance
 TIMEOUT_S = 300
-SIMULATED = ("i1_ma", "outp_v", "r_in_ohm", "a_x", "a_y", "gain_db")
+F_S11_HZ = 1.7e9
+SIMULATED = ("i1_ma", "outp_v", "r_in_ohm", "a_x", "a_y", "gain_db", "s11_1700mhz_db")
+PREDICTED = ("i1_ma", "i3_ma", "outp_v", "r5_ohm", "r_in_ohm", "a_x", "a_y", "gain_db",
+             "s11_1700mhz_db")
 
 
 class ProofError(RuntimeError):
     pass
 
 
-def hand(design: dict) -> dict:
-    """The analysis's figures at tt, as design/lna.toml states them."""
+def hand(design: dict, corner: str) -> dict:
+    """The analysis's figures at a corner, as design/lna.toml states them."""
     try:
-        p = design["predicted_tt"]
-        return {"i1_ma": float(design["m1"]["id_ma"]), "i3_ma": float(design["m3"]["id_ma"]),
-                "outp_v": float(design["loads"]["outp_dc_v"]),
-                "r_in_ohm": float(p["r_in_ohm"]), "a_x": float(p["a_x_700mhz"]),
-                "a_y": float(p["a_y_700mhz"]), "gain_db": float(p["gain_db"])}
+        p = design["predicted"][corner]
+        return {name: float(p[name]) for name in PREDICTED}
     except (KeyError, TypeError, ValueError) as err:
-        raise ProofError(f"design: no usable figure {err}") from None
+        raise ProofError(f"design: no usable figure {err} under [predicted.{corner}]") from None
 
 
 def deck(header: str, netlist: str, fixture: str) -> str:
     w = 2 * math.pi * F_HZ
-    return f"""* op_proof: the LNA's operating point and its figures at 700 MHz
+    return f"""* op_proof: the LNA's operating point, its figures at 700 MHz and S11 at 1.7 GHz
 .include {header}
 .include {netlist}
 
@@ -65,6 +65,11 @@ echo r_in_ohm = $&r_in_ohm
 echo a_x = $&a_x
 echo a_y = $&a_y
 echo gain_db = $&gain_db
+
+ac lin 1 {F_S11_HZ:g} {F_S11_HZ:g}
+let zin = v(rfin) * 50 / (v(src) - v(rfin))
+let s11_1700mhz_db = db((zin - 50) / (zin + 50))
+echo s11_1700mhz_db = $&s11_1700mhz_db
 .endc
 .end
 """
@@ -91,14 +96,15 @@ def simulate(folder: Path, text: str, names: tuple[str, ...] = SIMULATED,
         raise ProofError(str(err)) from None
 
 
-def compare(h: dict, s: dict, r5_ohm: float) -> dict:
+def compare(h: dict, s: dict) -> dict:
     """Simulated and hand values, and the differences the rows hold. M3's current is M1's
-    less R5's, R5 at its stated value: this holds on any netlist, with no device names."""
-    i3 = s["i1_ma"] - s["outp_v"] / r5_ohm * 1e3
+    less R5's, R5 at the analysis's value for the corner, so it holds on any netlist with no
+    device names."""
+    i3 = s["i1_ma"] - s["outp_v"] / h["r5_ohm"] * 1e3
     out = {}
     for name, sim in (("i1_ma", s["i1_ma"]), ("i3_ma", i3), ("outp_v", s["outp_v"]),
                       ("r_in_ohm", s["r_in_ohm"]), ("a_x", s["a_x"]), ("a_y", s["a_y"]),
-                      ("gain_db", s["gain_db"])):
+                      ("gain_db", s["gain_db"]), ("s11_1700mhz_db", s["s11_1700mhz_db"])):
         out[f"sim_{name}"] = sim
         out[f"hand_{name}"] = h[name]
     for short, name in (("i1", "i1_ma"), ("i3", "i3_ma"), ("r_in", "r_in_ohm"), ("a_x", "a_x"),
@@ -106,30 +112,30 @@ def compare(h: dict, s: dict, r5_ohm: float) -> dict:
         out[f"{short}_dev_pct"] = 100 * abs(out[f"sim_{name}"] / h[name] - 1)
     out["outp_dev_mv"] = 1e3 * abs(s["outp_v"] - h["outp_v"])
     out["gain_dev_db"] = abs(s["gain_db"] - h["gain_db"])
+    out["s11_dev_db"] = abs(s["s11_1700mhz_db"] - h["s11_1700mhz_db"])
     return out
 
 
 def main() -> int:
-    from ..cells.lna import Lna
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as err:
         print(f"op_proof: {err.args[0]} is not set", file=sys.stderr)
         return 2
     try:
         design_path = Path(os.environ.get("OP_PROOF_DESIGN", DESIGN))
         design = tomllib.loads(design_path.read_text())
-        h = hand(design)
-        r5 = Lna.from_design(design_path).load.value_ohm
+        h = hand(design, corner)
         for path in (header, netlist):
             if not Path(path).is_file():
                 raise ProofError(f"{path} does not exist")
         s = simulate(folder, deck(header, netlist, FIXTURE.read_text()))
-    except (ProofError, OSError, tomllib.TOMLDecodeError, KeyError, ValueError) as err:
+    except (ProofError, OSError, tomllib.TOMLDecodeError) as err:
         print(f"op_proof: {err}", file=sys.stderr)
         return 1
-    for name, value in compare(h, s, r5).items():
+    for name, value in compare(h, s).items():
         print(f"{name} = {value:.6g}")
     return 0
 

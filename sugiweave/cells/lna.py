@@ -82,8 +82,12 @@ class Lna(Cell):
     def from_design(cls, path: Path, replica_scale: int = 1) -> "Lna":
         """The design point's LNA. replica_scale repeats each replica's fingers and the
         mirror ratios that feed them, for the bias study (make bias-study)."""
+        return cls.from_mapping(tomllib.loads(Path(path).read_text()), replica_scale)
+
+    @classmethod
+    def from_mapping(cls, d: dict, replica_scale: int = 1) -> "Lna":
+        """The LNA of a design point given as design/lna.toml's tables."""
         count(replica_scale, "replica_scale", 1)
-        d = tomllib.loads(Path(path).read_text())
         g, b = d["gates"], d["bias"]
 
         def gate_res(kohm, key):
@@ -98,8 +102,9 @@ class Lna(Cell):
             w = Length.parse(b[f"{k}_replica_w"], f"bias.{k}_replica_w")
             replica[k] = Mos(kind=k, w=Length(w.nm * replica_scale),
                              l=d["m1" if k == "pmos" else "m3"]["l"], fingers=replica_scale)
-        ratios = {"sink_ratio": Bias().sink_ratio * replica_scale,
-                  "source_ratio": Bias().source_ratio * replica_scale}
+        ratios = {"sink_ratio": count(b["sink_ratio"], "bias.sink_ratio", 1) * replica_scale,
+                  "source_ratio": count(b["source_ratio"], "bias.source_ratio", 1) * replica_scale,
+                  "r_ref": b["r_ref"]}
         return cls(
             input_pair=pair_for(d["m1"], "pmos", False, "m1"),
             gm_pair=pair_for(d["m3"], "nmos", True, "m3"),

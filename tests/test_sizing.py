@@ -1,0 +1,101 @@
+import math
+
+import pytest
+
+from sugiweave.analysis import operating, sizing
+from sugiweave.cells.bias import Bias
+from sugiweave.analysis import devices as dv
+
+GOOD = {"s11_max_db": -12.0, "gain_min_db": 18.0, "iip3_dbm": 5.0, "nf_max_db": 3.5,
+        "idd_ma": 7.0, "m1_margin_v": 0.3, "m3_margin_v": 0.3}
+
+
+# AIMS
+@pytest.mark.parametrize("name, value", [
+    ("s11_max_db", -10.99), ("gain_min_db", 16.99), ("iip3_dbm", 2.99), ("nf_max_db", 4.01),
+    ("idd_ma", 7.61), ("m1_margin_v", 0.149), ("m3_margin_v", 0.149), ("nf_max_db", math.nan),
+])
+def test_just_past_an_aim_is_a_miss(name, value):
+    assert sizing.misses({**GOOD, name: value}) == [name]
+
+
+@pytest.mark.parametrize("name, value", [
+    ("s11_max_db", -11.0), ("gain_min_db", 17.0), ("iip3_dbm", 3.0), ("nf_max_db", 4.0),
+    ("idd_ma", 7.6), ("m1_margin_v", 0.15),
+])
+def test_on_an_aim_is_met(name, value):
+    assert sizing.misses({**GOOD, name: value}) == []
+
+
+# SIZES
+@pytest.mark.parametrize("w_um, fingers", [(120, 16), (60, 8), (88, 16), (64, 8)])
+def test_widths_that_split_into_four_units(w_um, fingers):
+    assert sizing.fingers(w_um) == fingers
+
+
+@pytest.mark.parametrize("w_um", [90, 100, 200, 30.25])
+def test_widths_that_do_not_split_raise(w_um):
+    with pytest.raises(ValueError, match="fingers"):
+        sizing.fingers(w_um)
+
+
+def test_gate_resistor_keeps_rc_squared():
+    for c_pf in (0.8, 1.0, 1.2, 2.5):
+        r = sizing.gate_kohm(c_pf)
+        assert r * 1e3 * (c_pf * 1e-12) ** 2 >= sizing.RC2_MIN and r % 25 == 0 and r >= 100
+    assert sizing.gate_kohm(0.8) == 150
+
+
+# SEARCH
+def fake_evaluate(figures_of):
+    def evaluate(k, corner, iip3=True):
+        f = dict(figures_of(k))
+        if not iip3:
+            f.pop("iip3_dbm")
+        return f
+    return evaluate
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_takes_the_smallest_candidate_that_holds_everywhere(monkeypatch, order):
+    grid = [sizing.knobs(120, 88, 225, cx, 1.2) for cx in (2.0, 2.5, 3.0)][::order]
+    monkeypatch.setattr(sizing, "grid", lambda: grid)
+    # the smallest misses S11 at ss_hot only; the middle one passes
+    figures = lambda k: {**GOOD, "s11_max_db": -10.5 if k.cx_pf == 2.0 else -12.0}
+    monkeypatch.setattr(sizing, "evaluate", fake_evaluate(figures))
+    monkeypatch.setattr(sizing, "intercept", lambda p: type("T", (), {"iip3_dbm": 5.0}))
+    monkeypatch.setattr(sizing, "at_corner", lambda k, corner: None)
+    best, seen = sizing.search(("tt", "ss_hot"))
+    assert best.knobs.cx_pf == 2.5 and len(seen) == 3
+
+
+def test_search_with_nothing_that_holds_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "grid", lambda: [sizing.knobs(120, 88, 225, 2.0, 1.2)])
+    monkeypatch.setattr(sizing, "evaluate",
+                        fake_evaluate(lambda k: {**GOOD, "nf_max_db": 4.2}))
+    with pytest.raises(ValueError, match="no candidate"):
+        sizing.search(("ss_hot",))
+
+
+# DC POINT ON I-V CURVES
+def test_dc_point_hand_value(monkeypatch):
+    # I1 flat at 2 mA, I3 flat at 1 mA, R5 500 ohm: outp = 1 mA x 500 ohm = 0.5 V
+    monkeypatch.setattr(operating, "bias_cell", lambda bias, corner, vdd:
+                        {"vbp": 0.5, "vbn": 0.6, "bias_a": 4e-4})
+    monkeypatch.setattr(dv, "iv", lambda m, corner, vgs, vds:
+                        [2e-3 if m.kind == "pmos" else 1e-3 for _ in vds])
+    p = operating.solve(dv.Mos("pmos", 120, 0.13, 16), dv.Mos("nmos", 60, 0.13, 8), 500.0,
+                        1.0, Bias(), "tt")
+    assert p.outp == pytest.approx(0.5, abs=1e-9)
+    assert (p.i1_a, p.i3_a) == pytest.approx((2e-3, 1e-3))
+    assert p.vsg1 == pytest.approx(0.7) and p.idd_a == pytest.approx(4.4e-3)
+
+
+def test_dc_point_without_a_crossing_fails(monkeypatch):
+    monkeypatch.setattr(operating, "bias_cell", lambda bias, corner, vdd:
+                        {"vbp": 0.5, "vbn": 0.6, "bias_a": 4e-4})
+    monkeypatch.setattr(dv, "iv", lambda m, corner, vgs, vds:
+                        [1e-3 if m.kind == "pmos" else 2e-3 for _ in vds])
+    with pytest.raises(ValueError, match="no outp"):
+        operating.solve(dv.Mos("pmos", 120, 0.13, 16), dv.Mos("nmos", 60, 0.13, 8), 500.0,
+                        1.0, Bias(), "tt")

@@ -15,6 +15,7 @@ and its LEF.
     make check   # the own checks: structure, LEF SIZE against the GDS box, the design point
                  # equal to a fresh run, the single-device check of the hand analysis
     make design-point   # sizing and design/lna.toml, reports/lna-analysis.md (committed)
+    make c3-open-study  # C3 removed from the LNA's schematic, ac and sp (outside CI)
 
 `make update-lef` copies the built LEF views to lef/ (committed; signoff's rebuilt check holds
 them equal to the built ones).
@@ -36,11 +37,14 @@ pending list, and is not a sign-off.
                               helpers
     sugiweave/checks/         own layout checks: structure (ring and its contacts, dummies,
                               unit order, centroids, cuts per strip), lef_size
-    sugiweave/analysis/       the LNA's hand analysis: sympy derivation, device data from
-                              ngspice, sizing, fault predictions, the single-device check;
-                              pelgrom.py, the matched cells' mismatch estimate;
+    sugiweave/analysis/       the LNA's hand analysis: the small-signal netlist in lcapy
+                              (smallsignal.py), the DC point from the bias cell
+                              (operating.py), IIP3 from the devices' Taylor coefficients
+                              (taylor.py, volterra.py), sizing, fault predictions, the
+                              sympy closed forms against the paper, the single-device
+                              check; pelgrom.py, the matched cells' mismatch estimate;
                               op_proof.py and nf_proof.py, the analysis against the
-                              whole LNA (operating point, noise figure)
+                              whole LNA (operating point, coupling, S11, noise figure)
     sugiweave/measure/        the post scripts of the transient benches: one-period DFT,
                               the two-tone intercept (iip3.py), the transient gain
     design/lna.toml           the LNA's design point (generated)
@@ -69,5 +73,5 @@ the schematic until the layout exists. Keys under other names (`lna_steps:`,
 `lna_faults:` ...) are parts not built yet. A row is dropped when its part is met; CI prints
 the list at the end of every run. The prims sign-off holds no row: SIGNOFF PASS (commit
 a756ced, reports/prims.md). The LNA sign-off (signoff/lna.toml) is OPEN: the layout is not
-drawn, on the schematic S11, IIP3 and four hand-analysis rows miss, and two fault entries
-(m3_quarter, m3_quarter_gain) are not caught (reports/lna.md).
+drawn, every row is met on the schematic, and three fault entries (m3_quarter,
+m3_quarter_gain, m3_quarter_headroom) are not caught (reports/lna.md).
