@@ -8,8 +8,8 @@ every fault named below among them), and the "b99efd0 run" is the same command o
 b99efd0 (SIGNOFF PASS, six faults). An "lna run" is ``signoff run signoff/lna.toml`` on
 commit 7aeb98a (SIGNOFF OPEN, schematic items only, reports/lna.md), and the "8cb17b3 run"
 is the same command on commit 8cb17b3, with the noise, iip3, tran and nf_proof benches and
-the m3_quarter faults (SIGNOFF OPEN, schematic items only). The "RUNC run" is the same
-command on commit RUNC, at the design point that the small-signal analysis chose (SIGNOFF
+the m3_quarter faults (SIGNOFF OPEN, schematic items only). The "22b0053 run" is the same
+command on commit 22b0053, at the design point that the small-signal analysis chose (SIGNOFF
 OPEN, schematic items only). Hand-analysis figures
 come from ``make design-point`` (reports/lna-analysis.md). The tests and own checks named
 here pass in ``make test`` on commit 7aeb98a (``make unit`` and ``make check``). Ids O, L, B and M are the plan's first
@@ -42,7 +42,7 @@ S our own findings.
        (sugiweave/analysis/smallsignal.py) carries 4kT/R of each of R1 to R4 as well.
      - In the 8cb17b3 run, row proof_nf_db held the hand noise factor, evaluated at the
        simulated operating point, within 0.107 to 0.120 dB of ``.noise`` at 170 and 708 MHz
-       over the five corners. In the RUNC run it holds within 0.059 to 0.071 dB (see P12).
+       over the five corners. In the 22b0053 run it holds within 0.059 to 0.071 dB (see P12).
    * - O3, L4
      - C3 open leaves a plate with no DC path, which can void the run. One side keeps its
        boost, so the gain drop of 1 to 3 dB can stay inside the design's margin.
@@ -92,7 +92,7 @@ S our own findings.
        and m3_quarter_headroom was caught by sat_margin_m1_v (-0.070 V at ss_hot). At the
        new design point R5 is 225 ohm, so outp rises only about 0.2 V under the fault, and
        the analysis predicted that none of the three would catch it (NF 4.05 dB, gain
-       16.70 dB, M1's margin 0.197 V at ss_hot). In the RUNC run none does (NF 4.07 dB,
+       16.70 dB, M1's margin 0.197 V at ss_hot). In the 22b0053 run none does (NF 4.07 dB,
        gain 16.68 dB, margin 0.190 V, listed in signoff/pending). Entry m3_quarter_offset
        catches it on the new row dc_offset_mv (see P14).
    * - L5
@@ -104,7 +104,7 @@ S our own findings.
        outp and the saturation margins at every corner.
      - The lna run: R5, R6 and the bias reference are rppd. outp reads 0.395 to 0.516 V over
        the five corners, M1's margin 0.40 V and M3's 0.16 V at ss_hot at the least (rows
-       sat_margin_m1_v and sat_margin_m3_v, 0.1 V). In the RUNC run outp reads 0.413 to
+       sat_margin_m1_v and sat_margin_m3_v, 0.1 V). In the 22b0053 run outp reads 0.413 to
        0.465 V, M1's margin 0.38 V and M3's 0.23 V at ss_hot at the least.
    * - B1
      - Sign-off times of 5, 10, 35 and 35 min (DS as a design of its own) use 85 min before
@@ -116,7 +116,7 @@ S our own findings.
        against a share of 7 min (reports/prims.md). The lna run took 12 s on two cores with
        op, ac, sp, startup and op_proof on the schematic, and the 8cb17b3 run 3 min 56 s
        against a share of 22 min (reports/lna.md). ``make check-design-point`` now runs the
-       small-signal sizing over 54 candidates, about 2 min 10 s on one core.
+       small-signal sizing over 54 candidates, about 2 min 20 s on one core.
    * - B2
      - One LNA layout step (a 35 min sign-off, three fault plants and CI) is about 1 h
        45 min of flow runs, so a unit of work runs far past three hours.
@@ -209,7 +209,7 @@ S our own findings.
        bias cell and the devices' I-V curves (sugiweave/analysis/operating.py).
      - tests/test_smallsignal.py holds the failed case (tests/cases/lna_v7_point.toml):
        A_x 0.451 at 700 MHz within 5 % of 0.445, and R_IN 46.43 ohm at 170 MHz within 5 % of
-       47.4 ohm. In the RUNC run, bench op_proof at tt and ss_hot meets every row: currents
+       47.4 ohm. In the 22b0053 run, bench op_proof at tt and ss_hot meets every row: currents
        0.15 %, outp under 1 mV, R_IN 0.18 %, A_x 0.08 %, A_y 0.17 %, gain 0.005 dB and S11
        at 1.7 GHz 0.16 dB at the most.
    * - V8
@@ -220,7 +220,7 @@ S our own findings.
        (sugiweave/analysis/taylor.py, volterra.py) over a grid at ss_hot, smallest area
        first, every aim met at all five corners: W3 88 um, R5 225 ohm, C3 2.5 pF, C1 1.2 pF,
        M3 at 1.46 mA (reports/lna-analysis.md).
-     - The RUNC run meets every row on the schematic at the five corners: S11 -11.19 dB,
+     - The 22b0053 run meets every row on the schematic at the five corners: S11 -11.19 dB,
        IIP3 3.29 dBm (at -25 dBm a tone), gain 17.16 dB and NF 3.98 dB at ss_hot, the worst
        corner for each. The 8cb17b3 run had S11 -8.37 dB and IIP3 -5.24 dBm there.
    * - V9
@@ -243,7 +243,7 @@ S our own findings.
      - At the previous point the netlist gives v(g1)/v(inp) = +1.43 and 16.44 dB at tt,
        where the schematic with C3 removed gave 16.43 dB. At the new point it predicts
        13.25 dB at ss_hot and 13.57 dB at tt; ``make c3-open-study`` on the schematic of
-       commit RUNC gives 13.21 and 13.54 dB (a drop of 3.95 dB at ss_hot).
+       commit 22b0053 gives 13.21 and 13.54 dB (a drop of 3.95 dB at ss_hot).
    * - V11
      - The code does not follow the house style (26 % bare-label comments, summary headers
        in 29 of 30 files, comments citing the plan, short names, two review documents).
@@ -378,7 +378,7 @@ S our own findings.
      - The sizing's NF now comes from the small-signal netlist, which holds C_gd. Bench
        nf_proof still evaluates the mid-band model (sugiweave/analysis/model.py), and
        neither model carries the induced gate noise.
-     - Row proof_nf_db: 0.059 to 0.071 dB in the RUNC run. The netlist's NF lies 0.02 to
+     - Row proof_nf_db: 0.059 to 0.071 dB in the 22b0053 run. The netlist's NF lies 0.02 to
        0.06 dB under the noise bench at the five corners (reports/lna.md).
    * - P13
      - At the new design point the iip3 bench at -35 and -30 dBm a tone gave no intercept
@@ -387,7 +387,7 @@ S our own findings.
        bench's 100 ns, and a reltol of 1e-5 or 1e-6 did not move the floor.
      - medium
      - The tones are -30 and -25 dBm, so IM3 rises 10 dB against the floor.
-     - Row im3_floor_margin_db: 32.9 dB at ff_cold in the RUNC run. At -25 dBm the
+     - Row im3_floor_margin_db: 32.9 dB at ff_cold in the 22b0053 run. At -25 dBm the
        intercept reads 0.5 dB lower at ss_hot (row iip3_spread_db, 0.51 dB).
    * - P14
      - With R5 at 225 ohm no row catches M3 at a quarter of its width (L3).
@@ -395,4 +395,4 @@ S our own findings.
      - Row dc_offset_mv holds |v(outp) - v(outn)| at the operating point to 20 mV, and
        fault m3_quarter_offset plants the same patch against it.
      - tests/test_lna_benches.py ``test_offset_is_the_size_of_the_difference`` (outp high
-       and outn high). In the RUNC run the fault reads 178.8 to 204.6 mV.
+       and outn high). In the 22b0053 run the fault reads 178.8 to 204.6 mV.

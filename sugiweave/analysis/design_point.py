@@ -185,19 +185,24 @@ def report_text(k, seen, corners, knobs, shares, coefficients, previous, fault_r
         f"C1 {sizing.CY_PF} pF, M3's mirror {sizing.SOURCE_RATIO} times the reference "
         f"(gate resistors the smallest 25 kohm step with R C^2 >= {sizing.RC2_MIN:g}). Of "
         f"{len(seen)} candidates, {len(passing)} meet every aim at ss_hot; by area, the "
-        "first that also meets them at the other four corners is chosen:", "",
+        "first that also meets them at the other four corners is chosen. Every candidate, "
+        "smallest estimated area first:", "",
         "| W3 um | R5 ohm | C3 pF | C1 pF | area um2 | gain dB | S11 dB | NF dB | IIP3 dBm | misses at ss_hot |",
         "|---|---|---|---|---|---|---|---|---|---|"]
-    for r in sorted(seen, key=lambda r: (r.knobs.area_um2, r.knobs.w3_um))[:12]:
+    for r in sorted(seen, key=lambda r: (r.knobs.area_um2, r.knobs.w3_um, r.knobs.r5_ohm)):
         f = r.ss_hot
         lines.append(f"| {r.knobs.w3_um:g} | {r.knobs.r5_ohm:g} | {r.knobs.cx_pf:g} | "
                      f"{r.knobs.cy_pf:g} | {r.knobs.area_um2:.0f} | {fmt(f['gain_min_db'])} | "
                      f"{fmt(f['s11_max_db'])} | {fmt(f['nf_max_db'])} | "
                      f"{fmt(f['iip3_dbm']) if 'iip3_dbm' in f else ''} | "
                      f"{', '.join(sizing.misses(f)) or 'none'} |")
+    smaller = [r for r in seen if r.knobs.area_um2 < k.area_um2]
+    at_ss_hot = sum(1 for r in smaller if sizing.misses(r.ss_hot) or "iip3_dbm" not in r.ss_hot)
     lines += [
-        "", "(the twelve smallest candidates; an intercept is worked out only where the "
-        "small-signal aims hold)", "",
+        "", "An intercept is worked out only where the small-signal aims hold. Of the "
+        f"{len(smaller)} candidates smaller than the chosen point, {at_ss_hot} miss an aim at "
+        f"ss_hot and {len(smaller) - at_ss_hot} at another corner, so the chosen point is the "
+        "smallest of the grid that holds them all.", "",
         "What each knob costs at ss_hot, one step each way from the chosen point:", "",
         "| change | area um2 | gain dB | S11 dB | NF dB | IIP3 dBm | M3 VDS-Vdsat V | misses |",
         "|---|---|---|---|---|---|---|---|"]

@@ -46,7 +46,7 @@ These forms take A_x and A_y as given. The sizing below uses the small-signal ne
 
 Each candidate's DC point comes from the bias cell and the devices' I-V curves, so a corner's currents and outp are those the on-chip bias gives. Aims at every corner, each a margin inside its row: s11_max_db <= -11, gain_min_db >= 17, iip3_dbm >= 3, nf_max_db <= 4, idd_ma <= 7.6, m1_margin_v >= 0.15, m3_margin_v >= 0.15.
 
-Grid at ss_hot, the corner that binds every row: W1 120 um, W3 (88, 96, 120) um, R5 (225, 250) ohm, C3 (2.0, 2.5, 3.0) pF, C1 (0.8, 1.0, 1.2) pF, M3's mirror 4 times the reference (gate resistors the smallest 25 kohm step with R C^2 >= 9e-20). Of 54 candidates, 3 meet every aim at ss_hot; by area, the first that also meets them at the other four corners is chosen:
+Grid at ss_hot, the corner that binds every row: W1 120 um, W3 (88, 96, 120) um, R5 (225, 250) ohm, C3 (2.0, 2.5, 3.0) pF, C1 (0.8, 1.0, 1.2) pF, M3's mirror 4 times the reference (gate resistors the smallest 25 kohm step with R C^2 >= 9e-20). Of 54 candidates, 3 meet every aim at ss_hot; by area, the first that also meets them at the other four corners is chosen. Every candidate, smallest estimated area first:
 
 | W3 um | R5 ohm | C3 pF | C1 pF | area um2 | gain dB | S11 dB | NF dB | IIP3 dBm | misses at ss_hot |
 |---|---|---|---|---|---|---|---|---|---|
@@ -62,8 +62,50 @@ Grid at ss_hot, the corner that binds every row: W1 120 um, W3 (88, 96, 120) um,
 | 120 | 250 | 2 | 1 | 6993 | 17.04 | -10.44 | 4.03 |  | s11_max_db, nf_max_db |
 | 120 | 225 | 2 | 0.8 | 7041 | 16.42 | -11.02 | 4.11 |  | gain_min_db, nf_max_db |
 | 120 | 250 | 2 | 0.8 | 7041 | 16.80 | -10.63 | 4.09 |  | s11_max_db, gain_min_db, nf_max_db |
+| 88 | 225 | 2 | 1.2 | 7143 | 17.02 | -10.85 | 3.98 |  | s11_max_db |
+| 88 | 250 | 2 | 1.2 | 7143 | 17.44 | -10.40 | 3.94 |  | s11_max_db |
+| 96 | 225 | 2 | 1.2 | 7184 | 16.98 | -10.81 | 3.97 |  | s11_max_db, gain_min_db |
+| 96 | 250 | 2 | 1.2 | 7184 | 17.39 | -10.37 | 3.94 |  | s11_max_db |
+| 120 | 225 | 2 | 1.2 | 7305 | 16.81 | -10.71 | 3.97 |  | s11_max_db, gain_min_db |
+| 120 | 250 | 2 | 1.2 | 7305 | 17.21 | -10.30 | 3.94 |  | s11_max_db |
+| 88 | 225 | 2.5 | 1 | 7611 | 17.04 | -11.13 | 4.03 |  | nf_max_db |
+| 88 | 250 | 2.5 | 1 | 7611 | 17.46 | -10.68 | 4.00 |  | s11_max_db |
+| 96 | 225 | 2.5 | 1 | 7651 | 16.98 | -11.09 | 4.03 |  | gain_min_db, nf_max_db |
+| 96 | 250 | 2.5 | 1 | 7651 | 17.39 | -10.66 | 4.00 |  | s11_max_db |
+| 88 | 225 | 2.5 | 0.8 | 7659 | 16.87 | -11.26 | 4.07 |  | gain_min_db, nf_max_db |
+| 88 | 250 | 2.5 | 0.8 | 7659 | 17.28 | -10.82 | 4.04 |  | s11_max_db, nf_max_db |
+| 96 | 225 | 2.5 | 0.8 | 7699 | 16.79 | -11.24 | 4.08 |  | gain_min_db, nf_max_db |
+| 96 | 250 | 2.5 | 0.8 | 7699 | 17.20 | -10.81 | 4.05 |  | s11_max_db, nf_max_db |
+| 120 | 225 | 2.5 | 1 | 7772 | 16.78 | -11.00 | 4.04 |  | gain_min_db, nf_max_db |
+| 120 | 250 | 2.5 | 1 | 7772 | 17.18 | -10.60 | 4.01 |  | s11_max_db, nf_max_db |
+| 120 | 225 | 2.5 | 0.8 | 7820 | 16.55 | -11.19 | 4.10 |  | gain_min_db, nf_max_db |
+| 120 | 250 | 2.5 | 0.8 | 7820 | 16.94 | -10.79 | 4.07 |  | s11_max_db, gain_min_db, nf_max_db |
+| 88 | 225 | 2.5 | 1.2 | 7922 | 17.16 | -11.03 | 3.96 | 4.04 | none |
+| 88 | 250 | 2.5 | 1.2 | 7922 | 17.58 | -10.58 | 3.93 |  | s11_max_db |
+| 96 | 225 | 2.5 | 1.2 | 7963 | 17.11 | -10.99 | 3.95 |  | s11_max_db |
+| 96 | 250 | 2.5 | 1.2 | 7963 | 17.53 | -10.55 | 3.92 |  | s11_max_db |
+| 120 | 225 | 2.5 | 1.2 | 8084 | 16.94 | -10.87 | 3.95 |  | s11_max_db, gain_min_db |
+| 120 | 250 | 2.5 | 1.2 | 8084 | 17.34 | -10.47 | 3.92 |  | s11_max_db |
+| 88 | 225 | 3 | 1 | 8390 | 17.14 | -11.25 | 4.02 |  | nf_max_db |
+| 88 | 250 | 3 | 1 | 8390 | 17.56 | -10.80 | 3.99 |  | s11_max_db |
+| 96 | 225 | 3 | 1 | 8430 | 17.07 | -11.21 | 4.02 |  | nf_max_db |
+| 96 | 250 | 3 | 1 | 8430 | 17.49 | -10.78 | 3.99 |  | s11_max_db |
+| 88 | 225 | 3 | 0.8 | 8438 | 16.96 | -11.38 | 4.06 |  | gain_min_db, nf_max_db |
+| 88 | 250 | 3 | 0.8 | 8438 | 17.38 | -10.94 | 4.03 |  | s11_max_db, nf_max_db |
+| 96 | 225 | 3 | 0.8 | 8478 | 16.89 | -11.36 | 4.07 |  | gain_min_db, nf_max_db |
+| 96 | 250 | 3 | 0.8 | 8478 | 17.29 | -10.93 | 4.04 |  | s11_max_db, nf_max_db |
+| 120 | 225 | 3 | 1 | 8551 | 16.87 | -11.11 | 4.03 |  | gain_min_db, nf_max_db |
+| 120 | 250 | 3 | 1 | 8551 | 17.27 | -10.71 | 4.00 |  | s11_max_db, nf_max_db |
+| 120 | 225 | 3 | 0.8 | 8599 | 16.64 | -11.29 | 4.08 |  | gain_min_db, nf_max_db |
+| 120 | 250 | 3 | 0.8 | 8599 | 17.03 | -10.90 | 4.06 |  | s11_max_db, nf_max_db |
+| 88 | 225 | 3 | 1.2 | 8701 | 17.25 | -11.15 | 3.94 | 4.01 | none |
+| 88 | 250 | 3 | 1.2 | 8701 | 17.68 | -10.70 | 3.91 |  | s11_max_db |
+| 96 | 225 | 3 | 1.2 | 8742 | 17.20 | -11.10 | 3.94 | 4.33 | none |
+| 96 | 250 | 3 | 1.2 | 8742 | 17.62 | -10.67 | 3.91 |  | s11_max_db |
+| 120 | 225 | 3 | 1.2 | 8863 | 17.03 | -10.98 | 3.94 |  | s11_max_db |
+| 120 | 250 | 3 | 1.2 | 8863 | 17.43 | -10.58 | 3.91 |  | s11_max_db |
 
-(the twelve smallest candidates; an intercept is worked out only where the small-signal aims hold)
+An intercept is worked out only where the small-signal aims hold. Of the 30 candidates smaller than the chosen point, 30 miss an aim at ss_hot and 0 at another corner, so the chosen point is the smallest of the grid that holds them all.
 
 What each knob costs at ss_hot, one step each way from the chosen point:
 

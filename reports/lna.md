@@ -3,7 +3,7 @@
 The LNA cell (sugiweave/cells/lna.py) is built from the library at the design point of
 design/lna.toml, which the small-signal analysis chose (reports/lna-analysis.md). Its
 netlist, build/spice/lna.spice, holds only kit devices: no ideal source stays in the block.
-Every figure below comes from `signoff run signoff/lna.toml` on commit RUNC (SIGNOFF OPEN:
+Every figure below comes from `signoff run signoff/lna.toml` on commit 22b0053 (SIGNOFF OPEN:
 the layout is not drawn, so each row is met or missed only on the schematic) and from the
 logs of that run, unless a section names another run. The "8cb17b3 run" is the same command
 at the previous design point.
@@ -189,7 +189,7 @@ catches it on row dc_offset_mv (178.8 to 204.6 mV over the corners).
 | fs | 17.13 | 17.14 | 3.49 | 3.47 | 0.614 | 0.606 | 0.322 | 0.329 |
 
 C3 left open (`make c3-open-study`: the netlist without C3's line, ac and sp on the
-schematic of commit RUNC) leaves M1's gate on R1 and its own capacitances. The gain falls to
+schematic of commit 22b0053) leaves M1's gate on R1 and its own capacitances. The gain falls to
 13.54 dB at tt and 13.21 dB at ss_hot, against 13.57 and 13.25 dB predicted, and S11 rises
 to -6.72 and -5.69 dB (-6.71 and -5.68 predicted). At the previous point the same study gave
 16.43 dB at tt against 16.44 dB from the netlist, where the mid-band analysis had predicted a
@@ -215,7 +215,7 @@ now 5.5 um at four times the reference, and the study has not been run again at 
 
 ## Sign-off run
 
-`taskset -c 0,1 signoff run signoff/lna.toml` took RUNT on two cores (commit RUNC), against
+`taskset -c 0,1 signoff run signoff/lna.toml` took 4 min 3 s on two cores (commit 22b0053; another job shared one of the two cores for its first half minute), against
 the LNA's share of 22 minutes. The iip3 bench takes about 50 s a corner, two 183 ns
 transients at a 5.21 ps step. `make check-design-point` runs the sizing again over 54
-candidates in about 2 min 10 s on one core.
+candidates in about 2 min 20 s on one core.
