@@ -208,7 +208,7 @@ S our own findings.
        The nodal equation at each gate comes with it. Each corner's DC point comes from the
        bias cell and the devices' I-V curves (sugiweave/analysis/operating.py).
      - tests/test_smallsignal.py holds the failed case (tests/cases/lna_v7_point.toml):
-       A_x 0.451 at 700 MHz within 5 % of 0.445, and R_IN 46.43 ohm at 170 MHz within 5 % of
+       A_x 0.450 at 700 MHz within 5 % of 0.445, and R_IN 46.56 ohm at 170 MHz within 5 % of
        47.4 ohm. In the 22b0053 run, bench op_proof at tt and ss_hot meets every row: currents
        0.15 %, outp under 1 mV, R_IN 0.18 %, A_x 0.08 %, A_y 0.17 %, gain 0.005 dB and S11
        at 1.7 GHz 0.16 dB at the most.

@@ -1,4 +1,3 @@
-"""The LNA benches' arithmetic on ideal stand-in cells with known gain, S11 and currents."""
 from math import log10, pi
 
 import pytest

@@ -1,4 +1,3 @@
-"""The LNA and bias cells: composition from the design point, netlist, bad parameters."""
 import re
 import tomllib
 from pathlib import Path

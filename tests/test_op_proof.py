@@ -1,4 +1,3 @@
-"""The hand-analysis proof's deck and arithmetic, on a stand-in LNA and on the schematic."""
 import math
 import os
 import re

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -99,3 +100,27 @@ def test_dc_point_without_a_crossing_fails(monkeypatch):
     with pytest.raises(ValueError, match="no outp"):
         operating.solve(dv.Mos("pmos", 120, 0.13, 16), dv.Mos("nmos", 60, 0.13, 8), 500.0,
                         1.0, Bias(), "tt")
+
+
+# DESIGN FILES
+V7_POINT = Path(__file__).resolve().parent / "cases" / "lna_v7_point.toml"
+
+
+def test_knobs_from_a_design_file():
+    assert sizing.Knobs.from_design(V7_POINT) == sizing.Knobs(120, 60, 500, 1.2, 1.2, 100, 100,
+                                                              8, 6)
+
+
+def test_a_design_file_with_other_fingers_fails(tmp_path):
+    path = tmp_path / "lna.toml"
+    path.write_text(V7_POINT.read_text().replace("fingers = 8", "fingers = 16"))
+    with pytest.raises(ValueError, match="m3.fingers"):
+        sizing.Knobs.from_design(path)
+
+
+def test_a_corner_without_every_aim_is_not_held():
+    k = sizing.knobs(120, 88, 225, 2.5, 1.2)
+    partial = {name: value for name, value in GOOD.items() if name != "iip3_dbm"}
+    assert sizing.misses(partial) == []
+    assert not sizing.Result(k, GOOD, {"tt": partial}).ok
+    assert sizing.Result(k, GOOD, {"tt": GOOD}).ok

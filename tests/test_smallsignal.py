@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sugiweave.analysis import smallsignal as ss
+from sugiweave.analysis import sizing, smallsignal as ss
 
 V7_POINT = Path(__file__).resolve().parent / "cases" / "lna_v7_point.toml"
 
@@ -13,7 +13,7 @@ V7_POINT = Path(__file__).resolve().parent / "cases" / "lna_v7_point.toml"
 # THE MID-BAND ANALYSIS'S FAILED CASE
 @pytest.fixture(scope="module")
 def tt():
-    return ss.elements(ss.design(V7_POINT), "tt")
+    return sizing.at_corner(sizing.Knobs.from_design(V7_POINT), "tt").elements
 
 
 def test_coupling_gain_at_700mhz(tt):

@@ -1,11 +1,3 @@
-"""Single-device data from ngspice: a MOS at a drain current and a drain-source voltage, at
-one corner. The gate voltage is searched in ngspice (secant steps, a fixed count) for the
-current; the figures are the PSP model's own operating-point values.
-
-Magnitudes throughout: for a pmos, vgs, vds and id are the source-referred |VSG|, |VSD|, |Id|.
-gamma is the channel-noise factor defined by the drain noise current, S_id = 4 k T gamma g_m
-(the paper's gamma / alpha).
-"""
 from __future__ import annotations
 
 import math
@@ -31,6 +23,8 @@ class Mos:
 
 @dataclass(frozen=True)
 class OpPoint:
+    """PSP's own operating-point values; for a pmos vgs, vds and id are |VSG|, |VSD|, |Id|.
+    gamma is defined by the drain noise current, S_id = 4 k T gamma g_m."""
     corner: str
     temp: float
     vgs: float

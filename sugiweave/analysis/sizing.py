@@ -3,8 +3,10 @@ from __future__ import annotations
 import dataclasses
 import itertools
 import math
+import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
+from pathlib import Path
 
 import numpy as np
 
@@ -16,6 +18,7 @@ from . import spice
 from . import taylor
 from . import volterra
 from ..cells.lna import Lna, split_fingers
+from ..units import Length
 
 L_UM = 0.13
 FINGER_NM = (5000, 8000, 500)   # finger widths allowed: 5 to 8 um on a 0.5 um grid
@@ -94,6 +97,20 @@ class Knobs:
                      "r_ref": R_REF},
         }
 
+    @classmethod
+    def from_design(cls, path: Path) -> "Knobs":
+        """The knobs of a design point file; its finger counts must be the ones fingers()
+        gives."""
+        d = tomllib.loads(Path(path).read_text())
+        w1, w3 = (Length.parse(d[key]["w"], f"{key}.w").nm / 1e3 for key in ("m1", "m3"))
+        k = cls(w1, w3, float(d["loads"]["r5_ohm"]), float(d["gates"]["cx_pf"]),
+                float(d["gates"]["cy_pf"]), float(d["gates"]["rx_kohm"]),
+                float(d["gates"]["ry_kohm"]), d["bias"]["sink_ratio"], d["bias"]["source_ratio"])
+        for key, n in (("m1", k.ng1), ("m3", k.ng3)):
+            if d[key]["fingers"] != n:
+                raise ValueError(f"{key}.fingers: {d[key]['fingers']}, where the sizing draws {n}")
+        return k
+
     @property
     def cell(self) -> Lna:
         return Lna.from_mapping(self.tables())
@@ -145,26 +162,13 @@ class Corner:
 def at_corner(k: Knobs, corner: str) -> Corner:
     """The DC point from the bias cell, then both devices at it and the small-signal
     elements."""
-    c = spice.corner(corner)
     dc = operating.solve(k.m1, k.m3, k.r5_ohm, model.r_factor(corner), k.cell.bias, corner)
     n1, u1 = unit(k.m1)
     n3, u3 = unit(k.m3)
     op1 = dv.at_vgs(u1, corner, dc.vsg1, round(dc.vdd - dc.outp, 4))
     op3 = dv.at_vgs(u3, corner, dc.vgs3, round(dc.outp, 4))
-    cap = model.CAP_FACTOR[c.cap]
-    rk = model.r_factor(corner)
-    load = ss.end_capacitance(ss.load_array(k.r5_ohm))
-    gate_x = ss.end_capacitance(ss.gate_array(k.rx_kohm * 1e3))
-    gate_y = ss.end_capacitance(ss.gate_array(k.ry_kohm * 1e3))
-    el = ss.Elements(
-        **ss.mos_values(op1, n1, 1), **ss.mos_values(op1, n1, 2),
-        **ss.mos_values(op3, n3, 3), **ss.mos_values(op3, n3, 4),
-        r_5=dc.r5_ohm, r_6=dc.r5_ohm, c_r5=load, c_r6=load,
-        c_3=k.cx_pf * 1e-12 * cap, c_4=k.cx_pf * 1e-12 * cap,
-        c_1=k.cy_pf * 1e-12 * cap, c_2=k.cy_pf * 1e-12 * cap,
-        r_1=k.rx_kohm * 1e3 * rk, r_2=k.rx_kohm * 1e3 * rk,
-        r_3=k.ry_kohm * 1e3 * rk, r_4=k.ry_kohm * 1e3 * rk,
-        c_r1=gate_x, c_r2=gate_x, c_r3=gate_y, c_r4=gate_y)
+    el = ss.assemble(op1, n1, op3, n3, k.r5_ohm, k.cx_pf * 1e-12, k.rx_kohm * 1e3,
+                     k.cy_pf * 1e-12, k.ry_kohm * 1e3, corner)
     return Corner(k, corner, dc, el, n1, u1, op1, n3, u3, op3)
 
 
@@ -226,13 +230,19 @@ def scaled(t: taylor.Taylor, units: int) -> dict:
     return {name: units * value for name, value in t.as_dict().items()}
 
 
-def intercept(p: Corner) -> volterra.TwoTone:
-    """Two-tone IM3 on paper: each device's Taylor coefficients at the DC point on the
-    small-signal network, tones at 708 and 720 MHz, -30 dBm a tone."""
+@lru_cache(maxsize=None)
+def coefficients(p: Corner) -> tuple[dict, dict]:
+    """M1's and M3's Taylor coefficients at the DC point, one unit's times the units."""
     t1 = taylor.coefficients(p.unit1, p.corner, p.dc.i1_a / p.units1,
                              round(p.dc.vdd - p.dc.outp, 4))
     t3 = taylor.coefficients(p.unit3, p.corner, p.dc.i3_a / p.units3, round(p.dc.outp, 4))
-    c1, c3 = scaled(t1, p.units1), scaled(t3, p.units3)
+    return scaled(t1, p.units1), scaled(t3, p.units3)
+
+
+def intercept(p: Corner) -> volterra.TwoTone:
+    """Two-tone IM3 on paper: each device's Taylor coefficients at the DC point on the
+    small-signal network, tones at 708 and 720 MHz, -30 dBm a tone."""
+    c1, c3 = coefficients(p)
     parts = [volterra.Device("M1", "outp", "g1", "inp", "0", "pmos", c1),
              volterra.Device("M2", "outn", "g2", "inn", "0", "pmos", c1),
              volterra.Device("M3", "outp", "g3", "0", "0", "nmos", c3),
@@ -243,6 +253,8 @@ def intercept(p: Corner) -> volterra.TwoTone:
 def idd_ma(k: Knobs, corner: str) -> float:
     """The idd row's figure: the whole supply current at 1.2 V at the corner's process and
     temperature."""
+    if spice.corner(corner).vdd == IDD_VDD:
+        return at_corner(k, corner).dc.idd_a * 1e3
     dc = operating.solve(k.m1, k.m3, k.r5_ohm, model.r_factor(corner), k.cell.bias, corner,
                          vdd=IDD_VDD)
     return dc.idd_a * 1e3
@@ -297,7 +309,7 @@ class Result:
     def ok(self) -> bool:
         if self.corners is None:
             return False
-        return all(not misses(f) for f in self.corners.values())
+        return all(set(AIMS) <= set(f) and not misses(f) for f in self.corners.values())
 
 
 def search(corners: tuple[str, ...]) -> tuple[Result, list[Result]]:

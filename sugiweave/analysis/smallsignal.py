@@ -2,10 +2,8 @@ from __future__ import annotations
 
 import dataclasses
 import math
-import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
-from pathlib import Path
 
 import numpy as np
 import sympy as sp
@@ -13,12 +11,9 @@ import sympy as sp
 from . import devices as dv
 from . import model
 from . import spice
-from ..cells.lna import GATE_RES_UNIT_OHM, LOAD_STRING_OHM, split_fingers
+from ..cells.lna import GATE_RES_UNIT_OHM, LOAD_STRING_OHM
 from ..cells.res_array import ResArray
-from ..units import Length
 
-ROOT = Path(__file__).resolve().parents[2]
-DESIGN = ROOT / "design" / "lna.toml"
 K_B = dv.K_B
 T0 = 290.0
 R_REFERENCE = 50.0
@@ -191,30 +186,7 @@ class Elements:
         return dataclasses.replace(self, **changes)
 
 
-# DESIGN AND CORNER
-def design(path: Path = DESIGN) -> model.Design:
-    """model.Design from a design point file (design/lna.toml's tables)."""
-    d = tomllib.loads(Path(path).read_text())
-    m1, m3, loads, gates = d["m1"], d["m3"], d["loads"], d["gates"]
-    return model.Design(
-        i1_a=float(m1["id_ma"]) * 1e-3, w1_um=Length.parse(m1["w"], "m1.w").nm / 1e3,
-        l1_um=Length.parse(m1["l"], "m1.l").nm / 1e3, ng1=int(m1["fingers"]),
-        i3_a=float(m3["id_ma"]) * 1e-3, w3_um=Length.parse(m3["w"], "m3.w").nm / 1e3,
-        l3_um=Length.parse(m3["l"], "m3.l").nm / 1e3, ng3=int(m3["fingers"]),
-        r5_ohm=float(loads["r5_ohm"]), cx_f=float(gates["cx_pf"]) * 1e-12,
-        rx_ohm=float(gates["rx_kohm"]) * 1e3, cy_f=float(gates["cy_pf"]) * 1e-12,
-        ry_ohm=float(gates["ry_kohm"]) * 1e3)
-
-
-def device(m: dv.Mos, corner: str, i_a: float, vds: float) -> tuple[int, dv.OpPoint]:
-    """(units, one unit's operating point) for a core device as the pair cell draws it. The
-    unit is simulated rather than the whole width because the kit's source and drain areas
-    depend on the fingers of each instance."""
-    units, fingers = split_fingers(m.ng, "fingers")
-    unit = dv.Mos(m.kind, m.w_um / units, m.l_um, fingers)
-    return units, model.bias(unit, corner, i_a / units, vds)
-
-
+# ELEMENT VALUES
 def end_capacitance(array: ResArray) -> float:
     """Substrate capacitance an rppd array shows at one end while its other end is at AC
     ground. Each node of the string counts with (1 - x)^2, x its place along the string: the
@@ -246,25 +218,23 @@ def mos_values(op: dv.OpPoint, units: int, index: int) -> dict:
     return {f"{name}{index}": units * value for name, value in values.items()}
 
 
-def elements(des: model.Design, corner: str) -> Elements:
-    """Both halves alike, from single-unit ngspice operating points at the design's currents
-    and voltages and the corner's resistor and MIM factors."""
-    v = model.dc(des, corner)
-    n1, op1 = device(des.m1, corner, des.i1_a, v["vsd1"])
-    n3, op3 = device(des.m3, corner, des.i3_a, v["vds3"])
+def assemble(op1: dv.OpPoint, units1: int, op3: dv.OpPoint, units3: int, r5_ohm: float,
+             cx_f: float, rx_ohm: float, cy_f: float, ry_ohm: float, corner: str) -> Elements:
+    """Both halves alike: M1 and M3 from one unit's operating point each, the resistors and
+    MIMs from their stated values at the corner's factors, the resistors' substrate
+    capacitance from the arrays that the cell draws for those values."""
     cap_factor = model.CAP_FACTOR[spice.corner(corner).cap]
     res_factor = model.r_factor(corner)
-
-    load = end_capacitance(load_array(des.r5_ohm))
-    gate_x = end_capacitance(gate_array(des.rx_ohm))
-    gate_y = end_capacitance(gate_array(des.ry_ohm))
+    load = end_capacitance(load_array(r5_ohm))
+    gate_x = end_capacitance(gate_array(rx_ohm))
+    gate_y = end_capacitance(gate_array(ry_ohm))
     return Elements(
-        **mos_values(op1, n1, 1), **mos_values(op1, n1, 2), **mos_values(op3, n3, 3),
-        **mos_values(op3, n3, 4),
-        r_5=v["r5"], r_6=v["r5"], c_r5=load, c_r6=load,
-        c_3=des.cx_f * cap_factor, c_4=des.cx_f * cap_factor, c_1=des.cy_f * cap_factor,
-        c_2=des.cy_f * cap_factor, r_1=des.rx_ohm * res_factor, r_2=des.rx_ohm * res_factor,
-        r_3=des.ry_ohm * res_factor, r_4=des.ry_ohm * res_factor,
+        **mos_values(op1, units1, 1), **mos_values(op1, units1, 2),
+        **mos_values(op3, units3, 3), **mos_values(op3, units3, 4),
+        r_5=r5_ohm * res_factor, r_6=r5_ohm * res_factor, c_r5=load, c_r6=load,
+        c_3=cx_f * cap_factor, c_4=cx_f * cap_factor, c_1=cy_f * cap_factor,
+        c_2=cy_f * cap_factor, r_1=rx_ohm * res_factor, r_2=rx_ohm * res_factor,
+        r_3=ry_ohm * res_factor, r_4=ry_ohm * res_factor,
         c_r1=gate_x, c_r2=gate_x, c_r3=gate_y, c_r4=gate_y)
 
 
