@@ -13,7 +13,7 @@ SPICE  := $(CELLS:%=build/spice/%.spice) build/spice/lna.spice
 GDS    := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all test setup views unit check check-structure check-lef check-design-point \
-	check-device design-point signoff update-lef bias-study c3-open-study clean
+	check-device design-point signoff update-lef bias-study c3-open-study preview clean
 all: setup views check signoff
 test: setup views unit check signoff
 
@@ -90,6 +90,13 @@ c3-open-study: views
 # the committed LEF views are these generated files ([[rebuilt]] holds them equal)
 update-lef: views
 	mkdir -p lef && cp build/lef/*.lef lef/
+
+# a picture of one cell for its datasheet: make preview CELL=name
+preview:
+	@test -n "$(CELL)" || { echo "preview: give CELL=name" >&2; exit 1; }
+	$(MAKE) build/gds/$(CELL).gds
+	klayout -zz -r sugiweave/preview.py -rd cell=$(CELL) -rd gds=build/gds/$(CELL).gds \
+		-rd png=doc/cells/img/$(CELL).png
 
 clean:
 	rm -rf build

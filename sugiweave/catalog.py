@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import sys
 
+from .cells.abutment import Abutment
 from .cells.guard_ring import GuardRing
 from .cells.mim_array import MimArray
 from .cells.mirror import Mirror
@@ -42,6 +43,25 @@ def cells() -> dict:
         # a guard ring alone has no device for LVS, so it rings one whose body is its net
         GuardRing(device=Mos(kind="pmos", w="2u", l="0.13u", fingers=2)),
     ]
+    by_name = {c.name(): c for c in out}
+
+    def abut(tag, c, e, n, w, s):
+        return Abutment(tag=tag, c=by_name[c], e=by_name[e], n=by_name[n], w=by_name[w],
+                        s=by_name[s])
+
+    # abutment: a cell and a copy of itself on two sides, another of its family on the others
+    pair_p, pair_n = "pair_p_w7p5_l0p13_f4_u4_sep", "pair_n_w2_l0p13_f2_u4_sh"
+    mirror_p, mirror_n = "mirror_p_w5_l1_f2_r1x4", "mirror_n_w5_l2_f2_r1x4"
+    res_50k, res_25 = "res_rppd_50k_w0p5_s8_p1", "res_rsil_25_w2_s1_p2"
+    mim_matched, mim_one = "mim_600f_u2x2", "mim_1p2p_u4_r2"
+    out += [
+        abut("pairs", pair_p, pair_n, pair_n, pair_p, pair_p),
+        abut("mirrors", mirror_p, mirror_n, mirror_n, mirror_p, mirror_p),
+        abut("res", res_50k, res_25, res_25, res_50k, res_50k),
+        abut("mims", mim_matched, mim_one, mim_one, mim_matched, mim_matched),
+        abut("mixed", pair_p, "res_rppd_200_w2_s1_p4", "mirror_n_w5_l0p13_f2_r1x4", mim_one,
+             "ring_ntap_mos_p_w2_l0p13_f2"),
+    ]
     return {c.name(): c for c in out}
 
 
@@ -57,7 +77,7 @@ def main(argv: list[str]) -> int:
         print("\n".join(cells()))
         return 0
     if len(argv) == 2 and argv[0] == "spice":
-        sys.stdout.write(get(argv[1]).spice())
+        sys.stdout.write(get(argv[1]).netlist())
         return 0
     print("usage: python3 -m sugiweave.catalog names | spice NAME", file=sys.stderr)
     return 2

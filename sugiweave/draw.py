@@ -23,6 +23,7 @@ def main(name: str, out: str) -> None:
     # PCell variants become static cells, so the GDS reads back without the kit's library
     opts = db.SaveLayoutOptions()
     opts.write_context_info = False
+    opts.gds2_write_timestamps = False
     layout.write(os.path.join(out, "gds", name + ".gds"), opts)
     with open(os.path.join(out, "lef", name + ".lef"), "w") as f:
         f.write(lef)

@@ -28,4 +28,4 @@ def test_lef_pins_are_the_ports_and_size_is_the_box(name):
 @pytest.mark.parametrize("name", NAMES)
 def test_schematic_is_the_cells_netlist(name):
     text = (ROOT / "build" / "spice" / f"{name}.spice").read_text()
-    assert text == catalog.get(name).spice()
+    assert text == catalog.get(name).netlist()

@@ -12,7 +12,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from ..cell import Cell, place_origin
+from ..cell import Cell
 from ..units import Length
 from .mos import Mos
 from .route import Box, Canvas
@@ -92,11 +92,10 @@ class GuardRing(Cell):
     def body(self):
         return [self.device.device_line("XM1", "d", "g", "s", "b")]
 
-    def draw(self, layout):
-        cell = layout.create_cell(self.name())
-        cv = Canvas(layout, cell, self.kit)
+    def substrate_ports(self):
+        return ("b",) if self.tap == "ptap" else ()
+
+    def draw_shapes(self, cv):
         placed = self.device.draw_into(cv)
         ring = draw_ring(cv, placed["zone"], self.tap, self.width.nm)
         cv.label("M1", *ring["net_at"], "b")
-        place_origin(cell)
-        return cell

@@ -19,7 +19,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from ..cell import Cell, place_origin
+from ..cell import Cell
 from ..units import Capacitance, Length, count
 from .route import Box, Canvas
 
@@ -92,14 +92,12 @@ class MimArray(Cell):
         return [f"XC{s.upper()}{i + 1} t{s} b{s} {model} {size}"
                 for s in ("a", "b") for i in range(self.units)]
 
-    def draw(self, layout):
+    def draw_shapes(self, cv):
         k = self.kit
         mim = k.mim
-        cell = layout.create_cell(self.name())
-        cv = Canvas(layout, cell, k)
         db = cv.db
         s = self.side.pcell()
-        pcell = layout.create_cell(mim.pcell, k.pcell_library, {"w": s, "l": s})
+        pcell = cv.layout.create_cell(mim.pcell, k.pcell_library, {"w": s, "l": s})
         if pcell is None:
             raise ValueError(f"kit {k.name}: PCell {mim.pcell} not found (is KLAYOUT_PATH set?)")
         plate = db.Region(pcell.begin_shapes_rec(cv.index("M5"))).bbox()
@@ -112,7 +110,7 @@ class MimArray(Cell):
             cols = self.units // self.rows
             for r in range(self.rows):
                 for c in range(cols):
-                    cell.insert(db.CellInstArray(pcell.cell_index(),
+                    cv.cell.insert(db.CellInstArray(pcell.cell_index(),
                                                  db.Trans(c * pitch, r * pitch)))
             tm1 = cv.rect("TM1", Box(top.left, top.bottom, top.right + (cols - 1) * pitch,
                                      top.top + (self.rows - 1) * pitch))
@@ -135,7 +133,7 @@ class MimArray(Cell):
             }
             for i, letter in enumerate(letters):
                 x = i * pitch
-                cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(x, 0)))
+                cv.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(x, 0)))
                 t, b = top.moved(x, 0), plate.moved(x, 0)
                 if letter == "A":
                     cv.rect("TM1", Box(t.left, t.top - 10, t.right, ya))
@@ -150,5 +148,3 @@ class MimArray(Cell):
                 cv.label("TM1", t_strap.cx, t_strap.cy, f"t{low}")
                 # the bottom label beside the top strap's end, where only Metal5 lies
                 cv.label("M5", b_strap.x1 + 150, b_strap.cy, f"b{low}")
-        place_origin(cell)
-        return cell

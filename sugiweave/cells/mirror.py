@@ -14,7 +14,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from ..cell import Cell, place_origin, tag
+from ..cell import Cell, tag
 from ..units import Length, count  # noqa: F401 (Length: field types)
 from .route import Canvas
 from .row import check_units, draw_row, unit_line
@@ -88,11 +88,10 @@ class Mirror(Cell):
                               self.fingers, self.l) for i in range(n)]
         return out
 
-    def draw(self, layout):
-        cell = layout.create_cell(self.name())
-        cv = Canvas(layout, cell, self.kit)
+    def substrate_ports(self):
+        return ("b",) if self.kind == "nmos" else ()
+
+    def draw_shapes(self, cv):
         row = draw_row(cv, self.kind, self.w, self.l, self.fingers, self.pattern,
                        self.row_nets(), ["iin", "s", "iout"], ["iin"], self.ring_width)
         cv.label("M1", *row["ring"]["net_at"], "b")
-        place_origin(cell)
-        return cell

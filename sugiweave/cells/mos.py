@@ -8,7 +8,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from ..cell import Cell, place_origin, tag
+from ..cell import Cell, tag
 from ..units import Length, count
 from .route import Box, Canvas
 
@@ -185,8 +185,8 @@ class Mos(Cell):
             zone = zone.union(f)
         return {"zone": zone, "unit": u}
 
-    def draw(self, layout):
-        cell = layout.create_cell(self.name())
-        self.draw_into(Canvas(layout, cell, self.kit))
-        place_origin(cell)
-        return cell
+    def substrate_ports(self):
+        return ("b",) if self.kind == "nmos" else ()
+
+    def draw_shapes(self, cv):
+        self.draw_into(cv)

@@ -11,7 +11,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from ..cell import Cell, place_origin, tag
+from ..cell import Cell, tag
 from ..units import Length, count  # noqa: F401 (Length: field types)
 from .route import Canvas
 from .row import check_units, draw_row, unit_line
@@ -79,12 +79,11 @@ class Pair(Cell):
                     for i in range(self.units)]
         return out
 
-    def draw(self, layout):
-        cell = layout.create_cell(self.name())
-        cv = Canvas(layout, cell, self.kit)
+    def substrate_ports(self):
+        return ("b",) if self.kind == "nmos" else ()
+
+    def draw_shapes(self, cv):
         order = ["da", "s", "db"] if self.shared_source else ["sa", "da", "db", "sb"]
         row = draw_row(cv, self.kind, self.w, self.l, self.fingers, self.pattern,
                        self.row_nets(), order, ["ga", "gb"], self.ring_width)
         cv.label("M1", *row["ring"]["net_at"], "b")
-        place_origin(cell)
-        return cell

@@ -20,7 +20,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from ..cell import Cell, place_origin, tag
+from ..cell import Cell, draw_feed, tag
 from ..units import Length, Resistance, count
 from .guard_ring import draw_ring, min_width
 from .route import Box, Canvas
@@ -115,13 +115,14 @@ class ResArray(Cell):
         return [f"XR{k + 1} {a} {b} b {model} w={self.w} l={self.l} b=0 m=1"
                 for k, (a, b) in enumerate(self.nodes())]
 
-    def draw(self, layout):
+    def substrate_ports(self):
+        return ("b",)
+
+    def draw_shapes(self, cv):
         k = self.kit
         res = k.resistor(self.kind)
-        cell = layout.create_cell(self.name())
-        cv = Canvas(layout, cell, k)
         params = {"w": self.w.pcell(), "l": self.l.pcell(), "b": "0"}
-        pcell = layout.create_cell(res.pcell, k.pcell_library, params)
+        pcell = cv.layout.create_cell(res.pcell, k.pcell_library, params)
         if pcell is None:
             raise ValueError(f"kit {k.name}: PCell {res.pcell} not found (is KLAYOUT_PATH set?)")
         db = cv.db
@@ -134,7 +135,7 @@ class ResArray(Cell):
         units = []
         for i in range(n + 2):                      # dummy, units, dummy
             x = i * pitch
-            cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(x, 0)))
+            cv.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(x, 0)))
             bot = Box(heads[0].left + x, heads[0].bottom, heads[0].right + x, heads[0].top)
             top = Box(heads[1].left + x, heads[1].bottom, heads[1].right + x, heads[1].top)
             units.append((bot, top))
@@ -182,6 +183,6 @@ class ResArray(Cell):
         cv.rect("M1", Box(plates[1].x1, plates[1].y1, ring["outer"].x2, plates[1].y2))
         cv.label("M1", a_bus.cx, a_bus.cy, "a")
         cv.label(r_metal, r_bus.cx, r_bus.cy, "r")
+        draw_feed(cv, "M1", a_bus)
+        draw_feed(cv, r_metal, r_bus)
         cv.label("M1", *ring["net_at"], "b")
-        place_origin(cell)
-        return cell

@@ -13,6 +13,7 @@ labels sit at the buses' centres.
 """
 from __future__ import annotations
 
+from ..cell import draw_feed
 from ..units import Length, count
 from .guard_ring import TAP_FOR, draw_ring, min_width
 from .mos import check_device
@@ -171,6 +172,7 @@ def draw_row(cv: Canvas, kind: str, w: Length, l: Length, fingers: int, pattern:
                 joins.append(strap)
     for net, b in buses.items():
         cv.label("M3", b.cx, b.cy, net)
+        draw_feed(cv, "M3", b)
     for net, b in gbus.items():
         if net not in buses:
             cv.label("M3", b.cx, b.cy, net)

@@ -93,6 +93,7 @@ class Kit:
     devices: dict = field(default_factory=dict)
     layer_names: dict = field(default_factory=dict)   # generator's short name -> map name
     lef_names: dict = field(default_factory=dict)     # short name -> technology LEF name
+    edge_rules: dict = field(default_factory=dict)    # short name -> (space rule, wide rule)
     resistors: dict = field(default_factory=dict)
     mim: MimKind | None = None
 
@@ -136,6 +137,17 @@ class Kit:
             return self.rules[name].nm
         except KeyError:
             raise ValueError(f"kit {self.name}: no rule {name!r}")
+
+    def edge_margin_nm(self, short: str, wide: bool) -> int:
+        """How far a layer's shapes stay inside the cell boundary; 0 for a layer without a
+        space rule here (markers, implants the kit checks through other layers)."""
+        if short not in self.edge_rules:
+            return 0
+        narrow_rule, wide_rule = self.edge_rules[short]
+        narrow = -(-self.rule(narrow_rule) // (2 * self.grid_nm)) * self.grid_nm
+        if wide and wide_rule:
+            return max(narrow, self.rule(wide_rule) - narrow)
+        return narrow
 
     def device(self, kind: str) -> Device:
         try:

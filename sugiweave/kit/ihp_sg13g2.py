@@ -21,6 +21,7 @@ RULES = _rules(
     ("NW.f", 240, "5.1 NWell: space to a substrate tie"),
     ("NW.d", 310, "5.1 NWell: space to external N+Activ"),
     ("NW.a", 620, "5.1 NWell: min width"),
+    ("NW.b1", 1800, "5.1 NWell: PWell width between NWell regions of different nets"),
     ("NBL.a", 1000, "5.3 nBuLay: min width"),
     ("Act.a", 150, "5.5 Activ: min width"),
     ("Act.b", 210, "5.5 Activ: min space"),
@@ -28,6 +29,7 @@ RULES = _rules(
     ("Gat.b", 180, "5.8 GatPoly: min space"),
     ("Gat.c", 180, "5.8 GatPoly: end cap over Activ"),
     ("Gat.d", 70, "5.8 GatPoly: space to Activ"),
+    ("pSD.b", 310, "5.10 pSD: min space"),
     ("pSD.c", 180, "5.10 pSD: enclosure of P+Activ"),
     ("pSD.c1", 30, "5.10 pSD: enclosure of P+Activ in PWell (substrate tie)"),
     ("pSD.d", 180, "5.10 pSD: space to N+Activ"),
@@ -45,6 +47,7 @@ RULES = _rules(
     ("M1.b", 180, "5.16 Metal1: min space"),
     ("M1.c1", 50, "5.16 Metal1: endcap enclosure of Cont"),
     ("M1.e", 220, "5.16 Metal1: space where a line is wider than 0.3 um, run over 1 um"),
+    ("M1.f", 600, "5.16 Metal1: space where a line is wider than 10 um, run over 10 um"),
     ("Mn.a", 200, "5.17 Metal(n=2-5): min width"),
     ("Mn.b", 210, "5.17 Metal(n=2-5): min space"),
     ("Mn.e", 240, "5.17 Metal(n=2-5): space where a line is wider than 0.39 um, run over 1 um"),
@@ -54,9 +57,14 @@ RULES = _rules(
     ("V1.b1", 290, "5.19 Via1: space in an array of more than 3 x 3, in one direction"),
     ("V1.c", 10, "5.19 Via1: Metal1 enclosure"),
     ("V1.c1", 50, "5.19 Via1: Metal1 endcap enclosure"),
+    ("EXTB.b", 310, "5.12 EXTBlock: min space"),
     ("EXTB.c", 310, "5.12 EXTBlock: space to pSD"),
+    ("Sal.b", 420, "5.13 SalBlock: min space"),
     ("Sal.c", 200, "5.13 SalBlock: extension over GatPoly"),
     ("MIM.a", 1140, "6.11 MIM: min width"),
+    ("MIM.b", 600, "6.11 MIM: min space"),
+    ("MIM.c", 600, "6.11 MIM: Metal5 enclosure"),
+    ("TV1.b", 420, "5.21 TopVia1: min space"),
     ("TM1.a", 1640, "5.22 TopMetal1: min width"),
     ("TM1.b", 1640, "5.22 TopMetal1: min space"),
     ("Mn.c", 5, "5.17 Metal(n): enclosure of Via(n-1)"),
@@ -79,9 +87,23 @@ LAYER_NAMES = {
     "M4.text": "Metal4.text", "M5.text": "Metal5.text",
     "V1": "Via1.drawing", "V2": "Via2.drawing", "V3": "Via3.drawing", "V4": "Via4.drawing",
     "boundary": "prBoundary.boundary",
+    "PolyRes": "PolyRes.drawing",
+    "M1.pin": "Metal1.pin", "M2.pin": "Metal2.pin", "M3.pin": "Metal3.pin",
     "TM1": "TopMetal1.drawing", "TM1.text": "TopMetal1.text", "TV1": "TopVia1.drawing",
     "MIM": "MIM.drawing", "Vmim": "Vmim.drawing",
     "EXTBlock": "EXTBlock.drawing", "SalBlock": "SalBlock.drawing",
+}
+
+# Each layer keeps half of its space rule from the cell's boundary, so two cells abutted on
+# any side keep the whole rule. A layer holding a line wider than 10 um keeps the wide-line
+# space less the narrow half, which also clears a narrow line of the neighbour.
+EDGE_RULES = {
+    "NWell": ("NW.b1", None), "Activ": ("Act.b", None), "pSD": ("pSD.b", None),
+    "EXTBlock": ("EXTB.b", None), "SalBlock": ("Sal.b", None), "GatPoly": ("Gat.b", None),
+    "Cont": ("Cnt.b", None), "M1": ("M1.e", "M1.f"), "M2": ("Mn.e", "Mn.f"),
+    "M3": ("Mn.e", "Mn.f"), "M4": ("Mn.e", "Mn.f"), "M5": ("Mn.e", "Mn.f"),
+    "V1": ("V1.b", None), "V2": ("Vn.b", None), "V3": ("Vn.b", None), "V4": ("Vn.b", None),
+    "TV1": ("TV1.b", None), "TM1": ("TM1.b", None), "MIM": ("MIM.b", None),
 }
 
 LEF_NAMES = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5",
@@ -119,6 +141,7 @@ KIT = Kit(
     devices=DEVICES,
     layer_names=LAYER_NAMES,
     lef_names=LEF_NAMES,
+    edge_rules=EDGE_RULES,
     resistors=RESISTORS,
     mim=MIM,
 )
