@@ -1,7 +1,3 @@
-"""The characterisation cells that signoff/prims.toml lists, by name.
-
-`python3 -m sugiweave.catalog names` prints them; `... spice NAME` prints one subcircuit.
-"""
 from __future__ import annotations
 
 import sys
@@ -17,39 +13,38 @@ from .cells.res_array import ResArray
 
 def cells() -> dict:
     out = [
-        # the LNA's input pair M1/M2, about 120 um a side at L = 0.13 um
+        # LNA input pair M1/M2
         Pair(kind="pmos", w="7.5u", l="0.13u", fingers=4, units=4, shared_source=False),
-        # a small nmos pair with a shared source; four units a side give each side a row end
+        # small nmos pair, shared source
         Pair(kind="nmos", w="2u", l="0.13u", fingers=2, units=4, shared_source=True),
-        # a pmos mirror of 7.5 um units at M1's current density (3.4 mA / 120 um),
-        # reference 2 units (15 um, 425 uA), 1:2
+        # pmos mirror, M1's current density
         Mirror(kind="pmos", w="3.75u", l="0.13u", fingers=2, ref_units=2, ratio=2),
-        # an nmos mirror of 10 um units at 133 uA a unit, 1:4
+        # nmos mirror, 1:4
         Mirror(kind="nmos", w="5u", l="0.13u", fingers=2, ref_units=1, ratio=4),
-        # long-channel mirrors at the units of the LNA's bias mirrors (cells/bias.py), for a
-        # ratio spread under 1 % sigma where the 0.13 um mirrors spread 2 to 5 %
+        # The long-channel mirrors have the units of the LNA's bias mirrors (cells/bias.py).
+        # Their ratio spreads under 1 % sigma, where the 0.13 um mirrors spread 2 to 5 %.
         Mirror(kind="nmos", w="5u", l="2u", fingers=2, ref_units=1, ratio=4),
         Mirror(kind="pmos", w="5u", l="1u", fingers=2, ref_units=1, ratio=4),
-        # gate-bias resistor, 50 kohm rppd
+        # gate-bias resistor
         ResArray(kind="rppd", value="50k", w="0.5u", series=8, parallel=1),
-        # a load R5/R6: 200 ohm rppd, four 2 um units in parallel (8 um for the load current)
+        # load R5/R6, 8 um wide
         ResArray(kind="rppd", value="200", w="2u", series=1, parallel=4),
-        # a low-value rsil array, where wiring resistance weighs most
+        # low-value rsil array
         ResArray(kind="rsil", value="25", w="2u", series=1, parallel=2),
-        # coupling capacitor of the LNA's gate networks: 1.2 pF (R C^2 >= 7e-20 with 50 kohm)
+        # gate coupling capacitor
         MimArray(value="1.2p", units=4, rows=2),
-        # two matched 0.6 pF capacitors, ABBA (the cross-coupled C3/C4 of the LNA)
+        # matched ABBA capacitors
         MimArray(value="0.6p", units=2, rows=1, matched=True),
-        # a guard ring alone has no device for LVS, so it rings one whose body is its net
+        # A ring alone holds no device for LVS, so it rings one whose body is its net.
         GuardRing(device=Mos(kind="pmos", w="2u", l="0.13u", fingers=2)),
     ]
-    by_name = {c.name(): c for c in out}
+    by_name = {cell.name(): cell for cell in out}
 
-    def abut(tag, c, e, n, w, s):
-        return Abutment(tag=tag, c=by_name[c], e=by_name[e], n=by_name[n], w=by_name[w],
-                        s=by_name[s])
+    def abut(tag, centre, east, north, west, south):
+        return Abutment(tag=tag, c=by_name[centre], e=by_name[east], n=by_name[north],
+                        w=by_name[west], s=by_name[south])
 
-    # abutment: a cell and a copy of itself on two sides, another of its family on the others
+    # abutment pinwheels
     pair_p, pair_n = "pair_p_w7p5_l0p13_f4_u4_sep", "pair_n_w2_l0p13_f2_u4_sh"
     mirror_p, mirror_n = "mirror_p_w5_l1_f2_r1x4", "mirror_n_w5_l2_f2_r1x4"
     res_50k, res_25 = "res_rppd_50k_w0p5_s8_p1", "res_rsil_25_w2_s1_p2"
@@ -62,7 +57,7 @@ def cells() -> dict:
         abut("mixed", pair_p, "res_rppd_200_w2_s1_p4", "mirror_n_w5_l0p13_f2_r1x4", mim_one,
              "ring_ntap_mos_p_w2_l0p13_f2"),
     ]
-    return {c.name(): c for c in out}
+    return {cell.name(): cell for cell in out}
 
 
 def get(name: str):

@@ -1,9 +1,3 @@
-"""Cell: the frozen-dataclass base every primitive derives from.
-
-A cell states its parameters (checked at construction), derives its name from them, and
-writes three views: spice() the .subckt text, draw(layout) the klayout.db cell (run under
-`klayout -zz -r`, where the kit's SG13_dev PCells load), and lef(layout, cell) the abstract.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -18,6 +12,7 @@ def tag(length: Length) -> str:
     return text.replace(".", "p")
 
 
+# BASE CLASS
 @dataclass(frozen=True)
 class Cell:
     kit_name: str = "ihp-sg13g2"
@@ -33,7 +28,6 @@ class Cell:
         raise NotImplementedError
 
     def body(self) -> list[str]:
-        """Element lines of the subcircuit."""
         raise NotImplementedError
 
     def spice(self) -> str:
@@ -44,7 +38,7 @@ class Cell:
         return "\n".join(lines)
 
     def substrate_ports(self) -> tuple[str, ...]:
-        """Ports tied to the substrate: two such cells in one layout share that net."""
+        """Ports tied to the substrate, which two such cells in one layout share."""
         return ()
 
     def children(self) -> tuple:
@@ -55,16 +49,16 @@ class Cell:
         """This cell's subcircuit after those of every cell below it, each written once."""
         done, out = {}, []
 
-        def walk(c):
-            for child in c.children():
+        def walk(cell):
+            for child in cell.children():
                 walk(child)
-            name = c.name()
+            name = cell.name()
             if name in done:
-                if done[name] != c:
+                if done[name] != cell:
                     raise ValueError(f"{self.name()}: two different cells are named {name}")
                 return
-            done[name] = c
-            out.append(c.spice())
+            done[name] = cell
+            out.append(cell.spice())
 
         walk(self)
         return "".join(out)
@@ -77,6 +71,7 @@ class Cell:
             if drawn != self:
                 raise ValueError(f"{self.name()}: the layout holds a different cell of this name")
             return cell
+
         from .cells.route import Canvas
         cell = layout.create_cell(self.name())
         canvas = Canvas(layout, cell, self.kit)
@@ -93,25 +88,28 @@ class Cell:
         return lef_text(self, layout, cell)
 
 
-_DRAWN: dict = {}     # id(layout) -> (layout, {name: the Cell drawn under it})
+# DRAW CACHE AND CONSTANTS
+_DRAWN: dict = {}     # drawn cells by layout id
 
-WIDE_NM = 10000       # lines wider than this take the wide-line space (M1.f, Mn.f)
+WIDE_NM = 10000       # wide-line space above (M1.f, Mn.f)
 FEED_METALS = ("M1", "M2", "M3")
-FEED_NM = 2000        # length of a bus's feed pin, centred on the bus
-BODY_METALS = ("M1", "M2", "M3", "M4")   # kept off resistor bodies and MIM plates
+FEED_NM = 2000        # feed pin length, bus centre
+BODY_METALS = ("M1", "M2", "M3", "M4")   # blocked over resistor bodies
 CLOSE_NM = 1000       # gaps between bodies under twice this are blocked too
 
 
+# BOUNDARY AND FEED PINS
 def place_origin(cell) -> None:
-    """Moves everything so that the cell's box starts at (0, 0): LEF ORIGIN 0 0."""
+    """Moves everything so that the cell's box starts at (0, 0), the LEF ORIGIN."""
     import klayout.db as db
     box = cell.bbox()
     cell.transform(db.Trans(-box.left, -box.bottom))
 
 
 def draw_feed(canvas, metal: str, bus) -> None:
-    """Marks the centre of a current-carrying bus as its pin: fed there, each half of the bus
-    carries half the current of an end-fed one."""
+    """Draws the pin shape at the centre of a current-carrying bus.
+
+    Fed there, each half of the bus carries half the current of an end-fed one."""
     from .cells.route import Box
     grid = canvas.kit.grid_nm
     cx = bus.cx // grid * grid
@@ -123,8 +121,8 @@ def short_names(kit, layout) -> dict:
     """Layer index -> the kit's short name, for the layers of layout that the kit names."""
     out = {}
     for short in kit.layer_names:
-        lay = kit.layer(short)
-        index = layout.find_layer(lay.layer, lay.datatype)
+        layer = kit.layer(short)
+        index = layout.find_layer(layer.layer, layer.datatype)
         if index is not None:
             out[index] = short
     return out
@@ -149,18 +147,18 @@ def draw_boundary(canvas) -> None:
     canvas.cell.shapes(canvas.index("boundary")).insert(outline)
 
 
-def lef_text(c: Cell, layout, cell) -> str:
-    """LEF MACRO: SIZE from the boundary; each port's PIN on its labelled metal, cut to the
-    feed shape where one is drawn; OBS as described in the cell family docs."""
+# LEF ABSTRACT
+def lef_text(source: Cell, layout, cell) -> str:
+    """LEF MACRO of a drawn cell: SIZE from the boundary, a PIN a port, OBS a metal."""
     import klayout.db as db
-    kit = c.kit
+    kit = source.kit
     box = cell.bbox()
     if box.left != 0 or box.bottom != 0:
-        raise ValueError(f"{c.name()}: the cell box {box} does not start at (0, 0)")
-    um = layout.dbu
+        raise ValueError(f"{source.name()}: the cell box {box} does not start at (0, 0)")
+    dbu = layout.dbu
 
-    def f(v):
-        return f"{v * um:.3f}"
+    def um(value):
+        return f"{value * dbu:.3f}"
 
     def recursive(short):
         index = layout.find_layer(kit.layer(short).layer, kit.layer(short).datatype)
@@ -170,78 +168,84 @@ def lef_text(c: Cell, layout, cell) -> str:
         index = layout.find_layer(kit.layer(short).layer, kit.layer(short).datatype)
         return db.Region() if index is None else db.Region(cell.shapes(index))
 
-    # metal and labelled pins
+    # labelled pins
     metals = ["M1", "M2", "M3", "M4", "M5", "TM1"]
-    regions = {m: recursive(m).merged() for m in metals}
+    regions = {metal: recursive(metal).merged() for metal in metals}
     pins = {}
-    for m in metals:
-        text_layer = kit.layer(m + ".text")
+    for metal in metals:
+        text_layer = kit.layer(metal + ".text")
         index = layout.find_layer(text_layer.layer, text_layer.datatype)
         if index is None:
             continue
-        feeds = local(m + ".pin") if m in FEED_METALS else db.Region()
+        feeds = local(metal + ".pin") if metal in FEED_METALS else db.Region()
         for shape in cell.shapes(index).each():
             if not shape.is_text():
                 continue
             text = shape.text
             probe = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
-            hit = regions[m].interacting(probe)
+            hit = regions[metal].interacting(probe)
             if hit.is_empty():
-                raise ValueError(f"{c.name()}: label {text.string!r} on {m} lies on no {m} shape")
+                raise ValueError(f"{source.name()}: label {text.string!r} on {metal} lies on no "
+                                 f"{metal} shape")
+            # feed shape is the pin
             feed = feeds.interacting(probe)
             if not feed.is_empty():
                 hit = hit & feed
-            pins.setdefault(text.string, []).append((m, hit))
-    missing = [p for p in c.ports() if p not in pins]
+            pins.setdefault(text.string, []).append((metal, hit))
+    missing = [port for port in source.ports() if port not in pins]
     if missing:
-        raise ValueError(f"{c.name()}: ports without a labelled shape: {', '.join(missing)}")
+        raise ValueError(f"{source.name()}: ports without a labelled shape: {', '.join(missing)}")
 
     def rects(region):
         out = []
         for poly in region.merged().decompose_trapezoids_to_region().each():
             if not poly.is_box():
-                raise ValueError(f"{c.name()}: non-rectangular metal {poly}")
+                raise ValueError(f"{source.name()}: non-rectangular metal {poly}")
             out.append(poly.bbox())
-        return sorted(out, key=lambda b: (b.left, b.bottom, b.right, b.top))
+        return sorted(out, key=lambda rect: (rect.left, rect.bottom, rect.right, rect.top))
 
-    # obstructions
-    # A layer the cell draws is blocked over the whole box except above the pins of its own
-    # and lower layers, so a router reaches every pin from above. Resistor bodies and MIM
-    # plates block Metal1 to Metal4 even above a pin.
-    pin_metal = {m: db.Region() for m in metals}
+    # obstructions per metal
+    pin_metal = {metal: db.Region() for metal in metals}
     for port in pins.values():
-        for m, hit in port:
-            pin_metal[m] += hit
+        for metal, hit in port:
+            pin_metal[metal] += hit
+
+    # Resistor bodies and MIM plates block Metal1 to Metal4 even above a pin.
     bodies = recursive("PolyRes") + recursive("MIM").sized(kit.rule("MIM.c"))
     bodies = bodies.merged().sized(CLOSE_NM).sized(-CLOSE_NM)
     whole = db.Region(box)
     access = db.Region()
     obs = {}
-    for m in metals:
-        access += pin_metal[m]
-        blocked = whole - access if not regions[m].is_empty() else db.Region()
-        blocked += regions[m]
-        if m in BODY_METALS:
+    for metal in metals:
+        # A drawn layer is blocked except above the pins of its own and lower layers, so a
+        # router reaches every pin from above.
+        access += pin_metal[metal]
+        blocked = whole - access if not regions[metal].is_empty() else db.Region()
+        blocked += regions[metal]
+        if metal in BODY_METALS:
             blocked += bodies
-        obs[m] = (blocked - pin_metal[m]).merged()
+        obs[metal] = (blocked - pin_metal[metal]).merged()
 
-    lines = [f"# generated by sugiweave/draw.py from {type(c).__module__}.{type(c).__name__}; "
-             f"do not edit (make update-lef)",
-             f"MACRO {c.name()}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;",
-             f"  SIZE {f(box.width())} BY {f(box.height())} ;"]
-    for port in c.ports():
+    # macro text
+    origin = f"{type(source).__module__}.{type(source).__name__}"
+    lines = [f"# generated by sugiweave/draw.py from {origin}; do not edit (make update-lef)",
+             f"MACRO {source.name()}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;",
+             f"  SIZE {um(box.width())} BY {um(box.height())} ;"]
+    for port in source.ports():
         lines += [f"  PIN {port}", "    DIRECTION INOUT ;", "    USE SIGNAL ;", "    PORT"]
-        for m, hit in pins[port]:
-            lines.append(f"      LAYER {kit.lef_names[m]} ;")
-            for b in rects(hit):
-                lines.append(f"        RECT {f(b.left)} {f(b.bottom)} {f(b.right)} {f(b.top)} ;")
+        for metal, hit in pins[port]:
+            lines.append(f"      LAYER {kit.lef_names[metal]} ;")
+            for rect in rects(hit):
+                lines.append(f"        RECT {um(rect.left)} {um(rect.bottom)} {um(rect.right)} "
+                             f"{um(rect.top)} ;")
         lines += ["    END", f"  END {port}"]
     lines.append("  OBS")
-    for m in metals:
-        if obs[m].is_empty():
+    for metal in metals:
+        if obs[metal].is_empty():
             continue
-        lines.append(f"    LAYER {kit.lef_names[m]} ;")
-        for b in rects(obs[m]):
-            lines.append(f"      RECT {f(b.left)} {f(b.bottom)} {f(b.right)} {f(b.top)} ;")
-    lines += ["  END", f"END {c.name()}", ""]
+        lines.append(f"    LAYER {kit.lef_names[metal]} ;")
+        for rect in rects(obs[metal]):
+            lines.append(f"      RECT {um(rect.left)} {um(rect.bottom)} {um(rect.right)} "
+                         f"{um(rect.top)} ;")
+    lines += ["  END", f"END {source.name()}", ""]
     return "\n".join(lines)

@@ -12,6 +12,8 @@ WIDTH_PX = 800
 
 def main(name: str, gds: str, png: str) -> None:
     kit = catalog.get(name).kit
+
+    # kit layer colours
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(os.path.join(kit.root, kit.layer_map))
@@ -19,6 +21,8 @@ def main(name: str, gds: str, png: str) -> None:
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
+
+    # image of the whole cell
     layout = view.cellview(0).layout()
     box = layout.top_cell().dbbox()
     box = box.enlarged(0.02 * max(box.width(), box.height()))
@@ -30,6 +34,7 @@ def main(name: str, gds: str, png: str) -> None:
 try:
     main(cell, gds, png)  # noqa: F821 (set by klayout -rd)
 except Exception as err:
-    import traceback; traceback.print_exc()
+    import traceback
+    traceback.print_exc()
     print(f"preview: {err}", file=sys.stderr)
     sys.exit(1)

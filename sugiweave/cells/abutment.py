@@ -9,8 +9,8 @@ SIDES = ("c", "e", "n", "w", "s")
 
 @dataclass(frozen=True)
 class Abutment(Cell):
-    """Five cells abutted by their boundaries in a pinwheel: e, n, w and s touch the centre
-    cell c on its east, north, west and south sides."""
+    """Five cells abutted by their boundaries in a pinwheel, e, n, w and s on the east, north,
+    west and south sides of the centre cell c."""
     tag: str = "cells"
     c: Cell = None
     e: Cell = None
@@ -32,6 +32,7 @@ class Abutment(Cell):
         return tuple(getattr(self, side) for side in SIDES)
 
     def net(self, side: str, port: str) -> str:
+        # one substrate net
         child = getattr(self, side)
         return "sub" if port in child.substrate_ports() else f"{side}_{port}"
 
@@ -46,32 +47,32 @@ class Abutment(Cell):
 
     def body(self):
         return [f"X{side.upper()} "
-                f"{' '.join(self.net(side, p) for p in getattr(self, side).ports())} "
+                f"{' '.join(self.net(side, port) for port in getattr(self, side).ports())} "
                 f"{getattr(self, side).name()}" for side in SIDES]
 
-    def draw_shapes(self, cv):
-        db = cv.db
-        layout = cv.layout
+    def draw_shapes(self, canvas):
+        db = canvas.db
+        layout = canvas.layout
         cells = {side: getattr(self, side).draw(layout) for side in SIDES}
         size = {side: (cell.bbox().width(), cell.bbox().height()) for side, cell in cells.items()}
         width, height = size["c"]
 
         # pinwheel corners
-        at = {"c": (0, 0),
-              "e": (width, 0),
-              "n": (width - size["n"][0], height),
-              "w": (-size["w"][0], height - size["w"][1]),
-              "s": (0, -size["s"][1])}
+        corners = {"c": (0, 0),
+                   "e": (width, 0),
+                   "n": (width - size["n"][0], height),
+                   "w": (-size["w"][0], height - size["w"][1]),
+                   "s": (0, -size["s"][1])}
         for side in SIDES:
-            cv.cell.insert(db.CellInstArray(cells[side].cell_index(), db.Trans(*at[side])))
+            canvas.cell.insert(db.CellInstArray(cells[side].cell_index(),
+                                                db.Trans(*corners[side])))
 
-        # prefixed labels in the top cell
+        # top-cell labels, prefixed
         labelled = set()
         for side in SIDES:
-            child = getattr(self, side)
-            move = db.Trans(*at[side])
+            move = db.Trans(*corners[side])
             for metal in ("M1", "M2", "M3", "M4", "M5", "TM1"):
-                index = cv.index(metal + ".text")
+                index = canvas.index(metal + ".text")
                 for shape in cells[side].shapes(index).each():
                     if not shape.is_text():
                         continue
@@ -80,7 +81,7 @@ class Abutment(Cell):
                         continue
                     labelled.add(net)
                     point = move * db.Point(shape.text.x, shape.text.y)
-                    cv.label(metal, point.x, point.y, net)
-        missing = [p for p in self.ports() if p not in labelled]
+                    canvas.label(metal, point.x, point.y, net)
+        missing = [port for port in self.ports() if port not in labelled]
         if missing:
             raise ValueError(f"{self.name()}: no label for {', '.join(missing)}")

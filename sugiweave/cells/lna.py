@@ -13,10 +13,11 @@ from .mos import Mos
 from .pair import Pair
 from .res_array import ResArray
 
-GATE_RES_UNIT_OHM = 6250.0    # the 0.5 um rppd unit of the 50 kohm catalog array
-LOAD_STRING_OHM = 1000.0      # R5/R6 as 2 um strings of about 1 kohm in parallel
+GATE_RES_UNIT_OHM = 6250.0    # 0.5 um rppd unit
+LOAD_STRING_OHM = 1000.0      # 2 um strings of R5/R6
 
 
+# DESIGN POINT TO CELLS
 def split_fingers(fingers: int, field_name: str) -> tuple[int, int]:
     """(units a side, fingers a unit) for a pair: even counts of both, four units if they fit."""
     for units in (4, 2):
@@ -36,6 +37,7 @@ def pair_for(section: dict, kind: str, shared_source: bool, key: str) -> Pair:
                 units=units, shared_source=shared_source)
 
 
+# LNA CELL
 @dataclass(frozen=True)
 class Lna(Cell):
     """The noise-cancelling LNA: M1/M2 common gate, M3/M4 common source, cross-coupled gates."""
@@ -54,6 +56,7 @@ class Lna(Cell):
     bias: Bias = field(default_factory=Bias)
 
     def __post_init__(self):
+        # part types
         checks = (("input_pair", Pair, "pmos"), ("gm_pair", Pair, "nmos"))
         for name, cls, kind in checks:
             part = getattr(self, name)
@@ -66,11 +69,13 @@ class Lna(Cell):
             if not isinstance(getattr(self, name), ResArray):
                 raise ValueError(f"{name}: expected a ResArray")
         for name in ("cap_x", "cap_y"):
-            c = getattr(self, name)
-            if not isinstance(c, MimArray) or c.matched:
+            cap = getattr(self, name)
+            if not isinstance(cap, MimArray) or cap.matched:
                 raise ValueError(f"{name}: expected a single (unmatched) MimArray")
         if not isinstance(self.bias, Bias):
             raise ValueError("bias: expected a Bias")
+
+        # one kit
         self.kit
         for name in ("input_pair", "gm_pair", "load", "gate_res_x", "gate_res_y", "cap_x",
                      "cap_y", "bias"):
@@ -85,10 +90,10 @@ class Lna(Cell):
         return cls.from_mapping(tomllib.loads(Path(path).read_text()), replica_scale)
 
     @classmethod
-    def from_mapping(cls, d: dict, replica_scale: int = 1) -> "Lna":
+    def from_mapping(cls, design: dict, replica_scale: int = 1) -> "Lna":
         """The LNA of a design point given as design/lna.toml's tables."""
         count(replica_scale, "replica_scale", 1)
-        g, b = d["gates"], d["bias"]
+        gates, bias = design["gates"], design["bias"]
 
         def gate_res(kohm, key):
             series = round(kohm * 1e3 / GATE_RES_UNIT_OHM)
@@ -96,24 +101,28 @@ class Lna(Cell):
                 raise ValueError(f"gates.{key}: {kohm} kohm is under one unit")
             return ResArray(kind="rppd", value=f"{kohm}k", w="0.5u", series=series)
 
-        r5 = float(d["loads"]["r5_ohm"])
+        # load, replicas, mirror ratios
+        r5 = float(design["loads"]["r5_ohm"])
         replica = {}
-        for k in ("pmos", "nmos"):
-            w = Length.parse(b[f"{k}_replica_w"], f"bias.{k}_replica_w")
-            replica[k] = Mos(kind=k, w=Length(w.nm * replica_scale),
-                             l=d["m1" if k == "pmos" else "m3"]["l"], fingers=replica_scale)
-        ratios = {"sink_ratio": count(b["sink_ratio"], "bias.sink_ratio", 1) * replica_scale,
-                  "source_ratio": count(b["source_ratio"], "bias.source_ratio", 1) * replica_scale,
-                  "r_ref": b["r_ref"]}
+        for kind in ("pmos", "nmos"):
+            w = Length.parse(bias[f"{kind}_replica_w"], f"bias.{kind}_replica_w")
+            replica[kind] = Mos(kind=kind, w=Length(w.nm * replica_scale),
+                                l=design["m1" if kind == "pmos" else "m3"]["l"],
+                                fingers=replica_scale)
+        ratios = {"sink_ratio": count(bias["sink_ratio"], "bias.sink_ratio", 1) * replica_scale,
+                  "source_ratio": count(bias["source_ratio"], "bias.source_ratio", 1)
+                  * replica_scale,
+                  "r_ref": bias["r_ref"]}
+
         return cls(
-            input_pair=pair_for(d["m1"], "pmos", False, "m1"),
-            gm_pair=pair_for(d["m3"], "nmos", True, "m3"),
+            input_pair=pair_for(design["m1"], "pmos", False, "m1"),
+            gm_pair=pair_for(design["m3"], "nmos", True, "m3"),
             load=ResArray(kind="rppd", value=f"{r5:g}", w="2u",
                           parallel=max(1, round(LOAD_STRING_OHM / r5))),
-            gate_res_x=gate_res(g["rx_kohm"], "rx_kohm"),
-            gate_res_y=gate_res(g["ry_kohm"], "ry_kohm"),
-            cap_x=MimArray(value=f"{g['cx_pf']}p", units=4, rows=2),
-            cap_y=MimArray(value=f"{g['cy_pf']}p", units=4, rows=2),
+            gate_res_x=gate_res(gates["rx_kohm"], "rx_kohm"),
+            gate_res_y=gate_res(gates["ry_kohm"], "ry_kohm"),
+            cap_x=MimArray(value=f"{gates['cx_pf']}p", units=4, rows=2),
+            cap_y=MimArray(value=f"{gates['cy_pf']}p", units=4, rows=2),
             bias=Bias(pmos_replica=replica["pmos"], nmos_replica=replica["nmos"], **ratios),
         )
 
@@ -128,27 +137,29 @@ class Lna(Cell):
                 self.cap_x, self.cap_y, self.bias)
 
     def body(self):
-        p, n = self.input_pair.name(), self.gm_pair.name()
-        rx, ry, rl = self.gate_res_x.name(), self.gate_res_y.name(), self.load.name()
+        input_pair, gm_pair = self.input_pair.name(), self.gm_pair.name()
+        load = self.load.name()
+        gate_res_x, gate_res_y = self.gate_res_x.name(), self.gate_res_y.name()
         # MIM bottom plates (Metal5, the larger parasitic) face the inputs, tops the gates
-        cx, cy = self.cap_x.name(), self.cap_y.name()
+        cap_x, cap_y = self.cap_x.name(), self.cap_y.name()
         return [
-            f"XM12 outp outn g1 g2 inp inn vdd {p}",
-            f"XM34 outp outn g3 g4 vss vss {n}",
-            f"XR5 outp vss vss {rl}",
-            f"XR6 outn vss vss {rl}",
-            f"XC3 g1 inn {cx}",
-            f"XC4 g2 inp {cx}",
-            f"XC1 g3 inn {cy}",
-            f"XC2 g4 inp {cy}",
-            f"XR1 g1 vbp vss {rx}",
-            f"XR2 g2 vbp vss {rx}",
-            f"XR3 g3 vbn vss {ry}",
-            f"XR4 g4 vbn vss {ry}",
+            f"XM12 outp outn g1 g2 inp inn vdd {input_pair}",
+            f"XM34 outp outn g3 g4 vss vss {gm_pair}",
+            f"XR5 outp vss vss {load}",
+            f"XR6 outn vss vss {load}",
+            f"XC3 g1 inn {cap_x}",
+            f"XC4 g2 inp {cap_x}",
+            f"XC1 g3 inn {cap_y}",
+            f"XC2 g4 inp {cap_y}",
+            f"XR1 g1 vbp vss {gate_res_x}",
+            f"XR2 g2 vbp vss {gate_res_x}",
+            f"XR3 g3 vbn vss {gate_res_y}",
+            f"XR4 g4 vbn vss {gate_res_y}",
             f"XBIAS vdd vss vbp vbn {self.bias.name()}",
         ]
 
 
+# COMMAND LINE
 def main(argv: list[str]) -> int:
     if len(argv) in (2, 3) and argv[0] == "spice":
         scale = int(argv[2]) if len(argv) == 3 else 1

@@ -1,19 +1,3 @@
-"""MIM capacitor array: square cap_cmim units (MIM between Metal5 and TopMetal1).
-
-The cell states its value C from the kit's nominal formula (MimKind.unit_f: area and
-perimeter terms of the model) and finds the unit side on the 5 nm grid for the value asked;
-a value that the grid, the kit's minimum width (MIM.a) or the largest device (MIM.g) cannot
-reach within 1 % raises. The netlist writes the top plate first.
-
-One capacitor (matched=False): `units` units in `rows` rows; the units' Metal5 bottom plates
-touch (the PCell draws them 0.6 um beyond the MIM, MIM.c) and one TopMetal1 plate covers all
-tops. Ports top, bot.
-
-Two matched capacitors (matched=True): `units` units each, in one row in the pattern ABBA
-(repeated), every unit with its own plates; A's plates run up to a TopMetal1 and a Metal5
-strap above the row, B's down to straps below, so no wire crosses another. Ports ta, ba, tb,
-bb; the stated value is each capacitor's.
-"""
 from __future__ import annotations
 
 import math
@@ -21,9 +5,9 @@ from dataclasses import dataclass, field
 
 from ..cell import Cell
 from ..units import Capacitance, Length, count
-from .route import Box, Canvas
+from .route import Box
 
-STRAP_NM = 2000         # TopMetal1 and Metal5 straps of the matched option (TM1.a 1.64)
+STRAP_NM = 2000         # matched straps (TM1.a 1.64)
 
 
 @dataclass(frozen=True)
@@ -50,9 +34,12 @@ class MimArray(Cell):
         value = Capacitance.parse(self.value, "value")
         if value.si <= 0:
             raise ValueError(f"value: {value} is not positive")
+
+        # unit side, area and perimeter
         c_unit = value.si / units
-        a, p = mim.carea_f_um2, 4 * mim.cperim_f_um
-        side_um = (-p + math.sqrt(p * p + 4 * a * c_unit)) / (2 * a)
+        area_f, perimeter_f = mim.carea_f_um2, 4 * mim.cperim_f_um
+        root = math.sqrt(perimeter_f * perimeter_f + 4 * area_f * c_unit)
+        side_um = (-perimeter_f + root) / (2 * area_f)
         side = int(round(side_um * 1000 / kit.grid_nm)) * kit.grid_nm
         if side < mim.w_min_nm:
             raise ValueError(f"value: {value} in {units} units needs a side of {Length(side)}, "
@@ -76,8 +63,8 @@ class MimArray(Cell):
         return self.kit.mim.unit_f(self.side.nm, self.side.nm) * self.units
 
     def name(self) -> str:
-        f = self.value.si * 1e15
-        text = f"{f / 1000:g}p" if f >= 1000 else f"{f:g}f"
+        femto = self.value.si * 1e15
+        text = f"{femto / 1000:g}p" if femto >= 1000 else f"{femto:g}f"
         kind = "x2" if self.matched else f"_r{self.rows}"
         return f"mim_{text.replace('.', 'p')}_u{self.units}{kind}"
 
@@ -85,45 +72,55 @@ class MimArray(Cell):
         return ("ta", "ba", "tb", "bb") if self.matched else ("top", "bot")
 
     def body(self):
+        # top plate first
         model = self.kit.mim.model
         size = f"w={self.side} l={self.side} m=1"
         if not self.matched:
             return [f"XC{i + 1} top bot {model} {size}" for i in range(self.units)]
-        return [f"XC{s.upper()}{i + 1} t{s} b{s} {model} {size}"
-                for s in ("a", "b") for i in range(self.units)]
+        return [f"XC{letter.upper()}{i + 1} t{letter} b{letter} {model} {size}"
+                for letter in ("a", "b") for i in range(self.units)]
 
-    def draw_shapes(self, cv):
-        k = self.kit
-        mim = k.mim
-        db = cv.db
-        s = self.side.pcell()
-        pcell = cv.layout.create_cell(mim.pcell, k.pcell_library, {"w": s, "l": s})
+    def draw_shapes(self, canvas):
+        kit = self.kit
+        mim = kit.mim
+        db = canvas.db
+        side_text = self.side.pcell()
+        pcell = canvas.layout.create_cell(mim.pcell, kit.pcell_library,
+                                          {"w": side_text, "l": side_text})
         if pcell is None:
-            raise ValueError(f"kit {k.name}: PCell {mim.pcell} not found (is KLAYOUT_PATH set?)")
-        plate = db.Region(pcell.begin_shapes_rec(cv.index("M5"))).bbox()
-        top = db.Region(pcell.begin_shapes_rec(cv.index("TM1"))).bbox()
+            raise ValueError(f"kit {kit.name}: PCell {mim.pcell} not found (is KLAYOUT_PATH "
+                             f"set?)")
+        plate = db.Region(pcell.begin_shapes_rec(canvas.index("M5"))).bbox()
+        top = db.Region(pcell.begin_shapes_rec(canvas.index("TM1"))).bbox()
         if plate.empty() or top.empty():
             raise ValueError(f"{mim.pcell}: no Metal5 or TopMetal1 plate drawn")
         side = self.side.nm
+
         if not self.matched:
-            pitch = plate.width()                   # bottom plates touch
+            # The PCell draws the Metal5 bottom plate 0.6 um beyond the MIM (MIM.c), so at
+            # this pitch the bottom plates touch.
+            pitch = plate.width()
             cols = self.units // self.rows
-            for r in range(self.rows):
-                for c in range(cols):
-                    cv.cell.insert(db.CellInstArray(pcell.cell_index(),
-                                                 db.Trans(c * pitch, r * pitch)))
-            tm1 = cv.rect("TM1", Box(top.left, top.bottom, top.right + (cols - 1) * pitch,
-                                     top.top + (self.rows - 1) * pitch))
-            cv.label("TM1", tm1.cx, tm1.cy, "top")
-            cv.label("M5", plate.left + 300, plate.bottom + 300, "bot")
+            for row in range(self.rows):
+                for col in range(cols):
+                    canvas.cell.insert(db.CellInstArray(pcell.cell_index(),
+                                                        db.Trans(col * pitch, row * pitch)))
+
+            # one TopMetal1 plate
+            top_plate = canvas.rect("TM1", Box(top.left, top.bottom,
+                                               top.right + (cols - 1) * pitch,
+                                               top.top + (self.rows - 1) * pitch))
+            canvas.label("TM1", top_plate.cx, top_plate.cy, "top")
+            canvas.label("M5", plate.left + 300, plate.bottom + 300, "bot")
         else:
-            gap_tm1 = k.rule("TM1.b")
-            pitch = max(plate.width() + k.rule("Mn.b"), top.width() + gap_tm1)
-            pitch = -(-pitch // k.grid_nm) * k.grid_nm
+            # two matched capacitors
+            tm1_space = kit.rule("TM1.b")
+            pitch = max(plate.width() + kit.rule("Mn.b"), top.width() + tm1_space)
+            pitch = -(-pitch // kit.grid_nm) * kit.grid_nm
             letters = "ABBA" * (self.units // 2)
-            clear = max(gap_tm1 + (top.top - side), k.rule("Mn.b") + (plate.top - side))
-            ya = side + clear                      # A's straps start above the row
-            yb = -clear                            # B's straps end below it
+            clear = max(tm1_space + (top.top - side), kit.rule("Mn.b") + (plate.top - side))
+            ya = side + clear                      # A straps above
+            yb = -clear                            # B straps below
             x_end = (len(letters) - 1) * pitch
             straps = {
                 "A": (Box(top.left, ya, top.right + x_end, ya + STRAP_NM),
@@ -131,20 +128,27 @@ class MimArray(Cell):
                 "B": (Box(top.left, yb - STRAP_NM, top.right + x_end, yb),
                       Box(plate.left, yb - STRAP_NM, plate.right + x_end, yb)),
             }
+
+            # A plates up, B down
             for i, letter in enumerate(letters):
                 x = i * pitch
-                cv.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(x, 0)))
-                t, b = top.moved(x, 0), plate.moved(x, 0)
+                canvas.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(x, 0)))
+                unit_top, unit_plate = top.moved(x, 0), plate.moved(x, 0)
                 if letter == "A":
-                    cv.rect("TM1", Box(t.left, t.top - 10, t.right, ya))
-                    cv.rect("M5", Box(b.left, b.top - 10, b.right, ya))
+                    canvas.rect("TM1", Box(unit_top.left, unit_top.top - 10, unit_top.right, ya))
+                    canvas.rect("M5", Box(unit_plate.left, unit_plate.top - 10, unit_plate.right,
+                                          ya))
                 else:
-                    cv.rect("TM1", Box(t.left, yb, t.right, t.bottom + 10))
-                    cv.rect("M5", Box(b.left, yb, b.right, b.bottom + 10))
-            for letter, (t_strap, b_strap) in straps.items():
-                cv.rect("TM1", t_strap)
-                cv.rect("M5", b_strap)
-                low = letter.lower()
-                cv.label("TM1", t_strap.cx, t_strap.cy, f"t{low}")
+                    canvas.rect("TM1", Box(unit_top.left, yb, unit_top.right,
+                                           unit_top.bottom + 10))
+                    canvas.rect("M5", Box(unit_plate.left, yb, unit_plate.right,
+                                          unit_plate.bottom + 10))
+
+            # straps and labels
+            for letter, (top_strap, bottom_strap) in straps.items():
+                canvas.rect("TM1", top_strap)
+                canvas.rect("M5", bottom_strap)
+                suffix = letter.lower()
+                canvas.label("TM1", top_strap.cx, top_strap.cy, f"t{suffix}")
                 # the bottom label beside the top strap's end, where only Metal5 lies
-                cv.label("M5", b_strap.x1 + 150, b_strap.cy, f"b{low}")
+                canvas.label("M5", bottom_strap.x1 + 150, bottom_strap.cy, f"b{suffix}")

@@ -1,19 +1,9 @@
-"""Common-centroid matched pair with dummies and a guard ring.
-
-Units stand in the pattern ABBA, repeated (ABBAABBA, ...) for more units, in the row that
-row.py draws (dummies at both ends, ring, Via1/Metal2 strips, Metal3 buses). The buses are
-placed mirror-symmetrically about the row's centre line: gb over the ring's bottom side, then
-sa, da | db, sb in the row (da, s, db for a shared source), then ga over the ring's top side.
-A unit of A and a unit of B so see the same strip resistance to their buses and the same
-wiring capacitance. ga lies next to sb, which the cross-coupled LNA drives ga from anyway.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
 from ..cell import Cell, tag
 from ..units import Length, count  # noqa: F401 (Length: field types)
-from .route import Canvas
 from .row import check_units, draw_row, unit_line
 
 
@@ -33,7 +23,7 @@ class Pair(Cell):
     kind: str = "pmos"
     w: Length = field(default="7.5u")       # one finger's width
     l: Length = field(default="0.13u")
-    fingers: int = 4                        # fingers per unit; even: sources at both ends
+    fingers: int = 4                        # per unit, even count
     units: int = 4                          # units per side; even: ABBA
     shared_source: bool = False
     ring_width: Length = field(default="0.36u")
@@ -45,9 +35,9 @@ class Pair(Cell):
                              f"count")
         if not isinstance(self.shared_source, bool):
             raise ValueError(f"shared_source: {self.shared_source!r} is not True or False")
-        w, l, rw = check_units(self.kit, self.kind, self.fingers, self.w, self.l,
-                               self.ring_width, 3 if self.shared_source else 4)
-        for name, value in (("w", w), ("l", l), ("ring_width", rw)):
+        w, l, ring_width = check_units(self.kit, self.kind, self.fingers, self.w, self.l,
+                                       self.ring_width, 3 if self.shared_source else 4)
+        for name, value in (("w", w), ("l", l), ("ring_width", ring_width)):
             object.__setattr__(self, name, value)
 
     @property
@@ -55,15 +45,14 @@ class Pair(Cell):
         return pattern(self.units)
 
     def row_nets(self) -> dict:
-        """Each pattern letter's (source, drain, gate) nets."""
         if self.shared_source:
             return {"A": ("s", "da", "ga"), "B": ("s", "db", "gb")}
         return {"A": ("sa", "da", "ga"), "B": ("sb", "db", "gb")}
 
     def name(self) -> str:
-        src = "sh" if self.shared_source else "sep"
+        source = "sh" if self.shared_source else "sep"
         return (f"pair_{self.kind[0]}_w{tag(self.w)}_l{tag(self.l)}_f{self.fingers}"
-                f"_u{self.units}_{src}")
+                f"_u{self.units}_{source}")
 
     def ports(self):
         if self.shared_source:
@@ -73,17 +62,19 @@ class Pair(Cell):
     def body(self):
         out = []
         for side in ("a", "b"):
-            s = "s" if self.shared_source else f"s{side}"
+            source = "s" if self.shared_source else f"s{side}"
             out += [unit_line(self.kit, self.kind, f"X{side.upper()}{i + 1}", f"d{side}",
-                              f"g{side}", s, "b", self.w, self.fingers, self.l)
+                              f"g{side}", source, "b", self.w, self.fingers, self.l)
                     for i in range(self.units)]
         return out
 
     def substrate_ports(self):
         return ("b",) if self.kind == "nmos" else ()
 
-    def draw_shapes(self, cv):
+    def draw_shapes(self, canvas):
+        # Buses mirror about the row's centre line, so units of A and B see the same strip
+        # resistance and wiring capacitance. ga lies next to sb, which drives it in the LNA.
         order = ["da", "s", "db"] if self.shared_source else ["sa", "da", "db", "sb"]
-        row = draw_row(cv, self.kind, self.w, self.l, self.fingers, self.pattern,
+        row = draw_row(canvas, self.kind, self.w, self.l, self.fingers, self.pattern,
                        self.row_nets(), order, ["ga", "gb"], self.ring_width)
-        cv.label("M1", *row["ring"]["net_at"], "b")
+        canvas.label("M1", *row["ring"]["net_at"], "b")

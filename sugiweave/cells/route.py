@@ -1,8 +1,3 @@
-"""Drawing helpers on the kit grid: rectangles, contact and via arrays, labels.
-
-All coordinates are integer nm (the layout's database unit is 1 nm). klayout.db is imported
-by the caller's run (`klayout -zz -r`); nothing here runs in plain python3 without it.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -20,7 +15,7 @@ CUTS = {
 
 @dataclass(frozen=True)
 class Box:
-    x1: int
+    x1: int               # integer nm (dbu 1 nm)
     y1: int
     x2: int
     y2: int
@@ -67,7 +62,7 @@ def _down(v: int, grid: int) -> int:
 
 
 class Canvas:
-    """One top cell being drawn: shapes by the kit's short layer names."""
+    """One top cell being drawn, with shapes named by the kit's short layer names."""
 
     def __init__(self, layout, cell, kit):
         import klayout.db as db
@@ -77,14 +72,14 @@ class Canvas:
         self.kit = kit
 
     def index(self, short: str) -> int:
-        lay = self.kit.layer(short)
-        return self.layout.layer(self.db.LayerInfo(lay.layer, lay.datatype))
+        layer = self.kit.layer(short)
+        return self.layout.layer(self.db.LayerInfo(layer.layer, layer.datatype))
 
     def rect(self, short: str, box: Box) -> Box:
-        g = self.kit.grid_nm
+        grid = self.kit.grid_nm
         for v in (box.x1, box.y1, box.x2, box.y2):
-            if v % g:
-                raise ValueError(f"{short}: {box} is off the {g} nm grid")
+            if v % grid:
+                raise ValueError(f"{short}: {box} is off the {grid} nm grid")
         self.cell.shapes(self.index(short)).insert(self.db.Box(box.x1, box.y1, box.x2, box.y2))
         return box
 
@@ -92,30 +87,32 @@ class Canvas:
         self.cell.shapes(self.index(metal + ".text")).insert(self.db.Text(text, x, y))
 
     def cuts(self, cut: str, box: Box, enc_x: int, enc_y: int) -> int:
-        """An array of cut squares centred in box, enc_x / enc_y inside its edges. Returns the
-        count; raises if not one fits (a connection that would silently be open)."""
-        a_rule, b_rule, b1_rule, big = CUTS[cut]
-        a, b, b1 = (self.kit.rule(r) for r in (a_rule, b_rule, b1_rule))
-        g = self.kit.grid_nm
+        """Draws an array of cuts centred in box and returns the count.
+
+        It raises when not one cut fits, because such a connection would be silently open."""
+        size_rule, space_rule, big_space_rule, big_count = CUTS[cut]
+        size, space, big_space = (self.kit.rule(r) for r in (size_rule, space_rule,
+                                                             big_space_rule))
+        grid = self.kit.grid_nm
         room_x, room_y = box.w - 2 * enc_x, box.h - 2 * enc_y
-        if room_x < a or room_y < a:
+        if room_x < size or room_y < size:
             raise ValueError(f"{cut}: no room for a cut in {box} with enclosure "
                              f"{enc_x}/{enc_y} nm")
 
-        def fit(room, space):
-            return (room - a) // (a + space) + 1
+        def fit(room, gap):
+            return (room - size) // (size + gap) + 1
 
-        nx, ny = fit(room_x, b), fit(room_y, b)
-        sx = sy = b
-        if nx > big and ny > big:          # the big-array space is needed in one direction
-            sy = b1
-            ny = fit(room_y, b1)
-        x0 = box.x1 + _down((box.w - (nx * a + (nx - 1) * sx)) // 2, g)
-        y0 = box.y1 + _down((box.h - (ny * a + (ny - 1) * sy)) // 2, g)
+        nx, ny = fit(room_x, space), fit(room_y, space)
+        sx = sy = space
+        if nx > big_count and ny > big_count:  # big-array space, y only
+            sy = big_space
+            ny = fit(room_y, big_space)
+        x0 = box.x1 + _down((box.w - (nx * size + (nx - 1) * sx)) // 2, grid)
+        y0 = box.y1 + _down((box.h - (ny * size + (ny - 1) * sy)) // 2, grid)
         for i in range(nx):
             for j in range(ny):
-                x, y = x0 + i * (a + sx), y0 + j * (a + sy)
-                self.rect(cut, Box(x, y, x + a, y + a))
+                x, y = x0 + i * (size + sx), y0 + j * (size + sy)
+                self.rect(cut, Box(x, y, x + size, y + size))
         return nx * ny
 
     def region(self, short: str):
