@@ -1,6 +1,7 @@
-* ac: differential gain 20 log |v(outp,outn) / v(rfin)| over 170-1700 MHz
+* LNA ac gain
 .param vdd=1.2
 
+* source, fixture and LNA
 Vdd vdd 0 {vdd}
 Vrf src 0 dc 0 ac 1
 Rsrc src rfin 50
@@ -9,15 +10,15 @@ Xdut vdd 0 inp inn outp outn lna
 
 .control
 set num_threads=1
-* 10 MHz steps, so that both band edges are points of the sweep
+* The sweep runs in 10 MHz steps, so that both band edges are points of it.
 ac lin 154 170e6 1700e6
 let gain = db(v(outp, outn) / v(rfin))
 let gain_min_db = vecmin(gain)
 let gain_max_db = vecmax(gain)
-* point 53 of the sweep is 700 MHz
+* point 53 is 700 MHz
 let gain_700mhz_db = gain[53]
 
-* A sweep with a NaN or with both outputs dead gets no figure.
+* no figure unless finite
 let sane = (gain_min_db gt -200) * (gain_max_db lt 200)
 if sane > 0.5
   echo gain_min_db = $&gain_min_db

@@ -1,11 +1,11 @@
 * LNA BENCH FIXTURE
-* Every LNA bench includes this after its source, which drives node rfin. Nodes: rfin, vdd
-* (the centre tap), inp, inn, outp, outn. Ideal elements, so benches only.
+* Every element here is ideal, so this file belongs in benches only. Each LNA bench includes
+* it after its source, which drives rfin.
 
 * IDEAL 1:1 BALUN, CENTRE TAP ON VDD
-* Each half-winding carries half the primary voltage and the primary current is half the
-* difference of the half-winding currents, so the DC bias through the centre tap puts nothing
-* on the source. Va and Vb read the currents into inp and inn (M1's and M2's).
+* Each half-winding carries half the primary voltage, and the primary current is half the
+* difference of the half-winding currents. The DC bias through the centre tap therefore puts
+* nothing on the source. Va and Vb read the currents into inp and inn (M1's and M2's).
 Ebal_a bal_a vdd rfin 0 0.5
 Va bal_a inp 0
 Fbal_a rfin 0 Va 0.5

@@ -1,8 +1,9 @@
-* iip3: two-tone intercept at 708 and 720 MHz, available power per tone at two levels
+* LNA two-tone IIP3
 .param vdd=1.2
-* EMF amplitude of each tone: -30 dBm available from 50 ohm is sqrt(8 * 50 ohm * P)
+* Tone EMF peak for -30 dBm available from 50 ohm, sqrt(8 * 50 ohm * P).
 .param tone_v=0.02
 
+* two tones, fixture and LNA
 Vdd vdd 0 {vdd}
 Vtone1 src mid dc 0 sin(0 {tone_v} 708e6)
 Vtone2 mid 0 dc 0 sin(0 {tone_v} 720e6)
@@ -12,11 +13,11 @@ Xdut vdd 0 inp inn outp outn lna
 
 .control
 set num_threads=1
+* tables for sugiweave.measure.iip3
 set wr_singlescale
 set wr_vecnames
 * Both tones and both IM3 products (696, 732 MHz) lie on the 12 MHz grid. The run settles for
-* 100 ns from the operating point, then keeps one 83.33 ns period of the grid at a fixed step
-* of 1/16000 of it; python3 -m sugiweave.measure.iip3 reads the two files.
+* 100 ns, then keeps one 83.33 ns grid period at a fixed step of 1/16000 of it.
 tran 5.2083333333p 183.3333333n 100n 5.2083333333p
 linearize v(outp) v(outn) v(src)
 wrdata iip3_1.txt v(outp,outn) v(src)

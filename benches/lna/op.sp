@@ -1,6 +1,7 @@
-* op: supply current, outp's DC level, core currents and saturation margins
+* LNA operating point
 .param vdd=1.2
 
+* idle source, fixture and LNA
 Vdd vdd 0 {vdd}
 Vrf src 0 0
 Rsrc src rfin 50
@@ -12,7 +13,7 @@ set num_threads=1
 op
 
 * SUPPLY AND BIAS
-* Everything the supply gives: the centre tap (M1 and M2) and the cell's own vdd pin.
+* idd counts the centre tap (M1 and M2) as well as the cell's own vdd pin.
 let idd_ma = -i(vdd) * 1e3
 let i1_ma = i(va) * 1e3
 let i2_ma = i(vb) * 1e3
@@ -33,12 +34,11 @@ echo vbp_v = $&vbp_v
 echo vbn_v = $&vbn_v
 
 * CORE DEVICES
-* Each side of a pair is four units in parallel. The figures come from the PSP instances
-* inside the kit's subcircuits, so these lines need the schematic's device names. Every unit
-* is summed because under mismatch no unit carries a quarter; a pair of other than four
-* units a side fails here (no such device) or in the test that holds this count to the cell.
+* Each side's four units are summed by their schematic names, because under mismatch no unit
+* carries a quarter. Another unit count fails here (no such device) or in tests/test_op_proof.py.
 let i3_ma = 1e3 * (@n.xdut.xm34.xa1.nsg13_lv_nmos[ids] + @n.xdut.xm34.xa2.nsg13_lv_nmos[ids] + @n.xdut.xm34.xa3.nsg13_lv_nmos[ids] + @n.xdut.xm34.xa4.nsg13_lv_nmos[ids])
 let i4_ma = 1e3 * (@n.xdut.xm34.xb1.nsg13_lv_nmos[ids] + @n.xdut.xm34.xb2.nsg13_lv_nmos[ids] + @n.xdut.xm34.xb3.nsg13_lv_nmos[ids] + @n.xdut.xm34.xb4.nsg13_lv_nmos[ids])
+* saturation margins
 let m1_margin_v = v(inp) - v(outp) - abs(@n.xdut.xm12.xa1.nsg13_lv_pmos[vdss])
 let m2_margin_v = v(inn) - v(outn) - abs(@n.xdut.xm12.xb1.nsg13_lv_pmos[vdss])
 let m3_margin_v = v(outp) - abs(@n.xdut.xm34.xa1.nsg13_lv_nmos[vdss])

@@ -1,6 +1,7 @@
-* sp: input reflection at rfin in a 50 ohm system over 170-1700 MHz
+* LNA input reflection
 .param vdd=1.2
 
+* source, fixture and LNA
 Vdd vdd 0 {vdd}
 Vrf src 0 dc 0 ac 1
 Rsrc src rfin 50
@@ -10,15 +11,16 @@ Xdut vdd 0 inp inn outp outn lna
 .control
 set num_threads=1
 ac lin 154 170e6 1700e6
-* Z_in from rfin's voltage and the current through the 50 ohm source resistor
+* Z_in through the source resistor
 let zin = v(rfin) * 50 / (v(src) - v(rfin))
 let s11 = db((zin - 50) / (zin + 50))
 let s11_max_db = vecmax(s11)
 let s11_min_db = vecmin(s11)
-* points 53 and 153 of the sweep are 700 and 1700 MHz
+* 700 and 1700 MHz points
 let s11_700mhz_db = s11[53]
 let s11_1700mhz_db = s11[153]
 
+* no figure unless finite
 let sane = (s11_max_db lt 200) * (s11_min_db gt -400)
 if sane > 0.5
   echo s11_max_db = $&s11_max_db

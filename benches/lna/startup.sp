@@ -1,6 +1,7 @@
-* startup: the supply ramps from 0 to vdd in 1 us; the bias must start and settle
+* LNA start-up
 .param vdd=1.2
 
+* ramped supply, fixture and LNA
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Vrf src 0 0
 Rsrc src rfin 50
@@ -9,17 +10,17 @@ Xdut vdd 0 inp inn outp outn lna
 
 .control
 set num_threads=1
-* the operating point the ramp must reach (op takes the source's dc value); op's vectors
-* are gone once tran makes its plot, so the value is kept in a shell variable
+* target point at full vdd
 op
 let i1_op = i(va)
 let op_on = i1_op gt 1e-6
+* op's vectors are gone once tran makes its plot, so they are kept in shell variables.
 set i1_op = $&i1_op
 set op_on = $&op_on
 
-* tran starts from the ramp's 0 V, with every node at 0
 * An operating point with no current in M1 (op fell back to the ramp's start) gets no figure.
 if $op_on gt 0.5
+  * start-up from 0 V
   tran 2n 4u
   let i1 = i(va)
   let i1_end = i1[length(i1) - 1]

@@ -1,18 +1,17 @@
-* mim: value error of each MIM array against the value its cell states, wiring included
-* Row mim_error_pct = value_error_pct = |C measured - C stated| / C stated, the worst, in %.
-* C measured = Im(I) / (2 pi f V) at 10 MHz with the top driven and every other port at 0 V,
-* so the top plate's wiring capacitance to its surroundings counts. The stated values are the
-* cells' own (MimArray.value_f); tests/test_res_mim_bench.py holds them equal to the cells'.
+* MIM array value error
 .param vdd=1.2
+* Each top plate is driven and every other port is held at 0 V, so the top plate's wiring
+* capacitance to its surroundings counts.
 
+* 1.2 pF array
 V1 t1 0 dc 0 ac 1
 X1 t1 0 mim_1p2p_u4_r2
-* the matched pair: A measured with B's plates at 0 V, and B with A's
+* matched pair, each side alone
 V2 t2 0 dc 0 ac 1
 X2 t2 0 0 0 mim_600f_u2x2
 V3 t3 0 dc 0 ac 1
 X3 0 0 t3 0 mim_600f_u2x2
-* one matched pair whose A and B are both measured, in two runs, for the mismatch rows
+* pair for the mismatch rows
 V4a t4a 0 dc 0 ac 1
 V4b t4b 0 dc 0 ac 0
 X4 t4a 0 t4b 0 mim_600f_u2x2
@@ -25,7 +24,8 @@ let c2 = abs(imag(i(v2))) / (2 * pi * 10e6)
 let c3 = abs(imag(i(v3))) / (2 * pi * 10e6)
 let c4a = abs(imag(i(v4a))) / (2 * pi * 10e6)
 set c4a = $&c4a
-* the cells' stated values (a .param does not reach .control)
+* The cells' stated values (MimArray.value_f) are typed in, because a .param does not reach
+* .control. tests/test_res_mim.py holds them equal to the cells'.
 let c1_stated = 1.2001862e-12
 let c2_stated = 6.000931e-13
 let e1 = 100 * abs(c1 - c1_stated) / c1_stated
@@ -42,6 +42,7 @@ echo error_a_pct = $&e2
 echo c_b_pf = $&c3_pf
 echo error_b_pct = $&e3
 echo match_ab_pct = $&match
+* worst value error
 let worst = e1
 if e2 > worst
   let worst = e2
@@ -51,7 +52,7 @@ if e3 > worst
 end
 echo value_error_pct = $&worst
 
-* B of the same pair, then A - B with its sign
+* second run, B alone
 alter @v4a[acmag] = 0
 alter @v4b[acmag] = 1
 ac lin 1 10meg 10meg

@@ -1,33 +1,28 @@
-* mirror: ratio error of each current mirror, output held at the input's drain voltage
-* Row mirror_error_pct = ratio_error_pct = |Iout/Iin - N| / N, the worst of the four, in %.
-* ratio_dev_*_pct = 100 (Iout/Iin/N - 1) keep their sign for the mismatch rows' sigma.
+* Current mirror ratio error
 .param vdd=1.2
+* Each output is held at its input's drain voltage by a unity VCVS.
 
 Vdd vdd 0 {vdd}
 
-* PMOS BIAS MIRROR FOR THE M1/M2 GATES
-* 1:2, reference 425 uA out of iin; source and body at vdd
+* M1/M2 GATE BIAS, PMOS 1:2
 Irp ipin 0 425u
 Ep ep 0 ipin 0 1
 Vmp ipout ep 0
 X1 ipin ipout vdd vdd mirror_p_w3p75_l0p13_f2_r2x2
 
-* NMOS BIAS MIRROR FOR THE M3/M4 GATES
-* 1:4, reference 133 uA into iin; source and body at 0
+* M3/M4 GATE BIAS, NMOS 1:4
 Irn vdd inin 133u
 En en 0 inin 0 1
 Vmn en inout 0
 X2 inin inout 0 0 mirror_n_w5_l0p13_f2_r1x4
 
-* LONG-CHANNEL NMOS MIRROR
-* 1:4, 106.25 uA in, 425 uA out
+* LONG-CHANNEL NMOS, 1:4
 Irln vdd lnin 106.25u
 Eln eln 0 lnin 0 1
 Vmln eln lnout 0
 X3 lnin lnout 0 0 mirror_n_w5_l2_f2_r1x4
 
-* LONG-CHANNEL PMOS MIRROR
-* 1:4, 33.25 uA out of iin, 133 uA out
+* LONG-CHANNEL PMOS, 1:4
 Irlp lpin 0 33.25u
 Elp elp 0 lpin 0 1
 Vmlp lpout elp 0
@@ -37,11 +32,12 @@ X4 lpin lpout vdd vdd mirror_p_w5_l1_f2_r1x4
 set num_threads=1
 op
 
-* output currents, each counted positive in its own direction
+* Each output current is counted positive in its own direction.
 let iop = i(vmp)
 let ion = i(vmn)
 let ioln = i(vmln)
 let iolp = i(vmlp)
+* signed deviations for the sigma
 let dp = 100 * (iop / 425u / 2 - 1)
 let dn = 100 * (ion / 133u / 4 - 1)
 let dln = 100 * (ioln / 106.25u / 4 - 1)
@@ -51,6 +47,7 @@ let en_pct = abs(dn)
 let eln_pct = abs(dln)
 let elp_pct = abs(dlp)
 
+* figures per mirror
 let iop_ua = iop * 1e6
 let ion_ua = ion * 1e6
 let ioln_ua = ioln * 1e6
@@ -77,7 +74,6 @@ echo ratio_error_lp_pct = $&elp_pct
 echo ratio_dev_lp_pct = $&dlp
 
 * WORST OF THE FOUR
-* A mirror whose output runs the wrong way (iout at or under 0) gets no figure.
 let sane = (iop gt 0) * (ion gt 0) * (ioln gt 0) * (iolp gt 0)
 let worst = en_pct
 if ep_pct > worst
@@ -89,6 +85,7 @@ end
 if elp_pct > worst
   let worst = elp_pct
 end
+* no figure unless outputs positive
 if sane > 0.5
   echo ratio_error_pct = $&worst
 else

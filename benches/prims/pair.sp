@@ -1,22 +1,18 @@
-* pair: systematic current mismatch of each matched pair, both halves at equal terminal voltages
-* Row pair_mismatch_pct = id_mismatch_pct, the worse of the two pairs, in %.
-* id_dev_*_pct = 100 (Id_a - Id_b) / mean keep their sign for the mismatch samples' sigma.
-* The gate voltage of each pair is searched (secant steps, a fixed count) so that the mean
-* current a side is the LNA's bias; both halves always share that one gate voltage.
+* Matched pair current mismatch
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}
 
-* the LNA input pair M1/M2: sources at vdd (the balun's centre tap), drains at 0.45 V
-* (outp's DC level), target 3.4 mA a side
+* LNA INPUT PAIR M1/M2
 Vspa vdd spa 0
 Vspb vdd spb 0
+* Drains sit at 0.45 V (outp's DC level), sources at vdd (the balun's centre tap).
 Vdpa dpa 0 0.45
 Vdpb dpb 0 0.45
 Vgp gp 0 0.5
 X1 dpa dpb gp gp spa spb vdd pair_p_w7p5_l0p13_f4_u4_sep
 
-* the small nmos pair with a shared source at 0 V, drains at 0.6 V, target 0.2 mA a side
+* SMALL NMOS PAIR
 Vdna vdd dna 0.6
 Vdnb vdd dnb 0.6
 Vgn gn 0 0.5
@@ -28,7 +24,7 @@ set num_threads=1
 op
 let vddv = v(vdd)
 set vddv = $&vddv
-* pmos: secant on the gate voltage towards a mean of 3.4 mA a side
+* pmos gate search, 3.4 mA
 let x = $vddv - 0.55
 set x0 = $&x
 let x = $vddv - 0.75
@@ -58,7 +54,7 @@ alter vgp dc = $x1
 op
 let ipa = abs(i(vspa))
 let ipb = abs(i(vspb))
-* the search must land within 0.1 % of the bias, or no figure is printed (the row fails)
+* The search must land within 0.1 % of the bias, or no figure is printed and the row fails.
 let okp = abs((ipa + ipb) / 2 - 3.4e-3) lt 3.4e-6
 set okp = $&okp
 let mp = 100 * abs(ipa - ipb) / ((ipa + ipb) / 2 + 1e-30)
@@ -69,10 +65,11 @@ echo id_a_lna_ma = $&ipa_ma
 echo id_b_lna_ma = $&ipb_ma
 echo vsg_lna_v = $&vsg
 echo mismatch_lna_pct = $&mp
+* signed deviation for the sigma
 let dp = 100 * (ipa - ipb) / ((ipa + ipb) / 2 + 1e-30)
 echo id_dev_lna_pct = $&dp
 set mp = $&mp
-* nmos: the same search towards 0.2 mA a side
+* nmos gate search, 0.2 mA
 set x0 = 0.45
 set x1 = 0.6
 alter vgn dc = $x0
@@ -109,7 +106,7 @@ echo vgs_n_v = $x1
 echo mismatch_n_pct = $&mn
 let dn = 100 * (ina - inb) / ((ina + inb) / 2 + 1e-30)
 echo id_dev_n_pct = $&dn
-* the row takes the worse pair
+* worse of the two pairs
 let worst = mn
 if $mp > mn
   let worst = $mp

@@ -1,11 +1,7 @@
-* pair_cap: wiring capacitance of each port of the matched pairs, side A against side B
-* Row pair_cap_balance_pct = cap_balance_pct = |C_a - C_b| / mean, the worst port pair of both
-* pairs, in %. C = |Im(I)| / (2 pi f V) at 1 MHz, 1 V on the port measured, every other port at 0 V.
-* pair_cap.py runs this deck and writes rc.spice, the extracted netlist without its MOS devices,
-* whose capacitances are equal on both sides by construction and would dilute the figure.
+* Matched pair port capacitance balance
 .include rc.spice
 
-* LNA input pair M1/M2 (da db ga gb sa sb b), one copy for each port measured
+* LNA pair, copy per port
 Vlda lda 0 dc 0 ac 1
 Xlda lda 0 0 0 0 0 0 pair_p_w7p5_l0p13_f4_u4_sep
 Vldb ldb 0 dc 0 ac 1
@@ -19,7 +15,7 @@ Xlsa 0 0 0 0 lsa 0 0 pair_p_w7p5_l0p13_f4_u4_sep
 Vlsb lsb 0 dc 0 ac 1
 Xlsb 0 0 0 0 0 lsb 0 pair_p_w7p5_l0p13_f4_u4_sep
 
-* shared-source nmos pair (da db ga gb s b), likewise
+* shared-source nmos pair, likewise
 Vnda nda 0 dc 0 ac 1
 Xnda nda 0 0 0 0 0 pair_n_w2_l0p13_f2_u4_sh
 Vndb ndb 0 dc 0 ac 1

@@ -1,9 +1,7 @@
-* res: value error of each resistor array against the value its cell states
-* Row res_error_pct = value_error_pct = |R measured - R stated| / R stated, the worst array, in %.
-* R measured = 10 mV / I with the far end and the body at 0 V. The stated values are the
-* cells' own (ResArray.value_ohm); tests/test_res_mim_bench.py holds them equal to the cells'.
+* Resistor array value error
 .param vdd=1.2
 
+* 10 mV on each array
 Va1 a1 0 10m
 X1 a1 0 0 res_rppd_50k_w0p5_s8_p1
 Va2 a2 0 10m
@@ -14,7 +12,8 @@ X3 a3 0 0 res_rsil_25_w2_s1_p2
 .control
 set num_threads=1
 op
-* the cells' stated values (a .param does not reach .control)
+* The cells' stated values (ResArray.value_ohm) are typed in, because a .param does not
+* reach .control. tests/test_res_mim.py holds them equal to the cells'.
 let r1_stated = 49991.88
 let r2_stated = 200.0025
 let r3_stated = 25.00000
@@ -30,6 +29,7 @@ echo r_200_ohm = $&r2
 echo error_200_pct = $&e2
 echo r_25_rsil_ohm = $&r3
 echo error_25_rsil_pct = $&e3
+* worst value error
 let worst = e1
 if e2 > worst
   let worst = e2

@@ -1,1 +1,0 @@
-"""Own layout checks that signoff does not make (architecture section 6)."""

@@ -1,35 +1,30 @@
-"""LEF SIZE against the GDS box (design review O4): signoff's lef check accepts a LEF larger
-than its layout, so this check holds SIZE to the top cell's box in both directions, to less
-than one 5 nm grid step, for every cell of the catalog.
-
-    python3 -m sugiweave.checks.lef_size GDS_DIR LEF_DIR       every catalog cell
-    python3 -m sugiweave.checks.lef_size --cell NAME GDS LEF   one cell
-One line per cell: 'PASS NAME' or 'FAIL NAME: reason'. Any unreadable input fails.
-"""
 from __future__ import annotations
 
 import os
 import re
 import sys
 
-TOLERANCE_NM = 5     # one grid step (Layout Rules 3.1) must already fail: |diff| < 5 nm
+# signoff's own lef check passes a LEF larger than its layout, so SIZE is held here to the
+# top cell's box in both directions.
+TOLERANCE_NM = 5     # one grid step must fail
 
 
 def lef_size_nm(text: str, name: str) -> tuple[int, int]:
-    """SIZE of MACRO name in nm; raises ValueError for a missing or garbled line."""
-    m = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$",
-                  text, re.M | re.S)
-    if not m:
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$",
+                      text, re.M | re.S)
+    if not macro:
         raise ValueError(f"no MACRO {name}")
-    lines = [ln for ln in m.group(1).splitlines() if re.match(r"\s*SIZE\b", ln)]
+
+    # exactly one SIZE line
+    lines = [line for line in macro.group(1).splitlines() if re.match(r"\s*SIZE\b", line)]
     if not lines:
         raise ValueError("no SIZE line")
     if len(lines) > 1:
         raise ValueError(f"{len(lines)} SIZE lines")
-    s = re.fullmatch(r"\s*SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;\s*", lines[0])
-    if not s:
+    size = re.fullmatch(r"\s*SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;\s*", lines[0])
+    if not size:
         raise ValueError(f"cannot read {lines[0].strip()!r}")
-    return round(float(s.group(1)) * 1000), round(float(s.group(2)) * 1000)
+    return round(float(size.group(1)) * 1000), round(float(size.group(2)) * 1000)
 
 
 def gds_box_nm(path: str, name: str) -> tuple[int, int]:
@@ -47,22 +42,26 @@ def check(name: str, gds: str, lef: str) -> list[str]:
     for path in (gds, lef):
         if not os.path.isfile(path):
             return [f"no file {path}"]
+
+    # both sizes
     try:
-        with open(lef) as f:
-            size = lef_size_nm(f.read(), name)
+        with open(lef) as lef_file:
+            size = lef_size_nm(lef_file.read(), name)
     except (ValueError, UnicodeDecodeError) as err:
         return [f"LEF {lef}: {err}"]
     try:
         box = gds_box_nm(gds, name)
     except Exception as err:
         return [f"GDS {gds}: {str(err).splitlines()[0]}"]
+
+    # each axis
     out = []
-    for axis, s, b in (("width", size[0], box[0]), ("height", size[1], box[1])):
-        if abs(s - b) >= TOLERANCE_NM:
-            lengths = f"{s / 1000:.3f} um against the GDS box {b / 1000:.3f} um"
-            if b > 0:
-                # the ratio shows a unit error (1000 for nm written as um) at any cell size
-                out.append(f"SIZE {axis} is {s / b:.6g} times the GDS box ({lengths})")
+    for axis, lef_nm, box_nm in (("width", size[0], box[0]), ("height", size[1], box[1])):
+        if abs(lef_nm - box_nm) >= TOLERANCE_NM:
+            lengths = f"{lef_nm / 1000:.3f} um against the GDS box {box_nm / 1000:.3f} um"
+            if box_nm > 0:
+                # The ratio shows a unit error (1000 for nm written as um) at any cell size.
+                out.append(f"SIZE {axis} is {lef_nm / box_nm:.6g} times the GDS box ({lengths})")
             else:
                 out.append(f"SIZE {axis} {lengths}")
     return out
@@ -73,8 +72,9 @@ def main(argv: list[str]) -> int:
         targets = [(argv[1], argv[2], argv[3])]
     elif len(argv) == 2:
         from .. import catalog
-        targets = [(n, os.path.join(argv[0], n + ".gds"), os.path.join(argv[1], n + ".lef"))
-                   for n in catalog.cells()]
+        targets = [(name, os.path.join(argv[0], name + ".gds"),
+                    os.path.join(argv[1], name + ".lef"))
+                   for name in catalog.cells()]
     else:
         print("usage: python3 -m sugiweave.checks.lef_size GDS_DIR LEF_DIR", file=sys.stderr)
         return 2

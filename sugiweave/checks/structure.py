@@ -1,26 +1,3 @@
-"""Structure check on the GDS of every pair, mirror, resistor array and ring cell: guard
-ring, dummies and matched placement, which extraction cannot see (its devices carry no
-position).
-
-A cell passes when
-- a tap ring is there: an Activ polygon with no gate on it that has a hole, whose hull holds
-  every device's Activ (every resistor body, for a resistor array), with a Metal1 strap that
-  covers the whole ring and is closed too, and contacts along each of its four sides;
-and a pair or mirror also when
-- each device row (device Activ islands that overlap in y) holds at least three islands, and
-  the first and last in x are dummies: every contact on the island and on its gate poly lies
-  in one Metal1 polygon, and that polygon is the ring's strap;
-- the units, told apart by the nets of their gate and diffusions (traced from Activ to
-  Metal4, named by the labels), stand in the order the cell declares, and the two sides'
-  gate centroids agree in x and in y;
-- each side's strips carry the same cuts (Cont, Via1, Via2) as the other side's, role by role
-  (source, drain, gate), per unit;
-- Metal4 straps that join a drain bus to a gate bus sit symmetrically about the row.
-One line per cell: 'PASS NAME' or 'FAIL NAME: reason'. Any unreadable input fails.
-
-    python3 -m sugiweave.checks.structure build/gds          every such cell of the catalog
-    python3 -m sugiweave.checks.structure --cell NAME FILE   one cell of one GDS
-"""
 from __future__ import annotations
 
 import os
@@ -29,25 +6,28 @@ from collections import Counter
 
 from .. import kit as kits
 
-TOLERANCE_NM = 5        # one drawing grid step (Layout Rules 3.1)
-RING_GAP_NM = 1000      # longest stretch of a ring side without a contact
+TOLERANCE_NM = 5        # one grid step
+RING_GAP_NM = 1000      # longest contactless ring stretch
 ROLES = ("source", "drain", "gate")
+_USAGE = ("    python3 -m sugiweave.checks.structure build/gds"
+          "          every such cell of the catalog")
 
 
+# LAYOUT ACCESS
 def _index(db, layout, kit, short):
-    lay = kit.layer(short)
-    return layout.find_layer(db.LayerInfo(lay.layer, lay.datatype))
+    layer = kit.layer(short)
+    return layout.find_layer(db.LayerInfo(layer.layer, layer.datatype))
 
 
 def _region(db, layout, cell, kit, short):
-    idx = _index(db, layout, kit, short)
-    if idx is None:
+    layer_index = _index(db, layout, kit, short)
+    if layer_index is None:
         return db.Region()
-    return db.Region(cell.begin_shapes_rec(idx)).merged()
+    return db.Region(cell.begin_shapes_rec(layer_index)).merged()
 
 
 def _boxes(region):
-    """Manhattan pieces of a region as boxes; raises for an oblique edge."""
+    """Manhattan pieces of a region as boxes. An oblique edge raises ValueError."""
     out = []
     for piece in region.decompose_trapezoids_to_region().each():
         if not piece.is_box():
@@ -56,6 +36,7 @@ def _boxes(region):
     return out
 
 
+# NET TRACING
 class Nets:
     """The cell's connectivity from Activ and GatPoly up to Metal4, nets named by labels."""
 
@@ -64,9 +45,11 @@ class Nets:
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
         def polygons(short):
-            idx = _index(db, layout, kit, short)
-            return l2n.make_polygon_layer(layout.layer() if idx is None else idx, short)
+            layer_index = _index(db, layout, kit, short)
+            return l2n.make_polygon_layer(layout.layer() if layer_index is None else layer_index,
+                                          short)
 
+        # Activ to Metal4 stack
         activ, self.poly = polygons("Activ"), polygons("GatPoly")
         self.diff = activ - self.poly
         l2n.register(self.diff, "diff")
@@ -77,54 +60,60 @@ class Nets:
         for lower, upper in zip(stack, stack[1:]):
             l2n.connect(lower, upper)
         l2n.connect(self.poly, stack[1])
+
+        # labels name the nets
         for metal, layer in zip(("M1", "M2", "M3", "M4"), stack[2::2]):
-            idx = _index(db, layout, kit, metal + ".text")
-            if idx is not None:
-                l2n.connect(layer, l2n.make_text_layer(idx, metal + ".text"))
+            layer_index = _index(db, layout, kit, metal + ".text")
+            if layer_index is not None:
+                l2n.connect(layer, l2n.make_text_layer(layer_index, metal + ".text"))
         l2n.extract_netlist()
         self.l2n = l2n
 
     def name(self, layer, region) -> str:
-        """Net of a shape: probed at the centre of its first piece; '?' where nothing is."""
+        """Net at the centre of the shape's first piece, or '?' where there is none."""
         box = _boxes(region)[0]
         net = self.l2n.probe_net(layer, box.center())
         return "?" if net is None else net.expanded_name()
 
 
+# MATCHED PLACEMENT
 def centroid(boxes) -> tuple[float, float]:
-    area = sum(b.area() for b in boxes)
-    x = sum(b.area() * (b.left + b.right) / 2 for b in boxes) / area
-    y = sum(b.area() * (b.bottom + b.top) / 2 for b in boxes) / area
+    area = sum(box.area() for box in boxes)
+    x = sum(box.area() * (box.left + box.right) / 2 for box in boxes) / area
+    y = sum(box.area() * (box.bottom + box.top) / 2 for box in boxes) / area
     return x, y
 
 
 def centroid_gap(first: list, second: list) -> tuple[float, float]:
-    """x and y distance in nm from the first side's gate centroid to the second's."""
+    """Distance in x and y, in nm, from the first side's gate centroid to the second's."""
     (x1, y1), (x2, y2) = centroid(first), centroid(second)
     return x2 - x1, y2 - y1
 
 
 def cut_profile(strips: list, letters: tuple) -> list[str]:
-    """Reasons the two sides' strips carry different cuts. units: (letter, role, cuts) per
-    strip, cuts a tuple of counts; compared per unit, so a 1:N mirror compares too."""
+    """Reasons the two sides' strips carry different cuts. Each strip is (letter, role, cuts)
+    with cuts a tuple of counts. The counts are compared per unit, so a 1:N mirror compares
+    too."""
     first, second = letters
     count = Counter(letter for letter, role, cuts in strips if role == "unit")
     out = []
     for role in ROLES:
-        seen = {letter: Counter(cuts for lt, r, cuts in strips if lt == letter and r == role)
+        seen = {letter: Counter(cuts for strip_letter, strip_role, cuts in strips
+                                if strip_letter == letter and strip_role == role)
                 for letter in letters}
         keys = set(seen[first]) | set(seen[second])
         if any(seen[first][k] * count[second] != seen[second][k] * count[first] for k in keys):
-            def show(c):
-                return ", ".join(f"{'/'.join(map(str, k))} x{n}" for k, n in sorted(c.items()))
+            def show(counter):
+                return ", ".join(f"{'/'.join(map(str, key))} x{number}"
+                                 for key, number in sorted(counter.items()))
             out.append(f"{role} strips carry unequal cuts (Cont/Via1/Via2 per strip): "
                        f"{first} {show(seen[first])} against {second} {show(seen[second])}")
     return out
 
 
 def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
-    """Order, centroids, cut counts and diode straps against the cell's declaration
-    (pattern, {letter: (source, drain, gate)})."""
+    """Order, centroids, cut counts and diode straps against the cell's declaration, which
+    is (pattern, {letter: (source, drain, gate)})."""
     pattern, sides = declared
     letters = tuple(dict.fromkeys(pattern))
     if len(letters) != 2 or set(letters) != set(sides):
@@ -134,32 +123,33 @@ def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
     except Exception as err:  # a connectivity run that fails must not pass the cell
         return [f"cannot trace the nets: {str(err).splitlines()[0]}"]
 
-    def r(short):
+    def region(short):
         return _region(db, layout, cell, kit, short)
 
-    cont, m1, m2, m3 = r("Cont"), r("M1"), r("M2"), r("M3")
-    v1, v2, v3, m4 = r("V1"), r("V2"), r("V3"), r("M4")
+    cont, metal1, metal2, metal3 = region("Cont"), region("M1"), region("M2"), region("M3")
+    via1, via2, via3, metal4 = region("V1"), region("V2"), region("V3"), region("M4")
 
     def cuts(start):
         hit = cont.interacting(start)
-        counts, metal = [hit.count()], m1.interacting(hit)
-        for via, upper in ((v1, m2), (v2, m3)):
+        counts, metal = [hit.count()], metal1.interacting(hit)
+        for via, upper in ((via1, metal2), (via2, metal3)):
             hit = via.interacting(metal).interacting(upper)
             counts.append(hit.count())
             metal = upper.interacting(hit)
         return tuple(counts)
 
+    # units by their nets
     units, strips, channels, stray = [], [], {letter: [] for letter in letters}, []
-    for island in sorted(devices.each(), key=lambda p: p.bbox().left):
+    for island in sorted(devices.each(), key=lambda polygon: polygon.bbox().left):
         area = db.Region(island)
         gate = poly.interacting(area)
-        gate_nets = {nets.name(nets.poly, db.Region(p)) for p in gate.each()}
-        parts = sorted((area - poly).each(), key=lambda p: p.bbox().left)
-        diff_nets = [nets.name(nets.diff, db.Region(p)) for p in parts]
+        gate_nets = {nets.name(nets.poly, db.Region(finger)) for finger in gate.each()}
+        parts = sorted((area - poly).each(), key=lambda part: part.bbox().left)
+        diff_nets = [nets.name(nets.diff, db.Region(part)) for part in parts]
         terminals = gate_nets | set(diff_nets)
         where = f"{island.bbox().left / 1000:.3f} um"
         if len(terminals) == 1:
-            continue                                    # a dummy: every terminal on one net
+            continue                                    # dummy, one net
         match = [letter for letter in letters
                  if gate_nets == {sides[letter][2]} and set(diff_nets) == set(sides[letter][:2])]
         if not match:
@@ -177,6 +167,8 @@ def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
             strips.append((letter, "gate", cuts(db.Region(finger))))
     if stray:
         return stray
+
+    # order, centroids and cuts
     out = []
     drawn = "".join(units)
     if drawn != pattern:
@@ -188,8 +180,8 @@ def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
                        f"{dx / 1000:+.3f} um in x and {dy / 1000:+.3f} um in y")
     out += cut_profile(strips, letters)
 
-    # Metal4 joins of a drain bus to its gate bus: fed from both row ends alike
-    joins = m4.interacting(v3)
+    # Metal4 diode strap symmetry
+    joins = metal4.interacting(via3)
     if not joins.is_empty():
         boxes = _boxes(joins)
         row = centroid(channels[letters[0]] + channels[letters[1]])
@@ -200,9 +192,10 @@ def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
     return out
 
 
+# GUARD RING
 def ring_contacts(db, ring, cont) -> list[str]:
-    """Reasons the ring's sides lack contacts: none on a side, or a stretch over RING_GAP_NM
-    (from a side's end or between neighbours) without one."""
+    """Reasons the ring's sides lack contacts, either none on a side or a stretch longer than
+    RING_GAP_NM without one (from a side's end or between neighbours)."""
     outer = ring.bbox()
     hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
     sides = (("bottom", db.Box(outer.left, outer.bottom, outer.right, hole.bottom), 0),
@@ -211,25 +204,28 @@ def ring_contacts(db, ring, cont) -> list[str]:
              ("right", db.Box(hole.right, hole.bottom, outer.right, hole.top), 1))
     out = []
     for side, box, axis in sides:
-        at = sorted(c.bbox().center().x if axis == 0 else c.bbox().center().y
-                    for c in (cont & db.Region(box)).each())
-        if not at:
+        positions = sorted(cut.bbox().center().x if axis == 0 else cut.bbox().center().y
+                           for cut in (cont & db.Region(box)).each())
+        if not positions:
             out.append(f"the guard ring's {side} side carries no contact")
             continue
-        lo, hi = (box.left, box.right) if axis == 0 else (box.bottom, box.top)
-        gap = max([at[0] - lo, hi - at[-1]] + [b - a for a, b in zip(at, at[1:])])
+        start, end = (box.left, box.right) if axis == 0 else (box.bottom, box.top)
+        gap = max([positions[0] - start, end - positions[-1]]
+                  + [after - before for before, after in zip(positions, positions[1:])])
         if gap > RING_GAP_NM:
             out.append(f"the guard ring's {side} side has {gap / 1000:.3f} um without a "
                        f"contact (at most {RING_GAP_NM / 1000:g} um)")
     return out
 
 
+# CELL CHECK
 def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None,
           kind: str | None = None) -> list[str]:
-    """Reasons the cell fails; empty when it passes. Never raises for a bad input.
-    kind: "row" (a pair or mirror) or "ring" (a resistor array or ring cell); declared:
-    (pattern, row nets) of a row. Both are taken from the catalog cell of that name when not
-    given."""
+    """Reasons the cell fails, empty when it passes, for what extraction cannot see (its
+    devices carry no position). A bad input gives a reason, except that a non-Manhattan gate,
+    diffusion or Metal4 strap in a row raises ValueError. kind is "row" (pair, mirror) or "ring"
+    (resistor array, ring cell), declared is a row's (pattern, row nets), and both default to
+    the catalog cell of that name."""
     try:
         import klayout.db as db
     except ImportError as err:
@@ -250,10 +246,10 @@ def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None,
     if kind not in ("row", "ring"):
         return [f"{name} is no pair, mirror, resistor array or ring cell of the catalog"]
 
-    def r(short):
+    def region(short):
         return _region(db, layout, cell, kit, short)
 
-    activ, poly, cont, m1 = r("Activ"), r("GatPoly"), r("Cont"), r("M1")
+    activ, poly, cont, metal1 = region("Activ"), region("GatPoly"), region("Cont"), region("M1")
     devices = activ.interacting(poly)
     taps = activ.not_interacting(poly)
     if kind == "row" and devices.is_empty():
@@ -263,12 +259,13 @@ def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None,
         return ["no device and no resistor body (no GatPoly)"]
     reasons = []
 
+    # tap ring around the devices
     ring = None
-    closed = [p for p in taps.each() if p.holes() > 0]
-    for p in closed:
-        hull = db.Region(db.Polygon(list(p.each_point_hull())))
-        if (inside - hull).is_empty() and not devices.interacting(db.Region(p)).count():
-            ring = db.Region(p)
+    closed = [polygon for polygon in taps.each() if polygon.holes() > 0]
+    for polygon in closed:
+        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+        if (inside - hull).is_empty() and not devices.interacting(db.Region(polygon)).count():
+            ring = db.Region(polygon)
             break
     if ring is None:
         if taps.is_empty():
@@ -278,44 +275,49 @@ def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None,
         else:
             reasons.append("guard ring does not surround every device's Activ")
         return reasons
-    strap = m1.interacting(ring)
-    strap_closed = [p for p in strap.each() if p.holes() > 0]
-    if not (ring - m1).is_empty() or not strap_closed:
+
+    # closed Metal1 strap
+    strap = metal1.interacting(ring)
+    strap_closed = [polygon for polygon in strap.each() if polygon.holes() > 0]
+    if not (ring - metal1).is_empty() or not strap_closed:
         reasons.append("guard ring's Metal1 strap missing or cut")
         return reasons
     strap_region = db.Region()
-    for p in strap_closed:
-        strap_region.insert(p)
+    for polygon in strap_closed:
+        strap_region.insert(polygon)
     reasons += ring_contacts(db, next(ring.each()), cont)
     if kind == "ring":
         return reasons
 
-    # device rows: islands grouped by overlap in y, each row sorted by x
-    islands = sorted((p for p in devices.each()), key=lambda p: p.bbox().left)
+    # rows by overlap in y
+    islands = sorted((polygon for polygon in devices.each()),
+                     key=lambda polygon: polygon.bbox().left)
     rows: list[list] = []
-    for p in sorted(islands, key=lambda p: p.bbox().bottom):
-        b = p.bbox()
+    for polygon in sorted(islands, key=lambda polygon: polygon.bbox().bottom):
+        box = polygon.bbox()
         for row in rows:
-            rb = row[0].bbox()
-            if b.bottom < rb.top and rb.bottom < b.top:
-                row.append(p)
+            row_box = row[0].bbox()
+            if box.bottom < row_box.top and row_box.bottom < box.top:
+                row.append(polygon)
                 break
         else:
-            rows.append([p])
+            rows.append([polygon])
 
+    # A dummy has every contact of its island and gate poly in one Metal1 polygon, the strap.
     def is_dummy(island) -> bool:
-        isl = db.Region(island)
-        gates = poly.interacting(isl)
-        cuts = cont.interacting(isl) + cont.interacting(gates)
+        island_region = db.Region(island)
+        gates = poly.interacting(island_region)
+        cuts = cont.interacting(island_region) + cont.interacting(gates)
         if cuts.is_empty():
             return False
-        holders = m1.interacting(cuts)
+        holders = metal1.interacting(cuts)
         if holders.count() != 1 or not (cuts - holders).is_empty():
             return False
         return holders.interacting(strap_region).count() == 1
 
-    for i, row in enumerate(sorted(rows, key=lambda rw: rw[0].bbox().bottom)):
-        row.sort(key=lambda p: p.bbox().left)
+    # dummies at both ends
+    for i, row in enumerate(sorted(rows, key=lambda members: members[0].bbox().bottom)):
+        row.sort(key=lambda polygon: polygon.bbox().left)
         where = f"row {i + 1}" if len(rows) > 1 else "the row"
         if len(row) < 3:
             reasons.append(f"{where} has {len(row)} device islands; a dummy at each end and "
@@ -327,6 +329,7 @@ def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None,
             reasons.append(f"{where} has no dummy gate at the {' and '.join(missing)} end"
                            f"{'s' if len(missing) > 1 else ''}")
 
+    # matched placement
     if declared is None:
         declared = declaration(name)
     if declared is None:
@@ -336,6 +339,7 @@ def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None,
     return reasons
 
 
+# CATALOG LOOKUP
 def cell_kind(name: str) -> str | None:
     """"row" for the catalog's pairs and mirrors, "ring" for its resistor arrays and ring
     cells, None otherwise."""
@@ -344,10 +348,10 @@ def cell_kind(name: str) -> str | None:
     from ..cells.mirror import Mirror
     from ..cells.pair import Pair
     from ..cells.res_array import ResArray
-    c = catalog.cells().get(name)
-    if isinstance(c, (Pair, Mirror)):
+    cell = catalog.cells().get(name)
+    if isinstance(cell, (Pair, Mirror)):
         return "row"
-    if isinstance(c, (ResArray, GuardRing)):
+    if isinstance(cell, (ResArray, GuardRing)):
         return "ring"
     return None
 
@@ -355,27 +359,28 @@ def cell_kind(name: str) -> str | None:
 def declaration(name: str):
     """(pattern, row nets) of the catalog's pair or mirror of that name, or None."""
     from .. import catalog
-    c = catalog.cells().get(name)
+    cell = catalog.cells().get(name)
     if cell_kind(name) == "row":
-        return c.pattern, c.row_nets()
+        return cell.pattern, cell.row_nets()
     return None
 
 
 def catalog_cells() -> list[str]:
     from .. import catalog
-    return [n for n in catalog.cells() if cell_kind(n) is not None]
+    return [name for name in catalog.cells() if cell_kind(name) is not None]
 
 
+# COMMAND LINE
 def main(argv: list[str]) -> int:
     if len(argv) == 3 and argv[0] == "--cell":
         targets = [(argv[1], argv[2])]
     elif len(argv) == 1:
-        targets = [(n, os.path.join(argv[0], n + ".gds")) for n in catalog_cells()]
+        targets = [(name, os.path.join(argv[0], name + ".gds")) for name in catalog_cells()]
         if not targets:
             print("FAIL structure: the catalog has no pair or mirror to check")
             return 1
     else:
-        print(__doc__.strip().splitlines()[-2:][0], file=sys.stderr)
+        print(_USAGE, file=sys.stderr)
         return 2
     failed = 0
     for name, path in targets:

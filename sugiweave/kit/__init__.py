@@ -1,4 +1,3 @@
-"""The process kits the library can draw for. One module a kit; nothing else names one."""
 from __future__ import annotations
 
 from .base import Kit, Layer, Rule
@@ -7,7 +6,6 @@ _KITS = ("ihp-sg13g2",)
 
 
 def get(name: str) -> Kit:
-    """The kit of that name; an unknown name raises ValueError."""
     if name == "ihp-sg13g2":
         from .ihp_sg13g2 import KIT
         return KIT
@@ -18,7 +16,6 @@ __all__ = ["get", "Kit", "Layer", "Rule"]
 
 
 def _main(argv) -> int:
-    """`python3 -m sugiweave.kit klayout-path [KIT]`: the KLAYOUT_PATH that loads its PCells."""
     import os
     import sys
     if argv[:1] != ["klayout-path"]:
@@ -27,4 +24,3 @@ def _main(argv) -> int:
     kit = get(argv[1] if len(argv) > 1 else "ihp-sg13g2")
     print(os.path.join(kit.root, "libs.tech", "klayout"))
     return 0
-

@@ -1,4 +1,3 @@
-"""What a kit module states: layers, grid, the rules the generators use, model names."""
 from __future__ import annotations
 
 import os
@@ -9,28 +8,28 @@ from functools import cached_property
 from ..units import Length
 
 
+# LAYERS AND RULES
 @dataclass(frozen=True)
 class Layer:
-    name: str          # e.g. "Metal1.drawing", as the kit's layer map spells it
+    name: str          # layer-map name (Metal1.drawing)
     layer: int
     datatype: int
 
 
 @dataclass(frozen=True)
 class Rule:
-    """One design rule as a generator uses it, with the manual's section it comes from."""
-    name: str          # the manual's rule name, e.g. "Cnt.a"
+    name: str          # the manual's rule name (Cnt.a)
     nm: int
-    section: str       # e.g. "SG13G2 Layout Rules 5.14 Cont"
+    section: str       # manual section (5.14 Cont)
 
     @property
     def length(self) -> Length:
         return Length(self.nm)
 
 
+# DEVICE KINDS
 @dataclass(frozen=True)
 class Device:
-    """A MOS device kind: its model name, PCell and size bounds."""
     kind: str          # "nmos" or "pmos"
     model: str
     pcell: str
@@ -41,14 +40,14 @@ class Device:
 
 @dataclass(frozen=True)
 class ResistorKind:
-    """A poly resistor: PCell, model subcircuit and the R its ngspice model gives a straight
-    unit at typical sheet resistance and 27 C, R = rsh * l / (w + 2 dw) + 2 * rz / w."""
+    """A poly resistor valued as its ngspice model gives a straight unit at typical sheet
+    resistance and 27 C."""
     kind: str
     model: str
     pcell: str
     rsh_ohm: float          # Rspec, ohm per square
-    rz_ohm_m: float         # Rzspec, head resistance times width, ohm m
-    dw_nm: int              # width bias (weff = w + dw in the model subcircuit)
+    rz_ohm_m: float         # Rzspec (head R times width)
+    dw_nm: int              # model width bias
     w_min_nm: int
     l_min_nm: int
 
@@ -59,14 +58,12 @@ class ResistorKind:
         return self.rsh_ohm * l_nm / (w_nm + 2 * self.dw_nm) + 2 * self.rz_ohm_m / (w_nm * 1e-9)
 
     def length_nm(self, w_nm: int, ohm: float) -> float:
-        """The unit length that unit_ohm gives ohm at width w_nm, off grid."""
+        """The unit length, off grid, at which unit_ohm gives ohm."""
         return (ohm - 2 * self.rz_ohm_m / (w_nm * 1e-9)) * (w_nm + 2 * self.dw_nm) / self.rsh_ohm
 
 
 @dataclass(frozen=True)
 class MimKind:
-    """A MIM capacitor: PCell, model and the kit's nominal value formula
-    C = carea w l + cperim 2 (w + l) (the model's CJ and CJSW, the PCell's own C)."""
     model: str
     pcell: str
     carea_f_um2: float
@@ -75,24 +72,26 @@ class MimKind:
     area_max_um2: float
 
     def unit_f(self, w_nm: int, l_nm: int) -> float:
+        # the PCell's own nominal C
         w, l = w_nm / 1000, l_nm / 1000
         return self.carea_f_um2 * w * l + self.cperim_f_um * 2 * (w + l)
 
 
+# THE KIT
 @dataclass(frozen=True)
 class Kit:
     name: str
-    tech_name: str                 # KLayout technology name for the PCells
+    tech_name: str                 # KLayout technology name
     pcell_library: str
     pdk_subdir: str                # under $PDK_ROOT
-    layer_map: str                 # the kit's layer-properties file, relative to the kit root
+    layer_map: str                 # .lyp file under the root
     grid_nm: int
-    finger_grid_nm: int            # finger widths under finger_grid_below_nm snap to this
+    finger_grid_nm: int            # grid for narrow fingers
     finger_grid_below_nm: int
     rules: dict = field(default_factory=dict)
     devices: dict = field(default_factory=dict)
-    layer_names: dict = field(default_factory=dict)   # generator's short name -> map name
-    lef_names: dict = field(default_factory=dict)     # short name -> technology LEF name
+    layer_names: dict = field(default_factory=dict)   # short name to map name
+    lef_names: dict = field(default_factory=dict)     # short name to LEF name
     resistors: dict = field(default_factory=dict)
     mim: MimKind | None = None
 
@@ -113,17 +112,19 @@ class Kit:
             tree = ET.parse(path)
         except (OSError, ET.ParseError) as err:
             raise ValueError(f"kit {self.name}: cannot read its layer map {path}: {err}")
-        out = {}
-        for prop in tree.getroot().iter("properties"):
-            name, source = prop.findtext("name"), prop.findtext("source")
+
+        # entries whose source is "layer/datatype@..."
+        layers = {}
+        for entry in tree.getroot().iter("properties"):
+            name, source = entry.findtext("name"), entry.findtext("source")
             if not name or not source or "/" not in source:
                 continue
-            lay, dt = source.split("@")[0].split("/")
-            out[name.strip()] = Layer(name.strip(), int(lay), int(dt))
-        return out
+            layer_number, datatype = source.split("@")[0].split("/")
+            layers[name.strip()] = Layer(name.strip(), int(layer_number), int(datatype))
+        return layers
 
     def layer(self, short: str) -> Layer:
-        """A layer by the generators' short name ("M1", "M1.text") or the map's own name."""
+        """A layer by the generators' short name (M1, M1.text) or by the map's own name."""
         mapped = self.layer_names.get(short, short)
         try:
             return self._map[mapped]
@@ -131,7 +132,6 @@ class Kit:
             raise ValueError(f"kit {self.name}: no layer {short!r} ({mapped!r}) in its layer map")
 
     def rule(self, name: str) -> int:
-        """A rule value in nm."""
         try:
             return self.rules[name].nm
         except KeyError:
@@ -155,7 +155,7 @@ class Kit:
         return length.snap(self.grid_nm)
 
     def snap_finger(self, width: Length) -> Length:
-        """Finger widths under the bound go to the coarser grid, where the PCells keep contacts."""
+        # Narrow fingers go to the coarser grid, because off it the PCells drop their contacts.
         snapped = width.snap(self.grid_nm)
         if snapped.nm < self.finger_grid_below_nm:
             snapped = width.snap(self.finger_grid_nm)

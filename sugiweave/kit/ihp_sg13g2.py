@@ -1,9 +1,3 @@
-"""IHP SG13G2: the one module that names this kit.
-
-Rule values come from "SG13G2 Layout Rules" Rev. 0.4 (the kit's libs.doc/doc/
-SG13G2_os_layout_rules.pdf); each entry names its section. Layers are read from the kit's
-KLayout layer properties (libs.tech/klayout/tech/sg13g2.lyp), not typed in here.
-"""
 from __future__ import annotations
 
 from .base import Device, Kit, MimKind, ResistorKind, Rule
@@ -15,6 +9,7 @@ def _rules(*rows):
     return {name: Rule(name, nm, f"{_DRM} {section}") for name, nm, section in rows}
 
 
+# SG13G2 Layout Rules Rev. 0.4 (libs.doc/doc/SG13G2_os_layout_rules.pdf in the kit)
 RULES = _rules(
     ("NW.c", 310, "5.1 NWell: enclosure of P+Activ"),
     ("NW.e", 240, "5.1 NWell: enclosure of an NWell tie"),
@@ -68,7 +63,7 @@ RULES = _rules(
     ("Vn.c1", 50, "5.20 Via(n): Metal(n) endcap enclosure"),
 )
 
-# Short names the generators use -> names in the kit's layer map.
+# generator names to layer-map names
 LAYER_NAMES = {
     "Activ": "Activ.drawing", "GatPoly": "GatPoly.drawing", "Cont": "Cont.drawing",
     "pSD": "pSD.drawing", "nSD": "nSD.drawing", "NWell": "NWell.drawing",
@@ -88,22 +83,20 @@ LEF_NAMES = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5
              "TM1": "TopMetal1"}
 
 DEVICES = {
-    # sg13_lv: W >= 0.15 um, L >= 0.13 um, finger <= 10 um (the PCells' own bounds, the
-    # kit's sg13g2_tech.json nmos_/pmos_ minW, minL, maxW)
+    # sg13g2_tech.json minW, minL, maxW
     "nmos": Device("nmos", "sg13_lv_nmos", "nmos", 150, 130, 10000),
     "pmos": Device("pmos", "sg13_lv_pmos", "pmos", 150, 130, 10000),
 }
 
 RESISTORS = {
-    # Rspec, Rzspec and the width bias from the kit's PCell CDF parameters and its ngspice
-    # models (libs.tech/ngspice/models/resistors_mod.lib: weff = w + 0.006u / + 0.01u, and
-    # the same bias once more as the r3_cmc model's xw)
+    # Rspec, Rzspec and the width bias come from the PCell CDF and from
+    # libs.tech/ngspice/models/resistors_mod.lib (weff = w + 0.006u for rppd, + 0.01u for
+    # rsil). The r3_cmc model's xw adds the same bias once more.
     "rppd": ResistorKind("rppd", "rppd", "rppd", 260.0, 35e-6, 6, 500, 500),
     "rsil": ResistorKind("rsil", "rsil", "rsil", 7.0, 4.5e-6, 10, 500, 500),
 }
 
-# cap_cmim: CJ = 1.5 fF/um2 (cap_carea, typical), CJSW = 40 aF/um (capacitors_mod.lib's
-# cmim_core); width bounds from Layout Rules 6.11 (MIM.a, MIM.g)
+# capacitors_mod.lib cmim_core (typical), MIM.a, MIM.g
 MIM = MimKind("cap_cmim", "cmim", 1.5e-15, 40e-18, 1140, 5625.0)
 
 KIT = Kit(
@@ -112,9 +105,9 @@ KIT = Kit(
     pcell_library="SG13_dev",
     pdk_subdir="ihp-sg13g2",
     layer_map="libs.tech/klayout/tech/sg13g2.lyp",
-    grid_nm=5,                 # Layout Rules 3.1: drawing grid 5 nm
+    grid_nm=5,                 # Layout Rules 3.1
     finger_grid_nm=10,         # fingers under 0.3 um off the 10 nm grid lose their contacts
-    finger_grid_below_nm=300,  # (the PCells' behaviour)
+    finger_grid_below_nm=300,  # PCell behaviour, no rule
     rules=RULES,
     devices=DEVICES,
     layer_names=LAYER_NAMES,

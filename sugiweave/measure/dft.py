@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-SPACING_TOLERANCE = 1e-3     # of one step
+SPACING_TOLERANCE = 1e-3     # fraction of one time step
 
 
 class MeasureError(RuntimeError):
@@ -14,15 +14,17 @@ class MeasureError(RuntimeError):
 
 
 def read_table(path: Path, names: tuple[str, ...]) -> dict[str, np.ndarray]:
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames; the
-    header must name exactly `names`, in that order. Complex vectors (ac) come as two columns
-    under one name and are returned complex."""
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) whose header names
+    exactly `names`, in order. A complex ac vector is written as two columns under one name
+    and is returned as one complex column."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as err:
         raise MeasureError(f"{path}: {err.strerror}") from None
     if len(lines) < 2:
         raise MeasureError(f"{path}: no data")
+
+    # rows of numbers
     header = lines[0].split()
     values = []
     for number, line in enumerate(lines[1:], start=2):
@@ -38,16 +40,17 @@ def read_table(path: Path, names: tuple[str, ...]) -> dict[str, np.ndarray]:
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: a value that is not finite")
 
+    # columns by name
     columns: dict[str, np.ndarray] = {}
-    k = 0
-    while k < len(header):
-        name = header[k]
-        if k + 1 < len(header) and header[k + 1] == name:
-            columns[name] = rows[:, k] + 1j * rows[:, k + 1]
-            k += 2
+    column = 0
+    while column < len(header):
+        name = header[column]
+        if column + 1 < len(header) and header[column + 1] == name:
+            columns[name] = rows[:, column] + 1j * rows[:, column + 1]
+            column += 2
         else:
-            columns[name] = rows[:, k]
-            k += 1
+            columns[name] = rows[:, column]
+            column += 1
     if tuple(columns) != names:
         raise MeasureError(f"{path}: columns {' '.join(columns)}, expected {' '.join(names)}")
     return columns
@@ -55,7 +58,7 @@ def read_table(path: Path, names: tuple[str, ...]) -> dict[str, np.ndarray]:
 
 @dataclass(frozen=True)
 class Spectrum:
-    """Phasors of one window of a periodic waveform: bin k is at k / period."""
+    """Phasors of one window of a periodic waveform, bin k at k / period."""
     period_s: float
     bins: np.ndarray
 
@@ -70,6 +73,8 @@ def spectrum(time_s: np.ndarray, values: np.ndarray, period_s: float) -> Spectru
     """The first whole period of an evenly sampled waveform, as peak-amplitude phasors."""
     if len(time_s) < 3:
         raise MeasureError("fewer than three samples")
+
+    # evenly spaced samples
     steps = np.diff(time_s)
     step = float((time_s[-1] - time_s[0]) / (len(time_s) - 1))
     if step <= 0 or np.max(np.abs(steps - step)) > SPACING_TOLERANCE * step:
@@ -81,6 +86,7 @@ def spectrum(time_s: np.ndarray, values: np.ndarray, period_s: float) -> Spectru
     if len(values) < count:
         raise MeasureError(f"{len(values)} samples cover less than the {period_s * 1e9:g} ns "
                            f"window ({count} needed)")
+
     bins = np.fft.rfft(values[:count]) * 2 / count
     return Spectrum(period_s, bins)
 

@@ -12,11 +12,13 @@ AC_FILE, TRAN_FILE = "tran_ac.txt", "tran.txt"
 
 
 def measure(folder: Path) -> dict[str, float]:
+    # ac gain at the tone
     ac = read_table(folder / AC_FILE, ("frequency", "v(outp,outn)", "v(rfin)"))
     if len(ac["frequency"]) != 1 or abs(ac["frequency"][0].real - F_HZ) > 1:
         raise MeasureError(f"{AC_FILE}: expected one point at {F_HZ / 1e6:g} MHz")
     gain_ac = db(ac["v(outp,outn)"][0] / ac["v(rfin)"][0])
 
+    # transient gain over one window
     tran = read_table(folder / TRAN_FILE, ("time", "v(outp,outn)", "v(rfin)"))
     out = spectrum(tran["time"], tran["v(outp,outn)"], WINDOW_S).at(F_HZ)
     rfin = spectrum(tran["time"], tran["v(rfin)"], WINDOW_S).at(F_HZ)
