@@ -1,77 +1,116 @@
 # sugi-weave
 
-A Python library of layout primitives for the IHP SG13G2 process, proven on an RF block: the
-inductorless, noise-cancelling wideband LNA of "An Open-Source-Input, Ultra-Wideband LNA with
-Mixed-Voltage ESD Protection for Full-Band (170-to-1700 MHz) Mobile TV Tuners", redesigned
-for 1.2 V sg13_lv devices. Each cell is a frozen dataclass with checked, grid-snapped sizes
-that writes its SPICE subcircuit, its GDS (through klayout.db, with the kit's SG13_dev PCells)
-and its LEF.
+sugi-weave is a Python library of layout primitives for the IHP SG13G2 process. We prove it
+on an RF block, the inductorless, noise-cancelling wideband LNA of "An Open-Source-Input,
+Ultra-Wideband LNA with Mixed-Voltage ESD Protection for Full-Band (170-to-1700 MHz) Mobile
+TV Tuners", redesigned for 1.2 V sg13_lv devices.
 
-## Two commands
+Each cell is a frozen dataclass whose sizes are checked and snapped to the grid. A cell writes
+its SPICE subcircuit, its GDS (through klayout.db, with the kit's SG13_dev PCells) and its
+LEF.
 
-    make         # set-up, every view (build/spice, build/gds, build/lef), every sign-off
-    make test    # set-up, every view, the unit tests, the own checks, every sign-off: what CI runs
-                 # (signoff/prims.toml and signoff/lna.toml)
-    make check   # the own checks: structure, LEF SIZE against the GDS box, the design point
-                 # equal to a fresh run, the single-device check of the hand analysis
-    make design-point   # sizing and design/lna.toml, reports/lna-analysis.md (committed)
-    make c3-open-study  # C3 removed from the LNA's schematic, ac and sp (outside CI)
+## Building and testing
 
-`make update-lef` copies the built LEF views to lef/ (committed; signoff's rebuilt check holds
-them equal to the built ones).
+Two commands do the whole job, set-up included:
 
-## Tools it needs
+- `make` sets up the Python environment, builds every view (build/spice, build/gds,
+  build/lef), runs the own checks and runs every sign-off (signoff/prims.toml and
+  signoff/lna.toml).
+- `make test` does the same and runs the unit tests as well. This is what CI runs.
 
-PDK_ROOT with ihp-sg13g2, KLayout, ngspice, Magic, Netgen, python3 (3.11 or later) and
-`signoff`, the machine's sign-off command. Only the last line of a `signoff run`,
-**SIGNOFF PASS**, means signed off; SIGNOFF OPEN means that everything that failed is on the
-pending list, and is not a sign-off.
+CI calls `.ci/run`. It checks that the tools below and PDK_ROOT are present (installing make
+and git if they are missing), runs `make test` and prints signoff/pending at the end.
 
-## Layout
+The other targets are for work on one part:
 
-    sugiweave/units.py        lengths in integer nm, electrical units; strings with units only
-    sugiweave/kit/            the one module that names the kit (layers, rules, models)
-    sugiweave/cell.py         Cell base: name(), ports(), spice(), draw(), lef()
-    sugiweave/cells/          one cell per file: mos, guard_ring, pair, mirror, res_array,
-                              mim_array, bias, lna; row.py and route.py are shared drawing
-                              helpers
-    sugiweave/checks/         own layout checks: structure (ring and its contacts, dummies,
-                              unit order, centroids, cuts per strip), lef_size
-    sugiweave/analysis/       the LNA's hand analysis: the small-signal netlist in lcapy
-                              (smallsignal.py), the DC point from the bias cell
-                              (operating.py), IIP3 from the devices' Taylor coefficients
-                              (taylor.py, volterra.py), sizing, fault predictions, the
-                              sympy closed forms against the paper, the single-device
-                              check; pelgrom.py, the matched cells' mismatch estimate;
-                              op_proof.py and nf_proof.py, the analysis against the
-                              whole LNA (operating point, coupling, S11, noise figure)
-    sugiweave/measure/        the post scripts of the transient benches: one-period DFT,
-                              the two-tone intercept (iip3.py), the transient gain
-    design/lna.toml           the LNA's design point (generated)
-    sugiweave/catalog.py      the characterisation cells that signoff/prims.toml lists
-    sugiweave/draw.py         the `klayout -zz -r` entry that writes one cell's GDS and LEF
-    benches/prims/            ngspice decks that print the specification's figures;
-                              pair_cap.py runs pair_cap.sp on the extracted R and C network
-    benches/lna/              the LNA's decks (op, ac, sp, noise, iip3, tran, startup) and
-                              balun.inc, the fixture every one of them includes (ideal
-                              balun, pads, loads)
-    tests/                    unit tests (pytest); tests/faults/ the planted faults' patches
-    signoff/                  sign-off configurations, the locked limits, the pending list
-    reports/prims.md          areas, wiring capacitance, measured figures, sign-off time
-    reports/lna.md            the LNA on the schematic: bias, figures at every corner, the
-                              hand analysis beside them, start-up, mismatch, sign-off time
-    reports/lna-analysis.md   the hand analysis: derivation against the paper, sizes, corners,
-                              predicted faults (generated)
-    doc/design_review.rst     the review table: each finding, its severity, fix and coverage
+| command | what it does |
+|---|---|
+| `make check` | the own checks: structure, LEF SIZE against the GDS box, the design point equal to a fresh run, and the single-device check of the hand analysis |
+| `make design-point` | the sizing, which writes design/lna.toml and reports/lna-analysis.md (both committed) |
+| `make c3-open-study` | ac and sp on the LNA's schematic with C3 removed (outside CI) |
+| `make update-lef` | copies the built LEF views to lef/ (committed, and signoff's rebuilt check holds them equal to the built ones) |
+| `make preview CELL=name` | a PNG of one cell, drawn through KLayout, written to doc/cells/img/NAME.png |
 
-## Reading signoff/pending
+## Tools
 
-One row a line: a key, then the reason. A key `NAME:CHECK:ITEM` (`lna:spec:s11_db`) is a
-check or a row of that sign-off that still fails; signoff runs and prints it, and the run is
-OPEN, not PASS, while any such row stands. An item ending in `/schematic` is a row held to
-the schematic until the layout exists. Keys under other names (`lna_steps:`,
-`lna_faults:` ...) are parts not built yet. A row is dropped when its part is met; CI prints
-the list at the end of every run. The prims sign-off holds no row: SIGNOFF PASS (commit
-a756ced, reports/prims.md). The LNA sign-off (signoff/lna.toml) is OPEN: the layout is not
-drawn, every row is met on the schematic, and three fault entries (m3_quarter,
-m3_quarter_gain, m3_quarter_headroom) are not caught (reports/lna.md).
+The project needs the following on the machine:
+
+- PDK_ROOT set, with ihp-sg13g2 under it
+- KLayout, ngspice, Magic and Netgen
+- python3, 3.11 or later
+- `signoff`, the machine's sign-off command
+
+Only the last line of a `signoff run` decides, and only **SIGNOFF PASS** there means signed
+off. SIGNOFF OPEN means that everything that failed is on the pending list. It is not a
+sign-off.
+
+## What is open
+
+The prims sign-off holds no pending row and passes (SIGNOFF PASS on commit a756ced, see
+reports/prims.md). The LNA sign-off (signoff/lna.toml) is OPEN. Its layout is not drawn,
+every row is met on the schematic, and three fault entries (m3_quarter, m3_quarter_gain,
+m3_quarter_headroom) are not caught (see reports/lna.md).
+
+signoff/pending lists what is open, one row a line, a key and then the reason. CI prints it
+at the end of every run. The keys read as follows:
+
+- `NAME:CHECK:ITEM` (for example `lna:spec:s11_db`) is a check, or a row of that sign-off,
+  that still fails. signoff runs it and prints it, and the run is OPEN, not PASS, while
+  any such row stands.
+- A row whose reason starts "no layout yet; met on the schematic" is met on the schematic
+  and stays open until the layout exists.
+- Keys under other names (`lna_steps:`, `lna_faults:` and others) are parts not built yet.
+
+A row is dropped when its part is met.
+
+## Cell pages
+
+Each cell family has a page under doc/cells/:
+
+- [pair.md](doc/cells/pair.md) covers the matched MOS pairs.
+- [mirror.md](doc/cells/mirror.md) covers the current mirrors.
+- [res_array.md](doc/cells/res_array.md) covers the resistor arrays.
+- [mim_array.md](doc/cells/mim_array.md) covers the MIM capacitor arrays.
+- [guard_ring.md](doc/cells/guard_ring.md) covers the guard rings.
+- [abutment.md](doc/cells/abutment.md) covers the abutment cells.
+- [lna.md](doc/cells/lna.md) covers the LNA cell.
+- [abstract.md](doc/cells/abstract.md) describes the cell boundary and the LEF abstract that
+  every cell shares.
+
+A page's pictures come from `make preview` and are kept in doc/cells/img/.
+
+## Source tree
+
+| path | contents |
+|---|---|
+| sugiweave/units.py | lengths in integer nm and the electrical units. Every value comes with its unit, and a bare number raises an error. |
+| sugiweave/kit/ | the one module that names the kit (layers, rules, models) |
+| sugiweave/cell.py | the Cell base class with name(), ports(), spice(), draw() and lef() |
+| sugiweave/cells/ | one cell per file (mos, guard_ring, pair, mirror, res_array, mim_array, bias, lna), with row.py and route.py as shared drawing helpers |
+| sugiweave/checks/ | the own layout checks. structure checks the ring and its contacts, the dummies, the unit order, the centroids and the cuts per strip. lef_size holds LEF SIZE to the GDS box. |
+| sugiweave/analysis/ | the LNA's hand analysis (see below) |
+| sugiweave/measure/ | the post scripts of the transient benches: the one-period DFT, the two-tone intercept (iip3.py) and the transient gain |
+| sugiweave/catalog.py | the characterisation cells that signoff/prims.toml lists |
+| sugiweave/draw.py | the `klayout -zz -r` entry that writes one cell's GDS and LEF |
+| design/lna.toml | the LNA's design point (generated) |
+| benches/prims/ | ngspice decks that print the primitives' figures. pair_cap.py runs pair_cap.sp on the extracted R and C network. |
+| benches/lna/ | the LNA's decks (op, ac, sp, noise, iip3, tran, startup) and balun.inc, the fixture that each of them includes (ideal balun, pads, loads) |
+| tests/ | unit tests (pytest), with the planted faults' patches in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| reports/prims.md | areas, wiring capacitance, measured figures and sign-off time of the primitives |
+| reports/lna.md | the LNA on the schematic: bias, figures at every corner beside the hand analysis, start-up, mismatch and sign-off time |
+| reports/lna-analysis.md | the hand analysis: derivation against the paper, sizes, corners and predicted faults (generated) |
+| doc/design_review.rst | the review table, with each finding, its severity, fix and coverage |
+| doc/cells/ | one page for each cell family, and the pictures in img/ |
+
+The hand analysis in sugiweave/analysis/ is built from these parts:
+
+- smallsignal.py holds the small-signal netlist of the LNA in lcapy.
+- operating.py takes the DC point from the bias cell.
+- taylor.py and volterra.py give IIP3 from the devices' Taylor coefficients.
+- sizing.py does the sizing and faults.py the fault predictions.
+- derivation.py holds the sympy closed forms against the paper, and check.py the
+  single-device check.
+- pelgrom.py estimates the mismatch of the matched cells.
+- op_proof.py and nf_proof.py hold the analysis against the whole LNA (operating point,
+  coupling, S11 and noise figure).

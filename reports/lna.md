@@ -2,11 +2,31 @@
 
 The LNA cell (sugiweave/cells/lna.py) is built from the library at the design point of
 design/lna.toml, which the small-signal analysis chose (reports/lna-analysis.md). Its
-netlist, build/spice/lna.spice, holds only kit devices: no ideal source stays in the block.
-Every figure below comes from `signoff run signoff/lna.toml` on commit 22b0053 (SIGNOFF OPEN:
-the layout is not drawn, so each row is met or missed only on the schematic) and from the
-logs of that run, unless a section names another run. The "8cb17b3 run" is the same command
-at the previous design point.
+netlist, build/spice/lna.spice, holds only kit devices, and no ideal source stays in the
+block.
+
+The layout is not drawn yet, so each row is met or missed on the schematic only, and the
+sign-off is OPEN. Every figure below comes from `signoff run signoff/lna.toml` on commit
+22b0053 (SIGNOFF OPEN) and from the logs of that run, unless a section names another run.
+The "8cb17b3 run" is the same command at the previous design point.
+
+## Rows against their limits
+
+On the schematic every row is met, apart from the stretch rows and the area row, which
+waits for the layout. These rows have the least to spare:
+
+| row | limit | worst corner | spare | 8cb17b3 run at that corner |
+|---|---|---|---|---|
+| gain_db | 16 dB | ss_hot | 1.16 dB | 19.52 dB |
+| s11_db | -10 dB | ss_hot | 1.19 dB | -8.37 dB |
+| nf_db | 4.5 dB | ss_hot | 0.52 dB | |
+| iip3_dbm | 0 dBm | ss_hot | 3.29 dB | -5.24 dBm |
+| idd_ma | 8 mA at 1.2 V | sf | 0.64 mA | |
+| startup_time_us | 2 us | ss_hot | 0.26 us | 1.10 us |
+| im3_floor_margin_db | 30 dB | ff_cold | 2.9 dB | |
+
+The stretch rows are not met. nf_stretch_db and iip3_stretch_dbm are missed on the
+schematic, and cmrr_db is not measured because the CMRR bench is not built yet.
 
 ## Parts
 
@@ -20,9 +40,9 @@ at the previous design point.
 | C1, C2 | mim_1p2p_u4_r2 | 1.2 pF onto M3's and M4's gates, bottom plate on the input |
 | bias | bias_p7p5f1_n5p5f1_un10x2f2_up10x1f2_r3p9k_k4_8x4 | reference, start-up, two mirrors, two replicas |
 
-Against the previous point, R5 fell from 500 to 225 ohm, M3's current from 2.5 to 1.46 mA
-(its mirror from 6 to 4 times the reference), W3 rose from 60 to 88 um and C3 from 1.2 to
-2.5 pF. The capacitors, gate resistors and pairs take an estimated 7922 um2 (5756 um2
+Against the previous point, R5 fell from 500 to 225 ohm and M3's current from 2.5 to
+1.46 mA (its mirror from 6 to 4 times the reference). W3 rose from 60 to 88 um and C3 from
+1.2 to 2.5 pF. The capacitors, gate resistors and pairs take an estimated 7922 um2 (5756 um2
 before).
 
 ## Bias
@@ -30,20 +50,23 @@ before).
 The bias cell (sugiweave/cells/bias.py) is a beta multiplier. A one-unit nmos diode and a
 four-unit device with 3.9 kohm of rppd in its source carry the same current Ib, set by the
 difference of their gate voltages. The diode is the reference unit of a 1:8 nmos mirror
-(L 2 um) that sinks the pmos replica's current, and the pmos diode of the loop is the
-reference unit of a 1:4 pmos mirror (L 1 um) that feeds the nmos replica. The replicas are
-single devices at 1/16 of M1's and M3's width (7.5 um and 5.5 um, L 0.13 um). They set the
-gates through R1 to R4. A start-up branch pulls the pmos gates low until the loop runs. The
-bias draws 0.35 to 0.36 mA.
+(L 2 um) that sinks the pmos replica's current. The pmos diode of the loop is the reference
+unit of a 1:4 pmos mirror (L 1 um) that feeds the nmos replica.
 
-M1's current follows the supply, because its drain voltage, which the diode replica does
-not see, moves with it: 3.08 mA at ss_hot (1.08 V) and 3.75 mA at ff_cold (1.32 V). The
-analysis takes this from a run of the bias cell alone and the devices' I-V curves
-(sugiweave/analysis/operating.py), so its DC point follows the bias at every corner.
+The replicas are single devices at 1/16 of M1's and M3's width (7.5 um and 5.5 um,
+L 0.13 um), and they set the gates through R1 to R4. A start-up branch pulls the pmos gates
+low until the loop runs. The bias draws 0.35 to 0.36 mA.
+
+M1's current follows the supply, because its drain voltage moves with the supply and the
+diode replica does not see it. I1 is 3.08 mA at ss_hot (1.08 V) and 3.75 mA at ff_cold
+(1.32 V). The analysis takes this from a run of the bias cell alone and from the devices'
+I-V curves (sugiweave/analysis/operating.py), so its DC point follows the bias at every
+corner.
 
 ## Operating point at every corner
 
-Each corner at its own supply. "hand" is design/lna.toml's prediction for that corner.
+Each corner runs at its own supply. A "hand" column gives design/lna.toml's prediction for
+that corner.
 
 | corner | vdd V | I1 mA | hand | I3 mA | hand | outp V | hand | M1 margin V | hand | M3 margin V | hand | idd mA | idd at 1.2 V mA | hand |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -54,8 +77,7 @@ Each corner at its own supply. "hand" is design/lna.toml's prediction for that c
 | fs | 1.2 | 3.355 | 3.355 | 1.458 | 1.458 | 0.427 | 0.427 | 0.504 | 0.504 | 0.248 | 0.248 | 7.064 | 7.064 | 7.064 |
 
 M2 and M4 read the same as M1 and M3, and row dc_offset_mv reads under 0.001 mV. The margins
-are VDS - Vdsat of one unit, Vdsat from the PSP device (op bench). The idd row (8 mA at
-1.2 V) is met with 0.64 mA to spare at sf.
+are VDS - Vdsat of one unit, with Vdsat taken from the PSP device in the op bench.
 
 ## Gain and input match
 
@@ -67,18 +89,17 @@ are VDS - Vdsat of one unit, Vdsat from the PSP device (op bench). The idd row (
 | sf | 17.82 | 17.81 | 18.14 | 18.13 | -11.96 | -11.82 | -17.10 |
 | fs | 17.44 | 17.44 | 17.77 | 17.76 | -11.98 | -11.83 | -16.49 |
 
-The worst gain and the worst S11 both fall at 1.7 GHz at every corner. The gain row (16 dB)
-is met with 1.16 dB to spare and the S11 row (-10 dB) with 1.19 dB, both at ss_hot. The
-8cb17b3 run had 19.52 dB and -8.37 dB there. S11 at the band's top is set by the input
-capacitance, of which C_gs1 and C_gd1 (through the cross-coupled gate) and the pad take the
-most, and by M1's output conductance, which carries the output swing back to the input.
+The worst gain and the worst S11 both fall at 1.7 GHz at every corner. S11 at the band's top
+is set by the input capacitance and by M1's output conductance. Of the input capacitance,
+C_gs1 and C_gd1 (through the cross-coupled gate) and the pad take the most. The output
+conductance carries the output swing back to the input.
 
 ## Noise figure
 
-Bench noise runs `.noise` from the source to v(outp,outn) at 1 MHz steps over the band,
-with the source resistor noiseless, so F = 1 + inoise^2 / (4 k 290 K 50 ohm). The highest NF
-is at the band's low edge at every corner, where flicker noise and the gate-bias resistors
-count most.
+Bench noise runs `.noise` from the source to v(outp,outn) at 1 MHz steps over the band, with
+the source resistor noiseless, so F = 1 + inoise^2 / (4 k 290 K 50 ohm). The highest NF is at
+the band's low edge at every corner, where flicker noise and the gate-bias resistors count
+most.
 
 | corner | nf_max_db (170 MHz) | hand | NF at 708 MHz dB | NF at 1700 MHz dB |
 |---|---|---|---|---|
@@ -88,17 +109,15 @@ count most.
 | sf | 3.41 | 3.39 | 3.13 | 3.14 |
 | fs | 3.47 | 3.44 | 3.19 | 3.21 |
 
-The hand column is the small-signal netlist's, which leaves out the induced gate noise of
-M3 and M4 and reads 0.02 to 0.03 dB low. The nf_db row (4.5 dB) is met with 0.52 dB to spare
-at ss_hot. Over 40 mismatch samples at tt (row nf_mc_db) NF stays within 3.44 to 3.47 dB
-(sigma 0.008 dB).
+The hand column is the small-signal netlist's. It leaves out the induced gate noise of M3
+and M4 and reads 0.02 to 0.03 dB low.
 
 ## Noise figure against the hand analysis
 
 Bench nf_proof (sugiweave/analysis/nf_proof.py) reads every core device's PSP operating
-point from one run and evaluates the mid-band hand noise factor (sugiweave/analysis/model.py)
-with those values beside `.noise` of the same deck at 170 and 708 MHz. Row proof_nf_db holds
-the larger difference to 0.3 dB at every corner.
+point from one run. It evaluates the mid-band hand noise factor (sugiweave/analysis/model.py)
+with those values and sets it beside `.noise` of the same deck at 170 and 708 MHz. Row
+proof_nf_db holds the larger difference to 0.3 dB at every corner.
 
 | corner | simulated 170 MHz dB | hand 170 MHz dB | simulated 708 MHz dB | hand 708 MHz dB | proof_nf_db |
 |---|---|---|---|---|---|
@@ -110,11 +129,11 @@ the larger difference to 0.3 dB at every corner.
 
 ## Two-tone intercept
 
-Bench iip3 drives two tones of equal available power at 708 and 720 MHz, at -30 and then
--25 dBm a tone. The transient settles for 100 ns and keeps one 83.33 ns period of the 12 MHz
-grid at a fixed step of 5.21 ps, so both tones and both IM3 products (696, 732 MHz) fall on
-bins of one DFT (sugiweave/measure/iip3.py). Each product's intercept is taken against its
-own tone, and iip3_dbm is the lowest of the four.
+Bench iip3 drives two tones of equal available power at 708 and 720 MHz, first at -30 and
+then at -25 dBm a tone. The transient settles for 100 ns and keeps one 83.33 ns period of the
+12 MHz grid at a fixed step of 5.21 ps. Both tones and both IM3 products (696, 732 MHz)
+therefore fall on bins of one DFT (sugiweave/measure/iip3.py). Each product's intercept is
+taken against its own tone, and iip3_dbm is the lowest of the four.
 
 | corner | IIP3 696 / 732 MHz at -30 dBm | at -25 dBm | iip3_dbm | hand | im3_slope dB/dB | iip3_delta_db | floor margin dB |
 |---|---|---|---|---|---|---|---|
@@ -124,19 +143,19 @@ own tone, and iip3_dbm is the lowest of the four.
 | sf | 6.87 / 6.95 | 6.47 / 6.56 | 6.47 | 6.96 | 3.16 | 0.40 | 38.1 |
 | fs | 6.23 / 6.31 | 5.76 / 5.85 | 5.76 | 6.39 | 3.19 | 0.47 | 39.9 |
 
-The iip3 row (0 dBm) is met with 3.29 dB to spare at ss_hot; the 8cb17b3 run had -5.24 dBm
-there. The hand column is the Volterra prediction from the devices' Taylor coefficients
-(small-signal, so one figure a corner). It lies within 0.25 dB of the bench at -30 dBm at
-every corner and 0.75 dB over the row's figure at ss_hot, where -25 dBm already compresses
-the tones by about 0.5 dB. By the analysis, M3 and M4 carry about 0.58 of the IM3 at ss_hot
-and M1 and M2 the rest, mostly through the drain-voltage terms of M3 on outp.
+The hand column is the Volterra prediction from the devices' Taylor coefficients. It is
+small-signal, so it gives one figure a corner. It lies within 0.25 dB of the bench at
+-30 dBm at every corner. At ss_hot it lies 0.75 dB over the row's figure, because -25 dBm
+already compresses the tones by about 0.5 dB there. By the analysis, M3 and M4 carry about
+0.58 of the IM3 at ss_hot and M1 and M2 the rest, mostly through the drain-voltage terms of
+M3 on outp.
 
-The tones moved from -35 and -30 dBm to -30 and -25 dBm in this issue. At -35 dBm the IM3
-products at ff_cold stood only 26.2 dB over the numerical floor (a trial of this design
+The tones moved from -35 and -30 dBm to -30 and -25 dBm with commit 22b0053. At -35 dBm the
+IM3 products at ff_cold stood only 26.2 dB over the numerical floor (a trial of this design
 point), so the post gave no intercept there. The gate networks now settle with about
-0.28 us (100 kohm and 2.5 pF), against the bench's 100 ns, and reltol of 1e-5 or 1e-6 did
-not move the floor (trial runs outside CI). At 5 dB more drive the products rise 15 dB and
-the floor about 8 dB, and row im3_floor_margin_db (30 dB) is met with 2.9 dB at ff_cold.
+0.28 us (100 kohm and 2.5 pF), against the bench's 100 ns. A reltol of 1e-5 or 1e-6 did not
+move the floor (trial runs outside CI). At 5 dB more drive the products rise 15 dB and the
+floor about 8 dB, which keeps row im3_floor_margin_db met.
 
 ## Transient gain
 
@@ -155,8 +174,8 @@ against the ac gain of the same deck (row gain_proof_db, 0.5 dB).
 
 Bench op_proof (sugiweave/analysis/op_proof.py) runs the schematic at each corner and sets
 each figure beside design/lna.toml's prediction for that corner. Its rows hold at tt and at
-ss_hot. R_IN is 1 / Re(Y) of one side at 700 MHz with the 300 fF pad taken off; M3's current
-is M1's less R5's.
+ss_hot. R_IN is 1 / Re(Y) of one side at 700 MHz with the 300 fF pad taken off. M3's current
+is taken as M1's less R5's.
 
 | figure | tt hand | tt simulated | ss_hot hand | ss_hot simulated | row bound |
 |---|---|---|---|---|---|
@@ -169,16 +188,20 @@ is M1's less R5's.
 | gain at 700 MHz | 17.907 dB | 17.911 dB | 17.557 dB | 17.552 dB | 0.5 dB |
 | S11 at 1.7 GHz | -11.84 dB | -11.98 dB | -11.03 dB | -11.19 dB | 0.5 dB |
 
-Every row is met, the largest differences being 0.18 % on R_IN and 0.16 dB on S11. At the
-previous point the mid-band analysis missed A_x by 49 % and the gain by 2.43 dB (review V7).
+Every row is met, and the largest differences are 0.18 % on R_IN and 0.16 dB on S11. At the
+previous point the mid-band analysis missed A_x by 49 % and the gain by 2.43 dB (design-review
+finding V7).
 
 ## Faults on the schematic
 
 The patch tests/faults/m3_quarter.patch ties M3's pair side off and puts one device of a
-quarter of its fingers in its place. With R5 at 225 ohm outp rises only about 0.2 V, and the
-analysis predicted that neither the NF, the gain nor M1's margin would catch it. The fault
-runs agree, and the three entries are listed in signoff/pending. Entry m3_quarter_offset
-catches it on row dc_offset_mv (178.8 to 204.6 mV over the corners).
+quarter of its fingers in its place. With R5 at 225 ohm, outp rises only about 0.2 V. The
+analysis predicted that neither the NF, the gain nor M1's margin would catch the fault, and
+the fault runs agree. The three entries that look for it on those rows
+(m3_quarter on the NF, m3_quarter_gain on the gain and m3_quarter_headroom on M1's margin)
+are not caught, and they are listed in signoff/pending.
+Entry m3_quarter_offset does catch the fault, on row dc_offset_mv (178.8 to 204.6 mV over
+the corners).
 
 | corner | gain_min_db under the fault | hand | NF max dB | hand | outp V | hand | M1 margin V | hand |
 |---|---|---|---|---|---|---|---|---|
@@ -188,34 +211,52 @@ catches it on row dc_offset_mv (178.8 to 204.6 mV over the corners).
 | sf | 17.48 | 17.48 | 3.40 | 3.38 | 0.644 | 0.634 | 0.288 | 0.297 |
 | fs | 17.13 | 17.14 | 3.49 | 3.47 | 0.614 | 0.606 | 0.322 | 0.329 |
 
-C3 left open (`make c3-open-study`: the netlist without C3's line, ac and sp on the
-schematic of commit 22b0053) leaves M1's gate on R1 and its own capacitances. The gain falls to
-13.54 dB at tt and 13.21 dB at ss_hot, against 13.57 and 13.25 dB predicted, and S11 rises
-to -6.72 and -5.69 dB (-6.71 and -5.68 predicted). At the previous point the same study gave
-16.43 dB at tt against 16.44 dB from the netlist, where the mid-band analysis had predicted a
-drop of 1.4 dB instead of the 4.0 dB seen (review V10).
+We also left C3 open with `make c3-open-study`, which runs ac and sp on the schematic of
+commit 22b0053 with C3's line taken out of the netlist. M1's gate then hangs on R1 and its
+own capacitances. The gain falls to 13.54 dB at tt and 13.21 dB at ss_hot, against 13.57 and
+13.25 dB predicted, and S11 rises to -6.72 and -5.69 dB (-6.71 and -5.68 predicted). At the
+previous point the same study gave 16.43 dB at tt against 16.44 dB from the netlist. The
+mid-band analysis had predicted a drop of 1.4 dB there instead of the 4.0 dB seen
+(design-review finding V10).
 
 ## Start-up
 
 Bench startup ramps the supply from 0 V to VDD in 1 us with every node at 0 V. M1's current
-first reaches 90 % of its operating point at 1.47 us (tt), 1.74 us (ss_hot), 1.24 us
-(ff_cold), 1.45 us (sf) and 1.49 us (fs), and 3 us after the ramp it equals the operating
-point within 0.014 %. Row startup_time_us (2 us) is met with 0.26 us at ss_hot; the
-8cb17b3 run had 1.10 us there. The slower start comes from C3 and C4, now 2.5 pF behind
-100 kohm, which the gates of M1 and M2 charge through.
+first reaches 90 % of its operating point at these times:
+
+| corner | time (us) |
+|---|---|
+| tt | 1.47 |
+| ss_hot | 1.74 |
+| ff_cold | 1.24 |
+| sf | 1.45 |
+| fs | 1.49 |
+
+At 3 us after the ramp the current equals the operating point within 0.014 %. The start is
+slower than at the previous point because C3 and C4 are now 2.5 pF behind 100 kohm, and the
+gates of M1 and M2 charge through them.
 
 ## Mismatch
 
 Over 40 fixed-seed samples at tt the gain stays within 17.44 to 17.83 dB (row gain_mc_db,
-sigma 0.095 dB) and NF within 3.44 to 3.47 dB. The bias spread was taken apart at the
-previous point (commit 7aeb98a, `make bias-study`, 100 samples a group): the replicas led
-with 2.1 % of I1, then the long-channel mirrors (1.6 %), the reference loop (1.0 %), M1 to M4
-(0.9 %) and the resistors (0.5 %), 2.4 % with every MOS device together. The nmos replica is
-now 5.5 um at four times the reference, and the study has not been run again at this point.
+sigma 0.095 dB) and NF within 3.44 to 3.47 dB (row nf_mc_db, sigma 0.008 dB).
+
+The bias spread was taken apart at the previous point (commit 7aeb98a, `make bias-study`,
+100 samples a group). Each group alone spread I1 by these amounts:
+
+- the replicas, 2.1 %
+- the long-channel mirrors, 1.6 %
+- the reference loop, 1.0 %
+- M1 to M4, 0.9 %
+- the resistors, 0.5 %
+
+Every MOS device together gave 2.4 %. The nmos replica is now 5.5 um at four times the
+reference, and the study has not been run again at this point.
 
 ## Sign-off run
 
-`taskset -c 0,1 signoff run signoff/lna.toml` took 4 min 3 s on two cores (commit 22b0053; another job shared one of the two cores for its first half minute), against
-the LNA's share of 22 minutes. The iip3 bench takes about 50 s a corner, two 183 ns
-transients at a 5.21 ps step. `make check-design-point` runs the sizing again over 54
-candidates in about 2 min 20 s on one core.
+`taskset -c 0,1 signoff run signoff/lna.toml` took 4 min 3 s on two cores (commit 22b0053),
+against the LNA's share of 22 minutes. Another job shared one of the two cores for the first
+half minute of that run. The iip3 bench takes about 50 s a corner, two 183 ns transients at a
+5.21 ps step. `make check-design-point` runs the sizing again over 54 candidates in about
+2 min 20 s on one core.
