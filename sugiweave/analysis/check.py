@@ -1,15 +1,3 @@
-"""Single-device check: for M1 and M3 at the design point's bias (design/lna.toml, tt), the
-figures the analysis uses against a second way of getting each from ngspice.
-
-  g_m    PSP's operating-point g_m  against dId/dVGS from two DC points, VGS -+ 2 mV    3 %
-  g_ds   PSP's operating-point g_ds against dId/dVDS from two DC points, VDS -+ 10 mV   5 %
-  gamma  S_id(f) / (4 k T g_m) at 100 MHz from PSP's white and flicker terms (the analysis's
-         noise) against ngspice's .noise of the device with a noiseless 100 ohm drain load,
-         S_id = S_v / (100 ohm || r_o)^2                                                  10 %
-Each is compared with its sign, so a swapped sign fails as surely as a factor of 2.
-
-    python3 -m sugiweave.analysis.check        one line a figure, exit 1 on any failure
-"""
 from __future__ import annotations
 
 import sys
@@ -17,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import devices as dv
+from . import devices
 from . import spice
 from ..units import Length
 
@@ -28,6 +16,7 @@ R_LOAD = 100.0
 F_NOISE = 100e6
 
 
+# RESULT LINES
 @dataclass(frozen=True)
 class Result:
     device: str
@@ -36,6 +25,7 @@ class Result:
     reference: float
     tol: float
 
+    # The error keeps its sign, so that a swapped sign fails as surely as a factor of 2.
     @property
     def error(self) -> float:
         if self.reference == 0:
@@ -57,17 +47,19 @@ def compare(device: str, figure: str, analysis: float, reference: float) -> Resu
     return Result(device, figure, analysis, reference, TOL[figure])
 
 
-def noise_sid(m: dv.Mos, op: dv.OpPoint, vds: float) -> float:
-    """S_id from .noise: the device with its gate on an ideal source and a noiseless load."""
-    c = spice.corner(op.corner)
-    sign = 1 if m.kind == "nmos" else -1
-    supply = vds + op.id * R_LOAD          # the load's drop, so that the drain sits at vds
-    deck = f"""* .noise of one {m.kind} with a noiseless {R_LOAD:g} ohm drain load
-{spice.header(c)}
+# NGSPICE REFERENCES
+def noise_sid(mos: devices.Mos, op: devices.OpPoint, vds: float) -> float:
+    """S_id = S_v / (R_LOAD || r_o)^2 from .noise, the gate on an ideal source and the drain
+    on a noiseless load."""
+    conditions = spice.corner(op.corner)
+    sign = 1 if mos.kind == "nmos" else -1
+    supply = vds + op.id * R_LOAD          # drain sits at vds
+    deck = f"""* .noise of one {mos.kind} with a noiseless {R_LOAD:g} ohm drain load
+{spice.header(conditions)}
 Vs dd 0 {sign * supply}
 Rl dd d {R_LOAD} noisy=0
 Vg g 0 dc {sign * op.vgs} ac 1
-{dv._line(m)}
+{devices._line(mos)}
 .control
 set num_threads=1
 op
@@ -81,39 +73,48 @@ echo sv = $&s
 .endc
 .end
 """
-    f = spice.run(f"check_noise_{m.kind}_{m.w_um:g}", deck, ("vdrain", "sv"))
-    if abs(f["vdrain"] - vds) > 0.02:
-        raise spice.SpiceError(f"noise run: drain at {f['vdrain']:.3f} V, not {vds:.3f} V")
-    z = 1 / (1 / R_LOAD + op.gds)
-    return f["sv"] / z ** 2
+    figures = spice.run(f"check_noise_{mos.kind}_{mos.w_um:g}", deck, ("vdrain", "sv"))
+    if abs(figures["vdrain"] - vds) > 0.02:
+        raise spice.SpiceError(f"noise run: drain at {figures['vdrain']:.3f} V, not {vds:.3f} V")
+    load = 1 / (1 / R_LOAD + op.gds)
+    return figures["sv"] / load ** 2
 
 
-def check_device(name: str, m: dv.Mos, id_a: float, vds: float) -> list[Result]:
-    op = dv.bias(m, "tt", id_a, vds)
-    lo = dv.at_vgs(m, "tt", op.vgs - DVGS, vds, "_chk")
-    hi = dv.at_vgs(m, "tt", op.vgs + DVGS, vds, "_chk")
-    gm_fd = (hi.id - lo.id) / (2 * DVGS)
-    lo = dv.at_vgs(m, "tt", op.vgs, vds - DVDS, "_chk")
-    hi = dv.at_vgs(m, "tt", op.vgs, vds + DVDS, "_chk")
-    gds_fd = (hi.id - lo.id) / (2 * DVDS)
-    sid = noise_sid(m, op, vds)
-    gamma_noise = sid / (4 * dv.K_B * (op.temp + 273.15) * op.gm)
-    return [compare(name, "gm", op.gm, gm_fd), compare(name, "gds", op.gds, gds_fd),
+def check_device(name: str, mos: devices.Mos, id_a: float, vds: float) -> list[Result]:
+    """g_m and g_ds from two DC points each, gamma at F_NOISE with PSP's white and flicker
+    terms against .noise."""
+    op = devices.bias(mos, "tt", id_a, vds)
+
+    # g_m from VGS -+ DVGS
+    low = devices.at_vgs(mos, "tt", op.vgs - DVGS, vds, "_chk")
+    high = devices.at_vgs(mos, "tt", op.vgs + DVGS, vds, "_chk")
+    gm_dc = (high.id - low.id) / (2 * DVGS)
+
+    # g_ds from VDS -+ DVDS
+    low = devices.at_vgs(mos, "tt", op.vgs, vds - DVDS, "_chk")
+    high = devices.at_vgs(mos, "tt", op.vgs, vds + DVDS, "_chk")
+    gds_dc = (high.id - low.id) / (2 * DVDS)
+
+    # gamma from .noise
+    sid = noise_sid(mos, op, vds)
+    gamma_noise = sid / (4 * devices.K_B * (op.temp + 273.15) * op.gm)
+    return [compare(name, "gm", op.gm, gm_dc), compare(name, "gds", op.gds, gds_dc),
             compare(name, "gamma", op.gamma_at(F_NOISE), gamma_noise)]
 
 
-def design_devices(path: Path) -> list[tuple[str, dv.Mos, float, float]]:
+# DESIGN POINT
+def design_devices(path: Path) -> list[tuple[str, devices.Mos, float, float]]:
     """M1 and M3 with their bias from the design point: (name, device, |Id|, |VDS|)."""
     try:
-        dp = tomllib.loads(path.read_text())
+        design = tomllib.loads(path.read_text())
         vdd = spice.corner("tt").vdd
-        outp = float(dp["loads"]["outp_dc_v"])
+        outp = float(design["loads"]["outp_dc_v"])
         out = []
         for key, kind, vds in (("m1", "pmos", vdd - outp), ("m3", "nmos", outp)):
-            s = dp[key]
-            m = dv.Mos(kind, Length.parse(s["w"], f"{key}.w").um,
-                       Length.parse(s["l"], f"{key}.l").um, int(s["fingers"]))
-            out.append((key.upper(), m, float(s["id_ma"]) * 1e-3, vds))
+            table = design[key]
+            mos = devices.Mos(kind, Length.parse(table["w"], f"{key}.w").um,
+                              Length.parse(table["l"], f"{key}.l").um, int(table["fingers"]))
+            out.append((key.upper(), mos, float(table["id_ma"]) * 1e-3, vds))
         return out
     except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as err:
         raise ValueError(f"check: cannot read the design point {path}: {err}")
@@ -122,13 +123,14 @@ def design_devices(path: Path) -> list[tuple[str, dv.Mos, float, float]]:
 def main(argv: list[str]) -> int:
     path = Path(argv[0]) if argv else ROOT / "design" / "lna.toml"
     try:
-        results = [r for name, m, i, v in design_devices(path) for r in check_device(name, m, i, v)]
+        results = [result for name, mos, id_a, vds in design_devices(path)
+                   for result in check_device(name, mos, id_a, vds)]
     except (ValueError, spice.SpiceError) as err:
         print(f"FAIL single-device check: {err}")
         return 1
-    for r in results:
-        print(r.line())
-    return 0 if all(r.ok for r in results) else 1
+    for result in results:
+        print(result.line())
+    return 0 if all(result.ok for result in results) else 1
 
 
 if __name__ == "__main__":

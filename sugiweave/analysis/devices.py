@@ -13,9 +13,10 @@ FIGURES = ("vgs", "id", "gm", "gmb", "gds", "cgg", "cgd", "sid", "sfl", "vth", "
            "cgb", "cjs", "cjd")
 
 
+# DEVICE AND OPERATING POINT
 @dataclass(frozen=True)
 class Mos:
-    kind: str           # nmos / pmos
+    kind: str           # nmos or pmos
     w_um: float         # total width
     l_um: float
     ng: int
@@ -23,8 +24,7 @@ class Mos:
 
 @dataclass(frozen=True)
 class OpPoint:
-    """PSP's own operating-point values; for a pmos vgs, vds and id are |VSG|, |VSD|, |Id|.
-    gamma is defined by the drain noise current, S_id = 4 k T gamma g_m."""
+    """PSP's own operating-point values. For a pmos, vgs, vds and id are |VSG|, |VSD|, |Id|."""
     corner: str
     temp: float
     vgs: float
@@ -32,39 +32,40 @@ class OpPoint:
     gm: float
     gmb: float
     gds: float
-    cgg: float          # intrinsic gate capacitance plus both overlaps
-    cgd: float          # intrinsic gate-drain plus overlap
-    sid: float          # white (channel) drain noise current, A^2/Hz
-    sfl: float          # flicker drain noise current at 1 Hz, A^2 (S = sfl / f)
+    cgg: float          # intrinsic plus both overlaps
+    cgd: float          # intrinsic plus overlap
+    sid: float          # white drain noise current, A^2/Hz
+    sfl: float          # flicker at 1 Hz, A^2
     vth: float
     vdsat: float
-    cgs: float = math.nan    # gate row: intrinsic gate-source plus overlap
-    cgb: float = math.nan    # gate row: intrinsic gate-bulk (cgg = cgs + cgb + signed gate-drain)
-    cjs: float = math.nan    # source junction to bulk
-    cjd: float = math.nan    # drain junction to bulk
+    cgs: float = math.nan    # gate row, intrinsic plus overlap
+    cgb: float = math.nan    # gate row, intrinsic
+    cjs: float = math.nan    # source junction
+    cjd: float = math.nan    # drain junction
 
     @property
     def gamma(self) -> float:
-        """Channel-noise factor of the white part."""
+        """Channel-noise factor of the white part, from S_id = 4 k T gamma g_m."""
         return self.sid / (4 * K_B * (self.temp + 273.15) * self.gm)
 
     def s_id(self, f_hz: float) -> float:
-        """Drain noise current at f: white plus flicker (PSP's own op values; the flicker
-        corner of these short devices lies near the band, 170-1700 MHz)."""
+        """White plus flicker drain noise. Flicker is kept because the flicker corner of these
+        short devices lies near the band, 170-1700 MHz."""
         return self.sid + self.sfl / f_hz
 
     def gamma_at(self, f_hz: float) -> float:
         return self.s_id(f_hz) / (4 * K_B * (self.temp + 273.15) * self.gm)
 
 
-def _line(m: Mos) -> str:
-    model = kits.get("ihp-sg13g2").device(m.kind).model
-    return (f"XM1 d g 0 0 {model} w={Length.parse((m.w_um, 'um'), 'w')} "
-            f"l={Length.parse((m.l_um, 'um'), 'l')} ng={m.ng} m=1")
+# DECK PARTS
+def _line(mos: Mos) -> str:
+    model = kits.get("ihp-sg13g2").device(mos.kind).model
+    return (f"XM1 d g 0 0 {model} w={Length.parse((mos.w_um, 'um'), 'w')} "
+            f"l={Length.parse((mos.l_um, 'um'), 'l')} ng={mos.ng} m=1")
 
 
-def _figures(dev: str) -> str:
-    """Control lines that print FIGURES (but vgs) from the PSP device's operating point."""
+def _figures(device: str) -> str:
+    """Control lines that print FIGURES, all but vgs, from the PSP device's operating point."""
     return """let id = abs(i(vd))
 let gm = {dev}[gm]
 let gmb = {dev}[gmb]
@@ -80,19 +81,21 @@ let cgb = {dev}[cgb]
 let cjs = {dev}[cjs]
 let cjd = {dev}[cjd]
 echo vgs = $&vgs
-""".replace("{dev}", dev) + "".join(f"echo {n} = $&{n}\n" for n in FIGURES if n != "vgs")
+""".replace("{dev}", device) + "".join(f"echo {name} = $&{name}\n"
+                                       for name in FIGURES if name != "vgs")
 
 
-def bias(m: Mos, corner: str, id_a: float, vds: float, tag: str = "") -> OpPoint:
-    """The device at |Id| = id_a and |VDS| = vds (gate searched), at a corner."""
-    c = spice.corner(corner)
-    sign = 1 if m.kind == "nmos" else -1
-    dev = f"@n.xm1.nsg13_lv_{m.kind}"
-    deck = f"""* {m.kind} w={m.w_um}u l={m.l_um}u ng={m.ng} at {id_a} A, vds {vds} V
-{spice.header(c)}
+# SINGLE-DEVICE RUNS
+def bias(mos: Mos, corner: str, id_a: float, vds: float, tag: str = "") -> OpPoint:
+    """The device at |Id| = id_a and |VDS| = vds, its gate found by a secant search."""
+    conditions = spice.corner(corner)
+    sign = 1 if mos.kind == "nmos" else -1
+    device = f"@n.xm1.nsg13_lv_{mos.kind}"
+    deck = f"""* {mos.kind} w={mos.w_um}u l={mos.l_um}u ng={mos.ng} at {id_a} A, vds {vds} V
+{spice.header(conditions)}
 Vd d 0 {sign * vds}
 Vg g 0 {sign * 0.6}
-{_line(m)}
+{_line(mos)}
 .control
 set num_threads=1
 set x0 = 0.45
@@ -120,67 +123,70 @@ end
 alter vg dc = {sign} * $x1
 op
 let vgs = $x1
-{_figures(dev)}.endc
+{_figures(device)}.endc
 .end
 """
-    name = f"dev_{m.kind}_{m.w_um:g}_{m.l_um:g}_{corner}_{id_a * 1e3:.4g}mA_{vds:g}V{tag}"
-    f = spice.run(name, deck, FIGURES)
-    if abs(f["id"] - id_a) > 1e-3 * id_a:
-        raise spice.SpiceError(f"{name}: the gate search reached {f['id']:.4g} A, not {id_a:.4g}")
-    return OpPoint(corner, c.temp, **f)
+    name = f"dev_{mos.kind}_{mos.w_um:g}_{mos.l_um:g}_{corner}_{id_a * 1e3:.4g}mA_{vds:g}V{tag}"
+    figures = spice.run(name, deck, FIGURES)
+
+    # The search runs a fixed number of steps, so check where it ended.
+    if abs(figures["id"] - id_a) > 1e-3 * id_a:
+        raise spice.SpiceError(f"{name}: the gate search reached {figures['id']:.4g} A, "
+                               f"not {id_a:.4g}")
+    return OpPoint(corner, conditions.temp, **figures)
 
 
-def at_vgs(m: Mos, corner: str, vgs: float, vds: float, tag: str = "") -> OpPoint:
-    """The device at fixed |VGS| and |VDS| (no search): a DC point under a fault."""
-    c = spice.corner(corner)
-    sign = 1 if m.kind == "nmos" else -1
-    dev = f"@n.xm1.nsg13_lv_{m.kind}"
-    deck = f"""* {m.kind} w={m.w_um}u l={m.l_um}u at vgs {vgs} V, vds {vds} V
-{spice.header(c)}
+def at_vgs(mos: Mos, corner: str, vgs: float, vds: float, tag: str = "") -> OpPoint:
+    """The device at fixed |VGS| and |VDS|, as a DC solve or a fault leaves it."""
+    conditions = spice.corner(corner)
+    sign = 1 if mos.kind == "nmos" else -1
+    device = f"@n.xm1.nsg13_lv_{mos.kind}"
+    deck = f"""* {mos.kind} w={mos.w_um}u l={mos.l_um}u at vgs {vgs} V, vds {vds} V
+{spice.header(conditions)}
 Vd d 0 {sign * vds}
 Vg g 0 {sign * vgs}
-{_line(m)}
+{_line(mos)}
 .control
 set num_threads=1
 op
 let vgs = {vgs}
-{_figures(dev)}.endc
+{_figures(device)}.endc
 .end
 """
-    name = f"dev_{m.kind}_{m.w_um:g}_{m.l_um:g}_{corner}_vgs{vgs:.4f}_{vds:.4f}V{tag}"
-    return OpPoint(corner, c.temp, **spice.run(name, deck, FIGURES))
+    name = f"dev_{mos.kind}_{mos.w_um:g}_{mos.l_um:g}_{corner}_vgs{vgs:.4f}_{vds:.4f}V{tag}"
+    return OpPoint(corner, conditions.temp, **spice.run(name, deck, FIGURES))
 
 
-def iv(m: Mos, corner: str, vgs: float, vds_list: list[float]) -> list[float]:
-    """|Id| at fixed |VGS| over |VDS| values (a DC sweep), for DC solves."""
-    c = spice.corner(corner)
-    sign = 1 if m.kind == "nmos" else -1
+def iv(mos: Mos, corner: str, vgs: float, vds_list: list[float]) -> list[float]:
+    """|Id| at fixed |VGS| over a list of |VDS|, one op each."""
+    conditions = spice.corner(corner)
+    sign = 1 if mos.kind == "nmos" else -1
     names = tuple(f"i{k}" for k in range(len(vds_list)))
     steps = "\n".join(f"alter vd dc = {sign * v}\nop\nlet i{k} = abs(i(vd))\necho i{k} = $&i{k}"
                       for k, v in enumerate(vds_list))
-    deck = f"""* {m.kind} w={m.w_um}u l={m.l_um}u, id over vds at vgs {vgs} V
-{spice.header(c)}
+    deck = f"""* {mos.kind} w={mos.w_um}u l={mos.l_um}u, id over vds at vgs {vgs} V
+{spice.header(conditions)}
 Vd d 0 0
 Vg g 0 {sign * vgs}
-{_line(m)}
+{_line(mos)}
 .control
 set num_threads=1
 {steps}
 .endc
 .end
 """
-    name = f"iv_{m.kind}_{m.w_um:g}_{m.l_um:g}_{corner}_vgs{vgs:.4f}"
-    f = spice.run(name, deck, names)
-    return [f[n] for n in names]
+    name = f"iv_{mos.kind}_{mos.w_um:g}_{mos.l_um:g}_{corner}_vgs{vgs:.4f}"
+    figures = spice.run(name, deck, names)
+    return [figures[key] for key in names]
 
 
 def rppd_factor(corner: str) -> float:
-    """R of an rppd unit at a corner over R at tt (sheet and temperature), from ngspice."""
-    vals = {}
-    for cn in ("tt", corner):
-        c = spice.corner(cn)
-        deck = f"""* rppd 1 x 10 um at {cn}
-{spice.header(c)}
+    """R of an rppd unit at a corner over R at tt, sheet and temperature together."""
+    resistance = {}
+    for name in ("tt", corner):
+        conditions = spice.corner(name)
+        deck = f"""* rppd 1 x 10 um at {name}
+{spice.header(conditions)}
 V1 a 0 0.1
 XR1 a 0 0 rppd w=1u l=10u b=0 m=1
 .control
@@ -191,5 +197,5 @@ echo r = $&r
 .endc
 .end
 """
-        vals[cn] = spice.run(f"rppd_{cn}", deck, ("r",))["r"]
-    return vals[corner] / vals["tt"]
+        resistance[name] = spice.run(f"rppd_{name}", deck, ("r",))["r"]
+    return resistance[corner] / resistance["tt"]

@@ -34,9 +34,9 @@ def keep_only(netlist: str, names: set, allow_none: bool = False) -> str:
     outside the subcircuits named."""
     out, current, kept = [], None, 0
     for line in netlist.splitlines():
-        m = re.match(r"\.subckt (\S+)", line)
-        if m:
-            current = m.group(1)
+        match = re.match(r"\.subckt (\S+)", line)
+        if match:
+            current = match.group(1)
         if MOS_LINE.match(line):
             if current in names:
                 kept += 1
@@ -50,6 +50,7 @@ def keep_only(netlist: str, names: set, allow_none: bool = False) -> str:
 
 def deck(netlist: str, seed: int, resistors: bool = False) -> str:
     """MOS mismatch, or with resistors=True the resistors' alone."""
+    # mismatch library section
     header = spice.header(spice.corner("tt"))
     old, new = (" res_typ\n", " res_typ_mismatch\n") if resistors else \
         (" mos_tt\n", " mos_tt_mismatch\n")
@@ -84,10 +85,10 @@ def sigma_pct(values: list[float]) -> float:
 def run(netlist: str, samples: int, tag: str, resistors: bool = False) -> dict:
     i1, bias = [], []
     for seed in range(1, samples + 1):
-        f = spice.run(f"mismatch_parts_{tag}_{seed}", deck(netlist, seed, resistors),
-                      ("i1_ma", "bias_ma"))
-        i1.append(f["i1_ma"])
-        bias.append(f["bias_ma"])
+        figures = spice.run(f"mismatch_parts_{tag}_{seed}", deck(netlist, seed, resistors),
+                            ("i1_ma", "bias_ma"))
+        i1.append(figures["i1_ma"])
+        bias.append(figures["bias_ma"])
     return {"i1": sigma_pct(i1), "bias": sigma_pct(bias)}
 
 
@@ -99,19 +100,23 @@ def main(argv: list[str]) -> int:
     samples = int(argv[0])
     lna = Lna.from_design(ROOT / "design" / "lna.toml")
     netlist = lna.netlist()
+
+    # each group, then everything
     try:
-        parts = {g: run(keep_only(netlist, names), samples, g)
-                 for g, names in groups(lna).items()}
+        parts = {group: run(keep_only(netlist, names), samples, group)
+                 for group, names in groups(lna).items()}
         parts["resistors"] = run(keep_only(netlist, set(), allow_none=True), samples,
                                  "resistors", resistors=True)
         whole = run(netlist, samples, "all")
     except (PartsError, spice.SpiceError) as err:
         print(f"mismatch_parts: {err}", file=sys.stderr)
         return 1
-    for g, s in parts.items():
-        print(f"sigma_i1_{g}_pct = {s['i1']:.3f}")
-        print(f"sigma_bias_{g}_pct = {s['bias']:.3f}")
-    print(f"sigma_i1_parts_rss_pct = {math.sqrt(sum(s['i1'] ** 2 for s in parts.values())):.3f}")
+
+    for group, sigma in parts.items():
+        print(f"sigma_i1_{group}_pct = {sigma['i1']:.3f}")
+        print(f"sigma_bias_{group}_pct = {sigma['bias']:.3f}")
+    rss = math.sqrt(sum(sigma["i1"] ** 2 for sigma in parts.values()))
+    print(f"sigma_i1_parts_rss_pct = {rss:.3f}")
     print(f"sigma_i1_all_mos_pct = {whole['i1']:.3f}")
     print(f"sigma_bias_all_mos_pct = {whole['bias']:.3f}")
     return 0

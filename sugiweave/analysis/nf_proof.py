@@ -5,24 +5,26 @@ import os
 import sys
 from pathlib import Path
 
-from . import devices as dv
+from . import devices
 from . import model
 from .op_proof import ProofError, simulate
 
 ROOT = Path(__file__).resolve().parents[2]
 FIXTURE = ROOT / "benches" / "lna" / "balun.inc"
 FREQUENCIES = {"170mhz": 170e6, "708mhz": 708e6}
+# M1-M4 pair and unit prefix
+CORE = {1: ("xm12", "xa"), 2: ("xm12", "xb"), 3: ("xm34", "xa"), 4: ("xm34", "xb")}
 PROBE_V = 0.1            # across each resistor copy
-CAP_HZ = 100e6           # where the capacitor copies are read
-CORE = {1: ("xm12", "xa"), 2: ("xm12", "xb"), 3: ("xm34", "xa"), 4: ("xm34", "xb")}  # pair, units
+CAP_HZ = 100e6           # where capacitor copies are read
 PASSIVES = ("xr1", "xr2", "xr3", "xr4", "xr5", "xr6", "xc1", "xc2", "xc3", "xc4")
 SUMMED = ("i_d", "g_m", "g_mb", "g_ds", "c_gg", "c_gd", "s_id", "s_fl")
 AVERAGED = ("v_gs", "v_th", "v_dsat")
 
 
-# NETLIST
+# NETLIST STRUCTURE
 def subcircuits(text: str) -> dict[str, list[list[str]]]:
     """Element lines of every subcircuit, as lower-case words, continuations joined."""
+    # logical lines
     lines: list[str] = []
     for raw in text.splitlines():
         stripped = raw.strip()
@@ -31,6 +33,7 @@ def subcircuits(text: str) -> dict[str, list[list[str]]]:
         elif stripped and not stripped.startswith("*"):
             lines.append(stripped)
 
+    # subcircuit bodies
     cells: dict[str, list[list[str]]] = {}
     body = None
     for line in lines:
@@ -47,7 +50,7 @@ def subcircuits(text: str) -> dict[str, list[list[str]]]:
 
 def instance(words: list[str]) -> tuple[list[str], str, list[str]]:
     """Nodes, subcircuit and parameters of an X line."""
-    plain = [k for k, w in enumerate(words) if "=" not in w]
+    plain = [k for k, word in enumerate(words) if "=" not in word]
     last = plain[-1]
     if last < 2:
         raise ProofError(f"netlist: instance not understood: {' '.join(words)}")
@@ -61,6 +64,7 @@ def structure(text: str) -> dict:
         raise ProofError("netlist: no subcircuit lna")
     top = {words[0]: words for words in cells["lna"][1:]}
 
+    # core device units
     units = {}
     for k, (pair, prefix) in CORE.items():
         if pair not in top:
@@ -77,6 +81,7 @@ def structure(text: str) -> dict:
             raise ProofError(f"netlist: {name} has no units {prefix}*")
         units[k] = found
 
+    # passive instances
     passives = {}
     for name in PASSIVES:
         if name not in top:
@@ -86,27 +91,28 @@ def structure(text: str) -> dict:
     return {"units": units, "passives": passives}
 
 
-# DECK
+# NOISE DECK
 def device_lines(k: int, units: list[tuple[str, str]]) -> str:
     pair = CORE[k][0]
-    text = "".join(f"let {n}{k} = 0\n" for n in SUMMED + AVERAGED)
+    text = "".join(f"let {name}{k} = 0\n" for name in SUMMED + AVERAGED)
     for unit, psp in units:
-        dev = f"@n.xdut.{pair}.{unit}.{psp}"
-        text += (f"let i_d{k} = i_d{k} + abs({dev}[ids])\n"
-                 f"let g_m{k} = g_m{k} + {dev}[gm]\n"
-                 f"let g_mb{k} = g_mb{k} + {dev}[gmb]\n"
-                 f"let g_ds{k} = g_ds{k} + {dev}[gds]\n"
-                 f"let c_gg{k} = c_gg{k} + {dev}[cgg] + {dev}[cgsol] + {dev}[cgdol]\n"
-                 f"let c_gd{k} = c_gd{k} + abs({dev}[cgd]) + {dev}[cgdol]\n"
-                 f"let s_id{k} = s_id{k} + {dev}[sid]\n"
-                 f"let s_fl{k} = s_fl{k} + {dev}[sfl]\n"
-                 f"let v_gs{k} = v_gs{k} + abs({dev}[vgs]) / {len(units)}\n"
-                 f"let v_th{k} = v_th{k} + abs({dev}[vth]) / {len(units)}\n"
-                 f"let v_dsat{k} = v_dsat{k} + abs({dev}[vdss]) / {len(units)}\n")
-    return text + "".join(f"echo {n}{k} = $&{n}{k}\n" for n in SUMMED + AVERAGED)
+        device = f"@n.xdut.{pair}.{unit}.{psp}"
+        text += (f"let i_d{k} = i_d{k} + abs({device}[ids])\n"
+                 f"let g_m{k} = g_m{k} + {device}[gm]\n"
+                 f"let g_mb{k} = g_mb{k} + {device}[gmb]\n"
+                 f"let g_ds{k} = g_ds{k} + {device}[gds]\n"
+                 f"let c_gg{k} = c_gg{k} + {device}[cgg] + {device}[cgsol] + {device}[cgdol]\n"
+                 f"let c_gd{k} = c_gd{k} + abs({device}[cgd]) + {device}[cgdol]\n"
+                 f"let s_id{k} = s_id{k} + {device}[sid]\n"
+                 f"let s_fl{k} = s_fl{k} + {device}[sfl]\n"
+                 f"let v_gs{k} = v_gs{k} + abs({device}[vgs]) / {len(units)}\n"
+                 f"let v_th{k} = v_th{k} + abs({device}[vth]) / {len(units)}\n"
+                 f"let v_dsat{k} = v_dsat{k} + abs({device}[vdss]) / {len(units)}\n")
+    return text + "".join(f"echo {name}{k} = $&{name}{k}\n" for name in SUMMED + AVERAGED)
 
 
 def deck(header: str, netlist: str, fixture: str, cell: dict) -> str:
+    # passive copies on probes
     copies, resistors, capacitors = [], [], []
     for name, (count, subckt, params) in cell["passives"].items():
         tag = name[1:]
@@ -121,7 +127,8 @@ def deck(header: str, netlist: str, fixture: str, cell: dict) -> str:
             capacitors.append(f"let {figure} = abs(imag(i(vp_{tag}))) / "
                               f"{2 * math.pi * CAP_HZ:.9e}\necho {figure} = $&{figure}\n")
         copies.append(" ".join([f"Xp_{tag}", ports, subckt] + params))
-    devices = "".join(device_lines(k, units) for k, units in cell["units"].items())
+
+    device_text = "".join(device_lines(k, units) for k, units in cell["units"].items())
     copy_text = "\n".join(copies)
     resistor_text, capacitor_text = "".join(resistors), "".join(capacitors)
     return f"""* nf_proof: NF from .noise against the hand analysis at the simulated operating point
@@ -151,7 +158,7 @@ echo temp_c = $&temp_c
 
 * CORE DEVICES
 * Every unit of a side is summed, and v_gs, v_th and v_dsat are the units' mean.
-{devices}
+{device_text}
 * RESISTORS
 {resistor_text}
 * CAPACITORS
@@ -173,30 +180,35 @@ echo nf_sim_708mhz_db = $&nf_sim_708mhz_db
 
 def figure_names(cell: dict) -> tuple[str, ...]:
     names = ["temp_c"]
-    names += [f"{n}{k}" for k in cell["units"] for n in SUMMED + AVERAGED]
+    names += [f"{name}{k}" for k in cell["units"] for name in SUMMED + AVERAGED]
     names += [f"{name[1]}_{name[2:]}" for name in cell["passives"]]
     names += [f"nf_sim_{tag}_db" for tag in FREQUENCIES]
     return tuple(names)
 
 
 # HAND ANALYSIS
-def op_point(s: dict, k: int, corner: str) -> dv.OpPoint:
-    return dv.OpPoint(corner, s["temp_c"], vgs=s[f"v_gs{k}"], id=s[f"i_d{k}"],
-                      gm=s[f"g_m{k}"], gmb=s[f"g_mb{k}"], gds=s[f"g_ds{k}"],
-                      cgg=s[f"c_gg{k}"], cgd=s[f"c_gd{k}"], sid=s[f"s_id{k}"],
-                      sfl=s[f"s_fl{k}"], vth=s[f"v_th{k}"], vdsat=s[f"v_dsat{k}"])
+def op_point(simulated: dict, k: int, corner: str) -> devices.OpPoint:
+    def figure(name: str) -> float:
+        return simulated[f"{name}{k}"]
+
+    return devices.OpPoint(corner, simulated["temp_c"], vgs=figure("v_gs"), id=figure("i_d"),
+                           gm=figure("g_m"), gmb=figure("g_mb"), gds=figure("g_ds"),
+                           cgg=figure("c_gg"), cgd=figure("c_gd"), sid=figure("s_id"),
+                           sfl=figure("s_fl"), vth=figure("v_th"), vdsat=figure("v_dsat"))
 
 
-def points(s: dict, corner: str) -> tuple[model.Point, model.Point]:
+def points(simulated: dict, corner: str) -> tuple[model.Point, model.Point]:
     """The outp side (M1, M3, R5, C3-R1, C1-R3) and the outn side (M2, M4, R6, C4-R2, C2-R4)."""
-    op = {k: op_point(s, k, corner) for k in CORE}
-    p = model.Point(op[1], op[3], s["r_5"], s["c_3"], s["r_1"], s["c_1"], s["r_3"])
-    q = model.Point(op[2], op[4], s["r_6"], s["c_4"], s["r_2"], s["c_2"], s["r_4"])
-    return p, q
+    op = {k: op_point(simulated, k, corner) for k in CORE}
+    outp_side = model.Point(op[1], op[3], simulated["r_5"], simulated["c_3"], simulated["r_1"],
+                            simulated["c_1"], simulated["r_3"])
+    outn_side = model.Point(op[2], op[4], simulated["r_6"], simulated["c_4"], simulated["r_2"],
+                            simulated["c_2"], simulated["r_4"])
+    return outp_side, outn_side
 
 
-def hand(p: model.Point, q: model.Point, temp_c: float) -> dict:
-    return {tag: model.evaluate(p, q, f_hz, temp_c)["nf_db"]
+def hand(outp_side: model.Point, outn_side: model.Point, temp_c: float) -> dict:
+    return {tag: model.evaluate(outp_side, outn_side, f_hz, temp_c)["nf_db"]
             for tag, f_hz in FREQUENCIES.items()}
 
 
@@ -226,13 +238,14 @@ def main() -> int:
                 raise ProofError(f"{path} does not exist")
         cell = structure(Path(netlist).read_text())
         names = figure_names(cell)
-        s = simulate(folder, deck(header, netlist, FIXTURE.read_text(), cell), names,
-                     "nf_proof")
+        simulated = simulate(folder, deck(header, netlist, FIXTURE.read_text(), cell), names,
+                             "nf_proof")
 
-        p, q = points(s, corner)
-        sim = {tag: s[f"nf_sim_{tag}_db"] for tag in FREQUENCIES}
-        out = compare(sim, hand(p, q, s["temp_c"]))
-        if not all(math.isfinite(v) for v in out.values()):
+        # hand NF at simulated point
+        outp_side, outn_side = points(simulated, corner)
+        sim = {tag: simulated[f"nf_sim_{tag}_db"] for tag in FREQUENCIES}
+        out = compare(sim, hand(outp_side, outn_side, simulated["temp_c"]))
+        if not all(math.isfinite(value) for value in out.values()):
             raise ProofError("the hand analysis gives no finite noise figure")
     except (ProofError, OSError, ValueError, ArithmeticError) as err:
         print(f"nf_proof: {err}", file=sys.stderr)
@@ -240,7 +253,7 @@ def main() -> int:
 
     for name in names:
         if not name.startswith("nf_"):
-            print(f"{name} = {s[name]:.6g}")
+            print(f"{name} = {simulated[name]:.6g}")
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "design" / "lna.toml"
 FIXTURE = ROOT / "benches" / "lna" / "balun.inc"
 F_HZ = 700e6
-PAD_F = 300e-15          # Cpad_p in the fixture: taken off the input admittance
+PAD_F = 300e-15          # fixture's Cpad_p
 TIMEOUT_S = 300
 F_S11_HZ = 1.7e9
 SIMULATED = ("i1_ma", "outp_v", "r_in_ohm", "a_x", "a_y", "gain_db", "s11_1700mhz_db")
@@ -25,15 +25,17 @@ class ProofError(RuntimeError):
     pass
 
 
+# HAND VALUES
 def hand(design: dict, corner: str) -> dict:
     """The analysis's figures at a corner, as design/lna.toml states them."""
     try:
-        p = design["predicted"][corner]
-        return {name: float(p[name]) for name in PREDICTED}
+        table = design["predicted"][corner]
+        return {name: float(table[name]) for name in PREDICTED}
     except (KeyError, TypeError, ValueError) as err:
         raise ProofError(f"design: no usable figure {err} under [predicted.{corner}]") from None
 
 
+# NGSPICE RUN
 def deck(header: str, netlist: str, fixture: str) -> str:
     w = 2 * math.pi * F_HZ
     return f"""* op_proof: the LNA's operating point, its figures at 700 MHz and S11 at 1.7 GHz
@@ -81,38 +83,45 @@ def simulate(folder: Path, text: str, names: tuple[str, ...] = SIMULATED,
     (folder / f"{stem}.sp").write_text(text)
     env = {**os.environ, "HOME": str(folder)}
     try:
-        out = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True,
-                             text=True, timeout=TIMEOUT_S, env=env)
+        result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=TIMEOUT_S, env=env)
     except FileNotFoundError:
         raise ProofError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
         raise ProofError(f"ngspice did not finish in {TIMEOUT_S} s") from None
-    (folder / f"{stem}.log").write_text(out.stdout + out.stderr)
-    if out.returncode != 0:
-        raise ProofError(f"ngspice exited with {out.returncode}; see {stem}.log")
+    (folder / f"{stem}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ProofError(f"ngspice exited with {result.returncode}; see {stem}.log")
     try:
-        return spice.parse(out.stdout + out.stderr, names)
+        return spice.parse(result.stdout + result.stderr, names)
     except spice.SpiceError as err:
         raise ProofError(str(err)) from None
 
 
-def compare(h: dict, s: dict) -> dict:
-    """Simulated and hand values, and the differences the rows hold. M3's current is M1's
-    less R5's, R5 at the analysis's value for the corner, so it holds on any netlist with no
-    device names."""
-    i3 = s["i1_ma"] - s["outp_v"] / h["r5_ohm"] * 1e3
+# HAND AGAINST SIMULATION
+def compare(predicted: dict, simulated: dict) -> dict:
+    """Simulated and hand values, and the differences the rows hold."""
+    # M3's current is M1's less R5's, with R5 at the analysis's value for the corner, so that
+    # it needs no device name from the netlist.
+    i3 = simulated["i1_ma"] - simulated["outp_v"] / predicted["r5_ohm"] * 1e3
+
+    # both values
     out = {}
-    for name, sim in (("i1_ma", s["i1_ma"]), ("i3_ma", i3), ("outp_v", s["outp_v"]),
-                      ("r_in_ohm", s["r_in_ohm"]), ("a_x", s["a_x"]), ("a_y", s["a_y"]),
-                      ("gain_db", s["gain_db"]), ("s11_1700mhz_db", s["s11_1700mhz_db"])):
+    for name, sim in (("i1_ma", simulated["i1_ma"]), ("i3_ma", i3),
+                      ("outp_v", simulated["outp_v"]), ("r_in_ohm", simulated["r_in_ohm"]),
+                      ("a_x", simulated["a_x"]), ("a_y", simulated["a_y"]),
+                      ("gain_db", simulated["gain_db"]),
+                      ("s11_1700mhz_db", simulated["s11_1700mhz_db"])):
         out[f"sim_{name}"] = sim
-        out[f"hand_{name}"] = h[name]
+        out[f"hand_{name}"] = predicted[name]
+
+    # differences the rows hold
     for short, name in (("i1", "i1_ma"), ("i3", "i3_ma"), ("r_in", "r_in_ohm"), ("a_x", "a_x"),
                         ("a_y", "a_y")):
-        out[f"{short}_dev_pct"] = 100 * abs(out[f"sim_{name}"] / h[name] - 1)
-    out["outp_dev_mv"] = 1e3 * abs(s["outp_v"] - h["outp_v"])
-    out["gain_dev_db"] = abs(s["gain_db"] - h["gain_db"])
-    out["s11_dev_db"] = abs(s["s11_1700mhz_db"] - h["s11_1700mhz_db"])
+        out[f"{short}_dev_pct"] = 100 * abs(out[f"sim_{name}"] / predicted[name] - 1)
+    out["outp_dev_mv"] = 1e3 * abs(simulated["outp_v"] - predicted["outp_v"])
+    out["gain_dev_db"] = abs(simulated["gain_db"] - predicted["gain_db"])
+    out["s11_dev_db"] = abs(simulated["s11_1700mhz_db"] - predicted["s11_1700mhz_db"])
     return out
 
 
@@ -124,18 +133,20 @@ def main() -> int:
     except KeyError as err:
         print(f"op_proof: {err.args[0]} is not set", file=sys.stderr)
         return 2
+
     try:
         design_path = Path(os.environ.get("OP_PROOF_DESIGN", DESIGN))
         design = tomllib.loads(design_path.read_text())
-        h = hand(design, corner)
+        predicted = hand(design, corner)
         for path in (header, netlist):
             if not Path(path).is_file():
                 raise ProofError(f"{path} does not exist")
-        s = simulate(folder, deck(header, netlist, FIXTURE.read_text()))
+        simulated = simulate(folder, deck(header, netlist, FIXTURE.read_text()))
     except (ProofError, OSError, tomllib.TOMLDecodeError) as err:
         print(f"op_proof: {err}", file=sys.stderr)
         return 1
-    for name, value in compare(h, s).items():
+
+    for name, value in compare(predicted, simulated).items():
         print(f"{name} = {value:.6g}")
     return 0
 

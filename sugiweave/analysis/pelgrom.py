@@ -17,9 +17,8 @@ MOS_FILE = "sg13g2_moslv_mismatch.lib"
 MIM_FILE = "capacitors_mod_mismatch.lib"
 MOS_KEYS = ("delvto", "factuo", "dw", "dl")
 
-# BENCH BIAS
-# Current of one side (pair) or one reference unit (mirror), as in benches/prims.
-BIAS_A = {
+# BENCH CURRENTS
+BIAS_A = {                 # per side or reference unit
     "pair_p_w7p5_l0p13_f4_u4_sep": 3.4e-3,
     "pair_n_w2_l0p13_f2_u4_sh": 0.2e-3,
     "mirror_p_w3p75_l0p13_f2_r2x2": 425e-6 / 2,
@@ -27,9 +26,10 @@ BIAS_A = {
     "mirror_n_w5_l2_f2_r1x4": 106.25e-6,
     "mirror_p_w5_l1_f2_r1x4": 33.25e-6,
 }
-STEP = 0.01             # relative step of current, L and W for the sensitivities
+STEP = 0.01             # relative L and W step
 
 
+# KIT COEFFICIENTS
 @dataclass(frozen=True)
 class MosMismatch:
     """One kind's coefficients: A_VT in V um, A_beta as a fraction um, dW and dL in um."""
@@ -56,38 +56,42 @@ def read_mos(text: str, kind: str) -> MosMismatch:
     found = {}
     for key in MOS_KEYS:
         name = f"sg13g2_lv_{kind}_{key}_mm"
-        m = re.search(rf"^\s*\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.M | re.I)
-        if not m:
+        match = re.search(rf"^\s*\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.M | re.I)
+        if not match:
             raise ValueError(f"mismatch: no .param {name} in {MOS_FILE}")
         try:
-            found[key] = float(m.group(1))
+            found[key] = float(match.group(1))
         except ValueError:
-            raise ValueError(f"mismatch: cannot read {name} = {m.group(1)!r}")
-    # delvto and factuo are divided by sqrt(W L) in um2; dw and dl are absolute, in metres
+            raise ValueError(f"mismatch: cannot read {name} = {match.group(1)!r}")
+
+    # The kit divides delvto and factuo by sqrt(W L) in um2, but dw and dl are absolute
+    # lengths in metres.
     return MosMismatch(found["delvto"], found["factuo"], found["dw"] * 1e6, found["dl"] * 1e6)
 
 
 def read_mim(text: str) -> float:
     """A_C as a fraction um: cap_carea_mm = agauss(1, A_C, ...) scaled by 1 / sqrt(W L)."""
-    m = re.search(r"cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*([^,\s]+)\s*,", text)
-    if not m:
+    match = re.search(r"cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*([^,\s]+)\s*,", text)
+    if not match:
         raise ValueError(f"mismatch: no cap_carea_mm agauss in {MIM_FILE}")
     try:
-        return float(m.group(1))
+        return float(match.group(1))
     except ValueError:
-        raise ValueError(f"mismatch: cannot read cap_carea_mm's spread {m.group(1)!r}")
+        raise ValueError(f"mismatch: cannot read cap_carea_mm's spread {match.group(1)!r}")
 
 
-def group_sigma(mm: MosMismatch, sens: Sensitivity, w_um: float, l_um: float,
+# PELGROM SIGMA
+def group_sigma(mismatch: MosMismatch, slopes: Sensitivity, w_um: float, l_um: float,
                 devices: int) -> float:
     """Relative sigma of the current of `devices` equal devices in parallel, each W x L, at one
-    gate voltage. The kit draws dW and dL once a device instance, not per area, and the
-    extracted netlists hold one instance a finger."""
+    gate voltage."""
+    # The kit draws dW and dL once a device instance, not per area, and the extracted netlists
+    # hold one instance a finger, so these terms fall with the device count only.
     area = devices * w_um * l_um
-    vt = sens.gm_id * mm.a_vt / math.sqrt(area)
-    beta = mm.a_beta / math.sqrt(area)
-    length = sens.s_l * mm.dl_um / l_um / math.sqrt(devices)
-    width = sens.s_w * mm.dw_um / w_um / math.sqrt(devices)
+    vt = slopes.gm_id * mismatch.a_vt / math.sqrt(area)
+    beta = mismatch.a_beta / math.sqrt(area)
+    length = slopes.s_l * mismatch.dl_um / l_um / math.sqrt(devices)
+    width = slopes.s_w * mismatch.dw_um / w_um / math.sqrt(devices)
     return math.sqrt(vt ** 2 + beta ** 2 + length ** 2 + width ** 2)
 
 
@@ -97,7 +101,7 @@ def pair_sigma(side: float) -> float:
 
 
 def mirror_sigma(ref: float, out: float) -> float:
-    """Iout / (N Iin) - 1: the reference's and the output's spread add."""
+    """Iout / (N Iin) - 1, where the reference's and the output's spread add."""
     return math.sqrt(ref ** 2 + out ** 2)
 
 
@@ -106,11 +110,12 @@ def mim_sigma(a_c: float, side_um: float, units: int) -> float:
     return math.sqrt(2) * a_c / side_um / math.sqrt(units)
 
 
+# BIAS SENSITIVITY
 def sensitivity(kind: str, w_um: float, l_um: float, fingers: int, current: float,
                 tag: str) -> Sensitivity:
-    """At the typical corner: VGS of the diode-connected device at `current`, then gm/Id and
-    the L and W slopes with the gate and the drain held at that VGS."""
-    c = spice.corner("tt")
+    """At tt, VGS of the diode-connected device at `current`, then gm/Id and the L and W
+    slopes with the gate and the drain held at that VGS."""
+    conditions = spice.corner("tt")
     model = f"sg13_lv_{kind}"
     source = "0" if kind == "nmos" else "vdd"
 
@@ -118,10 +123,12 @@ def sensitivity(kind: str, w_um: float, l_um: float, fingers: int, current: floa
         return f"X{name} {drain} {gate} {source} {source} {model} w={w:.6g}u l={l:.6g}u " \
                f"ng={fingers} m=1"
 
+    # VGS of the diode
     feed = "Ii vdd d" if kind == "nmos" else "Ii d 0"
     deck = "\n".join([
-        f"* pelgrom diode {tag}", spice.header(c), "Vdd vdd 0 1.2", f"{feed} {current:.9g}",
-        device("m", "d", "d", w_um, l_um), ".control", "set num_threads=1", "op",
+        f"* pelgrom diode {tag}", spice.header(conditions), "Vdd vdd 0 1.2",
+        f"{feed} {current:.9g}", device("m", "d", "d", w_um, l_um), ".control",
+        "set num_threads=1", "op",
         "let vd = v(d)", "echo vd = $&vd", ".endc", ".end", ""])
     vd = spice.run(f"pelgrom_{tag}_diode", deck, ("vd",))["vd"]
     vgs = vd if kind == "nmos" else 1.2 - vd
@@ -129,9 +136,11 @@ def sensitivity(kind: str, w_um: float, l_um: float, fingers: int, current: floa
     def node(v):
         return f"{v:.9g}" if kind == "nmos" else f"{1.2 - v:.9g}"
 
-    dv = 2e-3
-    lines = [f"* pelgrom slopes {tag}", spice.header(c), "Vdd vdd 0 1.2",
-             f"Vg g 0 {node(vgs)}", f"Vgm gm 0 {node(vgs - dv)}", f"Vgp gp 0 {node(vgs + dv)}"]
+    # five device copies
+    gate_step = 2e-3
+    lines = [f"* pelgrom slopes {tag}", spice.header(conditions), "Vdd vdd 0 1.2",
+             f"Vg g 0 {node(vgs)}", f"Vgm gm 0 {node(vgs - gate_step)}",
+             f"Vgp gp 0 {node(vgs + gate_step)}"]
     cases = {"n": ("g", w_um, l_um), "m": ("gm", w_um, l_um), "p": ("gp", w_um, l_um),
              "l": ("g", w_um, l_um * (1 + STEP)), "w": ("g", w_um * (1 + STEP), l_um)}
     for key, (gate, w, l) in cases.items():
@@ -142,9 +151,11 @@ def sensitivity(kind: str, w_um: float, l_um: float, fingers: int, current: floa
     lines += [".endc", ".end", ""]
     names = tuple(f"i{key}" for key in cases)
     got = spice.run(f"pelgrom_{tag}_slopes", "\n".join(lines), names)
+
+    # gm/Id, L and W slopes
     if not got["im"] < got["in"] < got["ip"]:
         raise ValueError(f"pelgrom: {tag}: the current does not rise with VGS")
-    gm_id = math.log(got["ip"] / got["im"]) / (2 * dv)
+    gm_id = math.log(got["ip"] / got["im"]) / (2 * gate_step)
     s_l = -math.log(got["il"] / got["in"]) / math.log(1 + STEP)
     s_w = math.log(got["iw"] / got["in"]) / math.log(1 + STEP)
     return Sensitivity(gm_id, abs(s_l), abs(s_w))
@@ -156,28 +167,30 @@ def estimate(cell, mos: dict, a_c: float) -> dict:
     if isinstance(cell, MimArray):
         return {"cell": name, "sigma": mim_sigma(a_c, cell.side.um, cell.units),
                 "what": f"{cell.units} x {cell.side.um:g} um squares a side, A_C {a_c:g} um"}
-    w, l, f = cell.w.um, cell.l.um, cell.fingers
-    mm = mos[cell.kind]
+
+    w, l, fingers = cell.w.um, cell.l.um, cell.fingers
+    mismatch = mos[cell.kind]
     if isinstance(cell, Pair):
-        devices = cell.units * f
-        sens = sensitivity(cell.kind, devices * w, l, devices, BIAS_A[name], name)
-        side = group_sigma(mm, sens, w, l, devices)
+        devices = cell.units * fingers
+        slopes = sensitivity(cell.kind, devices * w, l, devices, BIAS_A[name], name)
+        side = group_sigma(mismatch, slopes, w, l, devices)
         sigma = pair_sigma(side)
         what = f"{devices} fingers a side at {BIAS_A[name] * 1e3:g} mA"
     else:
-        sens = sensitivity(cell.kind, f * w, l, f, BIAS_A[name], name)
-        ref = group_sigma(mm, sens, w, l, cell.ref_units * f)
-        out = group_sigma(mm, sens, w, l, cell.ref_units * cell.ratio * f)
+        slopes = sensitivity(cell.kind, fingers * w, l, fingers, BIAS_A[name], name)
+        ref = group_sigma(mismatch, slopes, w, l, cell.ref_units * fingers)
+        out = group_sigma(mismatch, slopes, w, l, cell.ref_units * cell.ratio * fingers)
         sigma = mirror_sigma(ref, out)
-        what = (f"{cell.ref_units * f} fingers in, {cell.ref_units * cell.ratio * f} out, "
-                f"{BIAS_A[name] * 1e6:g} uA a unit")
-    return {"cell": name, "sigma": sigma, "what": what, "gm_id": sens.gm_id,
-            "s_l": sens.s_l, "s_w": sens.s_w}
+        what = (f"{cell.ref_units * fingers} fingers in, "
+                f"{cell.ref_units * cell.ratio * fingers} out, {BIAS_A[name] * 1e6:g} uA a unit")
+    return {"cell": name, "sigma": sigma, "what": what, "gm_id": slopes.gm_id,
+            "s_l": slopes.s_l, "s_w": slopes.s_w}
 
 
+# MARKDOWN TABLE
 def matched_cells() -> list:
-    return [c for c in catalog.cells().values()
-            if isinstance(c, (Pair, Mirror)) or (isinstance(c, MimArray) and c.matched)]
+    return [cell for cell in catalog.cells().values()
+            if isinstance(cell, (Pair, Mirror)) or (isinstance(cell, MimArray) and cell.matched)]
 
 
 def main(argv: list[str]) -> int:
@@ -188,10 +201,10 @@ def main(argv: list[str]) -> int:
     print("| cell | devices and bias | gm/Id (1/V) | S_L | S_W | Pelgrom sigma (%) |")
     print("|---|---|---|---|---|---|")
     for cell in matched_cells():
-        e = estimate(cell, mos, a_c)
-        sens = (f"{e['gm_id']:.2f} | {e['s_l']:.2f} | {e['s_w']:.2f}" if "gm_id" in e
-                else "- | - | -")
-        print(f"| {e['cell']} | {e['what']} | {sens} | {100 * e['sigma']:.3f} |")
+        row = estimate(cell, mos, a_c)
+        slopes = (f"{row['gm_id']:.2f} | {row['s_l']:.2f} | {row['s_w']:.2f}" if "gm_id" in row
+                  else "- | - | -")
+        print(f"| {row['cell']} | {row['what']} | {slopes} | {100 * row['sigma']:.3f} |")
     return 0
 
 

@@ -10,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices as dv
+from . import devices
 from . import model
 from . import operating
-from . import smallsignal as ss
+from . import smallsignal
 from . import spice
 from . import taylor
 from . import volterra
@@ -21,38 +21,37 @@ from ..cells.lna import Lna, split_fingers
 from ..units import Length
 
 L_UM = 0.13
-FINGER_NM = (5000, 8000, 500)   # finger widths allowed: 5 to 8 um on a 0.5 um grid
+FINGER_NM = (5000, 8000, 500)   # 5-8 um, 0.5 um grid
 R_REF = "3.9k"
-REPLICA = 16            # bias replicas at 1/16 of M1's and M3's width and current
+REPLICA = 16            # replicas at 1/16 size
 F1_HZ, F2_HZ = 708e6, 720e6
 F_MID_HZ, F_TOP_HZ = 700e6, 1.7e9
 IDD_VDD = 1.2           # the idd row's supply
 
-# AIMS
-# Each is applied to the analysis's figure at every corner, a margin inside the row.
+# DESIGN AIMS
 AIMS = {"s11_max_db": ("max", -11.0), "gain_min_db": ("min", 17.0), "iip3_dbm": ("min", 3.0),
         "nf_max_db": ("max", 4.0), "idd_ma": ("max", 7.6), "m1_margin_v": ("min", 0.15),
         "m3_margin_v": ("min", 0.15)}
 
 # AREA FIGURES
-# reports/prims.md: MIM 779 um2/pF (mim_1p2p_u4_r2), rppd 3.6 um2/kohm (50 kohm array),
-# pmos pair 274.24 um2 for 2 x 120 um, nmos pair 80.64 um2 for 2 x 16 um (its ring weighs
-# more in so small a cell, so this overstates the larger pairs)
-MIM_UM2_PER_PF = 779.0
-RPPD_UM2_PER_KOHM = 3.6
-PMOS_UM2_PER_UM = 274.24 / 240
-NMOS_UM2_PER_UM = 80.64 / 32
+MIM_UM2_PER_PF = 779.0                  # from mim_1p2p_u4_r2
+RPPD_UM2_PER_KOHM = 3.6                 # 50 kohm array
+PMOS_UM2_PER_UM = 274.24 / 240          # 2 x 120 um pair
+NMOS_UM2_PER_UM = 80.64 / 32            # 2 x 16 um pair
 
 # SEARCH GRID
 W1_UM = 120
 W3_UM = (88, 96, 120)
 R5_OHM = (225, 250)
-SOURCE_RATIO = 4                # I3 = 16 x ratio x Ib, about 1.7 mA
+SOURCE_RATIO = 4                # 16 x 4 x Ib (1.7 mA) at the replica's VDS, I3 1.46 mA at tt
 SINK_RATIO = 8                  # I1 about 3.4 mA, the most the supply budget allows
 CX_PF = (2.0, 2.5, 3.0)
 CY_PF = (0.8, 1.0, 1.2)
-RC2_MIN = 9e-20                 # R C^2 of each gate network, over review O2's 7e-20 ohm F^2
 GATE_STEP_KOHM = 25
+
+# Every gate network needs R C^2 of at least 7e-20 ohm F^2, because R1-R4 add noise at the
+# gates. The sizing asks a margin more.
+RC2_MIN = 9e-20
 
 
 @dataclass(frozen=True)
@@ -76,12 +75,12 @@ class Knobs:
         return fingers(self.w3_um)
 
     @property
-    def m1(self) -> dv.Mos:
-        return dv.Mos("pmos", self.w1_um, L_UM, self.ng1)
+    def m1(self) -> devices.Mos:
+        return devices.Mos("pmos", self.w1_um, L_UM, self.ng1)
 
     @property
-    def m3(self) -> dv.Mos:
-        return dv.Mos("nmos", self.w3_um, L_UM, self.ng3)
+    def m3(self) -> devices.Mos:
+        return devices.Mos("nmos", self.w3_um, L_UM, self.ng3)
 
     def tables(self) -> dict:
         """design/lna.toml's sizing tables, as Lna.from_mapping reads them."""
@@ -99,17 +98,19 @@ class Knobs:
 
     @classmethod
     def from_design(cls, path: Path) -> "Knobs":
-        """The knobs of a design point file; its finger counts must be the ones fingers()
+        """The knobs of a design point file, whose finger counts must be the ones fingers()
         gives."""
-        d = tomllib.loads(Path(path).read_text())
-        w1, w3 = (Length.parse(d[key]["w"], f"{key}.w").nm / 1e3 for key in ("m1", "m3"))
-        k = cls(w1, w3, float(d["loads"]["r5_ohm"]), float(d["gates"]["cx_pf"]),
-                float(d["gates"]["cy_pf"]), float(d["gates"]["rx_kohm"]),
-                float(d["gates"]["ry_kohm"]), d["bias"]["sink_ratio"], d["bias"]["source_ratio"])
-        for key, n in (("m1", k.ng1), ("m3", k.ng3)):
-            if d[key]["fingers"] != n:
-                raise ValueError(f"{key}.fingers: {d[key]['fingers']}, where the sizing draws {n}")
-        return k
+        table = tomllib.loads(Path(path).read_text())
+        w1, w3 = (Length.parse(table[key]["w"], f"{key}.w").nm / 1e3 for key in ("m1", "m3"))
+        result = cls(w1, w3, float(table["loads"]["r5_ohm"]), float(table["gates"]["cx_pf"]),
+                     float(table["gates"]["cy_pf"]), float(table["gates"]["rx_kohm"]),
+                     float(table["gates"]["ry_kohm"]), table["bias"]["sink_ratio"],
+                     table["bias"]["source_ratio"])
+        for key, n in (("m1", result.ng1), ("m3", result.ng3)):
+            if table[key]["fingers"] != n:
+                raise ValueError(f"{key}.fingers: {table[key]['fingers']}, where the sizing "
+                                 f"draws {n}")
+        return result
 
     @property
     def cell(self) -> Lna:
@@ -117,8 +118,10 @@ class Knobs:
 
     @property
     def area_um2(self) -> float:
-        """Coupling capacitors, gate resistors and both pairs by the prims' area figures. The
-        loads and the bias cell are left out, being alike in every candidate."""
+        """Coupling capacitors, gate resistors and both pairs by the area figures of
+        reports/prims.md. The loads and the bias cell are left out, because they are alike in
+        every candidate. The nmos figure comes from a 2 x 16 um pair, whose ring weighs more in
+        so small a cell, so it overstates the larger pairs."""
         caps = 2 * (self.cx_pf + self.cy_pf) * MIM_UM2_PER_PF
         res = 2 * (self.rx_kohm + self.ry_kohm) * RPPD_UM2_PER_KOHM
         pairs = 2 * self.w1_um * PMOS_UM2_PER_UM + 2 * self.w3_um * NMOS_UM2_PER_UM
@@ -126,8 +129,8 @@ class Knobs:
 
 
 def fingers(w_um: float) -> int:
-    """8 or 16 fingers of 5 to 8 um: four units a side of an even number of fingers, as the
-    op bench reads them."""
+    """8 or 16 fingers of 5 to 8 um, so that a side is four units of an even number of
+    fingers, as the op bench reads them."""
     w_nm = round(w_um * 1000)
     low, high, step = FINGER_NM
     for n in (8, 16):
@@ -137,10 +140,10 @@ def fingers(w_um: float) -> int:
                      f"0.5 um grid")
 
 
-def unit(m: dv.Mos) -> tuple[int, dv.Mos]:
+def unit(mos: devices.Mos) -> tuple[int, devices.Mos]:
     """(units, one unit) as the pair cell draws a side."""
-    units, per_unit = split_fingers(m.ng, "fingers")
-    return units, dv.Mos(m.kind, m.w_um / units, m.l_um, per_unit)
+    units, per_unit = split_fingers(mos.ng, "fingers")
+    return units, devices.Mos(mos.kind, mos.w_um / units, mos.l_um, per_unit)
 
 
 # ONE CORNER
@@ -149,62 +152,69 @@ class Corner:
     knobs: Knobs
     corner: str
     dc: operating.DcPoint
-    elements: ss.Elements
+    elements: smallsignal.Elements
     units1: int
-    unit1: dv.Mos
-    op1: dv.OpPoint
+    unit1: devices.Mos
+    op1: devices.OpPoint
     units3: int
-    unit3: dv.Mos
-    op3: dv.OpPoint
+    unit3: devices.Mos
+    op3: devices.OpPoint
 
 
 @lru_cache(maxsize=None)
-def at_corner(k: Knobs, corner: str) -> Corner:
+def at_corner(design: Knobs, corner: str) -> Corner:
     """The DC point from the bias cell, then both devices at it and the small-signal
     elements."""
-    dc = operating.solve(k.m1, k.m3, k.r5_ohm, model.r_factor(corner), k.cell.bias, corner)
-    n1, u1 = unit(k.m1)
-    n3, u3 = unit(k.m3)
-    op1 = dv.at_vgs(u1, corner, dc.vsg1, round(dc.vdd - dc.outp, 4))
-    op3 = dv.at_vgs(u3, corner, dc.vgs3, round(dc.outp, 4))
-    el = ss.assemble(op1, n1, op3, n3, k.r5_ohm, k.cx_pf * 1e-12, k.rx_kohm * 1e3,
-                     k.cy_pf * 1e-12, k.ry_kohm * 1e3, corner)
-    return Corner(k, corner, dc, el, n1, u1, op1, n3, u3, op3)
+    dc = operating.solve(design.m1, design.m3, design.r5_ohm, model.r_factor(corner),
+                         design.cell.bias, corner)
+
+    # unit devices at DC point
+    units1, unit1 = unit(design.m1)
+    units3, unit3 = unit(design.m3)
+    op1 = devices.at_vgs(unit1, corner, dc.vsg1, round(dc.vdd - dc.outp, 4))
+    op3 = devices.at_vgs(unit3, corner, dc.vgs3, round(dc.outp, 4))
+
+    elements = smallsignal.assemble(op1, units1, op3, units3, design.r5_ohm,
+                                    design.cx_pf * 1e-12, design.rx_kohm * 1e3,
+                                    design.cy_pf * 1e-12, design.ry_kohm * 1e3, corner)
+    return Corner(design, corner, dc, elements, units1, unit1, op1, units3, unit3, op3)
 
 
-def small_signal(p: Corner) -> dict:
+def small_signal(point: Corner) -> dict:
     """Band figures, the figures at 700 MHz and S11 at the band's top, NF over the band, the
     saturation margins from the devices' own Vdsat."""
-    c = spice.corner(p.corner)
-    band = ss.band(p.elements)
-    mid = ss.figures(p.elements, F_MID_HZ)
-    top = ss.figures(p.elements, F_TOP_HZ)
-    noise = ss.nf(p.elements, ss.BAND_HZ, c.temp)
+    conditions = spice.corner(point.corner)
+    band = smallsignal.band(point.elements)
+    mid = smallsignal.figures(point.elements, F_MID_HZ)
+    top = smallsignal.figures(point.elements, F_TOP_HZ)
+    noise = smallsignal.nf(point.elements, smallsignal.BAND_HZ, conditions.temp)
+    dc = point.dc
     return {
         "gain_min_db": band["gain_min_db"], "gain_min_hz": band["gain_min_hz"],
         "s11_max_db": band["s11_max_db"], "s11_max_hz": band["s11_max_hz"],
         "nf_max_db": float(np.max(noise["nf_db"])),
-        "nf_max_hz": float(ss.BAND_HZ[int(np.argmax(noise["nf_db"]))]),
+        "nf_max_hz": float(smallsignal.BAND_HZ[int(np.argmax(noise["nf_db"]))]),
         "gain_db": mid["gain_db"], "r_in_ohm": mid["r_in_ohm"], "a_x": mid["a_x"],
         "a_y": mid["a_y"], "s11_1700mhz_db": top["s11_db"],
-        "m1_margin_v": p.dc.vdd - p.dc.outp - p.op1.vdsat,
-        "m3_margin_v": p.dc.outp - p.op3.vdsat,
-        "i1_ma": p.dc.i1_a * 1e3, "i3_ma": p.dc.i3_a * 1e3, "outp_v": p.dc.outp,
-        "r5_ohm": p.dc.r5_ohm, "vsg1_v": p.dc.vsg1, "vgs3_v": p.dc.vgs3,
+        "m1_margin_v": dc.vdd - dc.outp - point.op1.vdsat,
+        "m3_margin_v": dc.outp - point.op3.vdsat,
+        "i1_ma": dc.i1_a * 1e3, "i3_ma": dc.i3_a * 1e3, "outp_v": dc.outp,
+        "r5_ohm": dc.r5_ohm, "vsg1_v": dc.vsg1, "vgs3_v": dc.vgs3,
     }
 
 
+# TWO-TONE INTERCEPT
 class LnaNetwork:
     """smallsignal's MNA in the form volterra.two_tone takes."""
 
-    def __init__(self, el: ss.Elements):
-        self.el = el
+    def __init__(self, elements: smallsignal.Elements):
+        self.elements = elements
         self.matrices = {}
-        self.index = ss.matrix(el, F_MID_HZ)[1]
+        self.index = smallsignal.matrix(elements, F_MID_HZ)[1]
 
     def solve(self, f_hz: float, rhs):
         if f_hz not in self.matrices:
-            self.matrices[f_hz] = ss.matrix(self.el, f_hz)[0]
+            self.matrices[f_hz] = smallsignal.matrix(self.elements, f_hz)[0]
         return np.linalg.solve(self.matrices[f_hz], np.asarray(rhs, complex))
 
     def rhs_current(self, node_a: str, node_b: str, amps: complex):
@@ -215,62 +225,67 @@ class LnaNetwork:
         return rhs
 
     def rhs_source(self, amplitude: complex):
-        return ss.compiled().rhs * amplitude
+        return smallsignal.compiled().rhs * amplitude
 
     def voltage(self, x, node: str) -> complex:
         return 0j if node == "0" else complex(x[self.row(node)])
 
     def row(self, node: str) -> int:
-        if node not in ss.NODES:
+        if node not in smallsignal.NODES:
             raise ValueError(f"network: no node {node!r}")
         return self.index[node]
 
 
-def scaled(t: taylor.Taylor, units: int) -> dict:
-    return {name: units * value for name, value in t.as_dict().items()}
+def scaled(series: taylor.Taylor, units: int) -> dict:
+    return {name: units * value for name, value in series.as_dict().items()}
 
 
 @lru_cache(maxsize=None)
-def coefficients(p: Corner) -> tuple[dict, dict]:
+def coefficients(point: Corner) -> tuple[dict, dict]:
     """M1's and M3's Taylor coefficients at the DC point, one unit's times the units."""
-    t1 = taylor.coefficients(p.unit1, p.corner, p.dc.i1_a / p.units1,
-                             round(p.dc.vdd - p.dc.outp, 4))
-    t3 = taylor.coefficients(p.unit3, p.corner, p.dc.i3_a / p.units3, round(p.dc.outp, 4))
-    return scaled(t1, p.units1), scaled(t3, p.units3)
+    dc = point.dc
+    taylor1 = taylor.coefficients(point.unit1, point.corner, dc.i1_a / point.units1,
+                                  round(dc.vdd - dc.outp, 4))
+    taylor3 = taylor.coefficients(point.unit3, point.corner, dc.i3_a / point.units3,
+                                  round(dc.outp, 4))
+    return scaled(taylor1, point.units1), scaled(taylor3, point.units3)
 
 
-def intercept(p: Corner) -> volterra.TwoTone:
-    """Two-tone IM3 on paper: each device's Taylor coefficients at the DC point on the
-    small-signal network, tones at 708 and 720 MHz, -30 dBm a tone."""
-    c1, c3 = coefficients(p)
-    parts = [volterra.Device("M1", "outp", "g1", "inp", "0", "pmos", c1),
-             volterra.Device("M2", "outn", "g2", "inn", "0", "pmos", c1),
-             volterra.Device("M3", "outp", "g3", "0", "0", "nmos", c3),
-             volterra.Device("M4", "outn", "g4", "0", "0", "nmos", c3)]
-    return volterra.two_tone(LnaNetwork(p.elements), parts, ("outp", "outn"), F1_HZ, F2_HZ)
+def intercept(point: Corner) -> volterra.TwoTone:
+    """Two-tone IM3 on paper, each device's Taylor coefficients at the DC point on the
+    small-signal network, at -30 dBm a tone."""
+    terms1, terms3 = coefficients(point)
+    nonlinear = [volterra.Device("M1", "outp", "g1", "inp", "0", "pmos", terms1),
+                 volterra.Device("M2", "outn", "g2", "inn", "0", "pmos", terms1),
+                 volterra.Device("M3", "outp", "g3", "0", "0", "nmos", terms3),
+                 volterra.Device("M4", "outn", "g4", "0", "0", "nmos", terms3)]
+    return volterra.two_tone(LnaNetwork(point.elements), nonlinear, ("outp", "outn"),
+                             F1_HZ, F2_HZ)
 
 
-def idd_ma(k: Knobs, corner: str) -> float:
-    """The idd row's figure: the whole supply current at 1.2 V at the corner's process and
+# FIGURES AND AIMS
+def idd_ma(design: Knobs, corner: str) -> float:
+    """The idd row's figure, the whole supply current at 1.2 V at the corner's process and
     temperature."""
     if spice.corner(corner).vdd == IDD_VDD:
-        return at_corner(k, corner).dc.idd_a * 1e3
-    dc = operating.solve(k.m1, k.m3, k.r5_ohm, model.r_factor(corner), k.cell.bias, corner,
-                         vdd=IDD_VDD)
+        return at_corner(design, corner).dc.idd_a * 1e3
+    dc = operating.solve(design.m1, design.m3, design.r5_ohm, model.r_factor(corner),
+                         design.cell.bias, corner, vdd=IDD_VDD)
     return dc.idd_a * 1e3
 
 
-def evaluate(k: Knobs, corner: str, iip3: bool = True) -> dict:
-    p = at_corner(k, corner)
-    out = small_signal(p)
-    out["idd_ma"] = idd_ma(k, corner)
+def evaluate(design: Knobs, corner: str, iip3: bool = True) -> dict:
+    point = at_corner(design, corner)
+    out = small_signal(point)
+    out["idd_ma"] = idd_ma(design, corner)
     if iip3:
-        out["iip3_dbm"] = intercept(p).iip3_dbm
+        out["iip3_dbm"] = intercept(point).iip3_dbm
     return out
 
 
 def misses(figures: dict) -> list[str]:
-    """The aims a corner's figures miss (figures not evaluated are not judged)."""
+    """The aims a corner's figures miss. Each aim lies a margin inside its specification row,
+    and a figure that was not evaluated is not judged."""
     out = []
     for name, (sense, bound) in AIMS.items():
         if name not in figures:
@@ -281,12 +296,13 @@ def misses(figures: dict) -> list[str]:
     return out
 
 
-# SEARCH
+# CANDIDATE SEARCH
 def gate_kohm(c_pf: float) -> int:
     """The smallest gate resistor, on 25 kohm steps and at least 100 kohm, with R C^2 over
     RC2_MIN."""
-    r = max(100, GATE_STEP_KOHM * math.ceil(RC2_MIN / (c_pf * 1e-12) ** 2 / 1e3 / GATE_STEP_KOHM))
-    return int(r)
+    r_kohm = max(100, GATE_STEP_KOHM
+                 * math.ceil(RC2_MIN / (c_pf * 1e-12) ** 2 / 1e3 / GATE_STEP_KOHM))
+    return int(r_kohm)
 
 
 def knobs(w1_um, w3_um, r5_ohm, cx_pf, cy_pf, source_ratio=SOURCE_RATIO) -> Knobs:
@@ -302,31 +318,35 @@ def grid() -> list[Knobs]:
 @dataclass(frozen=True)
 class Result:
     knobs: Knobs
-    ss_hot: dict            # every figure at ss_hot, the corner that binds
-    corners: dict | None    # every corner's figures, for the chosen point and those tried
+    ss_hot: dict            # figures at binding ss_hot
+    corners: dict | None    # all corners, if taken there
 
     @property
     def ok(self) -> bool:
         if self.corners is None:
             return False
-        return all(set(AIMS) <= set(f) and not misses(f) for f in self.corners.values())
+        return all(set(AIMS) <= set(figures) and not misses(figures)
+                   for figures in self.corners.values())
 
 
 def search(corners: tuple[str, ...]) -> tuple[Result, list[Result]]:
-    """Every candidate at ss_hot, small-signal figures first and the intercept only where
-    those meet their aims; then, smallest area first, the candidates that meet every aim at
-    ss_hot are taken to every corner until one holds there too."""
+    """Every candidate at ss_hot, then the ones that meet every aim there at every corner,
+    smallest area first, until one holds everywhere."""
+    # ss_hot, intercept where aims hold
     seen = []
-    for k in grid():
-        f = evaluate(k, "ss_hot", iip3=False)
-        if not misses(f):
-            f["iip3_dbm"] = intercept(at_corner(k, "ss_hot")).iip3_dbm
-        seen.append(Result(k, f, None))
-    for i, r in sorted(enumerate(seen), key=lambda x: x[1].knobs.area_um2):
-        if "iip3_dbm" not in r.ss_hot or misses(r.ss_hot):
+    for candidate in grid():
+        figures = evaluate(candidate, "ss_hot", iip3=False)
+        if not misses(figures):
+            figures["iip3_dbm"] = intercept(at_corner(candidate, "ss_hot")).iip3_dbm
+        seen.append(Result(candidate, figures, None))
+
+    # every corner, smallest area first
+    for index, result in sorted(enumerate(seen), key=lambda item: item[1].knobs.area_um2):
+        if "iip3_dbm" not in result.ss_hot or misses(result.ss_hot):
             continue
-        full = {cn: (r.ss_hot if cn == "ss_hot" else evaluate(r.knobs, cn)) for cn in corners}
-        seen[i] = dataclasses.replace(r, corners=full)
-        if seen[i].ok:
-            return seen[i], seen
+        full = {name: (result.ss_hot if name == "ss_hot" else evaluate(result.knobs, name))
+                for name in corners}
+        seen[index] = dataclasses.replace(result, corners=full)
+        if seen[index].ok:
+            return seen[index], seen
     raise ValueError("sizing: no candidate meets every aim at every corner")

@@ -8,30 +8,28 @@ from functools import lru_cache
 import numpy as np
 import sympy as sp
 
-from . import devices as dv
+from . import devices
 from . import model
 from . import spice
 from ..cells.lna import GATE_RES_UNIT_OHM, LOAD_STRING_OHM
 from ..cells.res_array import ResArray
 
-K_B = dv.K_B
+K_B = devices.K_B
 T0 = 290.0
 R_REFERENCE = 50.0
-BAND_HZ = 170e6 + 10e6 * np.arange(154)       # the benches' sweep, ac lin 154 170e6 1700e6
+BAND_HZ = 170e6 + 10e6 * np.arange(154)       # benches' 170-1700 MHz sweep
 
-# KIT RPPD PARASITICS
-# resistors_mod.lib, subcircuit rppd (postsim=0): each unit puts ca * a + cp * p from each
-# end to its bulk terminal, a = (l + lhead) w / 2 and p = l + lhead + w
-RPPD_AREA_F_UM2 = 90e-18
-RPPD_PERIMETER_F_UM = 25e-18
-RPPD_HEAD_UM = 0.86
-# cap_cmim holds only a 55 mohm series resistor besides its capacitor, left out here
+# KIT PARASITICS
+RPPD_AREA_F_UM2 = 90e-18          # rppd ca
+RPPD_PERIMETER_F_UM = 25e-18      # rppd cp
+RPPD_HEAD_UM = 0.86               # rppd lhead
 
-# NETLIST
-# vdd, vss and the bias nodes vbp and vbn are all node 0. vbp and vbn are diode-connected
-# replicas, a few hundred ohm against the 100 kohm gate resistors, so R1-R4 end at AC ground.
-# Each MOS takes its capacitances from PSP's gate row (cgs, cgd, cgb as the gate sees them),
-# so the gate current is exact while the non-reciprocal source and drain rows are not.
+# SMALL-SIGNAL NETLIST
+
+# vdd, vss, vbp and vbn are all node 0. The bias nodes are diode-connected replicas of a few
+# hundred ohm against 100 kohm gate resistors, so R1-R4 end at AC ground.
+# Each MOS takes its capacitances from PSP's gate row (cgs, cgd, cgb as the gate sees them).
+# The gate current is exact, but the non-reciprocal source and drain rows are not.
 NETLIST = """
 Vs src 0 s emf
 Rs src rfin r_source
@@ -94,19 +92,17 @@ NODES = ("src", "rfin", "bal_a", "bal_b", "inp", "inn", "outp", "outn", "g1", "g
 BRANCHES = {"IVs": "emf", "IVa": "i_a", "IVb": "i_b", "IEa": "i_ea", "IEb": "i_eb"}
 
 # NOISE SOURCES
-# channel noise: (drain, source, device number); resistor noise: (node, element)
 CHANNELS = {"m1": ("outp", "inp", 1), "m2": ("outn", "inn", 2), "m3": ("outp", "0", 3),
-            "m4": ("outn", "0", 4)}
+            "m4": ("outn", "0", 4)}                # drain, source, device
 RESISTORS = {"r5": ("outp", "r_5"), "r6": ("outn", "r_6"), "r1": ("g1", "r_1"),
-             "r2": ("g2", "r_2"), "r3": ("g3", "r_3"), "r4": ("g4", "r_4")}
+             "r2": ("g2", "r_2"), "r3": ("g3", "r_3"), "r4": ("g4", "r_4")}   # node, element
 
 
 @dataclass(frozen=True)
 class Elements:
-    """Every element of the small-signal LNA in SI units, each half its own. M1/M2 source on
-    inp/inn, M3/M4 source on AC ground. c_r* are the resistors' substrate capacitances at
-    their signal ends. s_id* (white, A^2/Hz) and s_fl* (flicker at 1 Hz, A^2) are the
-    channel-noise densities. A resistor may be math.inf (open)."""
+    """Every element of the small-signal LNA in SI units, each half its own. c_r* are the
+    resistors' substrate capacitances at their signal ends, s_id* (A^2/Hz) and s_fl* (at 1 Hz,
+    A^2) the white and flicker channel noise. A resistor may be math.inf (open)."""
     g_m1: float = math.nan
     g_mb1: float = math.nan
     g_ds1: float = math.nan
@@ -189,14 +185,16 @@ class Elements:
 # ELEMENT VALUES
 def end_capacitance(array: ResArray) -> float:
     """Substrate capacitance an rppd array shows at one end while its other end is at AC
-    ground. Each node of the string counts with (1 - x)^2, x its place along the string: the
+    ground. The kit's rppd subcircuit (resistors_mod.lib, postsim=0) puts ca a + cp p from
+    each end of a unit to its bulk, with a = (l + lhead) w / 2 and p = l + lhead + w. Each
+    node of the string counts with (1 - x)^2, x its place along the string, as in the
     low-frequency input admittance of the chain."""
     l_um, w_um = array.l.nm / 1e3, array.w.nm / 1e3
     end = (RPPD_AREA_F_UM2 * (l_um + RPPD_HEAD_UM) * w_um / 2
            + RPPD_PERIMETER_F_UM * (l_um + RPPD_HEAD_UM + w_um)) * array.parallel
     n = array.series
     nodes = [end] + [2 * end] * (n - 1) + [end]
-    return sum(c * (1 - k / n) ** 2 for k, c in enumerate(nodes))
+    return sum(cap * (1 - k / n) ** 2 for k, cap in enumerate(nodes))
 
 
 def load_array(r_ohm: float) -> ResArray:
@@ -209,8 +207,9 @@ def gate_array(r_ohm: float) -> ResArray:
                     series=max(1, round(r_ohm / GATE_RES_UNIT_OHM)))
 
 
-def mos_values(op: dv.OpPoint, units: int, index: int) -> dict:
-    """Element values of device index (1-4) made of units alike, from one unit's point."""
+def mos_values(op: devices.OpPoint, units: int, index: int) -> dict:
+    """Element values of device index (1-4) made of units alike, from one unit's point.
+    c_gd is cgg - cgs - cgb, the signed gate-drain part of PSP's gate row."""
     values = {"g_m": op.gm, "g_ds": op.gds, "c_gs": op.cgs, "c_gd": op.cgg - op.cgs - op.cgb,
               "c_gb": op.cgb, "c_jd": op.cjd, "s_id": op.sid, "s_fl": op.sfl}
     if index in (1, 2):
@@ -218,16 +217,21 @@ def mos_values(op: dv.OpPoint, units: int, index: int) -> dict:
     return {f"{name}{index}": units * value for name, value in values.items()}
 
 
-def assemble(op1: dv.OpPoint, units1: int, op3: dv.OpPoint, units3: int, r5_ohm: float,
-             cx_f: float, rx_ohm: float, cy_f: float, ry_ohm: float, corner: str) -> Elements:
-    """Both halves alike: M1 and M3 from one unit's operating point each, the resistors and
-    MIMs from their stated values at the corner's factors, the resistors' substrate
-    capacitance from the arrays that the cell draws for those values."""
+def assemble(op1: devices.OpPoint, units1: int, op3: devices.OpPoint, units3: int,
+             r5_ohm: float, cx_f: float, rx_ohm: float, cy_f: float, ry_ohm: float,
+             corner: str) -> Elements:
+    """Both halves alike, M1 and M3 from one unit's operating point each. The resistors'
+    substrate capacitance comes from the arrays that the cell draws for their values. The
+    55 mohm series resistor of cap_cmim is left out."""
+    # corner factors
     cap_factor = model.CAP_FACTOR[spice.corner(corner).cap]
     res_factor = model.r_factor(corner)
+
+    # resistor substrate capacitance
     load = end_capacitance(load_array(r5_ohm))
     gate_x = end_capacitance(gate_array(rx_ohm))
     gate_y = end_capacitance(gate_array(ry_ohm))
+
     return Elements(
         **mos_values(op1, units1, 1), **mos_values(op1, units1, 2),
         **mos_values(op3, units3, 3), **mos_values(op3, units3, 4),
@@ -238,10 +242,10 @@ def assemble(op1: dv.OpPoint, units1: int, op3: dv.OpPoint, units3: int, r5_ohm:
         c_r1=gate_x, c_r2=gate_x, c_r3=gate_y, c_r4=gate_y)
 
 
-# MNA
+# MNA ASSEMBLY
 @dataclass(frozen=True)
 class Compiled:
-    """A = G + s C with G and C functions of the element values; rhs the source's column."""
+    """A = G + s C, G and C functions of the element values, rhs the source's column."""
     conductance: object
     capacitance: object
     names: tuple[str, ...]
@@ -252,8 +256,11 @@ class Compiled:
 def compile_netlist(netlist: str, names: tuple[str, ...], source: str = "emf") -> Compiled:
     """lcapy's Laplace-domain MNA of a netlist whose values are the symbols in names, split
     into its s^0 and s^1 parts and lambdified. The netlist must hold no inductor."""
+    # Import lcapy here, because it takes about a second to load and only this step needs it.
     from lcapy import Circuit
 
+    # lcapy keeps the MNA matrix and the source vector in private attributes (_A, _Z), so a
+    # new lcapy version can break this.
     mna = Circuit(netlist).laplace(ics=False).modified_nodal_analysis()
     a, z = sp.Matrix(mna._A), sp.Matrix(mna._Z)
     s = next((x for x in a.free_symbols if x.name == "s"), None)
@@ -261,8 +268,9 @@ def compile_netlist(netlist: str, names: tuple[str, ...], source: str = "emf") -
     unknown = set(symbols) - set(names) - {source}
     if unknown:
         raise ValueError(f"netlist: symbols {sorted(unknown)} have no element value")
-    args = [symbols.get(n, sp.Symbol(n)) for n in names]
+    args = [symbols.get(name, sp.Symbol(name)) for name in names]
 
+    # split into G and C
     conductance, capacitance = a, sp.zeros(*a.shape)
     if s is not None:
         conductance = a.subs(s, 0)
@@ -270,6 +278,7 @@ def compile_netlist(netlist: str, names: tuple[str, ...], source: str = "emf") -
         if capacitance.diff(s) != sp.zeros(*a.shape):
             raise ValueError("netlist: the MNA matrix is not first order in s")
 
+    # node and branch rows
     index = {}
     for row, x in enumerate(mna.X):
         name = x.func.__name__
@@ -284,64 +293,64 @@ def compile_netlist(netlist: str, names: tuple[str, ...], source: str = "emf") -
 
 @lru_cache(maxsize=None)
 def compiled() -> Compiled:
-    names = tuple(f.name for f in dataclasses.fields(Elements))
+    names = tuple(field.name for field in dataclasses.fields(Elements))
     return compile_netlist(NETLIST, names)
 
 
 def _matrices(net: Compiled, values: dict) -> tuple[np.ndarray, np.ndarray]:
-    args = [values[n] for n in net.names]
+    args = [values[name] for name in net.names]
     return (np.array(net.conductance(*args), dtype=float),
             np.array(net.capacitance(*args), dtype=float))
 
 
-def _system(el: Elements, f_hz) -> tuple[np.ndarray, Compiled]:
+def _system(elements: Elements, f_hz) -> tuple[np.ndarray, Compiled]:
     """The MNA matrix at each frequency, shape (n, size, size)."""
     net = compiled()
-    g, c = _matrices(net, dataclasses.asdict(el))
+    conductance, capacitance = _matrices(net, dataclasses.asdict(elements))
     w = 2 * np.pi * np.atleast_1d(np.asarray(f_hz, dtype=float))
-    return g[None] + 1j * w[:, None, None] * c[None], net
+    return conductance[None] + 1j * w[:, None, None] * capacitance[None], net
 
 
 def _unpack(x: np.ndarray, index: dict, scalar: bool) -> dict:
     return {name: (x[0, row] if scalar else x[:, row]) for name, row in index.items()}
 
 
-def matrix(el: Elements, f_hz: float) -> tuple[np.ndarray, dict]:
-    """(A, index): the numeric MNA matrix at one frequency and the row of each node. The
-    KCL rows take the current injected into the node; index["emf"] is the source's row,
-    index["i_a"] and index["i_b"] hold the balun currents into inp and inn."""
-    a, net = _system(el, f_hz)
+def matrix(elements: Elements, f_hz: float) -> tuple[np.ndarray, dict]:
+    """The numeric MNA matrix at one frequency and the row of each node. A KCL row takes the
+    current injected into its node. index["emf"] is the source's row, and index["i_a"] and
+    index["i_b"] hold the balun currents into inp and inn."""
+    a, net = _system(elements, f_hz)
     return a[0], dict(net.index)
 
 
-def solve(el: Elements, f_hz) -> dict:
-    """Node voltages (and the branch currents i_a, i_b) for a unit EMF, complex; arrays when
-    f_hz is an array."""
-    a, net = _system(el, f_hz)
-    b = np.broadcast_to(net.rhs, a.shape[:2])
-    x = np.linalg.solve(a, b[..., None])[..., 0]
+def solve(elements: Elements, f_hz) -> dict:
+    """Complex node voltages and balun currents i_a, i_b for a unit EMF, arrays when f_hz is
+    an array."""
+    a, net = _system(elements, f_hz)
+    rhs = np.broadcast_to(net.rhs, a.shape[:2])
+    x = np.linalg.solve(a, rhs[..., None])[..., 0]
     return _unpack(x, net.index, np.ndim(f_hz) == 0)
 
 
-def inject(el: Elements, f_hz, node_a: str, node_b: str) -> dict:
+def inject(elements: Elements, f_hz, node_a: str, node_b: str) -> dict:
     """Node voltages for a unit current that leaves node_a and enters node_b through an
     external source, the EMF at zero. Node "0" is AC ground."""
-    a, net = _system(el, f_hz)
-    b = np.zeros(a.shape[:2], dtype=complex)
+    a, net = _system(elements, f_hz)
+    rhs = np.zeros(a.shape[:2], dtype=complex)
     for node, sign in ((node_a, -1.0), (node_b, 1.0)):
         if node != "0":
             if node not in NODES:
                 raise ValueError(f"inject: no node {node!r}")
-            b[:, net.index[node]] += sign
-    x = np.linalg.solve(a, b[..., None])[..., 0]
+            rhs[:, net.index[node]] += sign
+    x = np.linalg.solve(a, rhs[..., None])[..., 0]
     return _unpack(x, net.index, np.ndim(f_hz) == 0)
 
 
-# FIGURES
-def _from_voltages(el: Elements, f_hz, v: dict) -> dict:
+# BAND FIGURES
+def _from_voltages(elements: Elements, f_hz, v: dict) -> dict:
     w = 2 * np.pi * np.asarray(f_hz, dtype=float)
-    y_in = (v["i_a"] - 1j * w * el.c_pad_p * v["inp"]) / v["inp"]
-    z_in = v["rfin"] * el.r_source / (v["src"] - v["rfin"])
+    y_in = (v["i_a"] - 1j * w * elements.c_pad_p * v["inp"]) / v["inp"]
+    z_in = v["rfin"] * elements.r_source / (v["src"] - v["rfin"])
     return {
         "gain_db": 20 * np.log10(np.abs((v["outp"] - v["outn"]) / v["rfin"])),
         "s11_db": 20 * np.log10(np.abs((z_in - R_REFERENCE) / (z_in + R_REFERENCE))),
@@ -351,18 +360,18 @@ def _from_voltages(el: Elements, f_hz, v: dict) -> dict:
     }
 
 
-def figures(el: Elements, f_hz) -> dict:
-    """gain_db (v(outp,outn) over v(rfin)), s11_db at rfin in 50 ohm, r_in_ohm (one side into
-    inp, the pad's admittance taken off as op_proof does), a_x = |v(g1)/v(inn)|,
-    a_y = |v(g3)/v(inn)|."""
-    out = _from_voltages(el, f_hz, solve(el, f_hz))
-    return {k: float(x) for k, x in out.items()} if np.ndim(f_hz) == 0 else out
+def figures(elements: Elements, f_hz) -> dict:
+    """gain_db over v(rfin), s11_db at rfin in 50 ohm, r_in_ohm of one side into inp,
+    a_x = |v(g1)/v(inn)| and a_y = |v(g3)/v(inn)|."""
+    # The pad's admittance is taken off R_IN, as op_proof does on the schematic.
+    out = _from_voltages(elements, f_hz, solve(elements, f_hz))
+    return {name: float(value) for name, value in out.items()} if np.ndim(f_hz) == 0 else out
 
 
-def band(el: Elements) -> dict:
+def band(elements: Elements) -> dict:
     """The figures over the benches' 154 points of 170-1700 MHz, with the worst gain and S11
     and where they fall."""
-    out = figures(el, BAND_HZ)
+    out = figures(elements, BAND_HZ)
     low, high = int(np.argmin(out["gain_db"])), int(np.argmax(out["s11_db"]))
     out.update(f_hz=BAND_HZ, gain_min_db=float(out["gain_db"][low]),
                gain_min_hz=float(BAND_HZ[low]), s11_max_db=float(out["s11_db"][high]),
@@ -370,37 +379,43 @@ def band(el: Elements) -> dict:
     return out
 
 
-# NOISE
-def nf(el: Elements, f_hz, temp_c: float) -> dict:
-    """Noise figure on v(outp, outn): F = 1 + sum S_k |H_k|^2 / (4 k T0 R_S |H_s|^2), the
-    source's own noise the reference. Channel noise (white plus flicker) from drain to source,
-    4kT/R across each resistor at temp_c. parts holds each source's share of F - 1."""
-    a, net = _system(el, f_hz)
-    out = np.zeros(a.shape[1], dtype=complex)
-    out[net.index["outp"]], out[net.index["outn"]] = 1.0, -1.0
-    # one transposed solve gives the transfer from every injection to the output
-    z = np.linalg.solve(np.swapaxes(a, 1, 2), np.broadcast_to(out, a.shape[:2])[..., None])[..., 0]
+# NOISE FIGURE
+def nf(elements: Elements, f_hz, temp_c: float) -> dict:
+    """Noise figure on v(outp, outn), F = 1 + sum S_k |H_k|^2 / (4 k T0 R_S |H_s|^2), with
+    channel noise from drain to source and 4kT/R at temp_c. parts holds each source's share of
+    F - 1."""
+    a, net = _system(elements, f_hz)
+    output = np.zeros(a.shape[1], dtype=complex)
+    output[net.index["outp"]], output[net.index["outn"]] = 1.0, -1.0
+
+    # One transposed solve gives the transfer from every injection point to the output.
+    adjoint = np.linalg.solve(np.swapaxes(a, 1, 2),
+                              np.broadcast_to(output, a.shape[:2])[..., None])[..., 0]
 
     def transfer(node_a: str, node_b: str) -> np.ndarray:
-        h = np.zeros(a.shape[0], dtype=complex)
+        response = np.zeros(a.shape[0], dtype=complex)
         if node_b != "0":
-            h += z[:, net.index[node_b]]
+            response += adjoint[:, net.index[node_b]]
         if node_a != "0":
-            h -= z[:, net.index[node_a]]
-        return h
+            response -= adjoint[:, net.index[node_a]]
+        return response
 
+    # source reference
     f = np.atleast_1d(np.asarray(f_hz, dtype=float))
     kt = K_B * (temp_c + 273.15)
-    reference = 4 * K_B * T0 * R_REFERENCE * np.abs(z[:, net.index["emf"]]) ** 2
+    reference = 4 * K_B * T0 * R_REFERENCE * np.abs(adjoint[:, net.index["emf"]]) ** 2
+
+    # channel and resistor noise
     parts = {}
     for name, (drain, source, k) in CHANNELS.items():
-        density = getattr(el, f"s_id{k}") + getattr(el, f"s_fl{k}") / f
+        density = getattr(elements, f"s_id{k}") + getattr(elements, f"s_fl{k}") / f
         parts[name] = density * np.abs(transfer(drain, source)) ** 2 / reference
     for name, (node, field) in RESISTORS.items():
-        density = 4 * kt / getattr(el, field)
+        density = 4 * kt / getattr(elements, field)
         parts[name] = density * np.abs(transfer(node, "0")) ** 2 / reference
+
     factor = 1 + sum(parts.values())
     if np.ndim(f_hz) == 0:
         return {"nf_db": float(10 * np.log10(factor[0])),
-                "parts": {k: float(p[0]) for k, p in parts.items()}}
+                "parts": {name: float(part[0]) for name, part in parts.items()}}
     return {"nf_db": 10 * np.log10(factor), "parts": parts}

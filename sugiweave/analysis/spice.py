@@ -1,8 +1,3 @@
-"""Own ngspice runs: a folder each under build/runs/, one thread, fixed seed, the kit's OSDI
-models spelled out in a .spiceinit there (the machine's PDK variable is another kit's).
-A run prints figures as 'name = number'; a missing figure, an ngspice error line, a non-zero
-exit or a time-out raises SpiceError: a run that can't be read is never a zero.
-"""
 from __future__ import annotations
 
 import math
@@ -18,7 +13,7 @@ from .. import kit as kits
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-TIMEOUT_S = 120          # a guard against a hung process; runs take well under a second
+TIMEOUT_S = 120          # hung-process guard
 
 
 class SpiceError(RuntimeError):
@@ -38,66 +33,73 @@ class Corner:
 def corners() -> list[Corner]:
     """The LNA specification's corners, in its order."""
     data = tomllib.loads(LIMITS.read_text())
-    return [Corner(c["name"], c["process"], c["res"], c["cap"], float(c["vdd"]),
-                   float(c["temp"])) for c in data["corner"]]
+    return [Corner(row["name"], row["process"], row["res"], row["cap"], float(row["vdd"]),
+                   float(row["temp"])) for row in data["corner"]]
 
 
 def corner(name: str) -> Corner:
-    for c in corners():
-        if c.name == name:
-            return c
+    for entry in corners():
+        if entry.name == name:
+            return entry
     raise ValueError(f"corner: no corner {name!r} in {LIMITS.name}")
 
 
-def header(c: Corner) -> str:
+def header(conditions: Corner) -> str:
     models = os.path.join(kits.get("ihp-sg13g2").root, "libs.tech", "ngspice", "models")
     return "\n".join([
-        f".lib {models}/cornerMOSlv.lib mos_{c.process}",
-        f".lib {models}/cornerRES.lib res_{c.res}",
-        f".lib {models}/cornerCAP.lib cap_{c.cap}",
-        f".temp {c.temp:g}",
-        f".param vdd={c.vdd:g}",
+        f".lib {models}/cornerMOSlv.lib mos_{conditions.process}",
+        f".lib {models}/cornerRES.lib res_{conditions.res}",
+        f".lib {models}/cornerCAP.lib cap_{conditions.cap}",
+        f".temp {conditions.temp:g}",
+        f".param vdd={conditions.vdd:g}",
         ".option seed=1",
     ])
 
 
 def parse(text: str, names: tuple[str, ...]) -> dict:
     """Figures printed as 'name = number'; every name asked for must be there, finite."""
+    # Raise on any error line, so that a run that cannot be read does not count as a zero.
     for line in text.splitlines():
         if re.match(r"\s*(Error|error)\b", line) or "no such vector" in line:
             raise SpiceError(f"ngspice: {line.strip()}")
+
     found = {}
-    for m in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)\s*$", text, re.M):
+    for match in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)\s*$", text, re.M):
         try:
-            found[m.group(1)] = float(m.group(2))
+            found[match.group(1)] = float(match.group(2))
         except ValueError:
-            raise SpiceError(f"ngspice: cannot read {m.group(0).strip()!r}")
-    missing = [n for n in names if n not in found]
+            raise SpiceError(f"ngspice: cannot read {match.group(0).strip()!r}")
+
+    missing = [name for name in names if name not in found]
     if missing:
         raise SpiceError(f"ngspice: no value for {', '.join(missing)}")
-    bad = [n for n in names if not math.isfinite(found[n])]
+    bad = [name for name in names if not math.isfinite(found[name])]
     if bad:
         raise SpiceError(f"ngspice: {', '.join(bad)} not finite")
-    return {n: found[n] for n in names}
+    return {name: found[name] for name in names}
 
 
 def run(name: str, deck: str, names: tuple[str, ...]) -> dict:
     """Runs deck (a whole deck, title first) in build/runs/NAME and returns the figures."""
     folder = ROOT / "build" / "runs" / name
     folder.mkdir(parents=True, exist_ok=True)
+
+    # Load the kit's OSDI models through a .spiceinit in the run folder. PDK is set for the
+    # run because the machine's own PDK variable names another kit.
     osdi_dir = os.path.join(kits.get("ihp-sg13g2").root, "libs.tech", "ngspice", "osdi")
     (folder / ".spiceinit").write_text(
-        "".join(f"osdi '{osdi_dir}/{f}'\n" for f in OSDI))
+        "".join(f"osdi '{osdi_dir}/{osdi}'\n" for osdi in OSDI))
     (folder / "deck.sp").write_text(deck)
     env = {**os.environ, "PDK": "ihp-sg13g2", "HOME": str(folder)}
+
     try:
-        out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                             text=True, timeout=TIMEOUT_S, env=env)
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=TIMEOUT_S, env=env)
     except FileNotFoundError:
         raise SpiceError("ngspice is not installed")
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice: {name} did not finish in {TIMEOUT_S} s")
-    (folder / "run.log").write_text(out.stdout + out.stderr)
-    if out.returncode != 0:
-        raise SpiceError(f"ngspice: {name} exited with {out.returncode}; see {folder}/run.log")
-    return parse(out.stdout + out.stderr, names)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice: {name} exited with {result.returncode}; see {folder}/run.log")
+    return parse(result.stdout + result.stderr, names)

@@ -8,8 +8,10 @@ import numpy as np
 
 from . import devices, spice
 
-# Coefficient names by their exponents of (v_gs, v_ds, v_bs): i = sum K v_gs^a v_ds^b v_bs^c.
-# A pmos is given in source-referred magnitudes, i_sd of (v_sg, v_sd, v_sb).
+# COEFFICIENT NAMES
+
+# A name's exponents (a, b, c) give its term K v_gs^a v_ds^b v_bs^c. A pmos is given in
+# source-referred magnitudes, i_sd of (v_sg, v_sd, v_sb).
 EXPONENTS = {
     "gm": (1, 0, 0), "gds": (0, 1, 0), "gmb": (0, 0, 1),
     "gm2": (2, 0, 0), "gds2": (0, 2, 0), "gmb2": (0, 0, 2),
@@ -22,10 +24,10 @@ NAMES = {exponent: name for name, exponent in EXPONENTS.items()}
 SPAN_V = 0.04
 STEP_V = 0.01
 DEGREE = 5
-OP_TOLERANCE = 0.01      # first-order terms against PSP's own op values
+OP_TOLERANCE = 0.01      # fit against PSP's op values
 
-# At the default reltol the kit pmos's sweep jitters by about 1e-6 A, which swamps its cubic
-# terms. The nmos is clean either way. An abstol under the default stops converging.
+# Tighten reltol, because at the default the kit pmos's sweep jitters by about 1e-6 A and
+# swamps its cubic terms. An abstol under the default stops converging.
 OPTIONS = ".option reltol=1e-6 vntol=1e-9"
 
 
@@ -33,9 +35,9 @@ OPTIONS = ".option reltol=1e-6 vntol=1e-9"
 class Taylor:
     kind: str
     corner: str
-    id: float            # |Id| at the point, from the fit
-    vgs: float           # |VGS|
-    vds: float           # |VDS|
+    id: float            # fitted |Id| at the point
+    vgs: float           # |VGS| at the point
+    vds: float           # |VDS| at the point
     gm: float
     gds: float
     gmb: float
@@ -64,7 +66,7 @@ class Taylor:
         return {exponent: getattr(self, name) for name, exponent in EXPONENTS.items()}
 
 
-# SWEEP
+# NGSPICE SWEEP
 def offsets(span: float = SPAN_V, step: float = STEP_V) -> np.ndarray:
     count = round(span / step)
     if count < 2 or abs(count * step - span) > 1e-9:
@@ -80,11 +82,13 @@ def sweep(line: str, kind: str, corner: str, vgs: float, vds: float, name: str,
         raise ValueError(f"taylor: kind {kind!r} is neither nmos nor pmos")
     sign = 1 if kind == "nmos" else -1
     steps = offsets(span, step)
+
     # Node voltages rise in each sweep, so a pmos's controls fall.
     gate = np.sort(sign * (vgs + steps))
     drain = np.sort(sign * (vds + steps))
     body = np.sort(sign * steps)
 
+    # gate-drain sweep per body step
     blocks = []
     for j, vb in enumerate(body):
         prints = "\n".join(f"let i_{j}_{k} = current[{k}]\nprint i_{j}_{k}"
@@ -94,9 +98,9 @@ def sweep(line: str, kind: str, corner: str, vgs: float, vds: float, name: str,
                       f"vd {drain[0]:.12g} {drain[-1]:.12g} {step:.12g}\n"
                       f"let current = {-sign} * i(vd)\nlet count_{j} = length(current)\n"
                       f"print count_{j}\n{prints}")
-    c = spice.corner(corner)
+    conditions = spice.corner(corner)
     deck = f"""* {kind} sweep around vgs {vgs:g} V, vds {vds:g} V
-{spice.header(c)}
+{spice.header(conditions)}
 {OPTIONS}
 Vd d 0 {sign * vds:.12g}
 Vg g 0 {sign * vgs:.12g}
@@ -109,14 +113,18 @@ set numdgt=15
 .endc
 .end
 """
+
+    # run, every sweep complete
     names = tuple(f"i_{j}_{k}" for j in range(len(body)) for k in range(len(gate) * len(drain)))
     counts = tuple(f"count_{j}" for j in range(len(body)))
     figures = spice.run(name, deck, names + counts)
-    short = [n for n in counts if figures[n] != len(gate) * len(drain)]
+    short = [count for count in counts if figures[count] != len(gate) * len(drain)]
     if short:
         raise spice.SpiceError(f"{name}: a dc sweep gave {figures[short[0]]:g} points, not "
                                f"{len(gate) * len(drain)}")
 
+    # In a nested dc sweep the first source (vg) steps fastest, so point k sits at gate
+    # k % len(gate) and drain k // len(gate).
     points, currents = [], []
     for j, vb in enumerate(body):
         for k in range(len(gate) * len(drain)):
@@ -126,7 +134,7 @@ set numdgt=15
     return np.array(points), np.array(currents)
 
 
-# FIT
+# POLYNOMIAL FIT
 def monomials(degree: int) -> list[tuple[int, int, int]]:
     return [(a, b, c) for n in range(degree + 1)
             for a in range(n, -1, -1) for b in range(n - a, -1, -1) for c in [n - a - b]]
@@ -144,26 +152,30 @@ def _check(points, currents) -> tuple[np.ndarray, np.ndarray]:
 
 
 def fit(points, currents, degree: int = DEGREE) -> dict[tuple[int, int, int], float]:
-    """Least-squares polynomial of total degree `degree` in the offsets: every coefficient by
-    its exponents, the constant at (0, 0, 0)."""
+    """Least-squares polynomial of total degree `degree` in the offsets, every coefficient by
+    its exponents and the constant at (0, 0, 0)."""
     points, currents = _check(points, currents)
     terms = monomials(degree)
     if len(points) < 2 * len(terms):
         raise ValueError(f"taylor: {len(points)} points are too few for {len(terms)} terms")
+
+    # fit on scaled offsets
     scale = np.max(np.abs(points), axis=0)
     if np.any(scale == 0):
         raise ValueError("taylor: a control is not swept")
-    u = points / scale
-    matrix = np.column_stack([np.prod(u ** np.array(t), axis=1) for t in terms])
+    normalized = points / scale
+    matrix = np.column_stack([np.prod(normalized ** np.array(term), axis=1) for term in terms])
     solution, *_ = np.linalg.lstsq(matrix, currents, rcond=None)
-    return {t: float(s / np.prod(scale ** np.array(t))) for t, s in zip(terms, solution)}
+    return {term: float(value / np.prod(scale ** np.array(term)))
+            for term, value in zip(terms, solution)}
 
 
 def residual(points, currents, coefficients) -> float:
     """Largest misfit of a fitted polynomial over the sweep (A)."""
     points, currents = _check(points, currents)
-    model = sum(k * np.prod(points ** np.array(t), axis=1) for t, k in coefficients.items())
-    return float(np.max(np.abs(currents - model)))
+    prediction = sum(k * np.prod(points ** np.array(term), axis=1)
+                     for term, k in coefficients.items())
+    return float(np.max(np.abs(currents - prediction)))
 
 
 # CENTRAL DIFFERENCES
@@ -172,10 +184,11 @@ _STENCILS = {0: {0: 1.0}, 1: {1: 0.5, -1: -0.5}, 2: {1: 1.0, 0: -2.0, -1: 1.0},
 
 
 def difference(points, currents, exponent: tuple[int, int, int], step: float) -> float:
-    """The coefficient of one term from central differences on a grid of `step`: the mixed
+    """The coefficient of one term from central differences on a grid of `step`, the mixed
     derivative over the factorials."""
     points, currents = _check(points, currents)
-    table = {tuple(int(round(v / step)) for v in p): i for p, i in zip(points, currents)}
+    table = {tuple(int(round(v / step)) for v in point): current
+             for point, current in zip(points, currents)}
     total = 0.0
     for choice in itertools.product(*(_STENCILS[n].items() for n in exponent)):
         index = tuple(offset for offset, _ in choice)
@@ -186,9 +199,9 @@ def difference(points, currents, exponent: tuple[int, int, int], step: float) ->
     return total / step ** order / math.prod(math.factorial(n) for n in exponent)
 
 
-# DEVICE
-def device_line(m: devices.Mos) -> str:
-    line = devices._line(m)
+# DEVICE COEFFICIENTS
+def device_line(mos: devices.Mos) -> str:
+    line = devices._line(mos)
     if not line.startswith("XM1 d g 0 0 "):
         raise ValueError(f"taylor: cannot put a body node on {line!r}")
     return "XM1 d g 0 b " + line[len("XM1 d g 0 0 "):]
@@ -199,18 +212,20 @@ def from_fit(kind: str, corner: str, vgs: float, vds: float, coefficients) -> Ta
     return Taylor(kind, corner, coefficients[(0, 0, 0)], vgs, vds, **values)
 
 
-def coefficients(m: devices.Mos, corner: str, id_a: float, vds: float, span: float = SPAN_V,
-                 step: float = STEP_V, degree: int = DEGREE) -> Taylor:
+def coefficients(mos: devices.Mos, corner: str, id_a: float, vds: float,
+                 span: float = SPAN_V, step: float = STEP_V, degree: int = DEGREE) -> Taylor:
     """The device's Taylor coefficients at |Id| = id_a, |VDS| = vds, VSB = 0."""
-    op = devices.bias(m, corner, id_a, vds, tag="_taylor")
-    name = (f"taylor_{m.kind}_{m.w_um:g}_{m.l_um:g}_{m.ng}_{corner}_{id_a * 1e3:.4g}mA_{vds:g}V"
-            f"_{span * 1e3:g}_{step * 1e3:g}mV")
-    points, currents = sweep(device_line(m), m.kind, corner, op.vgs, vds, name, span, step)
-    taylor = from_fit(m.kind, corner, op.vgs, vds, fit(points, currents, degree))
+    op = devices.bias(mos, corner, id_a, vds, tag="_taylor")
+    name = (f"taylor_{mos.kind}_{mos.w_um:g}_{mos.l_um:g}_{mos.ng}_{corner}_{id_a * 1e3:.4g}mA"
+            f"_{vds:g}V_{span * 1e3:g}_{step * 1e3:g}mV")
+    points, currents = sweep(device_line(mos), mos.kind, corner, op.vgs, vds, name, span, step)
+    result = from_fit(mos.kind, corner, op.vgs, vds, fit(points, currents, degree))
+
+    # first-order terms against PSP
     for fitted, psp in (("gm", op.gm), ("gds", op.gds), ("gmb", op.gmb)):
-        value = getattr(taylor, fitted)
+        value = getattr(result, fitted)
         if abs(value - abs(psp)) > OP_TOLERANCE * abs(psp):
             raise spice.SpiceError(f"{name}: fitted {fitted} {value:.5g} S is not PSP's "
                                    f"{abs(psp):.5g} S within {OP_TOLERANCE:.0%}")
-    return taylor
+    return result
 

@@ -18,11 +18,11 @@ CLASSES = ("gm", "gds", "gmb", "cross")
 
 
 class LinearNetwork(Protocol):
-    """A real linear network: rhs vectors add and scale, solve returns every unknown at one
-    frequency, voltage reads one node of a solution (ground "0" reads 0). rhs_current(a, b, I)
-    is I leaving node a through an outside source and entering node b, and rhs_source sets the
-    input EMF. An unknown node raises. Responses at negative frequencies are taken as the
-    conjugates, so solve is only called at f > 0."""
+    """A real linear network. rhs vectors add and scale, solve returns every unknown at one
+    frequency, and voltage reads one node of a solution (ground "0" reads 0).
+    rhs_current(a, b, I) is I leaving node a through an outside source and entering node b,
+    and rhs_source sets the input EMF. An unknown node raises. Responses at negative
+    frequencies are taken as the conjugates, so solve is only called at f > 0."""
 
     def solve(self, f_hz: float, rhs): ...
 
@@ -35,8 +35,8 @@ class LinearNetwork(Protocol):
 
 # MNA NETWORK
 class Network:
-    """Small MNA network for stand-ins and tests. Every current element follows SPICE: the
-    current leaves its first node through the element and enters its second."""
+    """Small MNA network for stand-ins and tests. A current element's current leaves its first
+    node through the element and enters its second, as in SPICE."""
 
     def __init__(self):
         self.nodes: dict[str, int] = {}
@@ -99,13 +99,15 @@ class Network:
             gds: float, gmb: float):
         """A MOS's linear part; a pmos's in source-referred magnitudes."""
         if polarity == "nmos":
-            out, (g, d, b) = (drain, source), ((gate, source), (drain, source), (body, source))
+            output = (drain, source)
+            controls = ((gate, source), (drain, source), (body, source))
         elif polarity == "pmos":
-            out, (g, d, b) = (source, drain), ((source, gate), (source, drain), (source, body))
+            output = (source, drain)
+            controls = ((source, gate), (source, drain), (source, body))
         else:
             raise ValueError(f"network: polarity {polarity!r} is neither nmos nor pmos")
-        for (p, n), value in ((g, gm), (d, gds), (b, gmb)):
-            self.transconductance(*out, p, n, value)
+        for (positive, negative), value in zip(controls, (gm, gds, gmb)):
+            self.transconductance(*output, positive, negative, value)
 
     @property
     def size(self) -> int:
@@ -113,39 +115,40 @@ class Network:
 
     def matrix(self, f_hz: float) -> np.ndarray:
         w = 2 * math.pi * f_hz
-        n = len(self.nodes)
-        m = np.zeros((self.size, self.size), complex)
+        node_count = len(self.nodes)
+        mna = np.zeros((self.size, self.size), complex)
 
         def add(row, column, value):
             if row is not None and column is not None:
-                m[row, column] += value
+                mna[row, column] += value
 
+        # element stamps
         for kind, *args in self.elements:
             if kind == "admittance":
                 a, b, admittance = args
                 y = admittance(w)
                 add(a, a, y), add(b, b, y), add(a, b, -y), add(b, a, -y)
             elif kind == "vccs":
-                a, b, p, q, g = args
-                add(a, p, g), add(a, q, -g), add(b, p, -g), add(b, q, g)
+                a, b, p, q, siemens = args
+                add(a, p, siemens), add(a, q, -siemens), add(b, p, -siemens), add(b, q, siemens)
             elif kind in ("vcvs", "inductor"):
                 a, b, branch = args[:3]
-                k = n + self.branches[branch]
-                add(a, k, 1), add(b, k, -1), add(k, a, 1), add(k, b, -1)
+                row = node_count + self.branches[branch]
+                add(a, row, 1), add(b, row, -1), add(row, a, 1), add(row, b, -1)
                 if kind == "inductor":
-                    m[k, k] -= 1j * w * args[3]
+                    mna[row, row] -= 1j * w * args[3]
                 else:
                     p, q, gain = args[3:]
-                    add(k, p, -gain), add(k, q, gain)
+                    add(row, p, -gain), add(row, q, gain)
             elif kind == "cccs":
                 a, b, ammeter, gain = args
                 if ammeter not in self.branches:
                     raise ValueError(f"network: no ammeter {ammeter!r}")
-                k = n + self.branches[ammeter]
-                add(a, k, gain), add(b, k, -gain)
-        return m
+                row = node_count + self.branches[ammeter]
+                add(a, row, gain), add(b, row, -gain)
+        return mna
 
-    # INTERFACE
+    # LINEAR NETWORK INTERFACE
     def solve(self, f_hz: float, rhs) -> np.ndarray:
         return np.linalg.solve(self.matrix(f_hz), np.asarray(rhs, complex))
 
@@ -175,11 +178,11 @@ class Network:
         return self.nodes[node]
 
 
-# DEVICES
+# NONLINEAR DEVICES
 @dataclass(frozen=True)
 class Device:
-    """A memoryless nonlinear MOS whose linear part is inside the network. coefficients is a
-    Taylor or a mapping of its names; a pmos's are source-referred (i_sd of v_sg, v_sd, v_sb)."""
+    """A memoryless nonlinear MOS whose linear part is already in the network. coefficients is
+    a Taylor or a mapping of its names, source-referred for a pmos (i_sd of v_sg, v_sd, v_sb)."""
     name: str
     drain: str
     gate: str
@@ -228,10 +231,10 @@ def _factors(exponent) -> list[int]:
     return [k for k, n in enumerate(exponent) for _ in range(n)]
 
 
-# RESULTS
+# TWO-TONE RESULTS
 @dataclass(frozen=True)
 class Product:
-    """One IM3 product: peak output phasors (V) at the EMF of the run.
+    """One IM3 product, as peak output phasors (V) at the EMF of the run.
 
     shares splits the whole exactly by the device whose third-order current carries it, its
     second-order terms acting on the whole circuit's second-order response. solo runs the
@@ -239,7 +242,7 @@ class Product:
     device mixed in another (interaction_v)."""
     name: str                                  # 2f1-f2 or 2f2-f1
     f_hz: float
-    tone_hz: float                             # the tone its intercept is read against
+    tone_hz: float                             # tone its intercept uses
     output_v: complex
     iip3_dbm: float
     shares: dict[str, complex]
@@ -270,14 +273,14 @@ class TwoTone:
 
     @property
     def iip3_dbm(self) -> float:
-        return min(p.iip3_dbm for p in self.products.values())
+        return min(product.iip3_dbm for product in self.products.values())
 
 
 def available_dbm(emf_v: float, source_ohm: float = R_SOURCE) -> float:
     return 10 * math.log10(emf_v ** 2 / (8 * source_ohm) / 1e-3)
 
 
-# KERNELS
+# VOLTERRA KERNELS
 class _Kernels:
     """First- and second-order responses per unit EMF, keyed by signed tone indices
     (1 = f1, -2 = -f2). Negative frequencies are the conjugates of a real network's."""
@@ -296,7 +299,8 @@ class _Kernels:
         return self.network.solve(f_hz, rhs)
 
     def _controls(self, device, x) -> np.ndarray:
-        v = {n: self.network.voltage(x, n) for n in (device.gate, device.drain, device.body)}
+        v = {node: self.network.voltage(x, node)
+             for node in (device.gate, device.drain, device.body)}
         vs = self.network.voltage(x, device.source)
         return device.sign * np.array([v[device.gate] - vs, v[device.drain] - vs,
                                        v[device.body] - vs])
@@ -324,8 +328,9 @@ class _Kernels:
     def response2(self, pair) -> np.ndarray:
         key = tuple(sorted(pair))
         if key not in self.second:
-            rhs = functools.reduce(operator.add, (self.injection(d, self.current2(d, key))
-                                                  for d in self.active))
+            rhs = functools.reduce(operator.add,
+                                   (self.injection(device, self.current2(device, key))
+                                    for device in self.active))
             self.second[key] = self.solve(self.frequency(key), rhs)
         return self.second[key]
 
@@ -348,19 +353,20 @@ class _Kernels:
         return out
 
 
+# TWO TONES
 def _check_nodes(network, devices, output, x):
     for node in output:
         try:
             network.voltage(x, node)
         except (KeyError, IndexError, ValueError):
             raise ValueError(f"volterra: output node {node!r} is not in the network") from None
-    for d in devices:
-        for node in (d.drain, d.gate, d.source, d.body):
+    for device in devices:
+        for node in (device.drain, device.gate, device.source, device.body):
             try:
                 network.voltage(x, node)
                 network.rhs_current(node, GROUND, 0.0)
             except (KeyError, IndexError, ValueError):
-                raise ValueError(f"volterra: {d.name}'s node {node!r} is not in the "
+                raise ValueError(f"volterra: {device.name}'s node {node!r} is not in the "
                                  f"network") from None
 
 
@@ -369,16 +375,19 @@ def two_tone(network: LinearNetwork, devices: list[Device], output: tuple[str, s
              source_ohm: float = R_SOURCE) -> TwoTone:
     """Two tones of emf_v peak each: the small-signal output at the tones, their second-order
     products and both IM3 products, with each product's intercept and each device's share."""
+    # argument checks
     if not devices:
         raise ValueError("volterra: no nonlinear device")
-    names = [d.name for d in devices]
+    names = [device.name for device in devices]
     if len(set(names)) != len(names):
         raise ValueError(f"volterra: device names repeat ({', '.join(names)})")
     if not (0 < f1_hz < f2_hz and emf_v > 0 and source_ohm > 0):
         raise ValueError("volterra: tones need 0 < f1 < f2, and the EMF and source must be "
                          "positive")
-    for d in devices:
-        d.nonlinear()
+    for device in devices:
+        device.nonlinear()
+
+    # first-order responses
     tones = {1: f1_hz, 2: f2_hz}
     whole = _Kernels(network, devices, tones)
     _check_nodes(network, devices, output, whole.first[1])
@@ -390,32 +399,38 @@ def two_tone(network: LinearNetwork, devices: list[Device], output: tuple[str, s
         """Output per EMF cubed, and its parts by device and term."""
         f3 = kernels.frequency(triple)
         parts = {}
-        for d in kernels.active:
-            transfer = out(kernels.solve(f3, kernels.injection(d, 1.0)))
-            parts[d.name] = {name: transfer * i for name, i in
-                             kernels.currents3(d, triple).items()}
-        return sum(sum(p.values()) for p in parts.values()), parts
+        for device in kernels.active:
+            transfer = out(kernels.solve(f3, kernels.injection(device, 1.0)))
+            parts[device.name] = {name: transfer * i for name, i in
+                                  kernels.currents3(device, triple).items()}
+        return sum(sum(part.values()) for part in parts.values()), parts
 
     h1 = {k: out(whole.first[k]) for k in (1, 2)}
+
+    # second-order products, weight 1/2 where a tone mixes with itself
     second = {"f1+f2": (1, 2, 1.0), "2f1": (1, 1, 0.5), "2f2": (2, 2, 0.5),
               "f1-f2": (1, -2, 1.0)}
-    alone = {d.name: _Kernels(network, [d], tones) for d in devices}
+
+    # IM3 products and intercepts
+    alone = {device.name: _Kernels(network, [device], tones) for device in devices}
     scale = 0.75 * emf_v ** 3
     products = {}
     for name, triple, tone in (("2f1-f2", (1, 1, -2), 1), ("2f2-f1", (2, 2, -1), 2)):
         h3, parts = product_h3(whole, triple)
-        solo = {d: scale * product_h3(kernels, triple)[0] for d, kernels in alone.items()}
+        solo = {device: scale * product_h3(kernels, triple)[0]
+                for device, kernels in alone.items()}
         iip3 = math.inf
         if h3 != 0:
             iip3 = (available_dbm(emf_v, source_ohm)
                     + 10 * math.log10(abs(h1[tone] * emf_v) / abs(h3 * scale)))
         products[name] = Product(
             name, whole.frequency(triple), tones[tone], complex(h3 * scale), iip3,
-            {d: complex(scale * sum(p.values())) for d, p in parts.items()},
-            {d: {t: complex(scale * v) for t, v in p.items()} for d, p in parts.items()},
-            {d: complex(v) for d, v in solo.items()})
+            {device: complex(scale * sum(part.values())) for device, part in parts.items()},
+            {device: {term: complex(scale * value) for term, value in part.items()}
+             for device, part in parts.items()},
+            {device: complex(value) for device, value in solo.items()})
     return TwoTone(emf_v, f1_hz, f2_hz, source_ohm,
                    {"f1": complex(h1[1] * emf_v), "f2": complex(h1[2] * emf_v)},
-                   {n: complex(weight * emf_v ** 2 * out(whole.response2((a, b))))
-                    for n, (a, b, weight) in second.items()},
+                   {name: complex(weight * emf_v ** 2 * out(whole.response2((a, b))))
+                    for name, (a, b, weight) in second.items()},
                    products)
