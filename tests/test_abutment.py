@@ -145,7 +145,7 @@ def test_current_buses_are_fed_at_their_centre(name):
         (lef, boxes), = pins[net].items()
         assert len(boxes) == 1
         x1, y1, x2, y2 = boxes[0]
-        assert x2 - x1 == FEED_NM
+        assert x2 - x1 == FEED_NM, f"{name}: the {net} pin is {x2 - x1} nm long, not the feed"
         metal = next(m for m, n in LEF_NAME.items() if n == lef)
         import klayout.db as db
         band = drawn(layout, top, metal) & db.Region(db.Box(-10**7, y1, 10**7, y2))
@@ -242,8 +242,8 @@ def test_a_cell_already_drawn_is_returned_not_redrawn():
     CALLS.clear()
     first = Plate().draw(layout)
     second = Plate().draw(layout)
-    assert first.cell_index() == second.cell_index()
-    assert CALLS == [Plate()]
+    assert first.cell_index() == second.cell_index() and CALLS == [Plate()], \
+        f"the cell was drawn {len(CALLS)} times"
     assert layout.cells() == 1
     other = Plate(side_nm=2000).draw(layout)
     assert other.cell_index() != first.cell_index() and len(CALLS) == 2
