@@ -1,40 +1,63 @@
 # Characterisation of the primitives
 
-We characterise the library on the twelve cells of sugiweave/catalog.py, which
-signoff/prims.toml lists. Figures come from `signoff run signoff/prims.toml` on commit
-a756ced, signoff 1.6c, 2026-12-23, on extracted netlists with parasitics "rc", unless a
-section names another run.
+We characterise the library on the twelve cells of sugiweave/catalog.py and prove their
+boundaries on five abutment cells, all listed in signoff/prims.toml. Areas and wiring
+capacitance come from `signoff run signoff/prims.toml` on commit 5d4e109, signoff 1.6c,
+2026-12-23, on extracted netlists with parasitics "rc" (the 5d4e109 run). The measured
+figures in the sections below come from the run on commit a756ced unless a section names
+another run. The 5d4e109 run read the same figures, except the two mismatch sigmas noted in
+their section.
 
 ## Cells
 
 | cell | what | area_um2 | wiring_fF |
 |---|---|---|---|
-| pair_p_w7p5_l0p13_f4_u4_sep | LNA input pair M1/M2: pmos, 4 units x 4 fingers x 7.5 um a side (120 um), L 0.13 um, separate sources, ABBABAAB, ntap ring | 274.24 | 120.6 |
-| pair_n_w2_l0p13_f2_u4_sh | small nmos pair: 4 units x 2 fingers x 2 um a side (16 um), shared source, ABBABAAB, ptap ring | 80.64 | 22.0 |
-| mirror_p_w3p75_l0p13_f2_r2x2 | pmos bias mirror (M1/M2 gates): 7.5 um units, reference 2 units, 1:2, pattern OROORO, ntap ring | 95.05 | 26.6 |
-| mirror_n_w5_l0p13_f2_r1x4 | nmos bias mirror (M3/M4 gates): 10 um units, reference 1 unit, 1:4, pattern OOROO, ptap ring | 90.03 | 27.0 |
-| mirror_n_w5_l2_f2_r1x4 | long-channel nmos bias mirror: 10 um units at L 2 um, reference 1 unit, 1:4, OOROO, ptap ring | 259.23 | 41.4 |
-| mirror_p_w5_l1_f2_r1x4 | long-channel pmos bias mirror: 10 um units at L 1 um, reference 1 unit, 1:4, OOROO, ntap ring | 183.34 | 31.3 |
-| res_rppd_50k_w0p5_s8_p1 | 50 kohm rppd: 8 units of 0.5 x 12.03 um in series, dummies, ptap ring | 179.63 | 20.2 |
-| res_rppd_200_w2_s1_p4 | 200 ohm rppd load: 4 units of 2 x 5.92 um in parallel | 187.87 | 15.4 |
-| res_rsil_25_w2_s1_p2 | 25 ohm rsil: 2 units of 2 x 13.13 um in parallel | 212.95 | 20.4 |
-| mim_1p2p_u4_r2 | 1.2 pF cap_cmim: 4 units of 14.09 um square, 2 x 2, one top plate | 935.14 | 19.4 |
-| mim_600f_u2x2 | two matched 0.6 pF cap_cmim, ABBA, straps above (A) and below (B) | 1306.24 | 57.4 |
-| ring_ntap_mos_p_w2_l0p13_f2 | ntap ring around one pmos (2 um, 2 fingers), body = ring | 18.41 | 1.6 |
+| pair_p_w7p5_l0p13_f4_u4_sep | LNA input pair M1/M2: pmos, 4 units x 4 fingers x 7.5 um a side (120 um), L 0.13 um, separate sources, ABBABAAB, ntap ring | 342.68 | 120.6 |
+| pair_n_w2_l0p13_f2_u4_sh | small nmos pair: 4 units x 2 fingers x 2 um a side (16 um), shared source, ABBABAAB, ptap ring | 87.43 | 22.0 |
+| mirror_p_w3p75_l0p13_f2_r2x2 | pmos bias mirror (M1/M2 gates): 7.5 um units, reference 2 units, 1:2, pattern OROORO, ntap ring | 135.75 | 26.6 |
+| mirror_n_w5_l0p13_f2_r1x4 | nmos bias mirror (M3/M4 gates): 10 um units, reference 1 unit, 1:4, pattern OOROO, ptap ring | 96.16 | 27.0 |
+| mirror_n_w5_l2_f2_r1x4 | long-channel nmos bias mirror: 10 um units at L 2 um, reference 1 unit, 1:4, OOROO, ptap ring | 272.32 | 41.4 |
+| mirror_p_w5_l1_f2_r1x4 | long-channel pmos bias mirror: 10 um units at L 1 um, reference 1 unit, 1:4, OOROO, ntap ring | 242.16 | 31.3 |
+| res_rppd_50k_w0p5_s8_p1 | 50 kohm rppd: 8 units of 0.5 x 12.03 um in series, dummies, ptap ring | 187.82 | 20.2 |
+| res_rppd_200_w2_s1_p4 | 200 ohm rppd load: 4 units of 2 x 5.92 um in parallel | 196.59 | 15.4 |
+| res_rsil_25_w2_s1_p2 | 25 ohm rsil: 2 units of 2 x 13.13 um in parallel | 222.36 | 20.4 |
+| mim_1p2p_u4_r2 | 1.2 pF cap_cmim: 4 units of 14.09 um square, 2 x 2, one top plate | 994.77 | 19.4 |
+| mim_600f_u2x2 | two matched 0.6 pF cap_cmim, ABBA, straps above (A) and below (B) | 1429.40 | 57.4 |
+| ring_ntap_mos_p_w2_l0p13_f2 | ntap ring around one pmos (2 um, 2 fingers), body = ring | 37.26 | 1.6 |
+| abut_pairs | pair_p with pair_p on two sides and pair_n on two (doc/cells/abutment.md) | 2167.0 | 404.0 |
+| abut_mirrors | mirror_p_w5_l1 with itself on two sides and mirror_n_w5_l2 on two | 2309.4 | 174.9 |
+| abut_res | res_rppd_50k with itself on two sides and res_rsil_25 on two | 1791.5 | 101.3 |
+| abut_mims | mim_600f_u2x2 with itself on two sides and mim_1p2p_u4_r2 on two | 12108 | 211.3 |
+| abut_mixed | pair_p with res_rppd_200, mirror_n_w5_l0p13, mim_1p2p_u4_r2 and the ring cell | 2968.8 | 184.0 |
 
 The sign-off and the own checks (`make check`) gave these results:
 
 | check | result |
 |---|---|
-| drc, lvs, pex ("rc" on every cell, the resistor and MIM arrays included), lef, rebuilt | PASS on all twelve cells |
+| drc, lvs, pex ("rc" on every cell, the resistor and MIM arrays included), lef, rebuilt | PASS on all seventeen cells |
 | spec | 8 of 8 rows met |
-| faults | 15 of 15 caught |
+| faults | 20 of 20 caught |
 | last line of the run | SIGNOFF PASS |
 | structure | PASS on the two pairs, the four mirrors, the three resistor arrays and the ring cell |
-| LEF SIZE against the GDS box | PASS on all twelve cells |
+| LEF SIZE against the GDS box | PASS on all seventeen cells |
 
-The LNA pair grew from 271.70 to 274.24 um2 (+0.9 %) when side B's gate straps moved below
-the row. Its gate buses now run over the ring and no longer stick out past the NWell.
+The areas are the LEF SIZE, which is now the prBoundary of each cell with every layer's
+edge margin inside it (doc/cells/abstract.md). Against the a756ced run, the pmos cells grew
+most because their NWell keeps 0.9 um from the boundary. The LNA pair grew by 25 % (274.24 to
+342.68 um2), the small pmos mirror by 43 % and the ring cell by 102 %. The nmos cells grew 5
+to 8 %, the resistor arrays about 4.5 % and the MIM arrays 6 to 9 %. The wiring capacitance
+is unchanged, because the margin adds no metal. Before that, the LNA pair grew from 271.70 to
+274.24 um2 (+0.9 %) when side B's gate straps moved below the row, so its gate buses run over
+the ring rather than past the NWell.
+
+## Abutment
+
+The five abutment cells place a centre cell and four neighbours that touch it by their
+boundaries (doc/cells/abutment.md). All five pass drc and lvs in the 5d4e109 run, and the
+planted faults abutment_no_margin and abutment_nwell_margin fail drc on them. In probe runs
+before they were planted, no margin at all gave Act.b, pSD.b, NW.f and TM1.b errors and
+shorted the pmos wells in lvs, and an NWell margin of 0.31 um gave NW.b1 errors on the three
+cells where two pmos cells meet.
 
 ## Placement
 
@@ -123,7 +146,10 @@ The table gives the sigma over the 40 samples beside a Pelgrom estimate from the
 mismatch parameters (`python3 -m sugiweave.analysis.pelgrom`, same commit). The two
 long-channel bias mirrors have project rows of their own, bias_mirror_n_sigma_pct and
 bias_mirror_p_sigma_pct (at most 1 %). The sign-off on a756ced read them as 0.624 and
-0.561 %, from the same samples as below.
+0.561 %, from the same samples as below. The 5d4e109 run reads 0.477 and 0.477 %. The
+extraction now lists the devices in another order, so with the same fixed seed each device
+takes a different draw. A sigma from 40 samples has a standard error of about 11 %, and
+both figures lie within 1.4 standard errors of the Pelgrom estimates (0.565 and 0.555 %).
 
 | cell | bias | simulated sigma (%) | Pelgrom sigma (%) | simulated / Pelgrom |
 |---|---|---|---|---|
@@ -224,11 +250,12 @@ part is (extracted - schematic) / stated.
 
 | cell | unit (um) | area (um2) | stated (ohm) | schematic (ohm) | extracted (ohm) | error (%) | formula part (%) | wiring part (%) |
 |---|---|---|---|---|---|---|---|---|
-| res_rppd_50k_w0p5_s8_p1 | 0.5 x 12.03 | 179.63 | 49991.9 | 49991.9 | 50100.2 | 0.217 | < 1e-5 | +0.217 |
-| res_rppd_200_w2_s1_p4 | 2 x 5.92 | 187.87 | 200.002 | 200.002 | 200.271 | 0.134 | < 1e-5 | +0.134 |
-| res_rsil_25_w2_s1_p2 | 2 x 13.13 | 212.95 | 25.000 | 25.000 | 25.348 | 1.390 | < 1e-5 | +1.390 |
+| res_rppd_50k_w0p5_s8_p1 | 0.5 x 12.03 | 187.82 | 49991.9 | 49991.9 | 50100.2 | 0.217 | < 1e-5 | +0.217 |
+| res_rppd_200_w2_s1_p4 | 2 x 5.92 | 196.59 | 200.002 | 200.002 | 200.271 | 0.134 | < 1e-5 | +0.134 |
+| res_rsil_25_w2_s1_p2 | 2 x 13.13 | 222.36 | 25.000 | 25.000 | 25.348 | 1.390 | < 1e-5 | +1.390 |
 
-The row reads 1.39 %, on the rsil array. The areas are the LEF SIZE of each cell. On 776fc22
+The row reads 1.39 %, on the rsil array. The areas are the LEF SIZE of each cell in the
+5d4e109 run. On 776fc22
 the arrays stated the PCells' R, and the row read 0.93 % (the 50 kohm array, -1.15 % formula
 part and +0.22 % wiring part). In the rsil array a formula part of -0.48 % then hid most of
 its +1.39 % of wiring, which now stands alone with 0.61 % to spare.
@@ -247,10 +274,10 @@ and drop their own head-contact part, so the wiring part is the layout's. The rs
 shows why this matters. A "c" netlist joins the resistor bodies with ideal wires and would
 not show its 1.4 %.
 
-For sizing, the 50 kohm rppd array at 0.5 um width takes 3.6 um2/kohm, ring and dummies
-included (50 kohm in 180 um2). Low values are set by width (current) rather than by value.
-The 200 ohm rppd array has 8 um of width in 188 um2, and the 25 ohm rsil array 4 um in
-213 um2.
+For sizing, the 50 kohm rppd array at 0.5 um width takes 3.8 um2/kohm, ring, dummies and
+edge margin included (50 kohm in 188 um2). Low values are set by width (current) rather than
+by value. The 200 ohm rppd array has 8 um of width in 197 um2, and the 25 ohm rsil array 4 um
+in 222 um2.
 
 ## MIM arrays (row mim_error_pct, limit 5 %, tt)
 
@@ -269,14 +296,16 @@ A (and of B) on TopMetal1 runs over its own bottom strap on Metal5. Moving the M
 out from under it would cut most of the excess. We did not do it, because the row holds with
 1.6 % to spare.
 
-For sizing, the 1.2 pF array takes 779 um2/pF. The MIM alone takes 667 um2/pF at
-1.5 fF/um2, so 86 % of the cell is capacitor. The matched pair takes 1088 um2/pF with its
-straps.
+For sizing, the 1.2 pF array takes 829 um2/pF with its edge margin. The MIM alone takes
+667 um2/pF at 1.5 fF/um2, so 80 % of the cell is capacitor. The matched pair takes
+1191 um2/pF with its straps.
 
 ## Sign-off time
 
-`taskset -c 0,1 signoff run signoff/prims.toml`, with the views already built, took 249 s
-wall on commit a756ced for twelve cells and 15 faults. The faults took 231 s, drc 13 s and
+`signoff run signoff/prims.toml` on all cores, with the views already built, took 287 s
+wall on commit 5d4e109 for seventeen cells and 20 faults, 269 s of it the faults.
+`taskset -c 0,1 signoff run signoff/prims.toml` took 249 s wall on commit a756ced for
+twelve cells and 15 faults. The faults took 231 s, drc 13 s and
 spec 18 s with the 40 mismatch samples. The checks overlap, so these parts add up to more
 than the wall time. The prims sign-off has a
 budget of 7 minutes.
