@@ -10,7 +10,8 @@ commit 7aeb98a (SIGNOFF OPEN, schematic items only, reports/lna.md), and the "8c
 is the same command on commit 8cb17b3, with the noise, iip3, tran and nf_proof benches and
 the m3_quarter faults (SIGNOFF OPEN, schematic items only). The "22b0053 run" is the same
 command on commit 22b0053, at the design point that the small-signal analysis chose (SIGNOFF
-OPEN, schematic items only). Hand-analysis figures
+OPEN, schematic items only). The "5d4e109 run" is ``signoff run signoff/prims.toml`` on
+commit 5d4e109 (SIGNOFF PASS, 17 cells, 20 of 20 faults caught). Hand-analysis figures
 come from ``make design-point`` (reports/lna-analysis.md). The tests and own checks named
 here pass in ``make test`` on commit 7aeb98a (``make unit`` and ``make check``). Ids O, L, B and M are the plan's first
 review, case 1 the second review, V and D the review of the signed-off primitives, and P and
@@ -189,8 +190,17 @@ S our own findings.
        LEF, NWell reaches the box edge, and a source-bus pin fed at one end carries
        2.23 mA/um on Metal3 (limit 2).
      - high
-     - None yet. It is left for issue 14.
-     - Open.
+     - Every cell has a prBoundary with each layer half its space rule inside it (NWell
+       0.9 um for NW.b1), LEF OBS over the whole box on every metal the cell draws except
+       above its pins, OBS on Metal1 to Metal4 over resistor bodies and MIM plates, and a
+       2 um feed pin at the centre of every current-carrying bus (doc/cells/abstract.md).
+       Five abutment cells abut two cells of each family.
+     - The 5d4e109 run: drc and lvs PASS on abut_pairs, abut_mirrors, abut_res, abut_mims
+       and abut_mixed, faults abutment_no_margin and abutment_nwell_margin (drc, NW.b1) and
+       lef_obs_metal_only, feed_pin_whole_bus caught. tests/test_abutment.py holds the OBS,
+       the margins and the feed pins of every built LEF. The pmos cells pay up to 25 % of
+       area (LNA pair 274.24 to 342.68 um2). Centre-fed, the LNA pair's 1.525 um bus takes
+       6.10 mA (hand calculation, doc/cells/pair.md).
    * - V6
      - Lengths were written with four significant digits, so 13065 nm became 13.06u.
      - medium
@@ -248,8 +258,15 @@ S our own findings.
      - The code does not follow the house style (26 % bare-label comments, summary headers
        in 29 of 30 files, comments citing the plan, short names, two review documents).
      - low
-     - The two review documents are now this one. The rest is left for issue 14.
-     - Open.
+     - The two review documents are now this one. sugiweave/, benches/, the Makefile,
+       README.md and reports/ were rewritten with no module headers, section markers in
+       capitals, whole-word names and cell ports in tables under doc/cells/. A cell placed
+       twice is drawn once (``Cell.draw``).
+     - Views byte-equal before and after each part of the rewrite (build/spice, build/lef
+       and build/gds, compared with ``diff -r`` once GDS timestamps were turned off, and
+       ``make check-design-point``). Bare-label comments rose from 21 % to about 80 % by a
+       comment count of sugiweave/, the Makefile and benches/. Fault draw_cache_off is
+       caught by tests/test_abutment.py.
    * - D1
      - One Via2 fewer (4 to 3) on one of side A's drain strips of the LNA pair passed every
        check.

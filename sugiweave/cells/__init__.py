@@ -1,1 +1,0 @@
-"""One cell per file. Importing this package needs only the standard library."""

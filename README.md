@@ -46,7 +46,7 @@ sign-off.
 
 ## What is open
 
-The prims sign-off holds no pending row and passes (SIGNOFF PASS on commit a756ced, see
+The prims sign-off holds no pending row and passes (SIGNOFF PASS on commit 5d4e109, see
 reports/prims.md). The LNA sign-off (signoff/lna.toml) is OPEN. Its layout is not drawn,
 every row is met on the schematic, and three fault entries (m3_quarter, m3_quarter_gain,
 m3_quarter_headroom) are not caught (see reports/lna.md).
@@ -86,12 +86,13 @@ A page's pictures come from `make preview` and are kept in doc/cells/img/.
 | sugiweave/units.py | lengths in integer nm and the electrical units. Every value comes with its unit, and a bare number raises an error. |
 | sugiweave/kit/ | the one module that names the kit (layers, rules, models) |
 | sugiweave/cell.py | the Cell base class with name(), ports(), spice(), draw() and lef() |
-| sugiweave/cells/ | one cell per file (mos, guard_ring, pair, mirror, res_array, mim_array, bias, lna), with row.py and route.py as shared drawing helpers |
+| sugiweave/cells/ | one cell per file (mos, guard_ring, pair, mirror, res_array, mim_array, abutment, bias, lna), with row.py and route.py as shared drawing helpers |
 | sugiweave/checks/ | the own layout checks. structure checks the ring and its contacts, the dummies, the unit order, the centroids and the cuts per strip. lef_size holds LEF SIZE to the GDS box. |
 | sugiweave/analysis/ | the LNA's hand analysis (see below) |
 | sugiweave/measure/ | the post scripts of the transient benches: the one-period DFT, the two-tone intercept (iip3.py) and the transient gain |
 | sugiweave/catalog.py | the characterisation cells that signoff/prims.toml lists |
 | sugiweave/draw.py | the `klayout -zz -r` entry that writes one cell's GDS and LEF |
+| sugiweave/preview.py | the `klayout -zz -r` entry behind `make preview` |
 | design/lna.toml | the LNA's design point (generated) |
 | benches/prims/ | ngspice decks that print the primitives' figures. pair_cap.py runs pair_cap.sp on the extracted R and C network. |
 | benches/lna/ | the LNA's decks (op, ac, sp, noise, iip3, tran, startup) and balun.inc, the fixture that each of them includes (ideal balun, pads, loads) |

@@ -36,7 +36,7 @@ add nothing.
 The NWell margin is the expensive one. Two pmos cells may sit on different well nets, so we
 keep the full 1.8 um of PWell between their wells. The pmos LNA pair grew from 274.24 to
 342.68 um2 (+25 %) and the small pmos mirror from 95.05 to 135.75 um2, while the nmos cells
-grew 5 to 8 % and the MIM arrays 6 to 9 % (signoff on f46d3c3 against a756ced, the run
+grew 5 to 8 % and the MIM arrays 6 to 9 % (signoff on 5d4e109 against a756ced, the runs
 named in reports/prims.md).
 
 ## Pins and obstructions
