@@ -11,9 +11,9 @@ other four touches one of its sides.
 | w | west | top edge |
 | s | south | left edge |
 
-No two neighbours overlap. We use
-these cells to hold the edge margins to account in drc and lvs, which
-[abstract.md](abstract.md) describes together with the five catalog cells and their faults.
+No two neighbours overlap. We use these cells to hold the edge margins to account in drc and
+lvs. [abstract.md](abstract.md) describes them together with the five catalog cells and
+their faults.
 
 ![abut_pairs](img/abut_pairs.png)
 
@@ -51,4 +51,4 @@ The cell is named `abut_{tag}`.
 
 Note that the LEF pins of an abutment cell are whole buses. The LEF writer reads feed
 shapes (MetalN.pin) from the top cell only, and the abutment's top cell draws none. The
-abutment cells are checks and are not meant for placement.
+abutment cells are test layouts and are not meant for placement.
