@@ -91,8 +91,8 @@ class Cell:
 # DRAW CACHE AND CONSTANTS
 _DRAWN: dict = {}     # drawn cells by layout id
 
+METALS = ("M1", "M2", "M3", "M4", "M5", "TM1")
 WIDE_NM = 10000       # wide-line space above (M1.f, Mn.f)
-FEED_METALS = ("M1", "M2", "M3")
 FEED_NM = 2000        # feed pin length, bus centre
 BODY_METALS = ("M1", "M2", "M3", "M4")   # blocked over resistor bodies
 CLOSE_NM = 1000       # gaps between bodies under twice this are blocked too
@@ -160,24 +160,24 @@ def lef_text(source: Cell, layout, cell) -> str:
     def um(value):
         return f"{value * dbu:.3f}"
 
+    def layer_index(short):
+        return layout.find_layer(kit.layer(short).layer, kit.layer(short).datatype)
+
     def recursive(short):
-        index = layout.find_layer(kit.layer(short).layer, kit.layer(short).datatype)
+        index = layer_index(short)
         return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
 
-    def local(short):
-        index = layout.find_layer(kit.layer(short).layer, kit.layer(short).datatype)
-        return db.Region() if index is None else db.Region(cell.shapes(index))
-
     # labelled pins
-    metals = ["M1", "M2", "M3", "M4", "M5", "TM1"]
-    regions = {metal: recursive(metal).merged() for metal in metals}
+    regions = {metal: recursive(metal).merged() for metal in METALS}
     pins = {}
-    for metal in metals:
-        text_layer = kit.layer(metal + ".text")
-        index = layout.find_layer(text_layer.layer, text_layer.datatype)
+    for metal in METALS:
+        index = layer_index(metal + ".text")
         if index is None:
             continue
-        feeds = local(metal + ".pin") if metal in FEED_METALS else db.Region()
+
+        # feed shapes of the top cell only
+        feed_index = layer_index(metal + ".pin") if metal + ".pin" in kit.layer_names else None
+        feeds = db.Region() if feed_index is None else db.Region(cell.shapes(feed_index))
         for shape in cell.shapes(index).each():
             if not shape.is_text():
                 continue
@@ -205,7 +205,7 @@ def lef_text(source: Cell, layout, cell) -> str:
         return sorted(out, key=lambda rect: (rect.left, rect.bottom, rect.right, rect.top))
 
     # obstructions per metal
-    pin_metal = {metal: db.Region() for metal in metals}
+    pin_metal = {metal: db.Region() for metal in METALS}
     for port in pins.values():
         for metal, hit in port:
             pin_metal[metal] += hit
@@ -216,7 +216,7 @@ def lef_text(source: Cell, layout, cell) -> str:
     whole = db.Region(box)
     access = db.Region()
     obs = {}
-    for metal in metals:
+    for metal in METALS:
         # A drawn layer is blocked except above the pins of its own and lower layers, so a
         # router reaches every pin from above.
         access += pin_metal[metal]
@@ -240,7 +240,7 @@ def lef_text(source: Cell, layout, cell) -> str:
                              f"{um(rect.top)} ;")
         lines += ["    END", f"  END {port}"]
     lines.append("  OBS")
-    for metal in metals:
+    for metal in METALS:
         if obs[metal].is_empty():
             continue
         lines.append(f"    LAYER {kit.lef_names[metal]} ;")

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from sugiweave import catalog
-from sugiweave.cell import FEED_NM, Cell
+from sugiweave.cell import FEED_NM, METALS, Cell
 from sugiweave.cells.abutment import Abutment
 from sugiweave.cells.mirror import Mirror
 from sugiweave.cells.pair import Pair
@@ -15,7 +15,6 @@ from sugiweave.kit import get
 ROOT = Path(__file__).resolve().parents[1]
 NAMES = list(catalog.cells())
 KIT = get("ihp-sg13g2")
-METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
 LEF_NAME = {m: KIT.lef_names[m] for m in METALS}
 
 
@@ -123,10 +122,13 @@ def test_resistor_bodies_and_mim_plates_block_metal1_to_metal4(name):
 @pytest.mark.parametrize("name", NAMES)
 def test_pins_keep_clear_of_the_box_edge(name):
     pins, _, (width, height) = read_lef(name)
+    short = {lef: metal for metal, lef in LEF_NAME.items()}
     for port, layers in pins.items():
         for lef, boxes in layers.items():
+            margin = KIT.edge_margin_nm(short[lef], False)
             for x1, y1, x2, y2 in boxes:
-                assert min(x1, y1, width - x2, height - y2) >= 110, f"{name}: {port} at the edge"
+                assert min(x1, y1, width - x2, height - y2) >= margin, \
+                    f"{name}: {port} inside the {lef} edge margin"
 
 
 FEED_CELLS = [n for n, c in catalog.cells().items() if isinstance(c, (Pair, Mirror, ResArray))]

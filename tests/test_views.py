@@ -1,4 +1,3 @@
-"""The built views of every characterisation cell (make views runs before the tests)."""
 import re
 from pathlib import Path
 

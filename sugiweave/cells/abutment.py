@@ -2,7 +2,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..cell import Cell
+from ..cell import METALS, Cell
 
 SIDES = ("c", "e", "n", "w", "s")
 
@@ -71,7 +71,7 @@ class Abutment(Cell):
         labelled = set()
         for side in SIDES:
             move = db.Trans(*corners[side])
-            for metal in ("M1", "M2", "M3", "M4", "M5", "TM1"):
+            for metal in METALS:
                 index = canvas.index(metal + ".text")
                 for shape in cells[side].shapes(index).each():
                     if not shape.is_text():
