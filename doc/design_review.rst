@@ -14,8 +14,8 @@ OPEN, schematic items only). The "5d4e109 run" is ``signoff run signoff/prims.to
 commit 5d4e109 (SIGNOFF PASS, 17 cells, 20 of 20 faults caught). Hand-analysis figures
 come from ``make design-point`` (reports/lna-analysis.md). The tests and own checks named
 here pass in ``make test`` on commit 7aeb98a (``make unit`` and ``make check``). Ids O, L, B and M are the plan's first
-review, case 1 the second review, V and D the review of the signed-off primitives, and P and
-S our own findings.
+review, case 1 the second review, V and D the review of the signed-off primitives and its
+two fault draws, R the layout review, and P and S our own findings.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +292,27 @@ S our own findings.
      - The structure check fails Metal4 straps whose centroid is more than 5 nm off the
        row's centre, or fewer than two.
      - Fault mirror_diode_strap_one_end.
+   * - D5
+     - C3 fed from inp, the input of its own half, left the gain at 16.37 dB and moved only
+       S11, a listed row, at commit c3d6547.
+     - high
+     - ``make check-symmetry`` maps the LNA netlist onto itself under the swap of inp/inn,
+       outp/outn, g1/g2 and g3/g4, and checks that each coupling capacitor is fed from the
+       other half's input. Bench ac prints the output balance, held by rows balance_amp_db
+       (0.5 dB) and balance_phase_deg (3 degrees).
+     - tests/test_symmetry.py. Faults c3_own_input (9.3 to 10.2 dB of amplitude balance),
+       c3_own_input_gain and c3_own_input_netlist. Fault c3_own_input_phase (0.93 to 1.30
+       degrees) is not caught and stands in signoff/pending.
+   * - R1
+     - The op bench read six PSP device parameters by instance name, which extraction
+       renumbers, so the idd and margin rows would have failed on an extracted netlist.
+     - high
+     - The bench reads each margin from a one-finger probe device of the same kind whose
+       terminals E-sources hold at the core's node voltages, and I3 as I1 less the current
+       of a probe load string.
+     - tests/test_op_probes.py holds the probes' margins to the PSP devices' within 1 mV and
+       I3 within 0.1 % at the five corners (under 0.001 mV and 0.001 % seen), and sees a
+       probe of twice the finger width.
    * - P1
      - The pair bench printed id_mismatch_pct = 0 (a pass) for a pair that drew no current,
        because a failed gate search did not stop the figure.

@@ -1,3 +1,4 @@
+import cmath
 from math import log10, pi
 
 import pytest
@@ -59,6 +60,38 @@ def test_one_dead_side_reads_6_db_low(tmp_path):
     assert f["gain_min_db"] == pytest.approx(min(gain), abs=1e-4)
 
 
+# AC BALANCE: THE SAME DIVIDER A SIDE, ONE SIDE'S SHUNT CHANGED
+def side_gain(series, shunt, freq):
+    load = parallel(impedance(shunt, freq), capacitor(LOAD, freq))
+    return load / (impedance(series, freq) + load)
+
+
+@pytest.mark.parametrize("side_p, side_n", [
+    (("R", 1e3), ("R", 1.2e3)),
+    (("R", 1.2e3), ("R", 1e3)),
+    (("R", 1e3), ("C", 0.5e-12)),
+], ids=["outn-larger", "outp-larger", "capacitive-outn"])
+def test_balance_figures_follow_the_stand_in(tmp_path, side_p, side_n):
+    series = ("R", 1e3)
+    cell = [f"Rsp inp outp {series[1]}", f"Rsn inn outn {series[1]}",
+            f"{side_p[0]}hp outp vdd {side_p[1]}", f"{side_n[0]}hn outn vdd {side_n[1]}"]
+    out, f = run(tmp_path, bench("ac.sp", *cell))
+    assert out.returncode == 0, out.stdout + out.stderr
+    # the balun drives inn with -v(rfin) / 2, so v(outp) / -v(outn) is the gains' ratio
+    ratios = [side_gain(series, side_p, freq) / side_gain(series, side_n, freq)
+              for freq in SWEEP]
+    amp = max(abs(20 * log10(abs(r))) for r in ratios)
+    phase = max(abs(cmath.phase(r)) for r in ratios) * 180 / pi
+    assert f["balance_amp_db"] == pytest.approx(amp, abs=1e-4)
+    assert f["balance_phase_deg"] == pytest.approx(phase, abs=1e-4)
+
+
+def test_equal_sides_read_balanced(tmp_path):
+    out, f = run(tmp_path, bench("ac.sp", *two_port(("R", 1e3), ("R", 1e3))))
+    assert f["balance_amp_db"] == pytest.approx(0, abs=1e-9)
+    assert f["balance_phase_deg"] == pytest.approx(0, abs=1e-9)
+
+
 @pytest.mark.parametrize("lines", [
     [],
     ["Bout outp vss V = sqrt(v(inp, inn))", "Rout outn vss 100"],
@@ -115,10 +148,12 @@ for node, (top, bottom) in DIVIDERS.items():
 
 
 def op_without_devices():
-    # The stand-in has no kit devices, so the copy loses the CORE DEVICES group and its @ vectors.
+    # The stand-in has no kit devices, so the copy loses the probes and the figures they give.
     text = bench("op.sp", *SUPPLY_CELL)
-    head, _, devices = text.partition("* CORE DEVICES")
-    return head + devices[devices.index(".endc"):]
+    head, _, probes = text.partition("* PROBE DEVICES")
+    text = head + probes[probes.index("\n.subckt lna"):]
+    head, _, figures = text.partition("* PROBE FIGURES")
+    return head + figures[figures.index(".endc"):]
 
 
 def test_supply_and_bias_figures(tmp_path):
@@ -147,11 +182,11 @@ def test_offset_is_the_size_of_the_difference(tmp_path, swap):
     assert f["offset_mv"] == pytest.approx(VDD * (2 / 3 - 1 / 3) * 1e3, rel=1e-5)
 
 
-def test_device_figures_need_the_kit_devices(tmp_path):
+def test_probe_figures_need_the_kit_devices(tmp_path):
+    # Without the kit the probes cannot be built, so the run gives no figure at all.
     out, f = run(tmp_path, bench("op.sp", *SUPPLY_CELL))
-    assert "no such device" in out.stdout + out.stderr
-    assert "idd_ma" in f
     assert not {"i3_ma", "i4_ma", "m1_margin_v", "m4_margin_v"} & set(f)
+    assert not f
 
 
 # START-UP: RESISTIVE LOADS FOLLOW THE RAMP

@@ -148,28 +148,3 @@ def test_m3_current_agrees_with_the_devices_own(tmp_path):
     design = tomllib.loads((ROOT / "design" / "lna.toml").read_text())
     proof = op_proof.compare(op_proof.hand(design, "tt"), f)
     assert proof["sim_i3_ma"] == pytest.approx(f["i3_dev_ma"], rel=1e-3)
-
-
-
-def test_op_bench_sums_every_unit_of_m3_and_m4(tmp_path):
-    """The op bench's I3 and I4 against M1's and M2's currents less the loads', at tt."""
-    lna = Lna.from_design(ROOT / "design" / "lna.toml")
-    deck = (ROOT / "benches" / "lna" / "op.sp").read_text()
-    for side in "ab":
-        units = set(re.findall(rf"@n\.xdut\.xm34\.x{side}(\d+)\.", deck))
-        assert units == {str(k) for k in range(1, lna.gm_pair.units + 1)}
-    title, rest = deck.split("\n", 1)
-    header = spice.header(spice.corner("tt")).replace(".param vdd=1.2\n", "")
-    text = (f"{title}\n{header}\n.include {ROOT / 'build' / 'spice' / 'lna.spice'}\n"
-            + rest)
-    shutil.copy(op_proof.FIXTURE, tmp_path / "balun.inc")
-    osdi = Path(spice.kits.get("ihp-sg13g2").root) / "libs.tech" / "ngspice" / "osdi"
-    (tmp_path / ".spiceinit").write_text("".join(f"osdi '{osdi}/{f}'\n" for f in spice.OSDI))
-    (tmp_path / "op.sp").write_text(text)
-    out = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=120, env={**os.environ, "HOME": str(tmp_path)})
-    assert out.returncode == 0, out.stdout[-2000:]
-    f = spice.parse(out.stdout, ("i1_ma", "i2_ma", "outp_v", "outn_v", "i3_ma", "i4_ma"))
-    r5 = lna.load.value_ohm
-    assert f["i3_ma"] == pytest.approx(f["i1_ma"] - f["outp_v"] / r5 * 1e3, rel=1e-3)
-    assert f["i4_ma"] == pytest.approx(f["i2_ma"] - f["outn_v"] / r5 * 1e3, rel=1e-3)

@@ -77,7 +77,14 @@ that corner.
 | fs | 1.2 | 3.355 | 3.355 | 1.458 | 1.458 | 0.427 | 0.427 | 0.504 | 0.504 | 0.248 | 0.248 | 7.064 | 7.064 | 7.064 |
 
 M2 and M4 read the same as M1 and M3, and row dc_offset_mv reads under 0.001 mV. The margins
-are VDS - Vdsat of one unit, with Vdsat taken from the PSP device in the op bench.
+are VDS - Vdsat of one finger. The op bench takes Vdsat from probe devices, one finger of M1
+to M4 whose terminals E-sources hold at the core's node voltages, and I3 as I1 less the
+current of a probe load string times the four strings. The bench names no device of the
+LNA, so it runs on an extracted netlist as well, provided g1 to g4 are labelled in the top
+cell. tests/test_op_probes.py holds the probes to the PSP devices' own figures at the five
+corners. The margins agree to under 0.001 mV and I3 to under 0.001 %. A probe at twice the
+finger width reads 4.0 mV (M1) and 7.6 mV (M3) off, so the 1 mV bound in the test sees a
+probe that does not match its device.
 
 ## Gain and input match
 
@@ -93,6 +100,19 @@ The worst gain and the worst S11 both fall at 1.7 GHz at every corner. S11 at th
 is set by the input capacitance and by M1's output conductance. Of the input capacitance,
 C_gs1 and C_gd1 (through the cross-coupled gate) and the pad take the most. The output
 conductance carries the output swing back to the input.
+
+## Output balance
+
+Bench ac also prints the balance of v(outp) against -v(outn) over the band. On the schematic
+both halves are the same, so rows balance_amp_db (0.5 dB) and balance_phase_deg (3 degrees)
+read under 1e-8 dB and 1e-7 degrees at every corner. Together those limits put the
+common-mode part of the output 28 dB under the differential part. Over the 40 mismatch
+samples of the gain_mc_db run the balance reaches 0.14 dB and 0.44 degrees. The rows are
+there for the layout, whose routing must keep the halves alike.
+
+`make check-symmetry` maps the LNA netlist onto itself under the swap of inp/inn, outp/outn,
+g1/g2 and g3/g4, and checks that each coupling capacitor is fed from the input of the other
+half (sugiweave/checks/symmetry.py).
 
 ## Noise figure
 
@@ -210,6 +230,22 @@ the corners).
 | ff_cold | 17.79 | 17.78 | 2.75 | 2.74 | 0.635 | 0.625 | 0.441 | 0.451 |
 | sf | 17.48 | 17.48 | 3.40 | 3.38 | 0.644 | 0.634 | 0.288 | 0.297 |
 | fs | 17.13 | 17.14 | 3.49 | 3.47 | 0.614 | 0.606 | 0.322 | 0.329 |
+
+Fault c3_own_input feeds C3 from inp, the input of its own half (design-review finding D5).
+The table gives `signoff sim signoff/lna.toml ac --schematic` on the faulted netlist.
+
+| corner | gain_min_db | balance_amp_db | balance_phase_deg |
+|---|---|---|---|
+| tt | 14.03 | 9.69 | 1.12 |
+| ss_hot | 13.70 | 9.31 | 1.30 |
+| ff_cold | 14.34 | 10.21 | 0.93 |
+| sf | 14.25 | 9.74 | 1.12 |
+| fs | 13.90 | 9.63 | 1.11 |
+
+Entries c3_own_input (amplitude balance), c3_own_input_gain (gain) and c3_own_input_netlist
+(`make check-symmetry`) catch the fault. The phase balance moves only about 1 degree, so
+c3_own_input_phase is not caught and stands in signoff/pending. At the design point of
+commit c3d6547 the same fault left the gain at 16.37 dB, over its limit.
 
 We also left C3 open with `make c3-open-study`, which runs ac and sp on the schematic of
 commit 22b0053 with C3's line taken out of the netlist. M1's gate then hangs on R1 and its
