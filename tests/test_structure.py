@@ -40,6 +40,7 @@ def units_of(top):
 
 
 RES = "res_rppd_50k_w0p5_s8_p1"
+MIM = "mim_600f_u2x2"
 
 
 def test_catalog_cells_checked():
@@ -47,6 +48,7 @@ def test_catalog_cells_checked():
     rings = [n for n in CELLS if structure.cell_kind(n) == "ring"]
     assert PAIR in rows and MIRROR in rows and "mirror_n_w5_l2_f2_r1x4" in rows and len(rows) == 6
     assert RES in rings and "ring_ntap_mos_p_w2_l0p13_f2" in rings and len(rings) == 4
+    assert [n for n in CELLS if structure.cell_kind(n) == "mim"] == [MIM]
     assert structure.cell_kind("mim_1p2p_u4_r2") is None
 
 
@@ -238,10 +240,84 @@ def test_a_cell_without_a_declaration_fails(tmp_path):
         top.name = "pair_unknown"
     path = variant(tmp_path, PAIR, rename)
     reasons = structure.check(path, "pair_unknown")
-    assert reasons == ["pair_unknown is no pair, mirror, resistor array or ring cell of the "
-                       "catalog"]
+    assert reasons == ["pair_unknown is no pair, mirror, matched MIM array, resistor array or "
+                       "ring cell of the catalog"]
     assert structure.check(path, "pair_unknown", kind="row") == [
         "no declared row pattern for pair_unknown"]
+
+
+# PLACEMENT: STRIP ROLES
+
+def swap_strips(which=None, left_end_only=False):
+    """Moves the Via2 cuts of every unit, or of unit `which` alone, from its source bus to
+    its drain bus and back, so its even strips, the two ends among them, lie on the drain.
+    left_end_only moves only the source cuts of the unit's leftmost strip."""
+    def change(db, ly, top, idx):
+        pattern, sides = structure.declaration(top.name)
+        bars = db.Region(top.shapes(idx("M3"))).merged()
+        bus = {}
+        for shape in top.shapes(idx("M3.text")).each():
+            at = db.Point(shape.text.x, shape.text.y)
+            bus[shape.text.string] = [p for p in bars.each() if p.bbox().contains(at)][0].bbox()
+        shapes = top.shapes(idx("V2"))
+        cuts = [shape.bbox() for shape in shapes.each()]
+        moved = 0
+        for index, (letter, unit) in enumerate(zip(pattern, units_of(top))):
+            if which is not None and index != which:
+                continue
+            span = unit.bbox()
+            source, drain = sides[letter][:2]
+            inside = [i for i, cut in enumerate(cuts)
+                      if span.left <= cut.center().x <= span.right]
+            if left_end_only:
+                first = min(cuts[i].center().x for i in inside
+                            if bus[source].contains(cuts[i].center()))
+                inside = [i for i in inside if cuts[i].center().x == first]
+            for i in inside:
+                for net, other in ((source, drain), (drain, source)):
+                    if bus[net].contains(cuts[i].center()):
+                        cuts[i] = cuts[i].moved(0, bus[other].center().y - bus[net].center().y)
+                        moved += 1
+                        break
+        assert moved
+        shapes.clear()
+        for cut in cuts:
+            shapes.insert(cut)
+    return change
+
+
+ROWS = [name for name in CELLS if structure.cell_kind(name) == "row"]
+
+
+# Every unit swapped keeps both sides' cut counts equal, so the strip roles alone fail it.
+@pytest.mark.parametrize("name", ROWS)
+def test_every_unit_on_its_drain_fails(tmp_path, name):
+    units = len(structure.declaration(name)[0])
+    reasons = structure.check(variant(tmp_path, name, swap_strips()), name)
+    assert len(reasons) == 1
+    assert reasons[0].startswith(f"end strips off the source net in {units} of {units} units, "
+                                 f"first the ")
+
+
+# The pair stands ABBABAAB and the nmos mirror OOROO.
+@pytest.mark.parametrize("name,index,says", [
+    (PAIR, 0, "in 1 of 8 units, first the A unit at x = 3.210 um ends on da and da, not on its "
+              "source sa"),
+    (PAIR, 1, "in 1 of 8 units, first the B unit at x = 5.850 um ends on db and db, not on its "
+              "source sb"),
+    (MIRROR, 2, "in 1 of 5 units, first the R unit at x = 5.465 um ends on iin and iin, not on "
+                "its source s"),
+])
+def test_one_unit_on_its_drain_fails(tmp_path, name, index, says):
+    reasons = structure.check(variant(tmp_path, name, swap_strips(index)), name)
+    assert f"end strips off the source net {says}" in reasons
+
+
+def test_one_end_strip_on_the_drain_fails(tmp_path):
+    reasons = structure.check(variant(tmp_path, PAIR, swap_strips(0, left_end_only=True)), PAIR)
+    assert any(reason.startswith("end strips off the source net in 1 of 8 units")
+               and reason.endswith("ends on da and sa, not on its source sa")
+               for reason in reasons)
 
 
 # RING CONTACTS
@@ -286,3 +362,90 @@ def test_a_gap_in_the_ring_contacts(tmp_path, count, fails):
                            "1 um)"]
     else:
         assert reasons == []
+
+
+# MATCHED MIM PLATES
+
+MIM_SIDES = {"A": ("ta", "ba"), "B": ("tb", "bb")}
+
+
+def move_mim_slot(moves):
+    """Moves each listed MIM unit, with its own TopMetal1 and Metal5 connector to the strap,
+    by (dx, dy). moves maps a slot, 0 at the left, to its offset."""
+    def change(db, ly, top, idx):
+        units = sorted(top.each_inst(), key=lambda i: i.bbox().left)
+        pitch = units[1].bbox().left - units[0].bbox().left
+        for short in ("TM1", "M5"):
+            shapes = top.shapes(idx(short))
+            boxes = []
+            for shape in shapes.each():
+                box = shape.bbox()
+                for slot, (dx, dy) in moves.items():
+                    span = units[slot].bbox()
+                    if box.width() < pitch and span.left <= box.center().x <= span.right:
+                        box = box.moved(dx, dy)
+                        break
+                boxes.append(box)
+            assert len(boxes) == len(units) + 2           # a connector each and two straps
+            shapes.clear()
+            for box in boxes:
+                shapes.insert(box)
+        for slot, (dx, dy) in moves.items():
+            units[slot].transform(db.Trans(dx, dy))
+    return change
+
+
+def test_mim_aabb_fails(tmp_path):
+    # ABBA at a 15.5 um pitch: slots 1 and 3 swapped give AABB
+    path = variant(tmp_path, MIM, move_mim_slot({1: (31000, 0), 3: (-31000, 0)}))
+    assert structure.check(path, MIM) == [
+        "units stand as AABB, not as the declared ABBA",
+        "plate centroids of A and B differ by +31.000 um in x and +0.000 um in y"]
+    assert structure.check(path, MIM, declared=("AABB", MIM_SIDES)) == [
+        "plate centroids of A and B differ by +31.000 um in x and +0.000 um in y"]
+
+
+# Slot 0 holds an A unit and slot 1 a B unit, two units a capacitor, so a unit moved by d
+# shifts its capacitor's centroid by d / 2. A moves up and B down to keep their connectors
+# on the straps.
+@pytest.mark.parametrize("slot,dx,dy,gap", [
+    (0, 12, 0, (-6, 0)), (0, -12, 0, (6, 0)), (1, 12, 0, (6, 0)), (1, -12, 0, (-6, 0)),
+    (0, 0, 12, (0, -6)), (1, 0, -12, (0, -6)),
+    (0, 8, 0, None), (1, -8, 0, None), (0, 0, 8, None),     # 4 nm: inside the 5 nm grid step
+])
+def test_mim_centroid_tolerance(tmp_path, slot, dx, dy, gap):
+    reasons = structure.check(variant(tmp_path, MIM, move_mim_slot({slot: (dx, dy)})), MIM)
+    if gap is None:
+        assert reasons == []
+    else:
+        assert reasons == [f"plate centroids of A and B differ by {gap[0] / 1000:+.3f} um in x "
+                           f"and {gap[1] / 1000:+.3f} um in y"]
+
+
+def test_mim_unit_off_its_plates_fails(tmp_path):
+    def drop_connector(db, ly, top, idx):
+        slot = sorted(top.each_inst(), key=lambda i: i.bbox().left)[1].bbox()
+        shapes = top.shapes(idx("TM1"))
+        own = [shape for shape in shapes.each()
+               if shape.bbox().left >= slot.left and shape.bbox().right <= slot.right]
+        assert len(own) == 1
+        shapes.erase(own[0])
+    reasons = structure.check(variant(tmp_path, MIM, drop_connector), MIM)
+    assert len(reasons) == 1 and reasons[0].startswith("the MIM unit at x = 16.580 um (top ")
+    assert reasons[0].endswith(", bottom bb) belongs to no capacitor")
+
+
+def test_mim_missing_inputs_fail(tmp_path):
+    def drop_units(db, ly, top, idx):
+        for inst in list(top.each_inst()):
+            inst.delete()
+    assert structure.check(variant(tmp_path, MIM, drop_units), MIM) == ["no capacitor (no MIM)"]
+    assert "no GDS file" in structure.check(str(tmp_path / "none.gds"), MIM)[0]
+    assert structure.check(gds(MIM), MIM, declared=("AAAA", MIM_SIDES))[0].startswith(
+        "declared pattern 'AAAA' does not name two capacitors")
+
+    def rename(db, ly, top, idx):
+        top.name = "mim_unknown"
+    path = variant(tmp_path, MIM, rename)
+    assert structure.check(path, "mim_unknown", kind="mim") == [
+        "no declared capacitors for mim_unknown"]

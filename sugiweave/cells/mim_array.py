@@ -62,6 +62,15 @@ class MimArray(Cell):
         """The value the cell states, per capacitor."""
         return self.kit.mim.unit_f(self.side.nm, self.side.nm) * self.units
 
+    @property
+    def pattern(self) -> str:
+        """Order of a matched array's units, left to right."""
+        return "ABBA" * (self.units // 2) if self.matched else ""
+
+    def plate_nets(self) -> dict:
+        """(top, bottom) plate nets of each matched capacitor."""
+        return {"A": ("ta", "ba"), "B": ("tb", "bb")}
+
     def name(self) -> str:
         femto = self.value.si * 1e15
         text = f"{femto / 1000:g}p" if femto >= 1000 else f"{femto:g}f"
@@ -117,7 +126,7 @@ class MimArray(Cell):
             tm1_space = kit.rule("TM1.b")
             pitch = max(plate.width() + kit.rule("Mn.b"), top.width() + tm1_space)
             pitch = -(-pitch // kit.grid_nm) * kit.grid_nm
-            letters = "ABBA" * (self.units // 2)
+            letters = self.pattern
             clear = max(tm1_space + (top.top - side), kit.rule("Mn.b") + (plate.top - side))
             ya = side + clear                      # A straps above
             yb = -clear                            # B straps below
@@ -146,9 +155,9 @@ class MimArray(Cell):
 
             # straps and labels
             for letter, (top_strap, bottom_strap) in straps.items():
+                top_net, bottom_net = self.plate_nets()[letter]
                 canvas.rect("TM1", top_strap)
                 canvas.rect("M5", bottom_strap)
-                suffix = letter.lower()
-                canvas.label("TM1", top_strap.cx, top_strap.cy, f"t{suffix}")
+                canvas.label("TM1", top_strap.cx, top_strap.cy, top_net)
                 # the bottom label beside the top strap's end, where only Metal5 lies
-                canvas.label("M5", bottom_strap.x1 + 150, bottom_strap.cy, f"b{suffix}")
+                canvas.label("M5", bottom_strap.x1 + 150, bottom_strap.cy, bottom_net)

@@ -112,8 +112,8 @@ def cut_profile(strips: list, letters: tuple) -> list[str]:
 
 
 def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
-    """Order, centroids, cut counts and diode straps against the cell's declaration, which
-    is (pattern, {letter: (source, drain, gate)})."""
+    """Order, centroids, strip roles, cut counts and diode straps against the cell's
+    declaration, which is (pattern, {letter: (source, drain, gate)})."""
     pattern, sides = declared
     letters = tuple(dict.fromkeys(pattern))
     if len(letters) != 2 or set(letters) != set(sides):
@@ -140,6 +140,7 @@ def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
 
     # units by their nets
     units, strips, channels, stray = [], [], {letter: [] for letter in letters}, []
+    drain_ends = []
     for island in sorted(devices.each(), key=lambda polygon: polygon.bbox().left):
         area = db.Region(island)
         gate = poly.interacting(area)
@@ -158,6 +159,9 @@ def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
             continue
         letter = match[0]
         units.append(letter)
+        if diff_nets[0] != sides[letter][0] or diff_nets[-1] != sides[letter][0]:
+            drain_ends.append(f"the {letter} unit at x = {where} ends on {diff_nets[0]} and "
+                              f"{diff_nets[-1]}, not on its source {sides[letter][0]}")
         channels[letter] += _boxes(area & poly)
         strips.append((letter, "unit", ()))
         for part, net in zip(parts, diff_nets):
@@ -173,6 +177,12 @@ def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
     drawn = "".join(units)
     if drawn != pattern:
         out.append(f"units stand as {drawn or 'nothing'}, not as the declared {pattern}")
+
+    # LVS takes source and drain as one, so only the drawing tells which net holds the end
+    # strips and their extra junction area.
+    if drain_ends:
+        out.append(f"end strips off the source net in {len(drain_ends)} of {len(units)} "
+                   f"units, first {drain_ends[0]}")
     if all(channels.values()):
         dx, dy = centroid_gap(channels[letters[0]], channels[letters[1]])
         if abs(dx) > TOLERANCE_NM or abs(dy) > TOLERANCE_NM:
@@ -189,6 +199,79 @@ def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
         if len(boxes) < 2 or abs(dx) > TOLERANCE_NM:
             out.append(f"the Metal4 diode straps ({len(boxes)}) sit {dx / 1000:+.3f} um off "
                        f"the row's centre")
+    return out
+
+
+# MATCHED MIM PLATES
+class PlateNets:
+    """TopMetal1 and Metal5 nets of a MIM array, named by labels."""
+
+    def __init__(self, db, layout, cell, kit):
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        self.layers = {}
+        for short in ("TM1", "M5"):
+            layer_index = _index(db, layout, kit, short)
+            layer = l2n.make_polygon_layer(layout.layer() if layer_index is None
+                                           else layer_index, short)
+            l2n.connect(layer)
+            text_index = _index(db, layout, kit, short + ".text")
+            if text_index is not None:
+                l2n.connect(layer, l2n.make_text_layer(text_index, short + ".text"))
+            self.layers[short] = layer
+        l2n.extract_netlist()
+        self.l2n = l2n
+
+    def name(self, short, point) -> str:
+        net = self.l2n.probe_net(self.layers[short], point)
+        return "?" if net is None else net.expanded_name()
+
+
+def plates(db, layout, cell, kit, declared) -> list[str]:
+    """Order and capacitor centroids of a matched MIM array against its declaration, which
+    is (pattern, {letter: (top, bottom)}). Each unit is its MIM area, its top net read
+    through its Vmim cuts and its bottom net under its centre."""
+    pattern, sides = declared
+    letters = tuple(dict.fromkeys(pattern))
+    if len(letters) != 2 or set(letters) != set(sides):
+        return [f"declared pattern {pattern!r} does not name two capacitors of {sorted(sides)}"]
+    mim = _region(db, layout, cell, kit, "MIM")
+    vias = _region(db, layout, cell, kit, "Vmim")
+    if mim.is_empty():
+        return ["no capacitor (no MIM)"]
+    try:
+        nets = PlateNets(db, layout, cell, kit)
+    except Exception as err:  # a connectivity run that fails must not pass the cell
+        return [f"cannot trace the nets: {str(err).splitlines()[0]}"]
+
+    # units by their plates
+    units, areas, stray = [], {letter: [] for letter in letters}, []
+    for unit in sorted(mim.each(), key=lambda polygon: polygon.bbox().left):
+        box = unit.bbox()
+        where = f"{box.left / 1000:.3f} um"
+        tops = {nets.name("TM1", cut.bbox().center())
+                for cut in vias.interacting(db.Region(unit)).each()}
+        bottom = nets.name("M5", box.center())
+        match = [letter for letter in letters if tops == {sides[letter][0]}
+                 and bottom == sides[letter][1]]
+        if not match:
+            stray.append(f"the MIM unit at x = {where} (top {'/'.join(sorted(tops)) or 'none'}"
+                         f", bottom {bottom}) belongs to no capacitor")
+            continue
+        units.append(match[0])
+        areas[match[0]] += _boxes(db.Region(unit))
+    if stray:
+        return stray
+
+    # order and centroids
+    out = []
+    drawn = "".join(units)
+    if drawn != pattern:
+        out.append(f"units stand as {drawn or 'nothing'}, not as the declared {pattern}")
+    if all(areas.values()):
+        dx, dy = centroid_gap(areas[letters[0]], areas[letters[1]])
+        if abs(dx) > TOLERANCE_NM or abs(dy) > TOLERANCE_NM:
+            out.append(f"plate centroids of {letters[0]} and {letters[1]} differ by "
+                       f"{dx / 1000:+.3f} um in x and {dy / 1000:+.3f} um in y")
     return out
 
 
@@ -223,9 +306,10 @@ def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None,
           kind: str | None = None) -> list[str]:
     """Reasons the cell fails, empty when it passes, for what extraction cannot see (its
     devices carry no position). A bad input gives a reason, except that a non-Manhattan gate,
-    diffusion or Metal4 strap in a row raises ValueError. kind is "row" (pair, mirror) or "ring"
-    (resistor array, ring cell), declared is a row's (pattern, row nets), and both default to
-    the catalog cell of that name."""
+    diffusion, Metal4 strap or MIM in a row raises ValueError. kind is "row" (pair, mirror),
+    "mim" (matched MIM array) or "ring" (resistor array, ring cell), declared is a row's
+    (pattern, row nets) or a MIM array's (pattern, plate nets), and both default to the
+    catalog cell of that name."""
     try:
         import klayout.db as db
     except ImportError as err:
@@ -243,8 +327,15 @@ def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None,
         return [f"no cell {name} in {path}"]
     if kind is None:
         kind = cell_kind(name)
-    if kind not in ("row", "ring"):
-        return [f"{name} is no pair, mirror, resistor array or ring cell of the catalog"]
+    if kind not in ("row", "mim", "ring"):
+        return [f"{name} is no pair, mirror, matched MIM array, resistor array or ring cell "
+                f"of the catalog"]
+    if declared is None and kind != "ring":
+        declared = declaration(name)
+    if kind == "mim":
+        if declared is None:
+            return [f"no declared capacitors for {name}"]
+        return plates(db, layout, cell, kit, declared)
 
     def region(short):
         return _region(db, layout, cell, kit, short)
@@ -331,8 +422,6 @@ def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None,
 
     # matched placement
     if declared is None:
-        declared = declaration(name)
-    if declared is None:
         reasons.append(f"no declared row pattern for {name}")
     else:
         reasons += placement(db, layout, cell, kit, declared, devices, poly)
@@ -341,27 +430,34 @@ def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None,
 
 # CATALOG LOOKUP
 def cell_kind(name: str) -> str | None:
-    """"row" for the catalog's pairs and mirrors, "ring" for its resistor arrays and ring
-    cells, None otherwise."""
+    """"row" for the catalog's pairs and mirrors, "mim" for its matched MIM arrays, "ring"
+    for its resistor arrays and ring cells, None otherwise."""
     from .. import catalog
     from ..cells.guard_ring import GuardRing
+    from ..cells.mim_array import MimArray
     from ..cells.mirror import Mirror
     from ..cells.pair import Pair
     from ..cells.res_array import ResArray
     cell = catalog.cells().get(name)
     if isinstance(cell, (Pair, Mirror)):
         return "row"
+    if isinstance(cell, MimArray) and cell.matched:
+        return "mim"
     if isinstance(cell, (ResArray, GuardRing)):
         return "ring"
     return None
 
 
 def declaration(name: str):
-    """(pattern, row nets) of the catalog's pair or mirror of that name, or None."""
+    """(pattern, row nets) of the catalog's pair or mirror of that name, (pattern, plate
+    nets) of its matched MIM array, or None."""
     from .. import catalog
     cell = catalog.cells().get(name)
-    if cell_kind(name) == "row":
+    kind = cell_kind(name)
+    if kind == "row":
         return cell.pattern, cell.row_nets()
+    if kind == "mim":
+        return cell.pattern, cell.plate_nets()
     return None
 
 
