@@ -4,16 +4,18 @@ Design review
 Every finding so far, from the reviews and from our own work, is listed here with its
 severity for the circuit, its fix and what covers it. A "prims run" is ``signoff run
 signoff/prims.toml`` on commit a756ced (SIGNOFF PASS, 8 of 8 rows, 15 of 15 faults caught,
-every fault named below among them), and the "b99efd0 run" is the same command on commit
-b99efd0 (SIGNOFF PASS, six faults). An "lna run" is ``signoff run signoff/lna.toml`` on
+every fault named below among them except those of D7 and D8), and the "b99efd0 run" is the
+same command on commit b99efd0 (SIGNOFF PASS, six faults). An "lna run" is ``signoff run signoff/lna.toml`` on
 commit 7aeb98a (SIGNOFF OPEN, schematic items only, reports/lna.md), and the "8cb17b3 run"
 is the same command on commit 8cb17b3, with the noise, iip3, tran and nf_proof benches and
 the m3_quarter faults (SIGNOFF OPEN, schematic items only). The "22b0053 run" is the same
 command on commit 22b0053, at the design point that the small-signal analysis chose (SIGNOFF
 OPEN, schematic items only). The "5d4e109 run" is ``signoff run signoff/prims.toml`` on
-commit 5d4e109 (SIGNOFF PASS, 17 cells, 20 of 20 faults caught). Hand-analysis figures
-come from ``make design-point`` (reports/lna-analysis.md). The tests and own checks named
-here pass in ``make test`` on commit 7aeb98a (``make unit`` and ``make check``). Ids O, L, B and M are the plan's first
+commit 5d4e109 (SIGNOFF PASS, 17 cells, 20 of 20 faults caught), and the "e6c1436 run" is
+the same command on commit e6c1436 (SIGNOFF PASS, 22 of 22 faults caught). Hand-analysis
+figures come from ``make design-point`` (reports/lna-analysis.md). The tests and own checks named
+here pass in ``make test`` on commit 7aeb98a (``make unit`` and ``make check``), and those
+of D7 and D8 pass in ``pytest tests`` and ``make check-structure`` on commit e6c1436. Ids O, L, B and M are the plan's first
 review, case 1 the second review, V and D the review of the signed-off primitives, and P and
 S our own findings.
 
@@ -292,6 +294,27 @@ S our own findings.
      - The structure check fails Metal4 straps whose centroid is more than 5 nm off the
        row's centre, or fewer than two.
      - Fault mirror_diode_strap_one_end.
+   * - D7
+     - A matched MIM array drawn AABB instead of ABBA passed every check, because extraction
+       carries no gradient. The review read a mismatch of 0.000003 % against 0.11 % for
+       ABBA, and only the committed LEF differed.
+     - medium
+     - The structure check reads each MIM unit's capacitor from its TopMetal1 and Metal5
+       nets and fails the array out of its declared order, or with the two capacitors' MIM
+       centroids more than 5 nm apart in x or y.
+     - Fault mim_not_common_centroid (31 um apart) in the e6c1436 run.
+       tests/test_structure.py fails a unit moved by 12 nm (6 nm on its capacitor's
+       centroid) and passes 8 nm, and fails a unit off its plates and an array without MIM.
+   * - D8
+     - With the even strips, the end strips among them, on the drain bus, drc, lvs, the
+       structure check and the rows passed, because LVS takes source and drain as one. The
+       review put the extra drain junction capacitance on outp at about 50 %.
+     - medium
+     - The structure check fails a pair or mirror unit whose end strips are not both on the
+       unit's declared source net (sa, sb or s in the pairs, s in the mirrors).
+     - Fault pair_strip_roles_swapped in the e6c1436 run. tests/test_structure.py fails
+       every row cell of the catalog with all its units swapped, one swapped unit of the
+       pair and of the nmos mirror, and one end strip of the pair.
    * - P1
      - The pair bench printed id_mismatch_pct = 0 (a pass) for a pair that drew no current,
        because a failed gate search did not stop the figure.

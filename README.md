@@ -87,7 +87,7 @@ A page's pictures come from `make preview` and are kept in doc/cells/img/.
 | sugiweave/kit/ | the one module that names the kit (layers, rules, models) |
 | sugiweave/cell.py | the Cell base class with name(), ports(), spice(), draw() and lef() |
 | sugiweave/cells/ | one cell per file (mos, guard_ring, pair, mirror, res_array, mim_array, abutment, bias, lna), with row.py and route.py as shared drawing helpers |
-| sugiweave/checks/ | the own layout checks. structure checks the ring and its contacts, the dummies, the unit order, the centroids and the cuts per strip. lef_size holds LEF SIZE to the GDS box. |
+| sugiweave/checks/ | the own layout checks. structure checks the ring and its contacts, the dummies, the unit order, the centroids, the nets of each unit's end strips and the cuts per strip, and the plate centroids of a matched MIM array. lef_size holds LEF SIZE to the GDS box. |
 | sugiweave/analysis/ | the LNA's hand analysis (see below) |
 | sugiweave/measure/ | the post scripts of the transient benches: the one-period DFT, the two-tone intercept (iip3.py) and the transient gain |
 | sugiweave/catalog.py | the characterisation cells that signoff/prims.toml lists |

@@ -83,9 +83,13 @@ and tells the sides apart by those nets. It fails a row in any of these cases:
 - a strip carries a different count of Cont, Via1 or Via2 on one side than on the other,
   compared per unit so that a 1:N mirror can be checked too
 - the Metal4 diode straps are not centred on the row
+- a unit's end strips are not on its own source net, which LVS cannot tell from the drain
 
 Every ring of the catalog must also carry contacts along each side, with no stretch over
-1 um without one. The faults that plant each of these cases are in signoff/prims.toml.
+1 um without one. The matched MIM array is held the same way. Each unit's capacitor is read
+from its TopMetal1 and Metal5 nets, and the units must stand in the declared order with the
+two capacitors' MIM centroids within 5 nm. The faults that plant each of these cases are in
+signoff/prims.toml.
 
 ## Matched-pair mismatch (row pair_mismatch_pct, limit 0.5 %)
 

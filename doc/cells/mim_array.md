@@ -26,7 +26,11 @@ the bottom plates touch. One TopMetal1 plate covers every top.
 Two matched capacitors (`matched` True) have `units` units each in one row, in the pattern
 ABBA repeated. Every unit keeps its own plates. A's plates run up to a TopMetal1 strap and a
 Metal5 strap above the row, B's run down to straps below it, so no wire crosses another. The
-straps are 2 um wide, over the 1.64 um that TM1.a asks.
+straps are 2 um wide, over the 1.64 um that TM1.a asks. Extraction carries no gradient, so
+an array drawn AABB matches as well as ABBA after extraction. The structure check (`make
+check-structure`) reads each unit's capacitor from its TopMetal1 and Metal5 nets and fails
+the array when the units stand out of the declared order or the two capacitors' MIM
+centroids lie more than 5 nm apart in x or y.
 
 The MIM plates, grown by MIM.c, block Metal1 to Metal4 in the LEF. TopMetal2 stays free for
 routing.

@@ -18,7 +18,9 @@ margins and the LEF abstract are described in [abstract.md](abstract.md).
 The row is drawn by sugiweave/cells/row.py, which the mirror shares.
 
 - Each unit is one SG13_dev PCell. An even finger count puts sources at both ends of a unit
-  (S D ... S). Units stand 0.3 um apart, Activ to Activ.
+  (S D ... S). Units stand 0.3 um apart, Activ to Activ. LVS takes source and drain as one,
+  so the structure check fails a unit whose end strips are not on its source net. With the
+  ends on the drain, a four-finger unit has three drain strips instead of two.
 - A one-finger dummy at each row end has its gate, source and drain under one Metal1 plate
   tied to the ring. The dummy is off, and LVS drops it as a shorted device.
 - Every source and drain strip carries a Via1 column and a Metal2 strip. The Metal3 buses run
