@@ -1,4 +1,4 @@
-from math import log10, pi
+from math import exp, log, log10, pi
 
 import pytest
 
@@ -154,18 +154,64 @@ def test_device_figures_need_the_kit_devices(tmp_path):
     assert not {"i3_ma", "i4_ma", "m1_margin_v", "m4_margin_v"} & set(f)
 
 
-# START-UP: RESISTIVE LOADS FOLLOW THE RAMP
-def test_startup_figures_on_a_resistive_cell(tmp_path):
-    # M1's current is vdd / 400 ohm, so it reaches 90 % at 0.9 of the 1 us ramp. The outputs
-    # are tied down because a floating node sends op to its transient fallback, which starts
-    # from the ramp's 0 V and gives i1_op = 0.
-    cell = ["Rp inp vss 400", "Rn inn vss 400", "Rop outp vss 1k", "Ron outn vss 1k"]
+# START-UP: A STAND-IN LOOP WITH THE BENCH'S HELD NODES
+# The bench holds xdut.xbias.nl at the supply until the ramp ends. M1's current follows
+# vdd - v(nl), and nl then falls to vss with the time constant of Rdown and Chold.
+RAMPS = ("startup", "startup_slow")
+STARTUP_FIGURES = {f"{ramp}_{figure}" for ramp in RAMPS for figure in ("time_us", "error_pct")}
+
+
+def loop_cell(r_down, c_hold, *extra):
+    return [".subckt loop vdd vss gate", f"Rdown nl vss {r_down}", f"Chold nl vdd {c_hold}",
+            "Rnr nr vss 100k", "Egate gate vss nl vss 1", ".ends loop",
+            "Xbias vdd vss gate loop", "Bm1 inp vss I = 1m * v(vdd, gate)",
+            "Bm2 inn vss I = 1m * v(vdd, gate)", "Rop outp vss 1k", "Ron outn vss 1k", *extra]
+
+
+@pytest.mark.parametrize("c_hold", [2e-12, 5e-12], ids=["0.2 us", "0.5 us"])
+def test_startup_figures_follow_the_loop(tmp_path, c_hold):
+    # The switch lets go 0.5 ns after the ramp's end.
+    tau = 100e3 * c_hold
+    out, f = run(tmp_path, bench("startup.sp", *loop_cell("100k", c_hold)))
+    assert out.returncode == 0, out.stdout + out.stderr
+    assert f["i1_op_ma"] == pytest.approx(VDD, rel=1e-5)
+    for ramp in RAMPS:
+        assert f[f"{ramp}_time_us"] == pytest.approx(tau * log(10) * 1e6 + 0.5e-3, abs=2e-3)
+        assert f[f"{ramp}_error_pct"] == pytest.approx(100 * exp(-3e-6 / tau), rel=0.02,
+                                                       abs=1e-4)
+
+
+def test_a_loop_that_stays_off_gets_no_time_figure(tmp_path):
+    # Rdown of 1 Gohm gives 0.2 s: the loop is still off 3 us after each ramp.
+    out, f = run(tmp_path, bench("startup.sp", *loop_cell("1g", 200e-12)))
+    assert out.returncode == 0, out.stdout + out.stderr
+    assert not {"startup_time_us", "startup_slow_time_us"} & set(f)
+    assert f["startup_error_pct"] > 99 and f["startup_slow_error_pct"] > 99
+    assert out.stdout.count("stays under 90 %") == 2
+
+
+@pytest.mark.parametrize("r_leak,held", [("110.1k", True), ("89.9k", False)],
+                         ids=["0.9 % held", "1.1 % held"])
+def test_m1_held_under_one_percent(tmp_path, r_leak, held):
+    # Rleak carries vdd / Rleak past the hold, against 1.2 mA + vdd / Rleak at the operating point.
+    # The pad's charging current adds 0.03 % at the fast ramp's end.
+    cell = loop_cell("100k", 2e-12, f"Rleak inp vss {r_leak}")
     out, f = run(tmp_path, bench("startup.sp", *cell))
     assert out.returncode == 0, out.stdout + out.stderr
-    assert f["i1_op_ma"] == pytest.approx(VDD / 400 * 1e3, rel=1e-5)
-    assert f["startup_time_us"] == pytest.approx(0.9, abs=1e-3)
-    assert f["startup_error_pct"] == pytest.approx(0, abs=1e-3)
+    if held:
+        assert STARTUP_FIGURES <= set(f)
+    else:
+        assert not STARTUP_FIGURES & set(f)
+        assert out.stdout.count("is not held off") == 2
 
+
+def test_a_cell_without_the_held_nodes_gets_no_figure(tmp_path):
+    # The switches make dangling nodes of their own, and M1 follows the ramp.
+    cell = ["Rp inp vss 400", "Rn inn vss 400", "Rop outp vss 1k", "Ron outn vss 1k"]
+    out, f = run(tmp_path, bench("startup.sp", *cell))
+    assert f["i1_op_ma"] == pytest.approx(VDD / 400 * 1e3, rel=1e-5)
+    assert not STARTUP_FIGURES & set(f)
+    assert out.stdout.count("is not held off") == 2
 
 
 @pytest.mark.parametrize("cell", [
@@ -175,7 +221,7 @@ def test_startup_figures_on_a_resistive_cell(tmp_path):
 def test_startup_without_current_at_the_operating_point_gets_no_figure(tmp_path, cell):
     # inp to vdd draws nothing at the operating point, so there is no current to reach
     out, f = run(tmp_path, bench("startup.sp", *cell))
-    assert not {"startup_time_us", "startup_error_pct", "i1_op_ma"} & set(f)
+    assert not (STARTUP_FIGURES | {"i1_op_ma"}) & set(f)
     assert "gets no figure" in out.stdout
 
 
