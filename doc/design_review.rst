@@ -292,6 +292,28 @@ S our own findings.
      - The structure check fails Metal4 straps whose centroid is more than 5 nm off the
        row's centre, or fewer than two.
      - Fault mirror_diode_strap_one_end.
+   * - D6
+     - The start-up bench could not fail. With the start-up branch (S1 to S3) removed, the
+       supply ramp still started the reference, and M1 reached 90 % 1.70 to 1.93 us after
+       the ramp's beginning over the five corners, under the 2 us row. A 100 us ramp
+       started it as early as the design.
+     - high
+     - Every transient starts at 0 V of supply (uic), where every node at 0 V is already
+       the zero-current state, so an initial condition adds nothing. Switches hold the
+       pmos gates (nl) at the supply and the nmos gates (nr) at 0 V until the ramp ends.
+       The bench ramps in 1 us and in 100 us and times M1 from the ramp's end. Rows
+       startup_time_us and startup_slow_time_us allow 1.5 us from there, in place of 2 us
+       from the ramp's beginning, because M1's gate network (100 kohm, 2.5 pF) takes about
+       1 us once the reference runs. A ramp whose M1 stays under 90 % for 3 us gets no time
+       figure, and one where M1 is not held off gets none at all. Fault
+       bias_startup_removed holds all four start-up rows.
+     - ``signoff sim signoff/lna.toml startup --schematic`` at the five corners on commit
+       ae62d31: 0.78 to 1.16 us after the 1 us ramp and 0.75 to 1.04 us after the 100 us
+       ramp. Under the fault only ss_hot gives a time (2.82 and 2.73 us), and ``signoff
+       run signoff/lna.toml --only faults`` caught all four entries (reports/lna.md).
+       tests/test_lna_benches.py: a stand-in loop timed against its time constant, one
+       that stays off, M1 held at 0.9 and 1.1 % of its current, a cell without the held
+       nodes.
    * - P1
      - The pair bench printed id_mismatch_pct = 0 (a pass) for a pair that drew no current,
        because a failed gate search did not stop the figure.

@@ -22,8 +22,11 @@ waits for the layout. These rows have the least to spare:
 | nf_db | 4.5 dB | ss_hot | 0.52 dB | |
 | iip3_dbm | 0 dBm | ss_hot | 3.29 dB | -5.24 dBm |
 | idd_ma | 8 mA at 1.2 V | sf | 0.64 mA | |
-| startup_time_us | 2 us | ss_hot | 0.26 us | 1.10 us |
+| startup_time_us | 1.5 us after the ramp | ss_hot | 0.34 us | |
 | im3_floor_margin_db | 30 dB | ff_cold | 2.9 dB | |
+
+The startup_time_us line comes from the start-up runs of commit ae62d31 (see Start-up). The
+8cb17b3 run timed a different start, from the ramp's beginning without the hold.
 
 The stretch rows are not met. nf_stretch_db and iip3_stretch_dbm are missed on the
 schematic, and cmrr_db is not measured because the CMRR bench is not built yet.
@@ -219,22 +222,55 @@ previous point the same study gave 16.43 dB at tt against 16.44 dB from the netl
 mid-band analysis had predicted a drop of 1.4 dB there instead of the 4.0 dB seen
 (design-review finding V10).
 
+The start-up fault, bias_startup_removed, is described under Start-up.
+
 ## Start-up
 
-Bench startup ramps the supply from 0 V to VDD in 1 us with every node at 0 V. M1's current
-first reaches 90 % of its operating point at these times:
+Bench startup starts the LNA from the reference's zero-current state. At 0 V of supply every
+node at 0 V is that state, so each transient starts there (uic). A ramp alone starts the
+loop even without its start-up branch, so switches hold the reference's pmos gates (nl) at
+the supply and its nmos gates (nr) at 0 V until the ramp ends. From then on only the start-up
+can start the loop. The bench ramps the supply in 1 us and then in 100 us, and times M1's
+current from the ramp's end until it first reaches 90 % of its operating point. A ramp gets
+no time figure when M1 stays under 90 % for 3 us after it, and no figure at all when M1
+still carries 1 % of its current at the ramp's end, since the hold then did not hold.
 
-| corner | time (us) |
-|---|---|
-| tt | 1.47 |
-| ss_hot | 1.74 |
-| ff_cold | 1.24 |
-| sf | 1.45 |
-| fs | 1.49 |
+The figures come from `signoff sim signoff/lna.toml startup --schematic --corner
+tt,ss_hot,ff_cold,sf,fs` on commit ae62d31. The errors are M1's current 3 us after the ramp
+against the operating point.
 
-At 3 us after the ramp the current equals the operating point within 0.014 %. The start is
-slower than at the previous point because C3 and C4 are now 2.5 pF behind 100 kohm, and the
-gates of M1 and M2 charge through them.
+| corner | 1 us ramp: time (us) | error (%) | 100 us ramp: time (us) | error (%) |
+|---|---|---|---|---|
+| tt | 0.956 | 0.008 | 0.872 | 0.006 |
+| ss_hot | 1.162 | 0.047 | 1.038 | 0.032 |
+| ff_cold | 0.777 | 0.0007 | 0.755 | 0.0008 |
+| sf | 0.946 | 0.008 | 0.891 | 0.006 |
+| fs | 0.968 | 0.008 | 0.856 | 0.005 |
+
+Rows startup_time_us and startup_slow_time_us hold both times to 1.5 us, and the error rows
+to 1 %. The reference itself runs within about 20 ns of the release and has settled within
+0.1 us at tt and ss_hot (own runs). Most of the time goes to M1's gate, which falls from near the supply to its bias through R1
+(100 kohm) onto C3 (2.5 pF), about 0.25 us a time constant. The previous bench let the ramp
+start the loop and read 1.24 to 1.74 us from the ramp's beginning (22b0053 run).
+
+Fault bias_startup_removed (tests/faults/bias_startup_removed.patch) removes S1 to S3. With
+the netlist built from the patched copy, the same command with `-D
+netlist=lna-startup-removed` gives:
+
+| corner | 1 us ramp: time (us) | error (%) | 100 us ramp: time (us) | error (%) |
+|---|---|---|---|---|
+| tt | none | 99.999 | none | 99.962 |
+| ss_hot | 2.824 | 5.98 | 2.733 | 4.57 |
+| ff_cold | none | 99.999 | none | 99.999 |
+| sf | none | 99.998 | none | 99.979 |
+| fs | none | 99.826 | none | 98.609 |
+
+In our own ngspice runs with the same hold and a longer tail, the loop without its branch
+reached 90 % 2.7 to 8.0 us after the release at tt, ss_hot, sf and fs, and not within 19 us
+at ff_cold. Without the hold the ramp starts it. The previous bench read 1.70 to 1.93 us from
+the ramp's beginning under the fault, and with a 100 us ramp and no hold M1 reached 90 % at
+90.5 us at tt with and without the branch. `signoff run signoff/lna.toml --only faults` on
+commit ae62d31 caught all four entries of the fault, one for each start-up row.
 
 ## Mismatch
 
@@ -260,3 +296,8 @@ against the LNA's share of 22 minutes. Another job shared one of the two cores f
 half minute of that run. The iip3 bench takes about 50 s a corner, two 183 ns transients at a
 5.21 ps step. `make check-design-point` runs the sizing again over 54 candidates in about
 2 min 20 s on one core.
+
+The startup bench of commit ae62d31 runs two transients, about 8 s a corner. On that commit
+`signoff run signoff/lna.toml --only faults` took 5 min 31 s for its eight entries, four of
+them bias_startup_removed, without being held to two cores. The whole run was not timed
+again.
