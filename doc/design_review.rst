@@ -305,6 +305,30 @@ two fault draws, R the layout review, and P and S our own findings.
      - tests/test_symmetry.py. Faults c3_own_input (9.3 to 10.2 dB of amplitude balance),
        c3_own_input_gain and c3_own_input_netlist. Fault c3_own_input_phase (0.93 to 1.30
        degrees) is not caught and stands in signoff/pending.
+   * - D6
+     - The start-up bench could not fail. With the start-up branch (S1 to S3) removed, the
+       supply ramp still started the reference, and M1 reached 90 % 1.70 to 1.93 us after
+       the ramp's beginning over the five corners, under the 2 us row. A 100 us ramp
+       started it as early as the design.
+     - high
+     - Every transient starts at 0 V of supply (uic), where every node at 0 V is already
+       the zero-current state, so an initial condition adds nothing. Switches hold the
+       pmos gates (nl) at the supply and the nmos gates (nr) at 0 V until the ramp ends.
+       The bench ramps in 1 us and in 100 us and times M1 from the ramp's end. Rows
+       startup_time_us and startup_slow_time_us allow 1 us from there, the former 2 us from
+       the start of a 1 us ramp. A ramp whose M1 stays under 90 % for 3 us gets no time
+       figure, and one where M1 is not held off gets none at all. Fault
+       bias_startup_removed is held against all four start-up rows.
+     - ``signoff sim signoff/lna.toml startup --schematic`` at the five corners on commit
+       ae62d31: 0.78 to 1.16 us after the 1 us ramp and 0.75 to 1.04 us after the 100 us
+       ramp. Both time rows miss at ss_hot (1.16 and 1.04 us), because M1's gate settles
+       through R1 (100 kohm) on C3 (2.5 pF) for about 1 us, and stand in signoff/pending.
+       Under the fault only ss_hot gives a time (2.82 and 2.73 us), and the error rows catch
+       it (5.98 and 4.57 % at ss_hot, over 98 % elsewhere). The two time entries are listed
+       misses.
+       tests/test_lna_benches.py: a stand-in loop timed against its time constant, one
+       that stays off, M1 held at 0.9 and 1.1 % of its current, a cell without the held
+       nodes.
    * - D7
      - A matched MIM array drawn AABB instead of ABBA passed every check, because extraction
        carries no gradient. The review read a mismatch of 0.000003 % against 0.11 % for
