@@ -6,7 +6,9 @@ capacitance come from `signoff run signoff/prims.toml` on commit 5d4e109, signof
 2026-12-23, on extracted netlists with parasitics "rc" (the 5d4e109 run). The measured
 figures in the sections below come from the run on commit a756ced unless a section names
 another run. The 5d4e109 run read the same figures, except the two mismatch sigmas noted in
-their section.
+their section. The a742e14 run, the same command inside `bash .ci/run` on commit a742e14,
+read the same areas and rows as the 5d4e109 run and caught 22 of 22 faults, the two new ones
+(mim_not_common_centroid and pair_strip_roles_swapped) among them.
 
 ## Cells
 
@@ -36,7 +38,7 @@ The sign-off and the own checks (`make check`) gave these results:
 |---|---|
 | drc, lvs, pex ("rc" on every cell, the resistor and MIM arrays included), lef, rebuilt | PASS on all seventeen cells |
 | spec | 8 of 8 rows met |
-| faults | 20 of 20 caught |
+| faults | 20 of 20 caught (22 of 22 in the a742e14 run) |
 | last line of the run | SIGNOFF PASS |
 | structure | PASS on the two pairs, the four mirrors, the three resistor arrays and the ring cell |
 | LEF SIZE against the GDS box | PASS on all seventeen cells |
