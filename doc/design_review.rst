@@ -299,8 +299,8 @@ two fault draws, R the layout review, and P and S our own findings.
        S11, a listed row, at commit c3d6547.
      - high
      - ``make check-symmetry`` maps the LNA netlist onto itself under the swap of inp/inn,
-       outp/outn, g1/g2 and g3/g4, and checks that each coupling capacitor is fed from the
-       other half's input. Bench ac prints the output balance, held by rows balance_amp_db
+       outp/outn, g1/g2 and g3/g4, and checks that every gate of the two pairs is fed
+       through a capacitor from the other half's input. Bench ac prints the output balance, held by rows balance_amp_db
        (0.5 dB) and balance_phase_deg (3 degrees).
      - tests/test_symmetry.py. Faults c3_own_input (9.3 to 10.2 dB of amplitude balance),
        c3_own_input_gain and c3_own_input_netlist. Fault c3_own_input_phase (0.93 to 1.30

@@ -1,7 +1,4 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -41,24 +38,17 @@ def psp_units(lna, side):
     return " + ".join(f"@n.xdut.xm34.x{side}{k}.nsg13_lv_nmos[ids]" for k in units)
 
 
-def run_op(tmp_path, corner, extra, deck=None):
-    """The op bench at a corner on the design's schematic, extra lines closing its control
-    block; the header sets the corner's supply."""
-    lna = Lna.from_design(ROOT / "design" / "lna.toml")
-    netlist = tmp_path / "lna.spice"
-    netlist.write_text(lna.netlist())
+def run_op(tmp_path, corner, names, extra="", deck=None, netlist=None):
+    """Figures of the op bench at a corner on the design's schematic (or on netlist), extra
+    lines closing its control block; the header sets the corner's supply."""
+    path = tmp_path / "lna.spice"
+    path.write_text(netlist or Lna.from_design(ROOT / "design" / "lna.toml").netlist())
     title, rest = (deck or DECK.read_text()).split("\n", 1)
-    header = spice.header(spice.corner(corner))
     rest = rest.replace(".param vdd=1.2\n", "", 1)
+    rest = rest.replace(".include balun.inc", f".include {op_proof.FIXTURE}", 1)
     rest = rest.replace("\n.endc", "\n" + extra + ".endc", 1)
-    (tmp_path / "op.sp").write_text(f"{title}\n{header}\n.include {netlist}\n{rest}")
-    shutil.copy(op_proof.FIXTURE, tmp_path / "balun.inc")
-    osdi = Path(spice.kits.get("ihp-sg13g2").root) / "libs.tech" / "ngspice" / "osdi"
-    (tmp_path / ".spiceinit").write_text("".join(f"osdi '{osdi}/{f}'\n" for f in spice.OSDI))
-    out = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=120,
-                         env={**os.environ, "HOME": str(tmp_path), "PDK": "ihp-sg13g2"})
-    return lna, out
+    text = f"{title}\n{spice.header(spice.corner(corner))}\n.include {path}\n{rest}"
+    return spice.run(f"op_probes_{tmp_path.name}", text, names)
 
 
 # PROBE SIZES
@@ -86,11 +76,9 @@ def test_probe_margins_match_the_core_devices(tmp_path, corner):
     lna = Lna.from_design(ROOT / "design" / "lna.toml")
     currents = "".join(f"let i{n}_psp_ma = 1e3 * ({psp_units(lna, side)})\n"
                        f"echo i{n}_psp_ma = $&i{n}_psp_ma\n" for n, side in ((3, "a"), (4, "b")))
-    _, out = run_op(tmp_path, corner, PSP + currents)
-    assert out.returncode == 0, out.stdout[-2000:]
     names = [f"m{k}_margin_v" for k in range(1, 5)] + ["i3_ma", "i4_ma"]
-    f = spice.parse(out.stdout, tuple(names + [f"m{k}_margin_psp_v" for k in range(1, 5)]
-                                      + ["i3_psp_ma", "i4_psp_ma"]))
+    f = run_op(tmp_path, corner, tuple(names + [f"m{k}_margin_psp_v" for k in range(1, 5)]
+                                       + ["i3_psp_ma", "i4_psp_ma"]), PSP + currents)
     for k in range(1, 5):
         assert abs(f[f"m{k}_margin_v"] - f[f"m{k}_margin_psp_v"]) < 1e-3, k
     for k in (3, 4):
@@ -102,20 +90,16 @@ def test_a_probe_of_the_wrong_width_is_seen(tmp_path):
     # is tight enough to see a probe that does not copy its device.
     wide = DECK.read_text().replace("m1_finger_w=7.5u", "m1_finger_w=15u")
     wide = wide.replace("m3_finger_w=5.5u", "m3_finger_w=11u")
-    _, out = run_op(tmp_path, "tt", PSP, wide)
-    f = spice.parse(out.stdout, ("m1_margin_v", "m1_margin_psp_v", "m3_margin_v",
-                                 "m3_margin_psp_v"))
+    f = run_op(tmp_path, "tt", ("m1_margin_v", "m1_margin_psp_v", "m3_margin_v",
+                                "m3_margin_psp_v"), PSP, wide)
     assert abs(f["m1_margin_v"] - f["m1_margin_psp_v"]) > 1e-3
     assert abs(f["m3_margin_v"] - f["m3_margin_psp_v"]) > 1e-3
 
 
 def test_probes_on_a_netlist_without_the_gate_nets_fail(tmp_path):
     # g1 to g4 must be nets of the LNA; without them the probes' gates float and op fails.
-    lna, _ = run_op(tmp_path, "tt", "")
-    text = (tmp_path / "lna.spice").read_text()
-    (tmp_path / "lna.spice").write_text(re.sub(r"\bg([1-4])\b", r"gate\1", text))
-    out = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=120,
-                         env={**os.environ, "HOME": str(tmp_path), "PDK": "ihp-sg13g2"})
+    text = re.sub(r"\bg([1-4])\b", r"gate\1",
+                  Lna.from_design(ROOT / "design" / "lna.toml").netlist())
+    assert run_op(tmp_path, "tt", ("idd_ma",))["idd_ma"] > 0
     with pytest.raises(spice.SpiceError):
-        spice.parse(out.stdout + out.stderr, ("m1_margin_v", "m3_margin_v"))
+        run_op(tmp_path, "tt", ("m1_margin_v", "m3_margin_v"), netlist=text)

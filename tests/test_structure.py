@@ -1,5 +1,3 @@
-"""The structure check on the built pairs and mirrors, and on copies with a part taken away
-or moved."""
 from pathlib import Path
 
 import pytest

@@ -109,6 +109,23 @@ def test_coupling_in_both_orders_of_the_capacitor():
         "XC2: XMb's gate g2 is fed from inn, the input of its own half"]
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ("XC3 g1 inn", "XC3 g1 vss", "XC3: XM12a's gate g1 is fed from vss, which is no input"),
+    ("XC1 g3 inn", "XC1 g3 g4", "XC1: XM34a's gate g3 is fed from g4, which is no input"),
+])
+def test_a_capacitor_fed_from_no_input_is_seen(old, new, message):
+    cells = subcircuits(lna_netlist().replace(old, new))
+    assert message in coupling_problems(cells, "lna")
+
+
+def test_a_gate_without_its_capacitor_is_seen():
+    # C3 taken out of the netlist (the c3_open case): M1's gate hangs on R1 alone
+    text = "\n".join(line for line in lna_netlist().splitlines()
+                     if not line.startswith("XC3 "))
+    assert coupling_problems(subcircuits(text), "lna") == [
+        "XM12a's gate g1 has no coupling capacitor"]
+
+
 def test_netlist_without_a_pair_fails():
     text = ".subckt lna inp inn outp outn\nXR1 inp inn rppd w=1u\n.ends lna\n"
     assert coupling_problems(subcircuits(text), "lna") == ["lna: no pair found"]

@@ -62,7 +62,7 @@ if $op_on gt 0.5
       let end_error_pct = 100 * abs(i1_end / $i1_op - 1)
       echo {$figure}_error_pct = $&end_error_pct
       if reached
-        meas tran t90 when i1=$&i1_90 rise=1
+        meas tran t90 when i1=$&i1_90 rise=1 td=$&ramp_end
         let time_us = (t90 - ramp_end) * 1e6
         echo {$figure}_time_us = $&time_us
       else

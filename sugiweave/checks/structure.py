@@ -37,6 +37,18 @@ def _boxes(region):
 
 
 # NET TRACING
+def _polygons(db, l2n, layout, kit, short):
+    """The layer as an extraction layer, empty where the layout lacks it."""
+    layer_index = _index(db, layout, kit, short)
+    return l2n.make_polygon_layer(layout.layer() if layer_index is None else layer_index, short)
+
+
+def _name_by_labels(db, l2n, layout, kit, short, layer):
+    layer_index = _index(db, layout, kit, short + ".text")
+    if layer_index is not None:
+        l2n.connect(layer, l2n.make_text_layer(layer_index, short + ".text"))
+
+
 class Nets:
     """The cell's connectivity from Activ and GatPoly up to Metal4, nets named by labels."""
 
@@ -45,9 +57,7 @@ class Nets:
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
         def polygons(short):
-            layer_index = _index(db, layout, kit, short)
-            return l2n.make_polygon_layer(layout.layer() if layer_index is None else layer_index,
-                                          short)
+            return _polygons(db, l2n, layout, kit, short)
 
         # Activ to Metal4 stack
         activ, self.poly = polygons("Activ"), polygons("GatPoly")
@@ -63,9 +73,7 @@ class Nets:
 
         # labels name the nets
         for metal, layer in zip(("M1", "M2", "M3", "M4"), stack[2::2]):
-            layer_index = _index(db, layout, kit, metal + ".text")
-            if layer_index is not None:
-                l2n.connect(layer, l2n.make_text_layer(layer_index, metal + ".text"))
+            _name_by_labels(db, l2n, layout, kit, metal, layer)
         l2n.extract_netlist()
         self.l2n = l2n
 
@@ -108,6 +116,22 @@ def cut_profile(strips: list, letters: tuple) -> list[str]:
                                  for key, number in sorted(counter.items()))
             out.append(f"{role} strips carry unequal cuts (Cont/Via1/Via2 per strip): "
                        f"{first} {show(seen[first])} against {second} {show(seen[second])}")
+    return out
+
+
+def order_and_centroids(units, pattern, boxes, what) -> list[str]:
+    """Units drawn against the declared pattern, and the two sides' centroids within one grid
+    step. boxes holds each side's channel or plate boxes."""
+    letters = tuple(dict.fromkeys(pattern))
+    out = []
+    drawn = "".join(units)
+    if drawn != pattern:
+        out.append(f"units stand as {drawn or 'nothing'}, not as the declared {pattern}")
+    if all(boxes.values()):
+        dx, dy = centroid_gap(boxes[letters[0]], boxes[letters[1]])
+        if abs(dx) > TOLERANCE_NM or abs(dy) > TOLERANCE_NM:
+            out.append(f"{what} centroids of {letters[0]} and {letters[1]} differ by "
+                       f"{dx / 1000:+.3f} um in x and {dy / 1000:+.3f} um in y")
     return out
 
 
@@ -173,21 +197,13 @@ def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
         return stray
 
     # order, centroids and cuts
-    out = []
-    drawn = "".join(units)
-    if drawn != pattern:
-        out.append(f"units stand as {drawn or 'nothing'}, not as the declared {pattern}")
+    out = order_and_centroids(units, pattern, channels, "gate")
 
     # LVS takes source and drain as one, so only the drawing tells which net holds the end
     # strips and their extra junction area.
     if drain_ends:
         out.append(f"end strips off the source net in {len(drain_ends)} of {len(units)} "
                    f"units, first {drain_ends[0]}")
-    if all(channels.values()):
-        dx, dy = centroid_gap(channels[letters[0]], channels[letters[1]])
-        if abs(dx) > TOLERANCE_NM or abs(dy) > TOLERANCE_NM:
-            out.append(f"gate centroids of {letters[0]} and {letters[1]} differ by "
-                       f"{dx / 1000:+.3f} um in x and {dy / 1000:+.3f} um in y")
     out += cut_profile(strips, letters)
 
     # Metal4 diode strap symmetry
@@ -210,13 +226,9 @@ class PlateNets:
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         self.layers = {}
         for short in ("TM1", "M5"):
-            layer_index = _index(db, layout, kit, short)
-            layer = l2n.make_polygon_layer(layout.layer() if layer_index is None
-                                           else layer_index, short)
+            layer = _polygons(db, l2n, layout, kit, short)
             l2n.connect(layer)
-            text_index = _index(db, layout, kit, short + ".text")
-            if text_index is not None:
-                l2n.connect(layer, l2n.make_text_layer(text_index, short + ".text"))
+            _name_by_labels(db, l2n, layout, kit, short, layer)
             self.layers[short] = layer
         l2n.extract_netlist()
         self.l2n = l2n
@@ -262,17 +274,7 @@ def plates(db, layout, cell, kit, declared) -> list[str]:
     if stray:
         return stray
 
-    # order and centroids
-    out = []
-    drawn = "".join(units)
-    if drawn != pattern:
-        out.append(f"units stand as {drawn or 'nothing'}, not as the declared {pattern}")
-    if all(areas.values()):
-        dx, dy = centroid_gap(areas[letters[0]], areas[letters[1]])
-        if abs(dx) > TOLERANCE_NM or abs(dy) > TOLERANCE_NM:
-            out.append(f"plate centroids of {letters[0]} and {letters[1]} differ by "
-                       f"{dx / 1000:+.3f} um in x and {dy / 1000:+.3f} um in y")
-    return out
+    return order_and_centroids(units, pattern, areas, "plate")
 
 
 # GUARD RING

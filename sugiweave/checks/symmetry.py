@@ -89,7 +89,7 @@ def asymmetry(cells, cell: str, swap: dict[str, str]) -> list[str]:
     if cell not in cells:
         raise ValueError(f"no subcircuit {cell}")
     swap = _involution(swap)
-    ports, instances = cells[cell]
+    _, instances = cells[cell]
     problems = []
 
     def image(instance):
@@ -123,9 +123,10 @@ def asymmetry(cells, cell: str, swap: dict[str, str]) -> list[str]:
 
 # CROSS-COUPLING
 def coupling_problems(cells, cell: str) -> list[str]:
-    """Each capacitor on a pair's gate must come from the input of the other half. A half's
-    input is the source of the separate-source pair's device that drives its output."""
-    ports, instances = cells[cell]
+    """Every gate of a pair must be driven through a capacitor, and each such capacitor must
+    come from the input of the other half. A half's input is the source of the
+    separate-source pair's device that drives its output."""
+    _, instances = cells[cell]
     devices = []
     for instance in instances:
         child_ports = cells.get(instance.cell, ((), []))[0]
@@ -135,26 +136,32 @@ def coupling_problems(cells, cell: str) -> list[str]:
                 net = dict(zip(child_ports, instance.nodes))
                 source = net.get("s" + side)
                 devices.append((instance.name + side, net["d" + side], net["g" + side], source))
+    if not devices:
+        return [f"{cell}: no pair found"]
 
     half_input = {drain: source for _, drain, _, source in devices if source is not None}
     inputs = set(half_input.values())
-    gates = {gate: (name, drain) for name, drain, gate, _ in devices}
-    problems = []
+    feeds = {gate: [] for _, _, gate, _ in devices}
     for instance in instances:
-        child_ports = cells.get(instance.cell, ((), []))[0]
-        if child_ports != ("top", "bot"):
+        if cells.get(instance.cell, ((), []))[0] != ("top", "bot"):
             continue
         for gate, other in (instance.nodes, instance.nodes[::-1]):
-            if gate not in gates or other not in inputs:
-                continue
-            name, drain = gates[gate]
-            if drain not in half_input:
-                problems.append(f"{instance.name}: {name}'s output {drain} has no input")
+            if gate in feeds:
+                feeds[gate].append((instance.name, other))
+
+    problems = []
+    for name, drain, gate, _ in devices:
+        if not feeds[gate]:
+            problems.append(f"{name}'s gate {gate} has no coupling capacitor")
+        for capacitor, other in feeds[gate]:
+            if other not in inputs:
+                problems.append(f"{capacitor}: {name}'s gate {gate} is fed from {other}, "
+                                f"which is no input")
+            elif drain not in half_input:
+                problems.append(f"{capacitor}: {name}'s output {drain} has no input")
             elif other == half_input[drain]:
-                problems.append(f"{instance.name}: {name}'s gate {gate} is fed from {other}, "
+                problems.append(f"{capacitor}: {name}'s gate {gate} is fed from {other}, "
                                 f"the input of its own half")
-    if not devices:
-        problems.append(f"{cell}: no pair found")
     return problems
 
 

@@ -110,13 +110,14 @@ conductance carries the output swing back to the input.
 Bench ac also prints the balance of v(outp) against -v(outn) over the band. On the schematic
 both halves are the same, so rows balance_amp_db (0.5 dB) and balance_phase_deg (3 degrees)
 read under 1e-8 dB and 1e-7 degrees at every corner. Together those limits put the
-common-mode part of the output 28 dB under the differential part. Over the 40 mismatch
-samples of the gain_mc_db run the balance reaches 0.14 dB and 0.44 degrees. The rows are
+common-mode part of the output 28 dB under the differential part. `signoff sim signoff/lna.toml ac
+--schematic` also runs the 40 mismatch samples of row gain_mc_db at each of the five corners,
+and over those 200 runs the balance reaches 0.14 dB and 0.44 degrees. The rows are
 there for the layout, whose routing must keep the halves alike.
 
 `make check-symmetry` maps the LNA netlist onto itself under the swap of inp/inn, outp/outn,
-g1/g2 and g3/g4, and checks that each coupling capacitor is fed from the input of the other
-half (sugiweave/checks/symmetry.py).
+g1/g2 and g3/g4, and checks that every gate of the two pairs is fed through a capacitor from
+the input of the other half (sugiweave/checks/symmetry.py).
 
 ## Noise figure
 
