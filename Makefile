@@ -28,14 +28,14 @@ build/spice/lna.spice: $(SRC) design/lna.toml
 	@mkdir -p $(@D)
 	$(PYTHON) -m sugiweave.cells.lna spice design/lna.toml > $@.tmp && mv $@.tmp $@
 
-build/spice/%.spice: $(SRC)
+build/spice/%.spice: $(SRC) design/lna.toml
 	@mkdir -p $(@D)
 	$(PYTHON) -m sugiweave.catalog spice $* > $@.tmp && mv $@.tmp $@
 
 # Each klayout run gets its own TMPDIR. The kit's PCell library writes its preprocessed
 # modules to $$TMPDIR/NAME_pre.py and deletes them again, so runs sharing one /tmp lose each
 # other's files and load no PCells (6 of 24 cells failed with 8 runs at once).
-build/gds/%.gds: $(SRC)
+build/gds/%.gds: $(SRC) design/lna.toml
 	@mkdir -p $(@D) build/lef build/tmp/$*
 	TMPDIR=build/tmp/$* klayout -zz -r sugiweave/draw.py -rd cell=$* -rd out=build
 

@@ -1,9 +1,11 @@
 from __future__ import annotations
 
 import sys
+from pathlib import Path
 
 from .cells.abutment import Abutment
 from .cells.guard_ring import GuardRing
+from .cells.lna import Lna
 from .cells.mim_array import MimArray
 from .cells.mirror import Mirror
 from .cells.mos import Mos
@@ -11,20 +13,33 @@ from .cells.pair import Pair
 from .cells.res_array import ResArray
 
 
+DESIGN = Path(__file__).resolve().parents[1] / "design" / "lna.toml"
+
+
 def cells() -> dict:
+    # The LNA's pairs come from the design point with their highest-corner currents, and the
+    # other rows carry the currents of their benches.
+    lna = Lna.from_design(DESIGN)
     # LNA input pair M1/M2
-    pair_p = Pair(kind="pmos", w="7.5u", l="0.13u", fingers=4, units=4, shared_source=False)
+    pair_p = lna.input_pair
+    # LNA pair M3/M4, shared source
+    pair_lna_n = lna.gm_pair
     # small nmos pair, shared source
-    pair_n = Pair(kind="nmos", w="2u", l="0.13u", fingers=2, units=4, shared_source=True)
+    pair_n = Pair(kind="nmos", w="2u", l="0.13u", fingers=2, units=4, shared_source=True,
+                  current="0.2m")
     # pmos mirror, M1's current density
-    mirror_p = Mirror(kind="pmos", w="3.75u", l="0.13u", fingers=2, ref_units=2, ratio=2)
+    mirror_p = Mirror(kind="pmos", w="3.75u", l="0.13u", fingers=2, ref_units=2, ratio=2,
+                      current="425u")
     # nmos mirror, 1:4
-    mirror_n = Mirror(kind="nmos", w="5u", l="0.13u", fingers=2, ref_units=1, ratio=4)
+    mirror_n = Mirror(kind="nmos", w="5u", l="0.13u", fingers=2, ref_units=1, ratio=4,
+                      current="133u")
 
     # The long-channel mirrors have the units of the LNA's bias mirrors (cells/bias.py).
     # Their ratio spreads under 1 % sigma, where the 0.13 um mirrors spread 2 to 5 %.
-    bias_n = Mirror(kind="nmos", w="5u", l="2u", fingers=2, ref_units=1, ratio=4)
-    bias_p = Mirror(kind="pmos", w="5u", l="1u", fingers=2, ref_units=1, ratio=4)
+    bias_n = Mirror(kind="nmos", w="5u", l="2u", fingers=2, ref_units=1, ratio=4,
+                    current="106.25u")
+    bias_p = Mirror(kind="pmos", w="5u", l="1u", fingers=2, ref_units=1, ratio=4,
+                    current="33.25u")
 
     # gate-bias resistor
     res_50k = ResArray(kind="rppd", value="50k", w="0.5u", series=8, parallel=1)
@@ -51,7 +66,7 @@ def cells() -> dict:
         Abutment(tag="mixed", c=pair_p, e=res_200, n=mirror_n, w=mim_one, s=ring),
     ]
 
-    out = [pair_p, pair_n, mirror_p, mirror_n, bias_n, bias_p, res_50k, res_200, res_25,
+    out = [pair_p, pair_lna_n, pair_n, mirror_p, mirror_n, bias_n, bias_p, res_50k, res_200, res_25,
            mim_one, mim_matched, ring] + abutments
     return {cell.name(): cell for cell in out}
 

@@ -60,14 +60,102 @@ def test_pair_bounds_just_inside_pass():
 
 
 def test_pair_bus_room_bound():
-    # four buses of 0.29 um with three 0.3 um gaps need 2.06 um of strip: w >= 2.56 um
-    lna_pair(w="2.56u")
-    with pytest.raises(ValueError, match=r"^w: .*minimum finger width here is 2.56u"):
-        lna_pair(w="2.555u")
-    # three buses (shared source): w >= 1.97 um
-    lna_pair(w="1.97u", shared_source=True)
+    # At 0.1 mA every bus takes its least, one Via2 with its end enclosure (0.29 um): four
+    # with three 0.24 um gaps need 1.88 um of strip, so w >= 2.38 um, and three need 1.85 um.
+    lna_pair(w="2.38u", current="0.1m")
+    with pytest.raises(ValueError, match=r"^w: .*minimum finger width here is 2.38u"):
+        lna_pair(w="2.375u", current="0.1m")
+    lna_pair(w="1.85u", shared_source=True, current="0.1m")
     with pytest.raises(ValueError, match="^w:"):
-        lna_pair(w="1.965u", shared_source=True)
+        lna_pair(w="1.845u", shared_source=True, current="0.1m")
+    # without a current the schematic stands, and only drawing needs the buses
+    lna_pair(w="1.5u")
+
+
+# BUS SIZING
+def test_lna_pair_buses_from_its_current():
+    # 3.7551 mA a side: 1.878 mA beside the centre feed takes 0.94 um of Metal3, and a drain
+    # strip's two fingers (0.469 mA) two Via2; the sources share the rest of the 7 um.
+    pair = lna_pair(current="3.7551m")
+    buses = pair.buses()
+    heights = {net: y2 - y1 for net, (y1, y2) in buses.items()}
+    assert heights["da"] == heights["db"] == 940
+    assert heights["sa"] == heights["sb"] == (7000 - 3 * 240 - 2 * 940) // 2 // 5 * 5
+    assert [net for net, _ in sorted(buses.items(), key=lambda item: item[1])] == \
+        ["sa", "da", "db", "sb"]
+    assert {net: round(i.si * 1e3, 4) for net, i in pair.bus_currents().items()} == \
+        {"sa": 3.7551, "da": 3.7551, "db": 3.7551, "sb": 3.7551}
+
+
+def test_shared_source_carries_both_sides():
+    pair = lna_pair(kind="nmos", w="5.5u", shared_source=True, current="1.4727m")
+    assert round(pair.bus_currents()["s"].si * 1e3, 4) == 2.9454
+    heights = {net: y2 - y1 for net, (y1, y2) in pair.buses().items()}
+    # 0.736 mA beside the feed: 0.37 um; the shared source takes the rest
+    assert heights["da"] == heights["db"] == 370 and heights["s"] == 5000 - 2 * 240 - 740
+
+
+@pytest.mark.parametrize("ma,drain_nm", [(3.76, 940), (3.7601, 945), (4.0, 1000)])
+def test_a_current_just_past_a_width_step(ma, drain_nm):
+    heights = {net: y2 - y1 for net, (y1, y2) in lna_pair(current=f"{ma}m").buses().items()}
+    assert heights["da"] == drain_nm
+
+
+def test_too_much_current_for_the_finger_raises():
+    with pytest.raises(ValueError, match=r"^w: finger width 7.5u leaves 7u for the buses"):
+        lna_pair(current="9m")
+
+
+# The sb bus at 5.05 to 7.25 um stops an sa strip's Metal2 at 4.81 um, 2.69 um short of the
+# 7.5 um finger's end: a strip of 0.8085 mA puts 0.29 mA on its 0.29 um Metal1 there.
+@pytest.mark.parametrize("ma,fails", [(0.808, False), (0.809, True)])
+def test_metal1_past_the_metal2_raises(ma, fails):
+    from sugiweave import kit as kits
+    from sugiweave.cells.row import check_metal1
+    from sugiweave.units import Length
+    k = kits.get("ihp-sg13g2")
+    stack = {"sa": (250, 2450), "da": (2690, 3630), "db": (3870, 4810), "sb": (5050, 7250)}
+    loads = [("sa", ma * 1e-3), ("da", 1e-6), ("db", 1e-6), ("sb", 1e-6)]
+    if fails:
+        with pytest.raises(ValueError, match=r"^w: the sa strips carry 0.2902 mA on Metal1 "
+                                             r"past their Metal2, over the 0.2900 mA"):
+            check_metal1(k, Length(7500), loads, stack, ("sa", "sb"))
+    else:
+        check_metal1(k, Length(7500), loads, stack, ("sa", "sb"))
+
+
+def test_drawing_needs_a_current():
+    with pytest.raises(ValueError, match="^current: no DC current declared"):
+        lna_pair().buses()
+    with pytest.raises(ValueError, match="^current:"):
+        lna_pair(current="-1m")
+    with pytest.raises(ValueError, match="^current:"):
+        lna_pair(current=3.4e-3)
+
+
+@pytest.mark.parametrize("loads,left_heavy", [
+    ([("s", 1.0), ("d", 2.0), ("s", 3.0), ("d", 2.0), ("s", 1.0)], None),
+    ([("s", 2.0), ("d", 2.0), ("s", 1.0), ("d", 2.0), ("s", 1.0)], True),
+    ([("s", 1.0), ("d", 2.0), ("s", 1.0), ("d", 2.0), ("s", 2.0)], False),
+])
+def test_feed_current_takes_the_larger_half(loads, left_heavy):
+    from sugiweave.cells.row import feed_current
+    # the middle strip counts in both halves
+    left = sum(a for i, (n, a) in enumerate(loads) if n == "s" and i <= 2)
+    right = sum(a for i, (n, a) in enumerate(loads) if n == "s" and i >= 2)
+    assert feed_current(loads, "s") == max(left, right)
+    if left_heavy is not None:
+        assert (left > right) is left_heavy
+
+
+def test_strip_loads_split_a_side_over_its_fingers():
+    from sugiweave.cells.row import strip_loads
+    from sugiweave.units import Current
+    nets = {"A": ("sa", "da", "ga"), "B": ("sb", "db", "gb")}
+    loads = strip_loads("AB", nets, 4, {"A": Current(4e-3), "B": Current(2e-3)})
+    assert [n for n, _ in loads] == ["sa", "da", "sa", "da", "sa", "sb", "db", "sb", "db", "sb"]
+    assert [round(a * 1e3, 6) for a, in [(a,) for _, a in loads]] == \
+        [1, 2, 2, 2, 1, 0.5, 1, 1, 1, 0.5]
 
 
 def test_mos_checks_and_snaps():

@@ -7,6 +7,7 @@ from sugiweave.checks import structure
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = structure.catalog_cells()
 PAIR = "pair_p_w7p5_l0p13_f4_u4_sep"
+LNA_N = "pair_n_w5p5_l0p13_f4_u4_sh"
 MIRROR = "mirror_n_w5_l0p13_f2_r1x4"
 
 
@@ -44,7 +45,8 @@ MIM = "mim_600f_u2x2"
 def test_catalog_cells_checked():
     rows = [n for n in CELLS if structure.cell_kind(n) == "row"]
     rings = [n for n in CELLS if structure.cell_kind(n) == "ring"]
-    assert PAIR in rows and MIRROR in rows and "mirror_n_w5_l2_f2_r1x4" in rows and len(rows) == 6
+    assert PAIR in rows and MIRROR in rows and "mirror_n_w5_l2_f2_r1x4" in rows and len(rows) == 7
+    assert LNA_N in rows
     assert RES in rings and "ring_ntap_mos_p_w2_l0p13_f2" in rings and len(rings) == 4
     assert [n for n in CELLS if structure.cell_kind(n) == "mim"] == [MIM]
     assert structure.cell_kind("mim_1p2p_u4_r2") is None
@@ -187,18 +189,24 @@ def drop_via2(bus, index):
     return change
 
 
-# a gate stub has one Via2, so a gate without it is a unit off its nets (below)
-@pytest.mark.parametrize("bus,index,role,side", [
-    ("da", 0, "drain", "A"), ("db", 1, "drain", "B"), ("sa", 3, "source", "A"),
-    ("sb", 2, "source", "B"),
+# A drain strip joins its bus through Via2, and a source strip of the LNA pair joins its own
+# bus on Metal2, where the bus's whole Via2 array counts for each strip. A gate stub has one
+# Via2, so a gate without it is a unit off its nets (below).
+@pytest.mark.parametrize("bus,index,profile", [
+    ("da", 0, "drain strips carry unequal cuts (Cont/Via1/Via2 per strip): A 22/5/1 x1, "
+              "22/5/2 x7 against B 22/5/2 x8"),
+    ("db", 1, "drain strips carry unequal cuts (Cont/Via1/Via2 per strip): A 22/5/2 x8 "
+              "against B 22/5/1 x1, 22/5/2 x7"),
+    ("sa", 3, "source strips carry unequal cuts (Cont/Via1/Via2 per strip): A 22/11/203 x12 "
+              "against B 22/11/204 x12"),
+    ("sb", 2, "source strips carry unequal cuts (Cont/Via1/Via2 per strip): A 22/11/204 x12 "
+              "against B 22/11/203 x12"),
 ])
-def test_one_via2_fewer_fails(tmp_path, bus, index, role, side):
+def test_one_via2_fewer_fails(tmp_path, bus, index, profile):
     reasons = structure.check(variant(tmp_path, PAIR, drop_via2(bus, index)), PAIR)
-    full, short = (8, 7) if role == "drain" else (12, 11)     # strips a side of that role
-    profile = {side: f"{side} 22/17/3 x1, 22/17/4 x{short}",
-               "B" if side == "A" else "A": f"{'B' if side == 'A' else 'A'} 22/17/4 x{full}"}
-    assert reasons == [f"{role} strips carry unequal cuts (Cont/Via1/Via2 per strip): "
-                       f"{profile['A']} against {profile['B']}"]
+    assert reasons[0] == profile
+    # a drain strip's two Via2 carry its 0.469 mA, one does not
+    assert len(reasons) == (2 if bus.startswith("d") else 1)
 
 
 def test_cut_profile_compares_per_unit():
@@ -247,9 +255,10 @@ def test_a_cell_without_a_declaration_fails(tmp_path):
 # PLACEMENT: STRIP ROLES
 
 def swap_strips(which=None, left_end_only=False):
-    """Moves the Via2 cuts of every unit, or of unit `which` alone, from its source bus to
-    its drain bus and back, so its even strips, the two ends among them, lie on the drain.
-    left_end_only moves only the source cuts of the unit's leftmost strip."""
+    """Rewires the Via2 of every unit, or of unit `which` alone, from its source bus to its
+    drain bus and back, so its even strips, the two ends among them, lie on the drain. Each
+    rewired strip keeps one Via2, at its new bus's centre line, because the buses differ in
+    height. left_end_only rewires only the unit's leftmost source strip."""
     def change(db, ly, top, idx):
         pattern, sides = structure.declaration(top.name)
         bars = db.Region(top.shapes(idx("M3"))).merged()
@@ -259,32 +268,38 @@ def swap_strips(which=None, left_end_only=False):
             bus[shape.text.string] = [p for p in bars.each() if p.bbox().contains(at)][0].bbox()
         shapes = top.shapes(idx("V2"))
         cuts = [shape.bbox() for shape in shapes.each()]
-        moved = 0
-        for index, (letter, unit) in enumerate(zip(pattern, units_of(top))):
-            if which is not None and index != which:
-                continue
-            span = unit.bbox()
-            source, drain = sides[letter][:2]
-            inside = [i for i, cut in enumerate(cuts)
-                      if span.left <= cut.center().x <= span.right]
-            if left_end_only:
-                first = min(cuts[i].center().x for i in inside
-                            if bus[source].contains(cuts[i].center()))
-                inside = [i for i in inside if cuts[i].center().x == first]
-            for i in inside:
-                for net, other in ((source, drain), (drain, source)):
-                    if bus[net].contains(cuts[i].center()):
-                        cuts[i] = cuts[i].moved(0, bus[other].center().y - bus[net].center().y)
-                        moved += 1
-                        break
-        assert moved
-        shapes.clear()
+        kept, added = [], {}
         for cut in cuts:
+            keep = True
+            for index, (letter, unit) in enumerate(zip(pattern, units_of(top))):
+                span = unit.bbox()
+                if (which is not None and index != which) or \
+                        not span.left <= cut.center().x <= span.right:
+                    continue
+                source, drain = sides[letter][:2]
+                for net, other in ((source, drain), (drain, source)):
+                    if not bus[net].contains(cut.center()):
+                        continue
+                    if left_end_only and (net != source or cut.center().x != min(
+                            c.center().x for c in cuts if span.left <= c.center().x
+                            and bus[source].contains(c.center()))):
+                        continue
+                    keep = False
+                    y = bus[other].center().y
+                    added[cut.center().x] = db.Box(cut.left, y - cut.height() // 2, cut.right,
+                                                   y - cut.height() // 2 + cut.height())
+            if keep:
+                kept.append(cut)
+        assert added
+        shapes.clear()
+        for cut in kept + list(added.values()):
             shapes.insert(cut)
     return change
 
 
-ROWS = [name for name in CELLS if structure.cell_kind(name) == "row"]
+# The LNA pair joins its sources on Metal2, where moving Via2 changes no strip's net: its
+# strip roles are held by fault pair_strip_roles_swapped in signoff/prims.toml.
+ROWS = [name for name in CELLS if structure.cell_kind(name) == "row" and name != PAIR]
 
 
 # Every unit swapped keeps both sides' cut counts equal, so the strip roles alone fail it.
@@ -297,12 +312,12 @@ def test_every_unit_on_its_drain_fails(tmp_path, name):
                                  f"first the ")
 
 
-# The pair stands ABBABAAB and the nmos mirror OOROO.
+# The LNA's nmos pair stands ABBABAAB and the nmos mirror OOROO.
 @pytest.mark.parametrize("name,index,says", [
-    (PAIR, 0, "in 1 of 8 units, first the A unit at x = 3.210 um ends on da and da, not on its "
-              "source sa"),
-    (PAIR, 1, "in 1 of 8 units, first the B unit at x = 5.850 um ends on db and db, not on its "
-              "source sb"),
+    (LNA_N, 0, "in 1 of 8 units, first the A unit at x = 2.225 um ends on da and da, not on "
+               "its source s"),
+    (LNA_N, 1, "in 1 of 8 units, first the B unit at x = 4.865 um ends on db and db, not on "
+               "its source s"),
     (MIRROR, 2, "in 1 of 5 units, first the R unit at x = 5.465 um ends on iin and iin, not on "
                 "its source s"),
 ])
@@ -312,9 +327,10 @@ def test_one_unit_on_its_drain_fails(tmp_path, name, index, says):
 
 
 def test_one_end_strip_on_the_drain_fails(tmp_path):
-    reasons = structure.check(variant(tmp_path, PAIR, swap_strips(0, left_end_only=True)), PAIR)
+    reasons = structure.check(variant(tmp_path, LNA_N, swap_strips(0, left_end_only=True)),
+                              LNA_N)
     assert any(reason.startswith("end strips off the source net in 1 of 8 units")
-               and reason.endswith("ends on da and sa, not on its source sa")
+               and reason.endswith("ends on da and s, not on its source s")
                for reason in reasons)
 
 
@@ -447,3 +463,157 @@ def test_mim_missing_inputs_fail(tmp_path):
     path = variant(tmp_path, MIM, rename)
     assert structure.check(path, "mim_unknown", kind="mim") == [
         "no declared capacitors for mim_unknown"]
+
+
+# DC CAPACITY
+
+def bus_of(db, top, idx, net):
+    """The Metal3 shape under a net's in-row label."""
+    labels = {s.text.string: s.text for s in top.shapes(idx("M3.text")).each() if s.is_text()}
+    at = db.Point(labels[net].x, labels[net].y)
+    return [s for s in top.shapes(idx("M3")).each() if s.bbox().contains(at)
+            and s.bbox().width() > 10000]
+
+
+def narrow_bus(net, nm):
+    """Takes nm off the top edge of the net's in-row bus."""
+    def change(db, ly, top, idx):
+        shape, = bus_of(db, top, idx, net)
+        box = shape.bbox()
+        shape.box = db.Box(box.left, box.bottom, box.right, box.top - nm)
+    return change
+
+
+def test_declared_currents_come_from_the_catalog():
+    from sugiweave import catalog
+    lna = catalog.get(PAIR)
+    assert structure.declared_currents(PAIR) == {"A": lna.current, "B": lna.current}
+    assert structure.declared_currents(RES) is None
+
+
+# The LNA pair's drain buses are drawn at their need: 1.878 mA beside the feed at 2 mA/um.
+def test_a_bus_one_grid_step_under_its_need_fails(tmp_path):
+    reasons = structure.check(variant(tmp_path, PAIR, narrow_bus("da", 5)), PAIR)
+    assert reasons == ["the da bus is 0.935 um wide, under the 0.940 um that 1.878 mA beside "
+                       "its feed takes on Metal3"]
+
+
+def test_a_current_just_past_the_bus_fails_and_just_inside_passes():
+    from sugiweave.units import Current
+    # 0.940 um carries 1.880 mA beside the feed, half a side's current
+    inside = {"A": Current(3.7599e-3), "B": Current(3.7599e-3)}
+    past = {"A": Current(3.7601e-3), "B": Current(3.7601e-3)}
+    assert not [r for r in structure.check(gds(PAIR), PAIR, currents=inside) if "bus" in r]
+    reasons = [r for r in structure.check(gds(PAIR), PAIR, currents=past) if "bus is" in r]
+    assert [r.split(" is ")[0] for r in reasons] == ["the da bus", "the db bus"]
+
+
+@pytest.mark.parametrize("currents", [{}, None, {"A": None, "B": "x"}])
+def test_a_missing_current_fails(currents):
+    from sugiweave.units import Current
+    if currents is None:
+        currents = {"A": Current(3.7e-3)}
+    reasons = structure.check(gds(PAIR), PAIR, currents=currents)
+    assert reasons == ["no DC current declared, so the buses cannot be held to it"]
+
+
+def drop_strip_via(layer, bus, index):
+    """Deletes one cut of layer on the first drain strip of unit index, inside bus's band."""
+    def change(db, ly, top, idx):
+        band, = bus_of(db, top, idx, bus)
+        span = units_of(top)[index].bbox()
+        cuts = [s for s in top.shapes(idx(layer)).each()
+                if band.bbox().bottom <= s.bbox().center().y <= band.bbox().top
+                and span.left <= s.bbox().center().x <= span.right]
+        first = min(s.bbox().center().x for s in cuts)
+        top.shapes(idx(layer)).erase([s for s in cuts if s.bbox().center().x == first][0])
+    return change
+
+
+# A drain strip of the LNA pair carries two fingers, 0.469 mA: two Via2 at 0.4 mA a cut.
+def test_a_via_stack_one_cut_short_fails(tmp_path):
+    reasons = structure.check(variant(tmp_path, PAIR, drop_strip_via("V2", "da", 0)), PAIR)
+    assert "a da strip of the A unit at x = 3.210 um has 1 Via2 for 0.469 mA, under the 2 it " \
+           "takes" in reasons
+
+
+def drop_top_via1(count):
+    """Deletes the count topmost Via1 of the first unit's middle source strip."""
+    def change(db, ly, top, idx):
+        unit = units_of(top)[0].bbox()
+        centre = unit.center().x
+        cuts = [s for s in top.shapes(idx("V1")).each()
+                if abs(s.bbox().center().x - centre) < 100 and unit.bottom <= s.bbox().bottom
+                and s.bbox().top <= unit.top]
+        cuts.sort(key=lambda s: -s.bbox().top)
+        for cut in cuts[:count]:
+            top.shapes(idx("V1")).erase(cut)
+    return change
+
+
+# Above the A strips' last Via1 the contacts under the sb bus feed Metal1 alone: 8 of the
+# middle strip's 22 contacts, 0.171 mA. Four Via1 fewer leave 13 of 22 (0.277 mA), five leave
+# 14 of 22 (0.299 mA), over the 0.290 mA of a 0.29 um strip.
+@pytest.mark.parametrize("count,carried", [(0, None), (4, None), (5, "0.299")])
+def test_metal1_past_the_last_via1(tmp_path, count, carried):
+    reasons = structure.check(variant(tmp_path, PAIR, drop_top_via1(count)), PAIR)
+    found = [r for r in reasons if "on Metal1 past its last Via1" in r]
+    if carried is None:
+        assert found == []
+    else:
+        assert found == [f"a sa strip of the A unit at x = 3.210 um carries {carried} mA on "
+                         f"Metal1 past its last Via1, over the 0.290 mA that its 0.290 um take"]
+
+
+def move_feed(net, dx):
+    def change(db, ly, top, idx):
+        band, = bus_of(db, top, idx, net)
+        for shape in top.shapes(idx("M3.pin")).each():
+            if band.bbox().contains(shape.bbox().center()):
+                shape.box = shape.bbox().moved(dx, 0)
+    return change
+
+
+# Off centre, the longer half carries more: the need follows it either way.
+@pytest.mark.parametrize("dx", [-6000, 6000])
+def test_a_feed_off_centre_needs_the_larger_half(tmp_path, dx):
+    reasons = structure.check(variant(tmp_path, PAIR, move_feed("da", dx)), PAIR)
+    wide = [r for r in reasons if r.startswith("the da bus is 0.940 um wide, under the ")]
+    assert len(wide) == 1
+    assert float(wide[0].split("under the ")[1].split(" um")[0]) > 0.94
+
+
+def shorten_feed(net, nm):
+    def change(db, ly, top, idx):
+        band, = bus_of(db, top, idx, net)
+        for shape in top.shapes(idx("M3.pin")).each():
+            if band.bbox().contains(shape.bbox().center()):
+                box = shape.bbox()
+                shape.box = db.Box(box.left + nm, box.bottom, box.right, box.top)
+    return change
+
+
+def test_a_feed_pin_short_of_via3_fails(tmp_path):
+    # 2 um by 0.94 um holds 5 x 2 Via3, the 10 that 3.755 mA takes; 0.41 um less holds 8
+    reasons = structure.check(variant(tmp_path, PAIR, shorten_feed("da", 410)), PAIR)
+    assert reasons == ["the da feed pin holds 8 Via3 for 3.755 mA, under the 10 it takes"]
+
+
+def test_a_bus_without_a_feed_pin_fails(tmp_path):
+    def drop_feed(db, ly, top, idx):
+        band, = bus_of(db, top, idx, "db")
+        pins = [s for s in top.shapes(idx("M3.pin")).each()
+                if band.bbox().contains(s.bbox().center())]
+        top.shapes(idx("M3.pin")).erase(pins[0])
+    reasons = structure.check(variant(tmp_path, PAIR, drop_feed), PAIR)
+    assert reasons == ["the db bus has 0 feed pins, not one"]
+
+
+def test_bus_table_reads_every_row(tmp_path, capsys):
+    assert structure.main(["--buses", str(ROOT / "build" / "gds")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[2].startswith(f"| {PAIR} | sa | 3.755 | 1.878 | 2.200 | 0.85 | 0.469 | 11 | "
+                               f"on Metal2 | 20 of 10 |")
+    rows = [name for name in CELLS if structure.cell_kind(name) == "row"]
+    assert {line.split(" | ")[0][2:] for line in lines[2:]} == set(rows)
+    assert structure.main(["--buses", str(tmp_path)]) == 1

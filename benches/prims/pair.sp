@@ -12,6 +12,13 @@ Vdpb dpb 0 0.45
 Vgp gp 0 0.5
 X1 dpa dpb gp gp spa spb vdd pair_p_w7p5_l0p13_f4_u4_sep
 
+* LNA PAIR M3/M4, SHARED SOURCE
+* Drains sit at 0.45 V (outp's DC level).
+Vdma vdd dma 0.75
+Vdmb vdd dmb 0.75
+Vgm gm 0 0.55
+X3 dma dmb gm gm 0 0 pair_n_w5p5_l0p13_f4_u4_sh
+
 * SMALL NMOS PAIR
 Vdna vdd dna 0.6
 Vdnb vdd dnb 0.6
@@ -106,12 +113,54 @@ echo vgs_n_v = $x1
 echo mismatch_n_pct = $&mn
 let dn = 100 * (ina - inb) / ((ina + inb) / 2 + 1e-30)
 echo id_dev_n_pct = $&dn
-* worse of the two pairs
-let worst = mn
-if $mp > mn
+set mn = $&mn
+set okn = $&okn
+* M3/M4 gate search, 1.46 mA (I3 at tt)
+set x0 = 0.5
+set x1 = 0.65
+alter vgm dc = $x0
+op
+let f = (abs(i(vdma)) + abs(i(vdmb))) / 2 - 1.46e-3
+set f0 = $&f
+set k = 0
+while $k < 8
+  alter vgm dc = $x1
+  op
+  let f = (abs(i(vdma)) + abs(i(vdmb))) / 2 - 1.46e-3
+  set f1 = $&f
+  let d = $f1 - $f0
+  if abs(d) > 1e-12
+    let x = $x1 - $f1 * ($x1 - $x0) / ($f1 - $f0)
+    set x0 = $x1
+    set f0 = $f1
+    set x1 = $&x
+  end
+  let kk = $k + 1
+  set k = $&kk
+end
+alter vgm dc = $x1
+op
+let ima = abs(i(vdma))
+let imb = abs(i(vdmb))
+let okm = abs((ima + imb) / 2 - 1.46e-3) lt 1.46e-6
+let mm = 100 * abs(ima - imb) / ((ima + imb) / 2 + 1e-30)
+let ima_ma = ima * 1e3
+let imb_ma = imb * 1e3
+echo id_a_lna_n_ma = $&ima_ma
+echo id_b_lna_n_ma = $&imb_ma
+echo vgs_lna_n_v = $x1
+echo mismatch_lna_n_pct = $&mm
+let dm = 100 * (ima - imb) / ((ima + imb) / 2 + 1e-30)
+echo id_dev_lna_n_pct = $&dm
+* worst of the three pairs
+let worst = mm
+if $mn > worst
+  let worst = $mn
+end
+if $mp > worst
   let worst = $mp
 end
-let ok = $okp * okn
+let ok = $okp * $okn * okm
 if ok > 0.5
   echo id_mismatch_pct = $&worst
 else

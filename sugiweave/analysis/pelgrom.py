@@ -20,6 +20,7 @@ MOS_KEYS = ("delvto", "factuo", "dw", "dl")
 # BENCH CURRENTS
 BIAS_A = {                 # per side or reference unit
     "pair_p_w7p5_l0p13_f4_u4_sep": 3.4e-3,
+    "pair_n_w5p5_l0p13_f4_u4_sh": 1.46e-3,
     "pair_n_w2_l0p13_f2_u4_sh": 0.2e-3,
     "mirror_p_w3p75_l0p13_f2_r2x2": 425e-6 / 2,
     "mirror_n_w5_l0p13_f2_r1x4": 133e-6,

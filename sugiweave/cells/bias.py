@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from ..cell import Cell, tag
-from ..units import Length, Resistance, count
+from ..units import Current, Length, Resistance, count
 from .guard_ring import GuardRing
 from .mirror import Mirror
 from .mos import Mos
@@ -25,6 +25,7 @@ class Bias(Cell):
     k: int = 4              # reference's wide device units
     sink_ratio: int = 8     # nmos mirror, sinks vbp
     source_ratio: int = 6   # pmos mirror, feeds vbn
+    reference: Current | None = None    # reference current at the highest corner
 
     def __post_init__(self):
         self.kit
@@ -47,6 +48,11 @@ class Bias(Cell):
         count(self.sink_ratio, "sink_ratio", 1)
         count(self.source_ratio, "source_ratio", 1)
         object.__setattr__(self, "r_ref", Resistance.parse(self.r_ref, "r_ref"))
+        if self.reference is not None:
+            reference = Current.parse(self.reference, "reference")
+            if reference.si <= 0:
+                raise ValueError(f"reference: {reference} is not a positive current")
+            object.__setattr__(self, "reference", reference)
         self.resistor    # the array raises for a value the grid cannot reach
 
     # BIAS PARTS
@@ -54,13 +60,13 @@ class Bias(Cell):
     def sink_mirror(self) -> Mirror:
         unit = self.unit_n
         return Mirror(kind="nmos", w=unit.w_finger, l=unit.l, fingers=unit.fingers, ref_units=1,
-                      ratio=self.sink_ratio)
+                      ratio=self.sink_ratio, current=self.reference)
 
     @property
     def source_mirror(self) -> Mirror:
         unit = self.unit_p
         return Mirror(kind="pmos", w=unit.w_finger, l=unit.l, fingers=unit.fingers, ref_units=1,
-                      ratio=self.source_ratio)
+                      ratio=self.source_ratio, current=self.reference)
 
     @property
     def resistor(self) -> ResArray:

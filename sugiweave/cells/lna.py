@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..cell import Cell
-from ..units import Length, count
+from ..units import Current, Length, count
 from .bias import Bias
 from .mim_array import MimArray
 from .mos import Mos
@@ -27,14 +27,28 @@ def split_fingers(fingers: int, field_name: str) -> tuple[int, int]:
                      f"units of an even number of fingers (a multiple of 4 is needed)")
 
 
-def pair_for(section: dict, kind: str, shared_source: bool, key: str) -> Pair:
+def highest_ma(design: dict, key: str) -> float | None:
+    """The largest of a [predicted.CORNER] figure over the corners, None before the design
+    point has predictions (the sizing builds its candidates so)."""
+    corners = design.get("predicted")
+    if not corners:
+        return None
+    try:
+        return max(float(table[key]) for table in corners.values())
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"design: [predicted.*] lacks a number {key} at some corner") from None
+
+
+def pair_for(section: dict, kind: str, shared_source: bool, key: str,
+             current_ma: float | None = None) -> Pair:
     w = Length.parse(section["w"], f"{key}.w")
     fingers = int(section["fingers"])
     units, per_unit = split_fingers(fingers, f"{key}.fingers")
     if w.nm % fingers:
         raise ValueError(f"{key}.w: {w} is not a whole number of nm a finger over {fingers}")
+    current = None if current_ma is None else Current(current_ma * 1e-3)
     return Pair(kind=kind, w=Length(w.nm // fingers), l=section["l"], fingers=per_unit,
-                units=units, shared_source=shared_source)
+                units=units, shared_source=shared_source, current=current)
 
 
 # LNA CELL
@@ -114,16 +128,28 @@ class Lna(Cell):
                   * replica_scale,
                   "r_ref": bias["r_ref"]}
 
+        # highest corner's currents
+        i1, i3 = highest_ma(design, "i1_ma"), highest_ma(design, "i3_ma")
+        reference = None
+        if i1 is not None:
+            # The sink mirror feeds the pmos replica and the source mirror the nmos one, each
+            # a fixed share of M1's and M3's current, so either gives the reference.
+            share = {kind: replica[kind].w.nm / Length.parse(design[key]["w"], f"{key}.w").nm
+                     for kind, key in (("pmos", "m1"), ("nmos", "m3"))}
+            reference = Current(max(i1 * share["pmos"] / ratios["sink_ratio"],
+                                    i3 * share["nmos"] / ratios["source_ratio"]) * 1e-3)
+
         return cls(
-            input_pair=pair_for(design["m1"], "pmos", False, "m1"),
-            gm_pair=pair_for(design["m3"], "nmos", True, "m3"),
+            input_pair=pair_for(design["m1"], "pmos", False, "m1", i1),
+            gm_pair=pair_for(design["m3"], "nmos", True, "m3", i3),
             load=ResArray(kind="rppd", value=f"{r5:g}", w="2u",
                           parallel=max(1, round(LOAD_STRING_OHM / r5))),
             gate_res_x=gate_res(gates["rx_kohm"], "rx_kohm"),
             gate_res_y=gate_res(gates["ry_kohm"], "ry_kohm"),
             cap_x=MimArray(value=f"{gates['cx_pf']}p", units=4, rows=2),
             cap_y=MimArray(value=f"{gates['cy_pf']}p", units=4, rows=2),
-            bias=Bias(pmos_replica=replica["pmos"], nmos_replica=replica["nmos"], **ratios),
+            bias=Bias(pmos_replica=replica["pmos"], nmos_replica=replica["nmos"],
+                      reference=reference, **ratios),
         )
 
     def name(self) -> str:

@@ -3,8 +3,8 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from ..cell import Cell, tag
-from ..units import Length, count  # noqa: F401 (Length: field types)
-from .row import check_units, draw_row, unit_line
+from ..units import Current, Length, count  # noqa: F401 (Length, Current: field types)
+from .row import check_current, check_units, draw_row, plan_buses, unit_line
 
 
 def _spread(n: int, room: int) -> list[int]:
@@ -38,14 +38,43 @@ class Mirror(Cell):
     ref_units: int = 1
     ratio: int = 4                          # output units per reference unit
     ring_width: Length = field(default="0.36u")
+    current: Current | None = None          # input current at the highest corner
 
     def __post_init__(self):
         count(self.ref_units, "ref_units", 1)
         count(self.ratio, "ratio", 1)
         w, l, ring_width = check_units(self.kit, self.kind, self.fingers, self.w, self.l,
-                                       self.ring_width, 3)
-        for name, value in (("w", w), ("l", l), ("ring_width", ring_width)):
+                                       self.ring_width)
+        current = check_current(self.current)
+        for name, value in (("w", w), ("l", l), ("ring_width", ring_width),
+                            ("current", current)):
             object.__setattr__(self, name, value)
+        if current is not None:
+            self.buses()
+
+    @property
+    def bus_order(self) -> list:
+        return ["iin", "s", "iout"]
+
+    @property
+    def sources(self) -> tuple:
+        return ("s",)
+
+    def row_currents(self) -> dict:
+        if self.current is None:
+            return {"R": None, "O": None}
+        return {"R": self.current, "O": Current(self.current.si * self.ratio)}
+
+    def buses(self) -> dict:
+        """(y1, y2) of each in-row bus over the Activ, sized for the declared current."""
+        return plan_buses(self.kit, self.w, self.fingers, self.pattern, self.row_nets(),
+                          self.bus_order, self.row_currents(), self.sources)
+
+    def bus_currents(self) -> dict:
+        """The DC current of each in-row bus."""
+        self.buses()
+        iin, iout = self.current.si, self.current.si * self.ratio
+        return {"iin": Current(iin), "s": Current(iin + iout), "iout": Current(iout)}
 
     @property
     def pattern(self) -> str:
@@ -82,5 +111,6 @@ class Mirror(Cell):
 
     def draw_shapes(self, canvas):
         row = draw_row(canvas, self.kind, self.w, self.l, self.fingers, self.pattern,
-                       self.row_nets(), ["iin", "s", "iout"], ["iin"], self.ring_width)
+                       self.row_nets(), self.bus_order, ["iin"], self.ring_width,
+                       self.row_currents(), self.sources)
         canvas.label("M1", *row["ring"]["net_at"], "b")

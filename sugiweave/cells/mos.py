@@ -7,6 +7,11 @@ from ..units import Length, count
 from .route import Box, Canvas
 
 
+# The widest Metal1 strip that keeps M1.e (0.22 um) at the 0.51 um strip pitch of a 0.13 um
+# gate. It carries the contacts' current where a strip's Metal2 stops short of a bus.
+STRIP_M1_NM = 290
+
+
 # PLACED PCELL
 @dataclass(frozen=True)
 class Unit:
@@ -110,7 +115,7 @@ def via1_strip(canvas: Canvas, strip: Box, y1: int, y2: int) -> Box:
     over it, whose length the caller extends."""
     kit = canvas.kit
     via = kit.rule("V1.a")
-    half1 = via // 2 + kit.rule("V1.c")                               # 105: Metal1 around the via
+    half1 = STRIP_M1_NM // 2
     half2 = -(-(via + 2 * 35) // 2 // kit.grid_nm) * kit.grid_nm      # 130: Metal2 0.26 wide
     cx = strip.cx
     canvas.rect("M1", Box(cx - half1, strip.y1, cx + half1, strip.y2))

@@ -3,8 +3,8 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from ..cell import Cell, tag
-from ..units import Length, count  # noqa: F401 (Length: field types)
-from .row import check_units, draw_row, unit_line
+from ..units import Current, Length, count  # noqa: F401 (Length, Current: field types)
+from .row import check_current, check_units, draw_row, plan_buses, unit_line
 
 
 def pattern(units: int) -> str:
@@ -27,6 +27,7 @@ class Pair(Cell):
     units: int = 4                          # units per side; even: ABBA
     shared_source: bool = False
     ring_width: Length = field(default="0.36u")
+    current: Current | None = None          # DC current of one side at the highest corner
 
     def __post_init__(self):
         units = count(self.units, "units", 2)
@@ -36,9 +37,40 @@ class Pair(Cell):
         if not isinstance(self.shared_source, bool):
             raise ValueError(f"shared_source: {self.shared_source!r} is not True or False")
         w, l, ring_width = check_units(self.kit, self.kind, self.fingers, self.w, self.l,
-                                       self.ring_width, 3 if self.shared_source else 4)
-        for name, value in (("w", w), ("l", l), ("ring_width", ring_width)):
+                                       self.ring_width)
+        current = check_current(self.current)
+        for name, value in (("w", w), ("l", l), ("ring_width", ring_width),
+                            ("current", current)):
             object.__setattr__(self, name, value)
+        if current is not None:
+            self.buses()
+
+    @property
+    def bus_order(self) -> list:
+        # Mirrored about the row's centre line, so units of A and B see the same strip
+        # resistance and wiring capacitance.
+        return ["da", "s", "db"] if self.shared_source else ["sa", "da", "db", "sb"]
+
+    @property
+    def sources(self) -> tuple:
+        return ("s",) if self.shared_source else ("sa", "sb")
+
+    def row_currents(self) -> dict:
+        return {"A": self.current, "B": self.current}
+
+    def buses(self) -> dict:
+        """(y1, y2) of each in-row bus over the Activ, sized for the declared current."""
+        return plan_buses(self.kit, self.w, self.fingers, self.pattern, self.row_nets(),
+                          self.bus_order, self.row_currents(), self.sources)
+
+    def bus_currents(self) -> dict:
+        """The DC current of each in-row bus."""
+        self.buses()
+        out = {}
+        for letter, (source, drain, _) in self.row_nets().items():
+            for net in (source, drain):
+                out[net] = Current(out.get(net, Current(0.0)).si + self.current.si)
+        return out
 
     @property
     def pattern(self) -> str:
@@ -72,9 +104,8 @@ class Pair(Cell):
         return ("b",) if self.kind == "nmos" else ()
 
     def draw_shapes(self, canvas):
-        # Buses mirror about the row's centre line, so units of A and B see the same strip
-        # resistance and wiring capacitance. ga lies next to sb, which drives it in the LNA.
-        order = ["da", "s", "db"] if self.shared_source else ["sa", "da", "db", "sb"]
+        # ga lies next to sb, which drives it in the LNA
         row = draw_row(canvas, self.kind, self.w, self.l, self.fingers, self.pattern,
-                       self.row_nets(), order, ["ga", "gb"], self.ring_width)
+                       self.row_nets(), self.bus_order, ["ga", "gb"], self.ring_width,
+                       self.row_currents(), self.sources)
         canvas.label("M1", *row["ring"]["net_at"], "b")

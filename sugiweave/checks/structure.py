@@ -10,7 +10,10 @@ TOLERANCE_NM = 5        # one grid step
 RING_GAP_NM = 1000      # longest contactless ring stretch
 ROLES = ("source", "drain", "gate")
 _USAGE = ("    python3 -m sugiweave.checks.structure build/gds"
-          "          every such cell of the catalog")
+          "          every such cell of the catalog\n"
+          "    python3 -m sugiweave.checks.structure --cell NAME FILE.gds\n"
+          "    python3 -m sugiweave.checks.structure --buses build/gds"
+          "  the DC figures of every row's buses")
 
 
 # LAYOUT ACCESS
@@ -135,9 +138,11 @@ def order_and_centroids(units, pattern, boxes, what) -> list[str]:
     return out
 
 
-def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
-    """Order, centroids, strip roles, cut counts and diode straps against the cell's
-    declaration, which is (pattern, {letter: (source, drain, gate)})."""
+def placement(db, layout, cell, kit, declared, devices, poly, currents=None,
+              report=None) -> list[str]:
+    """Order, centroids, strip roles, cut counts, diode straps and DC capacity against the
+    cell's declaration, which is (pattern, {letter: (source, drain, gate)}), and its drain
+    currents {letter: Current}."""
     pattern, sides = declared
     letters = tuple(dict.fromkeys(pattern))
     if len(letters) != 2 or set(letters) != set(sides):
@@ -164,7 +169,7 @@ def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
 
     # units by their nets
     units, strips, channels, stray = [], [], {letter: [] for letter in letters}, []
-    drain_ends = []
+    drain_ends, loads, fingers = [], [], Counter()
     for island in sorted(devices.each(), key=lambda polygon: polygon.bbox().left):
         area = db.Region(island)
         gate = poly.interacting(area)
@@ -183,6 +188,13 @@ def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
             continue
         letter = match[0]
         units.append(letter)
+        # The gate strap merges a unit's poly, so the fingers are its channels.
+        channel = (area & poly).merged()
+        fingers[letter] += channel.count()
+        for part, net in zip(parts, diff_nets):
+            part_region = db.Region(part)
+            loads.append((letter, net, channel.interacting(part_region).count(), part_region,
+                          where))
         if diff_nets[0] != sides[letter][0] or diff_nets[-1] != sides[letter][0]:
             drain_ends.append(f"the {letter} unit at x = {where} ends on {diff_nets[0]} and "
                               f"{diff_nets[-1]}, not on its source {sides[letter][0]}")
@@ -206,6 +218,11 @@ def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
                    f"units, first {drain_ends[0]}")
     out += cut_profile(strips, letters)
 
+    # DC capacity
+    regions = {"Cont": cont, "M1": metal1, "V1": via1, "M2": metal2, "V2": via2, "M3": metal3}
+    feeds = _region(db, layout, cell, kit, "M3.pin")
+    out += capacity(db, kit, regions, feeds, loads, fingers, currents, sides, report)
+
     # Metal4 diode strap symmetry
     joins = metal4.interacting(via3)
     if not joins.is_empty():
@@ -215,6 +232,112 @@ def placement(db, layout, cell, kit, declared, devices, poly) -> list[str]:
         if len(boxes) < 2 or abs(dx) > TOLERANCE_NM:
             out.append(f"the Metal4 diode straps ({len(boxes)}) sit {dx / 1000:+.3f} um off "
                        f"the row's centre")
+    return out
+
+
+# DC CAPACITY
+def capacity(db, kit, regions, feeds, loads, fingers, currents, sides,
+             report=None) -> list[str]:
+    """Each DC bus and strip against the declared currents and the kit's DC limits: the Via1
+    and Via2 cuts of every strip, the Metal1 a strip carries past its last Via1, the Metal3
+    width of each bus beside its feed pin, and the Via3 cuts the feed pin holds. loads holds
+    (letter, net, fingers touching, diffusion region, place) for every source and drain
+    strip. A direct bus (its strips joined on Metal2) is held by its Metal3 alone. Each bus's
+    figures are appended to report, a list, where one is given."""
+    from ..cells.row import feed_cuts
+    from ..units import Current
+    if not currents or any(currents.get(letter) is None for letter in sides):
+        return ["no DC current declared, so the buses cannot be held to it"]
+    cont, metal1, via1, metal2 = (regions[k] for k in ("Cont", "M1", "V1", "M2"))
+    via2, metal3 = regions["V2"], regions["M3"]
+    metal1_ma = kit.dc_limit("M1").ma
+    out = []
+
+    # strips
+    by_net, cuts_seen = {}, {}
+    for letter, net, touching, part, where in loads:
+        amps = currents[letter].si * touching / fingers[letter]
+        contacts = cont.interacting(part)
+        strip = metal1.interacting(contacts)
+        vias1 = via1.interacting(strip)
+        upper = metal2.interacting(vias1)
+        vias2 = via2.interacting(upper)
+        shared = len([1 for other in loads if not upper.interacting(other[3]).is_empty()]) > 1
+        by_net.setdefault(net, []).append((amps, part.bbox().center().x, metal3.interacting(vias2)))
+        cuts_seen.setdefault(net, []).append((amps, vias1.count(),
+                                              None if shared else vias2.count()))
+        what = f"a {net} strip of the {letter} unit at x = {where}"
+        for name, cuts, layer in (("Via1", vias1, "V1"), ("Via2", vias2, "V2")):
+            if name == "Via2" and shared:
+                continue
+            need = kit.cuts_for(layer, Current(amps))
+            if cuts.count() < need:
+                out.append(f"{what} has {cuts.count()} {name} for {amps * 1e3:.3f} mA, under "
+                           f"the {need} it takes")
+        if vias1.is_empty() or contacts.is_empty() or strip.is_empty():
+            out.append(f"{what} has no Via1 column")
+            continue
+        low, high = vias1.bbox().bottom, vias1.bbox().top
+        centres = [box.center().y for box in _boxes(contacts)]
+        above = [y for y in centres if y > high]
+        below = [y for y in centres if y < low]
+        leg = max(above, below, key=len)
+        if not leg:
+            continue
+        carried = amps * len(leg) / len(centres)
+
+        # narrowest Metal1 across the leg, from the last Via1 to its farthest contact
+        span = strip.bbox()
+        width = min((strip & db.Region(db.Box(span.left, y, span.right, y + 1))).area()
+                    for y in range(min(leg + [high if leg is above else low]),
+                                   max(leg + [high if leg is above else low]) + 1, 5))
+        if carried * 1e3 > metal1_ma * width / 1000:
+            out.append(f"{what} carries {carried * 1e3:.3f} mA on Metal1 past its last Via1, "
+                       f"over the {metal1_ma * width / 1000:.3f} mA that its "
+                       f"{width / 1000:.3f} um take")
+
+    # buses and feed pins
+    for net, strips in by_net.items():
+        bus = db.Region()
+        for _, _, hit in strips:
+            bus += hit
+        bus = bus.merged()
+        if bus.count() != 1:
+            out.append(f"the {net} strips reach {bus.count()} Metal3 buses, not one")
+            continue
+        box = next(bus.each()).bbox()
+        if not next(bus.each()).is_box():
+            out.append(f"the {net} bus is not a rectangle")
+            continue
+        pins = feeds.interacting(bus)
+        if pins.count() != 1:
+            out.append(f"the {net} bus has {pins.count()} feed pins, not one")
+            continue
+        pin = pins.bbox()
+        centre = pin.center().x
+        total = sum(amps for amps, _, _ in strips)
+        beside = max(sum(amps for amps, x, _ in strips if x <= centre),
+                     sum(amps for amps, x, _ in strips if x >= centre))
+        width = min(box.width(), box.height())
+        need = kit.width_for("M3", Current(beside))
+        if width < need:
+            out.append(f"the {net} bus is {width / 1000:.3f} um wide, under the "
+                       f"{need / 1000:.3f} um that {beside * 1e3:.3f} mA beside its feed "
+                       f"takes on Metal3")
+        held, need_cuts = feed_cuts(kit, pin.width(), pin.height()), \
+            kit.cuts_for("V3", Current(total))
+        if report is not None:
+            strongest = max(cuts_seen[net])
+            report.append({"net": net, "total_ma": total * 1e3, "beside_ma": beside * 1e3,
+                           "width_um": width / 1000, "ma_per_um": beside * 1e3 / (width / 1000),
+                           "strip_ma": strongest[0] * 1e3,
+                           "via1": min(count for _, count, _ in cuts_seen[net]),
+                           "via2": None if strongest[2] is None else
+                           min(count for _, _, count in cuts_seen[net]),
+                           "feed_via3": held, "feed_need": need_cuts})
+        if held < need_cuts:
+            out.append(f"the {net} feed pin holds {held} Via3 for {total * 1e3:.3f} mA, under "
+                       f"the {need_cuts} it takes")
     return out
 
 
@@ -305,13 +428,14 @@ def ring_contacts(db, ring, cont) -> list[str]:
 
 # CELL CHECK
 def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None,
-          kind: str | None = None) -> list[str]:
+          kind: str | None = None, currents=None, report=None) -> list[str]:
     """Reasons the cell fails, empty when it passes, for what extraction cannot see (its
     devices carry no position). A bad input gives a reason, except that a non-Manhattan gate,
     diffusion, Metal4 strap or MIM in a row raises ValueError. kind is "row" (pair, mirror),
     "mim" (matched MIM array) or "ring" (resistor array, ring cell), declared is a row's
     (pattern, row nets) or a MIM array's (pattern, plate nets), and both default to the
-    catalog cell of that name."""
+    catalog cell of that name. currents gives a row's drain current a side ({letter:
+    Current}); it defaults to the catalog cell's, and a row without one fails."""
     try:
         import klayout.db as db
     except ImportError as err:
@@ -426,7 +550,9 @@ def check(path: str, name: str, kit_name: str = "ihp-sg13g2", declared=None,
     if declared is None:
         reasons.append(f"no declared row pattern for {name}")
     else:
-        reasons += placement(db, layout, cell, kit, declared, devices, poly)
+        if currents is None:
+            currents = declared_currents(name)
+        reasons += placement(db, layout, cell, kit, declared, devices, poly, currents, report)
     return reasons
 
 
@@ -463,13 +589,44 @@ def declaration(name: str):
     return None
 
 
+def declared_currents(name: str):
+    """The drain current of each side of the catalog's pair or mirror of that name, or None."""
+    from .. import catalog
+    cell = catalog.cells().get(name)
+    if cell_kind(name) != "row":
+        return None
+    return cell.row_currents()
+
+
 def catalog_cells() -> list[str]:
     from .. import catalog
     return [name for name in catalog.cells() if cell_kind(name) is not None]
 
 
 # COMMAND LINE
+def bus_table(folder: str) -> int:
+    """Prints the DC figures of every catalog row's buses as read from the GDS."""
+    print("| cell | bus | current (mA) | beside feed (mA) | Metal3 (um) | mA/um | strip (mA) "
+          "| Via1 a strip | Via2 a strip | Via3 on feed |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    failed = 0
+    for name in catalog_cells():
+        if cell_kind(name) != "row":
+            continue
+        rows = []
+        if check(os.path.join(folder, name + ".gds"), name, report=rows) or not rows:
+            failed += 1
+        for row in rows:
+            via2 = "on Metal2" if row["via2"] is None else str(row["via2"])
+            print(f"| {name} | {row['net']} | {row['total_ma']:.3f} | {row['beside_ma']:.3f} | "
+                  f"{row['width_um']:.3f} | {row['ma_per_um']:.2f} | {row['strip_ma']:.3f} | "
+                  f"{row['via1']} | {via2} | {row['feed_via3']} of {row['feed_need']} |")
+    return 1 if failed else 0
+
+
 def main(argv: list[str]) -> int:
+    if len(argv) == 2 and argv[0] == "--buses":
+        return bus_table(argv[1])
     if len(argv) == 3 and argv[0] == "--cell":
         targets = [(argv[1], argv[2])]
     elif len(argv) == 1:

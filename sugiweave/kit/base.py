@@ -5,7 +5,7 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from functools import cached_property
 
-from ..units import Length
+from ..units import Current, Length
 
 
 # LAYERS AND RULES
@@ -25,6 +25,13 @@ class Rule:
     @property
     def length(self) -> Length:
         return Length(self.nm)
+
+
+@dataclass(frozen=True)
+class DcLimit:
+    layer: str         # short name (M3, V2)
+    ma: float          # average DC current, mA per um of width or mA per cut
+    cut: bool
 
 
 # DEVICE KINDS
@@ -95,6 +102,8 @@ class Kit:
     edge_rules: dict = field(default_factory=dict)    # short name to (space, wide space)
     resistors: dict = field(default_factory=dict)
     mim: MimKind | None = None
+    dc_limits: dict = field(default_factory=dict)     # short name to DcLimit
+    dc_source: str = ""                               # kit file the limits come from
 
     @property
     def root(self) -> str:
@@ -147,6 +156,28 @@ class Kit:
         if wide and wide_rule:
             return max(narrow, self.rule(wide_rule) - narrow)
         return narrow
+
+    def dc_limit(self, short: str) -> DcLimit:
+        try:
+            return self.dc_limits[short]
+        except KeyError:
+            raise ValueError(f"kit {self.name}: no DC current limit for layer {short!r}")
+
+    def width_for(self, short: str, current: Current) -> int:
+        """The narrowest wire on the grid, in nm, that carries current on a metal."""
+        limit = self.dc_limit(short)
+        if limit.cut:
+            raise ValueError(f"{short}: a cut layer has no width limit")
+        nm = abs(current.si) * 1e3 / limit.ma * 1000
+        # a float hair over a grid step must not cost a whole step
+        return -(-round(nm * 1000) // (1000 * self.grid_nm)) * self.grid_nm
+
+    def cuts_for(self, short: str, current: Current) -> int:
+        """The fewest cuts of a via layer that carry current, at least one."""
+        limit = self.dc_limit(short)
+        if not limit.cut:
+            raise ValueError(f"{short}: a metal has no cut limit")
+        return max(1, -(-round(abs(current.si) * 1e3 * 1e6) // round(limit.ma * 1e6)))
 
     def device(self, kind: str) -> Device:
         try:

@@ -1,6 +1,6 @@
 from __future__ import annotations
 
-from .base import Device, Kit, MimKind, ResistorKind, Rule
+from .base import DcLimit, Device, Kit, MimKind, ResistorKind, Rule
 
 _DRM = "SG13G2 Layout Rules"
 
@@ -121,6 +121,15 @@ RESISTORS = {
 # capacitors_mod.lib cmim_core (typical), MIM.a, MIM.g
 MIM = MimKind("cap_cmim", "cmim", 1.5e-15, 40e-18, 1140, 5625.0)
 
+# DCCURRENTDENSITY AVERAGE of the technology LEF, in mA/um for metals and mA a cut for vias
+DC_SOURCE = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+DC_LIMITS = {
+    short: DcLimit(short, ma, short.startswith(("V", "TV")))
+    for short, ma in (("M1", 1.0), ("M2", 2.0), ("M3", 2.0), ("M4", 2.0), ("M5", 2.0),
+                      ("V1", 0.4), ("V2", 0.4), ("V3", 0.4), ("V4", 0.4), ("TV1", 1.4),
+                      ("TM1", 15.0))
+}
+
 KIT = Kit(
     name="ihp-sg13g2",
     tech_name="sg13g2",
@@ -137,4 +146,6 @@ KIT = Kit(
     edge_rules=EDGE_RULES,
     resistors=RESISTORS,
     mim=MIM,
+    dc_limits=DC_LIMITS,
+    dc_source=DC_SOURCE,
 )
