@@ -12,7 +12,7 @@ SPICE  := $(CELLS:%=build/spice/%.spice) build/spice/lna.spice
 GDS    := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all test setup views unit check check-structure check-lef check-symmetry check-design-point \
-	check-device design-point signoff update-lef bias-study c3-open-study preview clean
+	check-device design-point signoff update-lef bus-table bias-study c3-open-study preview clean
 all: setup views check signoff
 test: setup views unit check signoff
 
@@ -28,16 +28,17 @@ build/spice/lna.spice: $(SRC) design/lna.toml
 	@mkdir -p $(@D)
 	$(PYTHON) -m sugiweave.cells.lna spice design/lna.toml > $@.tmp && mv $@.tmp $@
 
-build/spice/%.spice: $(SRC) design/lna.toml
-	@mkdir -p $(@D)
-	$(PYTHON) -m sugiweave.catalog spice $* > $@.tmp && mv $@.tmp $@
+$(CELLS:%=build/spice/%.spice) &: $(SRC) design/lna.toml
+	$(PYTHON) -m sugiweave.catalog spice-all build/spice
 
-# Each klayout run gets its own TMPDIR. The kit's PCell library writes its preprocessed
-# modules to $$TMPDIR/NAME_pre.py and deletes them again, so runs sharing one /tmp lose each
-# other's files and load no PCells (6 of 24 cells failed with 8 runs at once).
-build/gds/%.gds: $(SRC) design/lna.toml
-	@mkdir -p $(@D) build/lef build/tmp/$*
-	TMPDIR=build/tmp/$* klayout -zz -r sugiweave/draw.py -rd cell=$* -rd out=build
+# One klayout run draws every cell, because its start and the kit's PCell library cost 2.5 s
+# a run and every cell together draws in under 1 s, which counts once for each planted fault.
+# The run gets its own TMPDIR. The kit's PCell library writes its preprocessed modules to
+# $$TMPDIR/NAME_pre.py and deletes them again, so runs sharing one /tmp lose each other's
+# files and load no PCells (6 of 24 cells failed with 8 runs at once).
+$(GDS) &: $(SRC) design/lna.toml
+	@mkdir -p build/gds build/lef build/tmp/draw
+	TMPDIR=build/tmp/draw klayout -zz -r sugiweave/draw.py -rd cell="$(CELLS)" -rd out=build
 
 unit: setup views
 	$(VPY) -m pytest -q tests
@@ -46,6 +47,8 @@ unit: setup views
 check: check-structure check-lef check-symmetry check-design-point check-device
 check-structure: views
 	$(PYTHON) -m sugiweave.checks.structure build/gds
+bus-table: views
+	$(PYTHON) -m sugiweave.checks.structure --buses build/gds
 check-lef: views
 	$(PYTHON) -m sugiweave.checks.lef_size build/gds build/lef
 check-symmetry: build/spice/lna.spice

@@ -12,7 +12,10 @@ the m3_quarter faults (SIGNOFF OPEN, schematic items only). The "22b0053 run" is
 command on commit 22b0053, at the design point that the small-signal analysis chose (SIGNOFF
 OPEN, schematic items only). The "5d4e109 run" is ``signoff run signoff/prims.toml`` on
 commit 5d4e109 (SIGNOFF PASS, 17 cells, 20 of 20 faults caught), and the "e6c1436 run" is
-the same command on commit e6c1436 (SIGNOFF PASS, 22 of 22 faults caught). Hand-analysis
+the same command on commit e6c1436 (SIGNOFF PASS, 22 of 22 faults caught). The "4f1a233
+run" is the same command inside ``bash .ci/run`` on a clean clone of commit 4f1a233 (SIGNOFF
+PASS, 18 cells, 10 of 10 rows, 23 of 23 faults caught), where ``make test`` passed with the
+tests named under R2. Hand-analysis
 figures come from ``make design-point`` (reports/lna-analysis.md). The tests and own checks named
 here pass in ``make test`` on commit 7aeb98a (``make unit`` and ``make check``), and those
 of D7 and D8 pass in ``pytest tests`` and ``make check-structure`` on commit e6c1436. Ids O, L, B and M are the plan's first
@@ -151,8 +154,11 @@ two fault draws, R the layout review, and P and S our own findings.
      - The structure check traces each unit's gate and diffusion nets from Activ to Metal4.
        It fails a row out of its declared order, or with side centroids more than 5 nm apart
        in x or y.
-     - Faults pair_not_common_centroid (10.56 um apart) and mirror_not_common_centroid
-       (4.05 um). tests/test_structure.py fails a unit moved by 24 nm and passes 16 nm.
+     - Faults pair_not_common_centroid and mirror_not_common_centroid (4.05 um).
+       tests/test_structure.py fails a unit moved by 24 nm and passes 16 nm. Since the
+       buses are sized for the current beside their centre feed (R2), an AAAABBBB pair
+       puts a side's whole current on one half of each bus and no longer fits its strip, so
+       the fault plants AABBAABB (5.28 um apart) in the 4f1a233 run.
    * - V2
      - Random mismatch was never characterised. 20 samples at tt gave a sigma of 1.0 % on
        the LNA pair and 3.4 % on the ratio of the nmos mirror at L 0.13 um.
@@ -201,8 +207,8 @@ two fault draws, R the layout review, and P and S our own findings.
        and abut_mixed, faults abutment_no_margin and abutment_nwell_margin (drc, NW.b1) and
        lef_obs_metal_only, feed_pin_whole_bus caught. tests/test_abutment.py holds the OBS,
        the margins and the feed pins of every built LEF. The pmos cells pay up to 25 % of
-       area (LNA pair 274.24 to 342.68 um2). Centre-fed, the LNA pair's 1.525 um bus takes
-       6.10 mA (hand calculation, doc/cells/pair.md).
+       area (LNA pair 274.24 to 342.68 um2). The buses' widths and feed pins follow the
+       declared currents since R2.
    * - V6
      - Lengths were written with four significant digits, so 13065 nm became 13.06u.
      - medium
@@ -271,7 +277,7 @@ two fault draws, R the layout review, and P and S our own findings.
        caught by tests/test_abutment.py.
    * - D1
      - One Via2 fewer (4 to 3) on one of side A's drain strips of the LNA pair passed every
-       check.
+       check. Since R2 the drain strips carry two Via2, and the fault plants one.
      - medium
      - The structure check compares the Cont, Via1 and Via2 counts of every strip of one
        side with the other's, per unit.
@@ -347,9 +353,11 @@ two fault draws, R the layout review, and P and S our own findings.
      - medium
      - The structure check fails a pair or mirror unit whose end strips are not both on the
        unit's declared source net (sa, sb or s in the pairs, s in the mirrors).
-     - Fault pair_strip_roles_swapped in the e6c1436 run. tests/test_structure.py fails
-       every row cell of the catalog with all its units swapped, one swapped unit of the
-       pair and of the nmos mirror, and one end strip of the pair.
+     - Fault pair_strip_roles_swapped in the e6c1436 and 4f1a233 runs.
+       tests/test_structure.py fails every row cell of the catalog with all its units
+       swapped, one swapped unit of the LNA's nmos pair and of the nmos mirror, and one end
+       strip of that pair. The input pair joins its sources on Metal2 since R2, where moving
+       Via2 cuts changes no strip's net, so only the fault covers its strip roles.
    * - R1
      - The op bench read six PSP device parameters by instance name, which extraction
        renumbers, so the idd and margin rows would have failed on an extracted netlist.
@@ -360,6 +368,26 @@ two fault draws, R the layout review, and P and S our own findings.
      - tests/test_op_probes.py holds the probes' margins to the PSP devices' within 1 mV and
        I3 within 0.1 % at the five corners (under 0.001 mV and 0.001 % seen), and sees a
        probe of twice the finger width.
+   * - R2
+     - The LNA pair's 1.525 um Metal3 buses carried 2.24 mA/um fed at one end, the input
+       spent 0.56 ohm inside the pair cell, mostly in four Via2 cuts a strip, and no check
+       held a bus to a current.
+     - high
+     - The kit module carries the technology LEF's DC limits. Pairs and mirrors take a
+       declared current (the design point's highest corner for the LNA's pairs) and size
+       each bus for the current beside its centre feed, each strip's Via2 and the feed
+       pin's Via3, and the source buses take the rest of the strip. The input pair's
+       sources are joined on Metal2 without Via2. The structure check reads every bus,
+       strip and feed pin from the GDS. The source-drop bench measures each source pin's
+       series resistance on the extracted network.
+     - In the 4f1a233 run: the structure check passes all seven rows, fault
+       pair_bus_over_current_limit is caught, and rows pair_p_source_r_ohm (0.299 ohm
+       against 0.3) and pair_n_source_r_ohm (0.182 ohm against 0.33) are met.
+       tests/test_structure.py (a bus one grid step under its need, a missing current, a
+       via stack one cut short, Metal1 past the last Via1, a feed off centre both ways) and
+       tests/test_pair_drop_bench.py. Open: the row is met with 0.3 % to spare, at 3.4 mA
+       (1.12 mV at ff_cold's 3.755 mA), and with Magic's default cut resistances, where the
+       kit's high values (the sixth-landing review's L5) are left to layout step a.
    * - P1
      - The pair bench printed id_mismatch_pct = 0 (a pass) for a pair that drew no current,
        because a failed gate search did not stop the figure.

@@ -85,7 +85,14 @@ def main(argv: list[str]) -> int:
     if len(argv) == 2 and argv[0] == "spice":
         sys.stdout.write(get(argv[1]).netlist())
         return 0
-    print("usage: python3 -m sugiweave.catalog names | spice NAME", file=sys.stderr)
+    if len(argv) == 2 and argv[0] == "spice-all":
+        folder = Path(argv[1])
+        folder.mkdir(parents=True, exist_ok=True)
+        for name, cell in cells().items():
+            (folder / f"{name}.spice").write_text(cell.netlist())
+        return 0
+    print("usage: python3 -m sugiweave.catalog names | spice NAME | spice-all FOLDER",
+          file=sys.stderr)
     return 2
 
 

@@ -29,8 +29,11 @@ def main(name: str, out: str) -> None:
         lef_file.write(lef)
 
 
+# One run draws every cell it is given, because loading the kit's PCell library costs about
+# 2 s a run and the drawing itself a fraction of that.
 try:
-    main(cell, out)  # noqa: F821 (set by klayout -rd)
+    for name in cell.split():  # noqa: F821 (set by klayout -rd)
+        main(name, out)  # noqa: F821
 except Exception as err:  # a failed draw must stop make with a message
     import traceback
     traceback.print_exc()

@@ -142,6 +142,9 @@ def test_unreadable_netlist(tmp_path):
     ("Rw8 sb sb__label3xt0 {r3}\n", "", "pin sb has no resistor wiring"),
     ("Rw8 sb sb__label3xt0", "Rw8 sb sb__label3xn9", "no device terminal on the sb net"),
     ("X1 da__label1xt0", "X1 sa__label0xt0", "device X1 has source and drain on the sa net"),
+    # a finger whose strip lost its wiring would leave the sa count unseen
+    ("X2 sa__label0xt1 ga__label4xt0", "X2 sa__label0xt9 ga__label4xt0",
+     "device X2 has a source or drain on no port's net"),
     ("Rw11 b b__label6xt0 51.3\n", "Rw11 b b__label6xt0 51.3\nRw15 sa__label0xt1 sb__label3xt2 5\n",
      "pin sa is wired to port sb"),
 ])

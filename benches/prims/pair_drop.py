@@ -50,6 +50,24 @@ def source_net(cell, body, pin):
     return resistors, terminals
 
 
+def check_terminals(cell, body):
+    """Every device's source and drain on the net of one of the cell's ports, so that no
+    finger drops out of a pin's count unseen."""
+    links = {}
+    for first, second, _ in body["resistors"]:
+        links.setdefault(first, set()).add(second)
+        links.setdefault(second, set()).add(first)
+    reached = set(PORTS[cell])
+    todo = list(reached)
+    while todo:
+        for node in links.get(todo.pop(), set()) - reached:
+            reached.add(node)
+            todo.append(node)
+    for device, drain, source in body["devices"]:
+        if drain not in reached or source not in reached:
+            raise BenchError(f"{cell}: device {device} has a source or drain on no port's net")
+
+
 # GENERATED DECK
 def write_deck(cells, source, path):
     # The netlist's name stays off the title line, which ngspice copies into the log that is
@@ -112,6 +130,8 @@ def main():
     cells = read_netlist(netlist)
     check_ports(cells, PORTS)
     counts = write_deck(cells, netlist, run_dir / DECK)
+    for cell in PORTS:
+        check_terminals(cell, cells[cell])
     expected = re.findall(r"^print (\w+)$", (run_dir / DECK).read_text(), re.M)
     figures = simulate(run_dir, DECK, "pair_drop.log", expected)
 

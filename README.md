@@ -26,6 +26,7 @@ The other targets are for work on one part:
 | command | what it does |
 |---|---|
 | `make check` | the own checks: structure, LEF SIZE against the GDS box, the design point equal to a fresh run, and the single-device check of the hand analysis |
+| `make bus-table` | the DC figures of every catalog pair's and mirror's buses, read from the GDS (reports/prims.md) |
 | `make design-point` | the sizing, which writes design/lna.toml and reports/lna-analysis.md (both committed) |
 | `make c3-open-study` | ac and sp on the LNA's schematic with C3 removed (outside CI) |
 | `make update-lef` | copies the built LEF views to lef/ (committed, and signoff's rebuilt check holds them equal to the built ones) |
@@ -46,7 +47,7 @@ sign-off.
 
 ## What is open
 
-The prims sign-off holds no pending row and passes (SIGNOFF PASS on commit 5d4e109, see
+The prims sign-off holds no pending row and passes (SIGNOFF PASS on commit 4f1a233, see
 reports/prims.md). The LNA sign-off (signoff/lna.toml) is OPEN. Its layout is not drawn,
 every row is met on the schematic, and three fault entries (m3_quarter, m3_quarter_gain,
 m3_quarter_headroom) are not caught (see reports/lna.md).
@@ -87,14 +88,14 @@ A page's pictures come from `make preview` and are kept in doc/cells/img/.
 | sugiweave/kit/ | the one module that names the kit (layers, rules, models) |
 | sugiweave/cell.py | the Cell base class with name(), ports(), spice(), draw() and lef() |
 | sugiweave/cells/ | one cell per file (mos, guard_ring, pair, mirror, res_array, mim_array, abutment, bias, lna), with row.py and route.py as shared drawing helpers |
-| sugiweave/checks/ | the own layout checks. structure checks the ring and its contacts, the dummies, the unit order, the centroids, the nets of each unit's end strips and the cuts per strip, and the plate centroids of a matched MIM array. lef_size holds LEF SIZE to the GDS box. symmetry maps the LNA netlist onto itself with its halves swapped. |
+| sugiweave/checks/ | the own layout checks. structure checks the ring and its contacts, the dummies, the unit order, the centroids, the nets of each unit's end strips and the cuts per strip, each bus, strip and feed pin against the cell's declared DC current, and the plate centroids of a matched MIM array. lef_size holds LEF SIZE to the GDS box. symmetry maps the LNA netlist onto itself with its halves swapped. |
 | sugiweave/analysis/ | the LNA's hand analysis (see below) |
 | sugiweave/measure/ | the post scripts of the transient benches: the one-period DFT, the two-tone intercept (iip3.py) and the transient gain |
-| sugiweave/catalog.py | the characterisation cells that signoff/prims.toml lists |
+| sugiweave/catalog.py | the characterisation cells that signoff/prims.toml lists, the LNA's two pairs taken from design/lna.toml with their highest-corner currents |
 | sugiweave/draw.py | the `klayout -zz -r` entry that writes one cell's GDS and LEF |
 | sugiweave/preview.py | the `klayout -zz -r` entry behind `make preview` |
 | design/lna.toml | the LNA's design point (generated) |
-| benches/prims/ | ngspice decks that print the primitives' figures. pair_cap.py runs pair_cap.sp on the extracted R and C network. |
+| benches/prims/ | ngspice decks that print the primitives' figures. pair_cap.py runs pair_cap.sp on the extracted R and C network, and pair_drop.py measures the LNA pairs' source resistance on the extracted R network, both through extracted.py. |
 | benches/lna/ | the LNA's decks (op, ac, sp, noise, iip3, tran, startup) and balun.inc, the fixture that each of them includes (ideal balun, pads, loads) |
 | tests/ | unit tests (pytest), with the planted faults' patches in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |

@@ -1,54 +1,57 @@
 # Characterisation of the primitives
 
-We characterise the library on the twelve cells of sugiweave/catalog.py and prove their
-boundaries on five abutment cells, all listed in signoff/prims.toml. Areas and wiring
-capacitance come from `signoff run signoff/prims.toml` on commit 5d4e109, signoff 1.6c,
-2026-12-23, on extracted netlists with parasitics "rc" (the 5d4e109 run). The measured
-figures in the sections below come from the run on commit a756ced unless a section names
-another run. The 5d4e109 run read the same figures, except the two mismatch sigmas noted in
-their section. The a742e14 run, the same command inside `bash .ci/run` on commit a742e14,
-read the same areas and rows as the 5d4e109 run and caught 22 of 22 faults, the two new ones
-(mim_not_common_centroid and pair_strip_roles_swapped) among them.
+We characterise the library on the thirteen cells of sugiweave/catalog.py and prove their
+boundaries on five abutment cells, all listed in signoff/prims.toml. Areas, wiring
+capacitance, the bus figures and the source resistance come from the 4f1a233 run, which is
+`signoff run signoff/prims.toml` inside `bash .ci/run` on a clean clone of commit 4f1a233,
+signoff 1.6c, 2026-12-24, on extracted netlists with parasitics "rc". It gave SIGNOFF PASS
+with 10 of 10 rows and 23 of 23 faults caught. The measured figures in the sections below come
+from the run on commit a756ced unless a section names another run. Commit 4f1a233 redrew every
+pair and mirror (see the bus section), so where a section keeps an older run's figures it
+says so.
 
 ## Cells
 
 | cell | what | area_um2 | wiring_fF |
 |---|---|---|---|
-| pair_p_w7p5_l0p13_f4_u4_sep | LNA input pair M1/M2: pmos, 4 units x 4 fingers x 7.5 um a side (120 um), L 0.13 um, separate sources, ABBABAAB, ntap ring | 342.68 | 120.6 |
-| pair_n_w2_l0p13_f2_u4_sh | small nmos pair: 4 units x 2 fingers x 2 um a side (16 um), shared source, ABBABAAB, ptap ring | 87.43 | 22.0 |
-| mirror_p_w3p75_l0p13_f2_r2x2 | pmos bias mirror (M1/M2 gates): 7.5 um units, reference 2 units, 1:2, pattern OROORO, ntap ring | 135.75 | 26.6 |
-| mirror_n_w5_l0p13_f2_r1x4 | nmos bias mirror (M3/M4 gates): 10 um units, reference 1 unit, 1:4, pattern OOROO, ptap ring | 96.16 | 27.0 |
-| mirror_n_w5_l2_f2_r1x4 | long-channel nmos bias mirror: 10 um units at L 2 um, reference 1 unit, 1:4, OOROO, ptap ring | 272.32 | 41.4 |
-| mirror_p_w5_l1_f2_r1x4 | long-channel pmos bias mirror: 10 um units at L 1 um, reference 1 unit, 1:4, OOROO, ntap ring | 242.16 | 31.3 |
+| pair_p_w7p5_l0p13_f4_u4_sep | LNA input pair M1/M2: pmos, 4 units x 4 fingers x 7.5 um a side (120 um), L 0.13 um, separate sources, ABBABAAB, ntap ring | 342.68 | 109.0 |
+| pair_n_w5p5_l0p13_f4_u4_sh | LNA pair M3/M4: nmos, 4 units x 4 fingers x 5.5 um a side (88 um), L 0.13 um, shared source, ABBABAAB, ptap ring | 217.57 | 92.5 |
+| pair_n_w2_l0p13_f2_u4_sh | small nmos pair: 4 units x 2 fingers x 2 um a side (16 um), shared source, ABBABAAB, ptap ring | 87.43 | 25.2 |
+| mirror_p_w3p75_l0p13_f2_r2x2 | pmos bias mirror (M1/M2 gates): 7.5 um units, reference 2 units, 1:2, pattern OROORO, ntap ring | 135.75 | 29.9 |
+| mirror_n_w5_l0p13_f2_r1x4 | nmos bias mirror (M3/M4 gates): 10 um units, reference 1 unit, 1:4, pattern OOROO, ptap ring | 96.16 | 30.2 |
+| mirror_n_w5_l2_f2_r1x4 | long-channel nmos bias mirror: 10 um units at L 2 um, reference 1 unit, 1:4, OOROO, ptap ring | 272.32 | 43.9 |
+| mirror_p_w5_l1_f2_r1x4 | long-channel pmos bias mirror: 10 um units at L 1 um, reference 1 unit, 1:4, OOROO, ntap ring | 242.16 | 32.9 |
 | res_rppd_50k_w0p5_s8_p1 | 50 kohm rppd: 8 units of 0.5 x 12.03 um in series, dummies, ptap ring | 187.82 | 20.2 |
 | res_rppd_200_w2_s1_p4 | 200 ohm rppd load: 4 units of 2 x 5.92 um in parallel | 196.59 | 15.4 |
 | res_rsil_25_w2_s1_p2 | 25 ohm rsil: 2 units of 2 x 13.13 um in parallel | 222.36 | 20.4 |
 | mim_1p2p_u4_r2 | 1.2 pF cap_cmim: 4 units of 14.09 um square, 2 x 2, one top plate | 994.77 | 19.4 |
 | mim_600f_u2x2 | two matched 0.6 pF cap_cmim, ABBA, straps above (A) and below (B) | 1429.40 | 57.4 |
-| ring_ntap_mos_p_w2_l0p13_f2 | ntap ring around one pmos (2 um, 2 fingers), body = ring | 37.26 | 1.6 |
-| abut_pairs | pair_p with pair_p on two sides and pair_n on two (doc/cells/abutment.md) | 2167.0 | 404.0 |
-| abut_mirrors | mirror_p_w5_l1 with itself on two sides and mirror_n_w5_l2 on two | 2309.4 | 174.9 |
+| ring_ntap_mos_p_w2_l0p13_f2 | ntap ring around one pmos (2 um, 2 fingers), body = ring | 37.26 | 1.7 |
+| abut_pairs | pair_p with pair_p on two sides and pair_n on two (doc/cells/abutment.md) | 2167.0 | 375.5 |
+| abut_mirrors | mirror_p_w5_l1 with itself on two sides and mirror_n_w5_l2 on two | 2309.4 | 184.8 |
 | abut_res | res_rppd_50k with itself on two sides and res_rsil_25 on two | 1791.5 | 101.3 |
 | abut_mims | mim_600f_u2x2 with itself on two sides and mim_1p2p_u4_r2 on two | 12108 | 211.3 |
-| abut_mixed | pair_p with res_rppd_200, mirror_n_w5_l0p13, mim_1p2p_u4_r2 and the ring cell | 2968.8 | 184.0 |
+| abut_mixed | pair_p with res_rppd_200, mirror_n_w5_l0p13, mim_1p2p_u4_r2 and the ring cell | 2968.8 | 175.7 |
 
-The sign-off and the own checks (`make check`) gave these results:
+The sign-off and the own checks (`make check`) gave these results in the 4f1a233 run:
 
 | check | result |
 |---|---|
-| drc, lvs, pex ("rc" on every cell, the resistor and MIM arrays included), lef, rebuilt | PASS on all seventeen cells |
-| spec | 8 of 8 rows met |
-| faults | 20 of 20 caught (22 of 22 in the a742e14 run) |
+| drc, lvs, pex ("rc" on every cell, the resistor and MIM arrays included), lef, rebuilt | PASS on all eighteen cells |
+| spec | 10 of 10 rows met |
+| faults | 23 of 23 caught |
 | last line of the run | SIGNOFF PASS |
-| structure | PASS on the two pairs, the four mirrors, the three resistor arrays and the ring cell |
-| LEF SIZE against the GDS box | PASS on all seventeen cells |
+| structure | PASS on the three pairs, the four mirrors, the three resistor arrays, the matched MIM array and the ring cell |
+| LEF SIZE against the GDS box | PASS on all eighteen cells |
 
 The areas are the LEF SIZE, which is now the prBoundary of each cell with every layer's
-edge margin inside it (doc/cells/abstract.md). Against the a756ced run, the pmos cells grew
+edge margin inside it (doc/cells/abstract.md). Sizing the buses for their currents on commit
+4f1a233 moved no boundary, so every area equals the 5d4e109 run's. The wiring capacitance
+moved with the buses, and the LNA pair's fell from 120.6 to 109.0 fF. Against the a756ced run, the pmos cells grew
 most because their NWell keeps 0.9 um from the boundary. The LNA pair grew by 25 % (274.24 to
 342.68 um2), the small pmos mirror by 43 % and the ring cell by 102 %. The nmos cells grew 5
-to 8 %, the resistor arrays about 4.5 % and the MIM arrays 6 to 9 %. The wiring capacitance
-is unchanged, because the margin adds no metal. Before that, the LNA pair grew from 271.70 to
+to 8 %, the resistor arrays about 4.5 % and the MIM arrays 6 to 9 %. The margin added no
+metal, so the wiring capacitance did not move then. Before that, the LNA pair grew from 271.70 to
 274.24 um2 (+0.9 %) when side B's gate straps moved below the row, so its gate buses run over
 the ring rather than past the NWell.
 
@@ -60,6 +63,96 @@ planted faults abutment_no_margin and abutment_nwell_margin fail drc on them. In
 before they were planted, no margin at all gave Act.b, pSD.b, NW.f and TM1.b errors and
 shorted the pmos wells in lvs, and an NWell margin of 0.31 um gave NW.b1 errors on the three
 cells where two pmos cells meet.
+
+## Bus currents
+
+Every pair and mirror is drawn for a declared DC current (doc/cells/pair.md, bus sizing).
+The LNA's two pairs take their side's current at the design point's highest corner, 3.755 mA
+for M1 at ff_cold and 1.473 mA for M3 at sf (design/lna.toml). The other rows take the current
+their bench drives. The table is `make bus-table` on the 4f1a233 build, as the structure check
+reads it from each GDS. The limits are the technology LEF's, 2 mA/um on Metal3 and 0.4 mA a
+Via1, Via2 and Via3 cut. "Beside feed" is the larger half of the bus's strips, "strip" the
+strongest strip's current, and the cut columns the fewest cuts any strip of that bus has.
+
+| cell | bus | current (mA) | beside feed (mA) | Metal3 (um) | mA/um | strip (mA) | Via1 a strip | Via2 a strip | Via3 on feed |
+|---|---|---|---|---|---|---|---|---|---|
+| pair_p_w7p5_l0p13_f4_u4_sep | sa | 3.755 | 1.878 | 2.200 | 0.85 | 0.469 | 11 | on Metal2 | 20 of 10 |
+| pair_p_w7p5_l0p13_f4_u4_sep | da | 3.755 | 1.878 | 0.940 | 2.00 | 0.469 | 5 | 2 | 10 of 10 |
+| pair_p_w7p5_l0p13_f4_u4_sep | sb | 3.755 | 1.878 | 2.200 | 0.85 | 0.469 | 11 | on Metal2 | 20 of 10 |
+| pair_p_w7p5_l0p13_f4_u4_sep | db | 3.755 | 1.878 | 0.940 | 2.00 | 0.469 | 5 | 2 | 10 of 10 |
+| pair_n_w5p5_l0p13_f4_u4_sh | s | 2.945 | 1.473 | 3.780 | 0.39 | 0.184 | 12 | 9 | 40 of 8 |
+| pair_n_w5p5_l0p13_f4_u4_sh | da | 1.473 | 0.736 | 0.370 | 1.99 | 0.184 | 12 | 1 | 5 of 4 |
+| pair_n_w5p5_l0p13_f4_u4_sh | db | 1.473 | 0.736 | 0.370 | 1.99 | 0.184 | 12 | 1 | 5 of 4 |
+| pair_n_w2_l0p13_f2_u4_sh | s | 0.400 | 0.200 | 0.440 | 0.45 | 0.025 | 3 | 1 | 5 of 1 |
+| pair_n_w2_l0p13_f2_u4_sh | da | 0.200 | 0.100 | 0.290 | 0.34 | 0.050 | 3 | 1 | 5 of 1 |
+| pair_n_w2_l0p13_f2_u4_sh | db | 0.200 | 0.100 | 0.290 | 0.34 | 0.050 | 3 | 1 | 5 of 1 |
+| mirror_p_w3p75_l0p13_f2_r2x2 | s | 1.275 | 0.637 | 2.190 | 0.29 | 0.106 | 7 | 5 | 20 of 4 |
+| mirror_p_w3p75_l0p13_f2_r2x2 | iout | 0.850 | 0.425 | 0.290 | 1.47 | 0.212 | 7 | 1 | 5 of 3 |
+| mirror_p_w3p75_l0p13_f2_r2x2 | iin | 0.425 | 0.212 | 0.290 | 0.73 | 0.212 | 7 | 1 | 5 of 2 |
+| mirror_n_w5_l0p13_f2_r1x4 | s | 0.665 | 0.333 | 3.440 | 0.10 | 0.067 | 11 | 8 | 35 of 2 |
+| mirror_n_w5_l0p13_f2_r1x4 | iout | 0.532 | 0.266 | 0.290 | 0.92 | 0.133 | 11 | 1 | 5 of 2 |
+| mirror_n_w5_l0p13_f2_r1x4 | iin | 0.133 | 0.133 | 0.290 | 0.46 | 0.133 | 11 | 1 | 5 of 1 |
+| mirror_n_w5_l2_f2_r1x4 | s | 0.531 | 0.266 | 3.440 | 0.08 | 0.053 | 11 | 8 | 35 of 2 |
+| mirror_n_w5_l2_f2_r1x4 | iout | 0.425 | 0.212 | 0.290 | 0.73 | 0.106 | 11 | 1 | 5 of 2 |
+| mirror_n_w5_l2_f2_r1x4 | iin | 0.106 | 0.106 | 0.290 | 0.37 | 0.106 | 11 | 1 | 5 of 1 |
+| mirror_p_w5_l1_f2_r1x4 | s | 0.166 | 0.083 | 3.440 | 0.02 | 0.017 | 11 | 8 | 35 of 1 |
+| mirror_p_w5_l1_f2_r1x4 | iout | 0.133 | 0.067 | 0.290 | 0.23 | 0.033 | 11 | 1 | 5 of 1 |
+| mirror_p_w5_l1_f2_r1x4 | iin | 0.033 | 0.033 | 0.290 | 0.11 | 0.033 | 11 | 1 | 5 of 1 |
+
+Three figures sit at their limit. The LNA pair's drain buses carry 2.00 mA/um beside their
+feed, and so do the nmos LNA pair's (1.99 mA/um), because a drain bus is drawn at its need
+and the source buses take the rest of the strip. The LNA pair's drain feed pins hold exactly
+the 10 Via3 that 3.755 mA takes. The review's crossing at ff devices, bcs passives, 85 C and
+1.32 V put I1 at 5.32 mA (design-review L1), which these buses do not carry. The design point
+does not hold that corner yet, and when it does the pair follows its highest corner.
+
+The planted fault pair_bus_over_current_limit sizes each bus for half the current beside its
+feed. drc and lvs pass it, and the structure check fails it ("the da bus is 0.700 um wide,
+under the 0.940 um that 1.878 mA beside its feed takes on Metal3").
+
+## Source resistance of the LNA pairs (rows pair_p_source_r_ohm and pair_n_source_r_ohm)
+
+These two rows are the project's own. `benches/prims/pair_drop.py` takes the extracted R
+network of each pair and holds the source pin at 0 V. Each finger's source terminal then
+sinks an equal share of the current. The row figure is the mean drop over the current, which
+is the series resistance that shifts the pair's bias and adds to R_IN and to the noise. The
+worst finger is printed beside it. The network is the same at every corner.
+
+| pin | fingers | mean (ohm) | worst finger (ohm) | limit (ohm) | drop at the highest corner (mV) |
+|---|---|---|---|---|---|
+| sa, LNA input pair | 16 | 0.2990 | 0.3861 | 0.3 | 1.12 at 3.755 mA |
+| sb, LNA input pair | 16 | 0.2990 | 0.3862 | 0.3 | 1.12 at 3.755 mA |
+| s, LNA pair M3/M4 | 32 | 0.1824 | 0.2491 | 0.33 | 0.54 at 2.945 mA |
+
+The input pair's limit is 1 mV at the 3.4 mA of one input. The shared source carries both
+sides, and 1 mV there lowers I3 by about 1.1 % (gm/Id of 11.2 /V), which the replica does not
+see. Both rows are met in the 4f1a233 run, the input pair's with 0.3 % to spare. At ff_cold's
+3.755 mA its drop is 1.12 mV. The extraction uses Magic's default cut resistances (9 ohm a via
+cut, 17 ohm a contact), and the kit's high-resistance values (20 and 22 ohm) were not run.
+
+tests/test_pair_drop_bench.py holds the bench to hand values on stand-in networks, to both
+orders of the worse side, and to a numpy nodal solve of the extracted network within 1e-4.
+
+We reached the input pair's figure in these steps. Each line is a `signoff extract` of the
+pair drawn that way, solved as the bench defines the figure. Only the last line is a
+committed layout (the 4f1a233 run).
+
+| layout of the LNA input pair | mean (ohm) | worst finger (ohm) | area (um2) |
+|---|---|---|---|
+| 69a4be7: four equal 1.525 um buses, four Via2 a strip | 0.559 | 0.749 | 342.68 |
+| drain buses at their 0.94 um need, 2.2 um source buses with five Via2 a strip | 0.473 | 0.633 | 342.68 |
+| source buses drawn on Metal2 under their Metal3, strips joined without Via2 | 0.307 | 0.397 | 342.68 |
+| the third line with a Metal4 strap and Via3 over each source bus | 0.310 | 0.400 | 342.68 |
+| the third line with two fingers a unit, eight units a side | 0.250 | 0.292 | 403.06 |
+| the third line with the Metal1 strips 0.29 um wide (4f1a233) | 0.2990 | 0.3862 | 342.68 |
+
+What is left is mostly in the strips. Each source strip holds 22 contacts and 11 Via1 in
+series with its share of the bus, about 1.6 ohm, and the middle strip of a unit carries two
+fingers. The Metal4 strap gave nothing, because the bus is no longer the large part. A unit of
+two fingers has only end strips, so the worst strip carries one finger and the mean falls to
+0.25 ohm, but the row grows to 403 um2 (+18 %) and each input carries a third more source
+diffusion. That capacitance sits on the input, where S11 at 1.7 GHz keeps 0.19 dB to the
+sizing's aim of -11 dB at ss_hot (reports/lna.md). We kept four fingers a unit.
 
 ## Placement
 
@@ -98,11 +191,15 @@ signoff/prims.toml.
 The bench holds both halves at equal terminal voltages and searches the gate voltage for the
 bias current.
 
-| corner | LNA pair: Id a / b (mA) | VSG (V) | mismatch (%) | nmos pair: Id a / b (uA) | mismatch (%) | row figure (%) |
-|---|---|---|---|---|---|---|
-| tt | 3.39998 / 3.40000 | 0.694 | 0.00045 | 200.001 / 200.001 | 1.1e-6 | 0.00045 |
-| ss_hot | 3.39999 / 3.40000 | 0.759 | 0.00041 | 199.999 / 199.999 | 1.1e-6 | 0.00041 |
-| ff_cold | 3.40000 / 3.40002 | 0.636 | 0.00050 | 200.001 / 200.001 | 1.2e-6 | 0.00050 |
+| corner | LNA pair: VSG (V) | mismatch (%) | M3/M4 pair at 1.46 mA: VGS (V) | mismatch (%) | small nmos pair at 0.2 mA: VGS (V) | mismatch (%) | row figure (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.693 | 3.9e-5 | 0.565 | 8.5e-6 | 0.553 | 2.1e-6 | 3.9e-5 |
+| ss_hot | 0.758 | 3.5e-5 | 0.600 | 8.2e-6 | 0.587 | 2.0e-6 | 3.5e-5 |
+| ff_cold | 0.635 | 4.4e-5 | 0.538 | 8.9e-6 | 0.527 | 2.2e-6 | 4.4e-5 |
+
+These are the 4f1a233 run's figures, with each pair at its bias current within 0.1 % (the LNA
+pair at 3.4 mA a side). The bench took the LNA's M3/M4 pair on that commit. In the 5d4e109
+run the LNA pair read 0.00045 % at tt and 0.00050 % at ff_cold.
 
 On b99efd0 (ABBAABBA) the row read 0.106 % at tt and 0.118 % at ff_cold. The B units stood
 1.5 and 2.5 pitches from the bus labels and the A units 0.5 and 3.5, so the two sides drew
@@ -111,7 +208,7 @@ for that layout (0.18 ohm a pitch of bus, 0.85 mA a unit, gm of about 25 mS assu
 
 ABBABAAB places unit k of A where unit 7 - k of B mirrors it about the row's centre. The
 buses and their labels are mirror images too. Both sides then see the same drops, and the
-hand estimate gives zero. The residue of 0.0005 % is 17 nA on 3.4 mA.
+hand estimate gives zero. The residue of 0.00004 % is 1.3 nA on 3.4 mA.
 
 ## Mirror ratio error (row mirror_error_pct, limit 1 %)
 
@@ -120,9 +217,12 @@ voltage.
 
 | corner | pmos 1:2, 425 uA in: Iout (uA) | error (%) | nmos 1:4, 133 uA in: Iout (uA) | error (%) | long nmos 1:4, 106.25 uA in: Iout (uA) | error (%) | long pmos 1:4, 33.25 uA in: Iout (uA) | error (%) | row figure (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 850.11 | 0.013 | 531.80 | 0.038 | 424.85 | 0.036 | 132.99 | 0.010 | 0.038 |
-| ss_hot | 850.10 | 0.012 | 531.81 | 0.036 | 424.87 | 0.030 | 132.99 | 0.008 | 0.036 |
-| ff_cold | 850.12 | 0.014 | 531.79 | 0.040 | 424.81 | 0.046 | 132.99 | 0.011 | 0.046 |
+| tt | 850.03 | 0.0033 | 531.87 | 0.025 | 424.91 | 0.020 | 132.99 | 0.0044 | 0.025 |
+| ss_hot | 850.03 | 0.0030 | 531.87 | 0.024 | 424.93 | 0.017 | 133.00 | 0.0038 | 0.024 |
+| ff_cold | 850.03 | 0.0037 | 531.87 | 0.025 | 424.89 | 0.026 | 132.99 | 0.0052 | 0.026 |
+
+These are the 4f1a233 run's figures. Before the source buses took the rest of the strip
+(5d4e109 run), the row read 0.046 % at ff_cold and the nmos mirror 0.038 % at tt.
 
 The long mirrors' inputs sit at VGS 0.569 V (nmos) and VSG 0.633 V (pmos) at tt, and at
 0.637 and 0.675 V at ss_hot.
@@ -131,12 +231,13 @@ The schematic netlist gave under 2e-5 % at tt (`--schematic` run on b99efd0). Th
 now runs over the ring's top side, and the figures have not moved from b99efd0's.
 
 We estimated the nmos mirror's error by hand from the drop along its shared Metal3 source
-bus. The bus is 1.333 um wide at a unit pitch of 1.62 um, which gives
-r = 0.103 x 1.62 / 1.333 = 0.125 ohm a pitch. The reference sits at the label, in the
-centre. The output units 1 and 2 pitches out see 0.125 x 266 uA = 33 uV and 33 + 17 = 50 uV
-of source drop, 42 uV on average. That lowers their current by gm/Id x 42 uV, which is
-0.05 % at gm/Id = 11.9 /V (the unit at 133 uA, at the operating point of the mismatch
-section). The bench gives 0.038 %, with the output low in both.
+bus. On commit 4f1a233 the bus is 3.44 um wide at a unit pitch of 1.62 um, which gives
+r = 0.103 x 1.62 / 3.44 = 0.0485 ohm a pitch. The reference sits at the label, in the
+centre. The output units 1 and 2 pitches out see 0.0485 x 266 uA = 12.9 uV and
+12.9 + 6.5 = 19.4 uV of source drop, 16.1 uV on average. That lowers their current by
+gm/Id x 16.1 uV, which is 0.019 % at gm/Id = 11.9 /V (the unit at 133 uA, at the operating
+point of the mismatch section). The bench gives 0.025 %, with the output low in both. With
+the 1.333 um bus of the 5d4e109 layout the same estimate gave 0.05 % against 0.038 %.
 
 ## Random mismatch (40 samples at tt)
 
@@ -209,11 +310,14 @@ value.
 
 | port | LNA pair A (fF) | LNA pair B (fF) | imbalance (%) | nmos pair A (fF) | nmos pair B (fF) | imbalance (%) |
 |---|---|---|---|---|---|---|
-| d | 47.139 | 47.139 | 0.000 | 7.549 | 7.549 | 0.000 |
-| g | 8.751 | 8.745 | 0.065 | 3.763 | 3.758 | 0.115 |
-| s | 55.201 | 55.201 | 0.000 | (shared) | | |
+| d | 40.650 | 40.650 | 0.000 | 9.001 | 9.001 | 0.000 |
+| g | 9.146 | 9.140 | 0.062 | 3.941 | 3.937 | 0.110 |
+| s | 49.159 | 49.159 | 0.000 | (shared) | | |
 
-The row reads 0.115 %, on the nmos pair's gates. The same bench on commit 6b92869's layout
+The row reads 0.110 %, on the small nmos pair's gates, in the 4f1a233 run. The LNA's M3/M4
+pair is not in this bench. With the drain buses at their need and the sources on Metal2, the
+LNA pair's drains lost 6.5 fF and its sources 6.0 fF against the 5d4e109 layout (47.139 and
+55.201 fF), which read 0.115 % as well. The same bench on commit 6b92869's layout
 read 3.28 % on the LNA pair's sources (sa against sb, 54.57 against 52.81 fF), 1.80 % on its
 gates (ga against gb) and 4.83 % on the gates of the two-unit nmos pair. Two changes brought
 the imbalance down:

@@ -45,7 +45,7 @@ Pins come from the port labels. A label on a metal makes the metal under it the 
 except where the cell draws a feed shape (MetalN.pin) under the label. Then only that
 shape is the pin. The current-carrying buses of the pairs, mirrors and resistor arrays
 have a 2 um feed shape at their centre, because a bus fed at its centre carries half the
-current of one fed at an end. The family pages list the current each bus can take.
+current of one fed at an end. The family pages give the current each bus is drawn for.
 
 OBS is written per metal layer:
 

@@ -29,7 +29,10 @@ centroids differ by part of a unit pitch and the property `common_centroid` is F
 
 Every gate is on iin. The reference is diode-connected by Metal4 straps at both row ends,
 which join its drain bus to the iin gate bus over the ring's top side. The in-row buses are,
-from the bottom, iin, s and iout.
+from the bottom, iin, s and iout. They are sized as the pair's are ([pair.md](pair.md), bus
+sizing) for the declared input current: iin carries it, iout N times it and s the sum. The
+drain buses take their need and s takes the rest of the strip, because source resistance
+is what moves the ratio.
 
 ## Parameters
 
@@ -42,11 +45,13 @@ from the bottom, iin, s and iout.
 | ref_units | | 1 | units of the reference |
 | ratio | | 4 | N, output units per reference unit |
 | ring_width | um | 0.36 | guard ring width, at least 0.30 um |
+| current | A | none | DC input current at the highest corner; the buses are sized from it |
 | kit_name | | ihp-sg13g2 | the PDK |
 
-The cell is named `mirror_{p|n}_w{w}_l{l}_f{fingers}_r{ref_units}x{ratio}`. Its netlist has
-one device line a unit, XR1 onwards for the reference and XO1 onwards for the output. With
-three in-row buses, the finger width must be at least 1.97 um.
+The cell is named `mirror_{p|n}_w{w}_l{l}_f{fingers}_r{ref_units}x{ratio}`, without the
+current, as the pair is. Its netlist has one device line a unit, XR1 onwards for the
+reference and XO1 onwards for the output. With three in-row buses at their least, the finger
+width must be at least 1.85 um.
 
 ## Ports
 
@@ -61,23 +66,20 @@ three in-row buses, the finger width must be at least 1.97 um.
 
 Each in-row bus carries DC current. Its LEF pin is only a 2 um segment at the bus centre,
 drawn as a Metal3.pin shape in the cell (`FEED_NM` in sugiweave/cell.py), and the rest of the
-bus is LEF OBS. Fed there, each half of the bus carries half the current, so the bus holds
-twice the current of an end-fed one. The kit's technology LEF (sg13g2_tech.lef,
-DCCURRENTDENSITY) allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA a cut on
-Via1 to Via4.
+bus is LEF OBS. The structure check holds each bus, its strips' cuts and its feed pin to the
+declared current, and reports/prims.md gives every catalog mirror's figures. A strip on the
+row's centre line counts in both halves of its bus, so the iin bus of a mirror with one
+reference unit is sized for the whole input current beside its feed.
 
-| cell | bus height (um) | largest DC current, centre-fed (mA) | end-fed (mA) | Via3 cuts needed |
-|---|---|---|---|---|
-| mirror_p_w3p75_l0p13_f2_r2x2 | 0.880 | 3.52 | 1.76 | 9 |
-| mirror_n_w5_l0p13_f2_r1x4 | 1.300 | 5.20 | 2.60 | 13 |
-| mirror_n_w5_l2_f2_r1x4 | 1.300 | 5.20 | 2.60 | 13 |
-| mirror_p_w5_l1_f2_r1x4 | 1.300 | 5.20 | 2.60 | 13 |
+| cell | input current (mA) | source of the current |
+|---|---|---|
+| mirror_p_w3p75_l0p13_f2_r2x2 | 0.425 | benches/prims/mirror.sp |
+| mirror_n_w5_l0p13_f2_r1x4 | 0.133 | benches/prims/mirror.sp |
+| mirror_n_w5_l2_f2_r1x4 | 0.10625 | benches/prims/mirror.sp |
+| mirror_p_w5_l1_f2_r1x4 | 0.03325 | benches/prims/mirror.sp |
 
-The largest current is 2 x height x 2 mA/um on Metal3. A connection from above needs at least
-ceil(I / 0.4 mA) Via3 cuts on the feed pin. `Canvas.cuts` places 10 on the 0.88 um pin and
-15 on the 1.3 um pins, enough for these currents. These figures are hand calculations from
-the LEF pin heights of commit f46d3c3. Note that s carries the sum of the reference and
-output currents.
+The LNA's bias mirrors take the reference current of the design point's highest corner
+(sugiweave/cells/lna.py), 29.3 uA at design/lna.toml's point.
 
 ## Catalog cells
 
