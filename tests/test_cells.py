@@ -111,7 +111,7 @@ def test_too_much_current_for_the_finger_raises():
 @pytest.mark.parametrize("ma,fails", [(0.808, False), (0.809, True)])
 def test_metal1_past_the_metal2_raises(ma, fails):
     from sugiweave import kit as kits
-    from sugiweave.cells.row import check_metal1
+    from sugiweave.cells.row import check_strips
     from sugiweave.units import Length
     k = kits.get("ihp-sg13g2")
     stack = {"sa": (250, 2450), "da": (2690, 3630), "db": (3870, 4810), "sb": (5050, 7250)}
@@ -119,9 +119,9 @@ def test_metal1_past_the_metal2_raises(ma, fails):
     if fails:
         with pytest.raises(ValueError, match=r"^w: the sa strips carry 0.2902 mA on Metal1 "
                                              r"past their Metal2, over the 0.2900 mA"):
-            check_metal1(k, Length(7500), loads, stack, ("sa", "sb"))
+            check_strips(k, Length(7500), loads, stack, ("sa", "sb"))
     else:
-        check_metal1(k, Length(7500), loads, stack, ("sa", "sb"))
+        check_strips(k, Length(7500), loads, stack, ("sa", "sb"))
 
 
 def test_drawing_needs_a_current():
@@ -154,8 +154,7 @@ def test_strip_loads_split_a_side_over_its_fingers():
     nets = {"A": ("sa", "da", "ga"), "B": ("sb", "db", "gb")}
     loads = strip_loads("AB", nets, 4, {"A": Current(4e-3), "B": Current(2e-3)})
     assert [n for n, _ in loads] == ["sa", "da", "sa", "da", "sa", "sb", "db", "sb", "db", "sb"]
-    assert [round(a * 1e3, 6) for a, in [(a,) for _, a in loads]] == \
-        [1, 2, 2, 2, 1, 0.5, 1, 1, 1, 0.5]
+    assert [round(amps * 1e3, 6) for _, amps in loads] == [1, 2, 2, 2, 1, 0.5, 1, 1, 1, 0.5]
 
 
 def test_mos_checks_and_snaps():
@@ -204,3 +203,19 @@ def test_pair_pattern_shares_the_centroid(units, order):
         # one row end a side, and equal second moments (a quadratic gradient cancels)
         assert {order[0], order[-1]} == {"A", "B"}
         assert sum(i * i for i in a) == sum(i * i for i in b)
+
+
+# A 1.5 um finger's strip holds two Via1 from 0.3 to 1.2 um, 0.8 mA at 0.4 mA a cut.
+@pytest.mark.parametrize("ma,fails", [(0.8, False), (0.8001, True)])
+def test_a_via1_column_short_of_its_strip_raises(ma, fails):
+    from sugiweave import kit as kits
+    from sugiweave.cells.row import check_strips
+    from sugiweave.units import Length
+    k = kits.get("ihp-sg13g2")
+    loads, stack = [("s", ma * 1e-3)], {"s": (250, 1250)}
+    if fails:
+        with pytest.raises(ValueError, match=r"^w: the s strips hold 2 Via1 for 0.8001 mA, "
+                                             r"under the 3 it takes"):
+            check_strips(k, Length(1500), loads, stack, ())
+    else:
+        check_strips(k, Length(1500), loads, stack, ())

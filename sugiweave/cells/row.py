@@ -162,18 +162,23 @@ def strip_span(kit, low: int, high: int, net: str, stack: dict, direct: tuple) -
     return low, high
 
 
-def check_metal1(kit, w: Length, loads: list, stack: dict, direct: tuple) -> None:
-    """Raises when a strip's Metal1 carries more than its limit past its Metal2's end. The
-    contacts spread evenly along the finger, so that share of the strip's current is the
-    share of its length."""
+def check_strips(kit, w: Length, loads: list, stack: dict, direct: tuple) -> None:
+    """Raises when a strip's Via1 column is short of its current, or its Metal1 carries more
+    than its limit past its Metal2's end. The contacts spread evenly along the finger, so
+    that share of the strip's current is the share of its length."""
     low, high = STRIP_MARGIN_NM - 50, w.nm - STRIP_MARGIN_NM + 50
     limit_ma = kit.dc_limit("M1").ma * STRIP_M1_NM / 1000
+    size, space, end = kit.rule("V1.a"), kit.rule("V1.b"), kit.rule("V1.c1")
     for net in stack:
         y1, y2 = strip_span(kit, low, high, net, stack, direct)
-        beyond = max(y1, w.nm - y2)
-        amps = max(amps for name, amps in loads if name == net) * beyond / w.nm
-        if amps * 1e3 > limit_ma:
-            raise ValueError(f"w: the {net} strips carry {amps * 1e3:.4f} mA on Metal1 past "
+        amps = max(amps for name, amps in loads if name == net)
+        column = (y2 - y1 - 100 - 2 * end - size) // (size + space) + 1
+        if column < kit.cuts_for("V1", Current(amps)):
+            raise ValueError(f"w: the {net} strips hold {column} Via1 for {amps * 1e3:.4f} mA, "
+                             f"under the {kit.cuts_for('V1', Current(amps))} it takes")
+        carried = amps * max(y1, w.nm - y2) / w.nm
+        if carried * 1e3 > limit_ma:
+            raise ValueError(f"w: the {net} strips carry {carried * 1e3:.4f} mA on Metal1 past "
                              f"their Metal2, over the {limit_ma:.4f} mA that "
                              f"{Length(STRIP_M1_NM)} takes")
 
@@ -187,7 +192,7 @@ def plan_buses(kit, w: Length, fingers: int, pattern: str, nets: dict, order: li
     loads = strip_loads(pattern, nets, fingers, currents)
     direct = direct_buses(order, sources)
     stack = bus_stack(kit, w, order, bus_needs(kit, loads, order, direct), sources)
-    check_metal1(kit, w, loads, stack, direct)
+    check_strips(kit, w, loads, stack, direct)
     return stack
 
 

@@ -412,18 +412,22 @@ For sizing, the 1.2 pF array takes 829 um2/pF with its edge margin. The MIM alon
 
 ## Sign-off time
 
-`signoff run signoff/prims.toml` on all cores, with the views already built, took 287 s
-wall on commit 5d4e109 for seventeen cells and 20 faults, 269 s of it the faults.
-`taskset -c 0,1 signoff run signoff/prims.toml` took 249 s wall on commit a756ced for
-twelve cells and 15 faults. The faults took 231 s, drc 13 s and
-spec 18 s with the 40 mismatch samples. The checks overlap, so these parts add up to more
-than the wall time. The prims sign-off has a
-budget of 7 minutes.
+`taskset -c 0,1 signoff run signoff/prims.toml`, with the views already built, took 141 s
+wall on commit 5933a3c for eighteen cells and 23 faults. The faults took 113 s, drc 21 s and
+spec 27 s with the 40 mismatch samples. The checks overlap, so these parts add up to more
+than the wall time. The prims sign-off has a budget of 7 minutes.
+
+The same command took 653 s on commit 4f1a233, 623 s of it the faults, over that budget.
+Every planted fault rebuilds the views, and there each cell had a klayout run of its own at
+about 2.5 s, nearly all of it start-up and the kit's PCell library. On 5933a3c one klayout run
+draws all eighteen cells in about 4 s. On all cores, `bash .ci/run` on 4f1a233 was green in
+655 s, both sign-offs included.
 
 Earlier runs of the same command:
 
 | commit | wall time (s) | what ran |
 |---|---|---|
+| a756ced | 249 | twelve cells, 15 faults |
 | 776fc22 | 171 | 13 faults |
 | b99efd0 | 96 | six faults |
 | dc6d771 | 56 | five cells, six faults |

@@ -59,8 +59,8 @@ over its fingers. The current beside the feed is the larger half of the row's st
 net, which is half a side's current in the common-centroid orders. The limits are the
 technology LEF's DCCURRENTDENSITY (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef, carried in
 sugiweave/kit/ihp_sg13g2.py). The cell raises at construction when the finger is too short
-for the buses, and when a strip's Metal1 would carry more than 1 mA/um past the end of its
-Metal2. Without a current the cell writes its netlist but cannot be drawn.
+for the buses, when a strip's Via1 column is short of its current, and when a strip's Metal1
+would carry more than 1 mA/um past the end of its Metal2. Without a current the cell writes its netlist but cannot be drawn.
 
 For the LNA's input pair at 3.755 mA a side (ff_cold), the drains take 0.94 um each and the
 sources 2.2 um each. `python3 -m sugiweave.checks.structure --buses build/gds` prints the
