@@ -384,7 +384,8 @@ two fault draws, R the layout review, and P and S our own findings.
        pair_bus_over_current_limit is caught, and rows pair_p_source_r_ohm (0.299 ohm
        against 0.3) and pair_n_source_r_ohm (0.182 ohm against 0.33) are met.
        tests/test_structure.py (a bus one grid step under its need, a missing current, a
-       via stack one cut short, Metal1 past the last Via1, a feed off centre both ways) and
+       via stack one cut short, Metal1 past the last Via1, a feed off centre both ways, a
+       Metal2 source bus one Via2 short of its net) and
        tests/test_pair_drop_bench.py. Open: the row is met with 0.3 % to spare, at 3.4 mA
        (1.12 mV at ff_cold's 3.755 mA), and with Magic's default cut resistances, where the
        kit's high values (the sixth-landing review's L5) are left to layout step a.

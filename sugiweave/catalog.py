@@ -66,8 +66,8 @@ def cells() -> dict:
         Abutment(tag="mixed", c=pair_p, e=res_200, n=mirror_n, w=mim_one, s=ring),
     ]
 
-    out = [pair_p, pair_lna_n, pair_n, mirror_p, mirror_n, bias_n, bias_p, res_50k, res_200, res_25,
-           mim_one, mim_matched, ring] + abutments
+    out = [pair_p, pair_lna_n, pair_n, mirror_p, mirror_n, bias_n, bias_p, res_50k, res_200,
+           res_25, mim_one, mim_matched, ring] + abutments
     return {cell.name(): cell for cell in out}
 
 

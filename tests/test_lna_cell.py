@@ -170,3 +170,39 @@ def test_replica_scale_keeps_the_core_currents_ratios(scale):
 def test_replica_scale_under_one_raises():
     with pytest.raises(ValueError, match="replica_scale"):
         Lna.from_design(DESIGN, 0)
+
+
+# HIGHEST-CORNER CURRENTS
+def with_corners(corners):
+    design = tomllib.loads(DESIGN.read_text())
+    design["predicted"] = {name: {"i1_ma": i1, "i3_ma": i3}
+                           for name, (i1, i3) in corners.items()}
+    return Lna.from_mapping(design)
+
+
+@pytest.mark.parametrize("corners", [{"a": (3.0, 1.6), "b": (4.0, 1.2)},
+                                     {"a": (4.0, 1.2), "b": (3.0, 1.6)}])
+def test_pairs_take_the_highest_corner_in_either_order(corners):
+    lna = with_corners(corners)
+    assert lna.input_pair.current.si == pytest.approx(4.0e-3)
+    assert lna.gm_pair.current.si == pytest.approx(1.6e-3)
+    # The pmos replica is 7.5 of M1's 120 um, fed 8:1 by the reference: 4 / 16 / 8 mA.
+    # The nmos one is 5.5 of 88 um, fed 4:1: 1.6 / 16 / 4 mA, the larger of the two.
+    assert lna.bias.reference.si == pytest.approx(max(4.0 / 128, 1.6 / 64) * 1e-3)
+    assert lna.bias.sink_mirror.current == lna.bias.reference
+
+
+def test_the_design_point_declares_its_highest_currents(lna):
+    design = tomllib.loads(DESIGN.read_text())
+    corners = design["predicted"].values()
+    assert lna.input_pair.current.si == pytest.approx(max(c["i1_ma"] for c in corners) * 1e-3)
+    assert lna.gm_pair.current.si == pytest.approx(max(c["i3_ma"] for c in corners) * 1e-3)
+
+
+def test_a_corner_without_a_current_fails():
+    design = tomllib.loads(DESIGN.read_text())
+    del design["predicted"]["sf"]["i1_ma"]
+    with pytest.raises(ValueError, match=r"lacks a number i1_ma"):
+        Lna.from_mapping(design)
+    del design["predicted"]
+    assert Lna.from_mapping(design).input_pair.current is None

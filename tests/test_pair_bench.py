@@ -1,5 +1,3 @@
-"""The pair bench's own arithmetic (gate search, mismatch, worse-of-two) on stand-in pairs
-with a known mismatch: ideal current sources, linear in the gate drive, no models."""
 import os
 import re
 import subprocess

@@ -617,3 +617,26 @@ def test_bus_table_reads_every_row(tmp_path, capsys):
     rows = [name for name in CELLS if structure.cell_kind(name) == "row"]
     assert {line.split(" | ")[0][2:] for line in lines[2:]} == set(rows)
     assert structure.main(["--buses", str(tmp_path)]) == 1
+
+
+def thin_band_via2(keep):
+    """Keeps only `keep` Via2 of the sa bus's Metal2 to Metal3 array."""
+    def change(db, ly, top, idx):
+        band, = bus_of(db, top, idx, "sa")
+        cuts = [s for s in top.shapes(idx("V2")).each()
+                if band.bbox().contains(s.bbox().center())]
+        for cut in cuts[keep:]:
+            top.shapes(idx("V2")).erase(cut)
+    return change
+
+
+# The input pair's sa bus carries 3.755 mA from its Metal3 down to its Metal2: ten Via2.
+@pytest.mark.parametrize("keep,fails", [(10, False), (9, True)])
+def test_a_metal2_source_bus_short_of_via2(tmp_path, keep, fails):
+    reasons = structure.check(variant(tmp_path, PAIR, thin_band_via2(keep)), PAIR)
+    short = [r for r in reasons if r.startswith("the sa bus joins its Metal2")]
+    if fails:
+        assert short == ["the sa bus joins its Metal2 with 9 Via2 for 3.755 mA, under the 10 "
+                         "it takes"]
+    else:
+        assert short == []

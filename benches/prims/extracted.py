@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -143,3 +144,12 @@ def simulate(run_dir, deck, log, expected):
         if not math.isfinite(number):
             raise BenchError(f"figure {name} is not a number: {result[name]}")
     return [(name, result[name]) for name in expected]
+
+
+def entry(name, main):
+    """Runs a bench's main, and on a BenchError prints one line and exits 1."""
+    try:
+        main()
+    except BenchError as error:
+        print(f"{name}: {error}, so no figure", file=sys.stderr)
+        sys.exit(1)

@@ -1,8 +1,7 @@
 import re
-import sys
 from pathlib import Path
 
-from extracted import BenchError, check_ports, inputs, read_netlist, simulate
+from extracted import BenchError, check_ports, entry, inputs, read_netlist, simulate
 
 DECK = Path(__file__).with_name("pair_cap.sp")
 PORTS = {
@@ -52,8 +51,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"pair_cap: {error}, so no figure", file=sys.stderr)
-        sys.exit(1)
+    entry("pair_cap", main)

@@ -1,7 +1,6 @@
 import re
-import sys
 
-from extracted import BenchError, check_ports, inputs, read_netlist, simulate
+from extracted import BenchError, check_ports, entry, inputs, read_netlist, simulate
 
 DECK = "pair_drop.sp"
 PORTS = {
@@ -142,8 +141,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"pair_drop: {error}, so no figure", file=sys.stderr)
-        sys.exit(1)
+    entry("pair_drop", main)

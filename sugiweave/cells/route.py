@@ -61,6 +61,24 @@ def _down(v: int, grid: int) -> int:
     return (v // grid) * grid
 
 
+def fit_cuts(kit, cut: str, width: int, height: int, enc_x: int, enc_y: int) -> tuple:
+    """(columns, rows, x space, y space) of the cut array that Canvas.cuts draws in a box of
+    that size, (0, 0, ...) where not one cut fits. The big-array space goes in y only."""
+    size_rule, space_rule, big_space_rule, big_count = CUTS[cut]
+    size, space, big_space = (kit.rule(r) for r in (size_rule, space_rule, big_space_rule))
+    room_x, room_y = width - 2 * enc_x, height - 2 * enc_y
+    if room_x < size or room_y < size:
+        return 0, 0, space, space
+
+    def fit(room, gap):
+        return (room - size) // (size + gap) + 1
+
+    nx, ny = fit(room_x, space), fit(room_y, space)
+    if nx > big_count and ny > big_count:
+        return nx, fit(room_y, big_space), space, big_space
+    return nx, ny, space, space
+
+
 class Canvas:
     """One top cell being drawn, with shapes named by the kit's short layer names."""
 
@@ -90,23 +108,12 @@ class Canvas:
         """Draws an array of cuts centred in box and returns the count.
 
         It raises when not one cut fits, because such a connection would be silently open."""
-        size_rule, space_rule, big_space_rule, big_count = CUTS[cut]
-        size, space, big_space = (self.kit.rule(r) for r in (size_rule, space_rule,
-                                                             big_space_rule))
+        size = self.kit.rule(CUTS[cut][0])
         grid = self.kit.grid_nm
-        room_x, room_y = box.w - 2 * enc_x, box.h - 2 * enc_y
-        if room_x < size or room_y < size:
+        nx, ny, sx, sy = fit_cuts(self.kit, cut, box.w, box.h, enc_x, enc_y)
+        if not nx * ny:
             raise ValueError(f"{cut}: no room for a cut in {box} with enclosure "
                              f"{enc_x}/{enc_y} nm")
-
-        def fit(room, gap):
-            return (room - size) // (size + gap) + 1
-
-        nx, ny = fit(room_x, space), fit(room_y, space)
-        sx = sy = space
-        if nx > big_count and ny > big_count:  # big-array space, y only
-            sy = big_space
-            ny = fit(room_y, big_space)
         x0 = box.x1 + _down((box.w - (nx * size + (nx - 1) * sx)) // 2, grid)
         y0 = box.y1 + _down((box.h - (ny * size + (ny - 1) * sy)) // 2, grid)
         for i in range(nx):

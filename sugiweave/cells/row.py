@@ -5,7 +5,7 @@ from ..units import Current, Length, count
 from .guard_ring import TAP_FOR, draw_ring, min_width
 from .mos import check_device
 from .mos import STRIP_M1_NM, gate_strap, place, via1_strip
-from .route import Box, Canvas
+from .route import Box, Canvas, fit_cuts
 
 GAP_NM = 300            # Activ to Activ between units (Act.b 0.21, Metal2 strips Mn.b 0.21)
 STRIP_MARGIN_NM = 300   # Via1 columns inside Activ ends
@@ -82,15 +82,10 @@ def feed_current(loads: list, net: str) -> float:
 
 def feed_cuts(kit, length: int, height: int) -> int:
     """Via3 cuts a router can drop on a feed pin of this size, with the end enclosure all
-    round and the big-array space where both counts pass three."""
-    size, space, big = kit.rule("Vn.a"), kit.rule("Vn.b"), kit.rule("Vn.b1")
-    room_x, room_y = length - 2 * kit.rule("Vn.c1"), height - 2 * kit.rule("Vn.c1")
-    if room_x < size or room_y < size:
-        return 0
-    nx, ny = (room_x - size) // (size + space) + 1, (room_y - size) // (size + space) + 1
-    if nx > 3 and ny > 3:
-        ny = (room_y - size) // (size + big) + 1
-    return nx * ny
+    round, as Canvas.cuts would place them."""
+    enclosure = kit.rule("Vn.c1")
+    columns, rows, _, _ = fit_cuts(kit, "V3", length, height, enclosure, enclosure)
+    return columns * rows
 
 
 def via_height(kit, cuts: int) -> int:
@@ -168,11 +163,12 @@ def check_strips(kit, w: Length, loads: list, stack: dict, direct: tuple) -> Non
     that share of the strip's current is the share of its length."""
     low, high = STRIP_MARGIN_NM - 50, w.nm - STRIP_MARGIN_NM + 50
     limit_ma = kit.dc_limit("M1").ma * STRIP_M1_NM / 1000
-    size, space, end = kit.rule("V1.a"), kit.rule("V1.b"), kit.rule("V1.c1")
     for net in stack:
         y1, y2 = strip_span(kit, low, high, net, stack, direct)
         amps = max(amps for name, amps in loads if name == net)
-        column = (y2 - y1 - 100 - 2 * end - size) // (size + space) + 1
+        # the column via1_strip draws between 50 nm inside the Metal2's ends
+        _, column, _, _ = fit_cuts(kit, "V1", STRIP_M1_NM, y2 - y1 - 100, kit.rule("V1.c"),
+                                   kit.rule("V1.c1"))
         if column < kit.cuts_for("V1", Current(amps)):
             raise ValueError(f"w: the {net} strips hold {column} Via1 for {amps * 1e3:.4f} mA, "
                              f"under the {kit.cuts_for('V1', Current(amps))} it takes")

@@ -262,10 +262,11 @@ def capacity(db, kit, regions, feeds, loads, fingers, currents, sides,
         vias1 = via1.interacting(strip)
         upper = metal2.interacting(vias1)
         vias2 = via2.interacting(upper)
-        shared = len([1 for other in loads if not upper.interacting(other[3]).is_empty()]) > 1
+        # A Metal2 that holds other strips' Via1 too is a direct bus, whose Via2 carry the
+        # whole net and are held to it with the bus below.
+        shared = via1.interacting(upper).count() > vias1.count()
         by_net.setdefault(net, []).append((amps, part.bbox().center().x, metal3.interacting(vias2)))
-        cuts_seen.setdefault(net, []).append((amps, vias1.count(),
-                                              None if shared else vias2.count()))
+        cuts_seen.setdefault(net, []).append((amps, vias1.count(), vias2.count(), shared))
         what = f"a {net} strip of the {letter} unit at x = {where}"
         for name, cuts, layer in (("Via1", vias1, "V1"), ("Via2", vias2, "V2")):
             if name == "Via2" and shared:
@@ -324,16 +325,22 @@ def capacity(db, kit, regions, feeds, loads, fingers, currents, sides,
             out.append(f"the {net} bus is {width / 1000:.3f} um wide, under the "
                        f"{need / 1000:.3f} um that {beside * 1e3:.3f} mA beside its feed "
                        f"takes on Metal3")
+        direct = any(shared for *_, shared in cuts_seen[net])
+        if direct:
+            vias2 = min(count for _, _, count, _ in cuts_seen[net])
+            if vias2 < kit.cuts_for("V2", Current(total)):
+                out.append(f"the {net} bus joins its Metal2 with {vias2} Via2 for "
+                           f"{total * 1e3:.3f} mA, under the "
+                           f"{kit.cuts_for('V2', Current(total))} it takes")
         held, need_cuts = feed_cuts(kit, pin.width(), pin.height()), \
             kit.cuts_for("V3", Current(total))
         if report is not None:
-            strongest = max(cuts_seen[net])
             report.append({"net": net, "total_ma": total * 1e3, "beside_ma": beside * 1e3,
                            "width_um": width / 1000, "ma_per_um": beside * 1e3 / (width / 1000),
-                           "strip_ma": strongest[0] * 1e3,
-                           "via1": min(count for _, count, _ in cuts_seen[net]),
-                           "via2": None if strongest[2] is None else
-                           min(count for _, _, count in cuts_seen[net]),
+                           "strip_ma": max(amps for amps, *_ in cuts_seen[net]) * 1e3,
+                           "via1": min(count for _, count, _, _ in cuts_seen[net]),
+                           "via2": None if direct else
+                           min(count for _, _, count, _ in cuts_seen[net]),
                            "feed_via3": held, "feed_need": need_cuts})
         if held < need_cuts:
             out.append(f"the {net} feed pin holds {held} Via3 for {total * 1e3:.3f} mA, under "

@@ -73,6 +73,8 @@ their bench drives. The table is `make bus-table` on the 4f1a233 build, as the s
 reads it from each GDS. The limits are the technology LEF's, 2 mA/um on Metal3 and 0.4 mA a
 Via1, Via2 and Via3 cut. "Beside feed" is the larger half of the bus's strips, "strip" the
 strongest strip's current, and the cut columns the fewest cuts any strip of that bus has.
+A source bus drawn on Metal2 joins its strips without Via2, and its own Via2 array between
+Metal2 and Metal3 (204 cuts on each of sa and sb) is held to the whole net's current.
 
 | cell | bus | current (mA) | beside feed (mA) | Metal3 (um) | mA/um | strip (mA) | Via1 a strip | Via2 a strip | Via3 on feed |
 |---|---|---|---|---|---|---|---|---|---|

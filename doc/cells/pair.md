@@ -106,7 +106,8 @@ rest of the bus is LEF OBS. Fed there, each half of the bus carries about half t
 The structure check holds every catalog pair and mirror to its declared current. It reads the
 Via1 and Via2 cuts of each strip, the Metal1 a strip carries past its last Via1, each bus's
 Metal3 width beside its feed pin and the Via3 cuts the pin holds. A Metal2 source bus is held
-by its Metal3 alone.
+by its Metal3 width alone, and the Via2 array that joins its two layers must carry the whole
+net.
 
 ## Catalog cells
 
