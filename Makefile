@@ -12,7 +12,8 @@ SPICE  := $(CELLS:%=build/spice/%.spice) build/spice/lna.spice
 GDS    := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all test setup views unit check check-structure check-lef check-symmetry check-design-point \
-	check-device design-point signoff update-lef bus-table bias-study c3-open-study preview clean
+	check-device design-point signoff update-lef bus-table bias-study c3-open-study crossings \
+	mc-table preview clean
 all: setup views check signoff
 test: setup views unit check signoff
 
@@ -88,6 +89,31 @@ c3-open-study: views
 	! cmp -s build/spice/lna.spice build/spice/lna-c3open.spice
 	-signoff sim signoff/lna.toml ac sp -D netlist=lna-c3open --schematic \
 		--out build/signoff/study-c3open
+
+# Crossings of the corner ranges outside the locked corners, three of which are kept as
+# corners of signoff/lna.toml. signoff sim exits 1 while a row misses, and the figures are
+# wanted either way; the table fails on a missing figure.
+CROSSINGS := ss_cold_lo,ff_hot_lo,ss_bcs_lo,ss_bcs_hi,ff_wcs_lo,ff_wcs_hi
+RUN        = commit $(shell git describe --always --dirty)
+crossings: views
+	rm -rf build/crossings
+	-signoff sim benches/crossings/lna.toml op startup ac sp noise --corner $(CROSSINGS) \
+		--schematic --samples 0 --out build/crossings/lna
+	-signoff sim benches/crossings/prims.toml pair mirror res mim --corner $(CROSSINGS) \
+		--samples 0 --out build/crossings/prims
+	$(PYTHON) -m sugiweave.analysis.tables crossings reports/crossings.md "$(RUN)" $(CROSSINGS) \
+		benches/crossings/lna.toml build/crossings/lna/spec/values.csv \
+		benches/crossings/prims.toml build/crossings/prims/spec/values.csv
+
+# mean, sigma and worst sample of every LNA row over mismatch samples
+mc-table: views
+	rm -rf build/mc-table
+	-signoff sim signoff/lna.toml op ac sp noise cmrr --schematic --out build/mc-table
+	{ echo "# LNA over mismatch"; echo; \
+	  echo "Written by \`make mc-table\` (sugiweave/analysis/tables.py) from the run of $(RUN)."; \
+	  echo; $(PYTHON) -m sugiweave.analysis.tables spread signoff/lna.toml \
+	  build/mc-table/spec/values.csv; } > build/mc-table/lna-mc.md
+	mv build/mc-table/lna-mc.md reports/lna-mc.md
 
 # committed LEF views
 update-lef: views

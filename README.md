@@ -29,6 +29,8 @@ The other targets are for work on one part:
 | `make bus-table` | the DC figures of every catalog pair's and mirror's buses, read from the GDS (reports/prims.md) |
 | `make design-point` | the sizing, which writes design/lna.toml and reports/lna-analysis.md (both committed) |
 | `make c3-open-study` | ac and sp on the LNA's schematic with C3 removed (outside CI) |
+| `make crossings` | the LNA's op, startup, ac, sp and noise benches and the primitives' benches at six crossings of the corner ranges, written to reports/crossings.md (outside CI) |
+| `make mc-table` | mean, sigma and worst sample of every LNA row run over mismatch samples, written to reports/lna-mc.md (outside CI) |
 | `make update-lef` | copies the built LEF views to lef/ (committed, and signoff's rebuilt check holds them equal to the built ones) |
 | `make preview CELL=name` | a PNG of one cell, drawn through KLayout, written to doc/cells/img/NAME.png |
 
@@ -48,9 +50,10 @@ sign-off.
 ## What is open
 
 The prims sign-off holds no pending row and passes (SIGNOFF PASS on commit 4f1a233, see
-reports/prims.md). The LNA sign-off (signoff/lna.toml) is OPEN. Its layout is not drawn,
-every row is met on the schematic, and three fault entries (m3_quarter, m3_quarter_gain,
-m3_quarter_headroom) are not caught (see reports/lna.md).
+reports/prims.md). The LNA sign-off (signoff/lna.toml) is OPEN. Its layout is not drawn.
+On the schematic the supply row misses at ff_hot_lo, the two start-up time rows at
+ss_cold_lo and ss_hot, and the intercept's slope and spread rows at ss_cold_lo. Five fault
+entries are not caught (see reports/lna.md and signoff/pending).
 
 signoff/pending lists what is open, one row a line, a key and then the reason. CI prints it
 at the end of every run. The keys read as follows:
@@ -91,16 +94,19 @@ A page's pictures come from `make preview` and are kept in doc/cells/img/.
 | sugiweave/checks/ | the own layout checks. structure checks the ring and its contacts, the dummies, the unit order, the centroids, the nets of each unit's end strips and the cuts per strip, each bus, strip and feed pin against the cell's declared DC current, and the plate centroids of a matched MIM array. lef_size holds LEF SIZE to the GDS box. symmetry maps the LNA netlist onto itself with its halves swapped. |
 | sugiweave/analysis/ | the LNA's hand analysis (see below) |
 | sugiweave/measure/ | the post scripts of the transient benches: the one-period DFT, the two-tone intercept (iip3.py) and the transient gain |
+| sugiweave/analysis/tables.py | the tables of `make crossings` and `make mc-table`, read from signoff's values.csv |
 | sugiweave/catalog.py | the characterisation cells that signoff/prims.toml lists, the LNA's two pairs taken from design/lna.toml with their highest-corner currents |
 | sugiweave/draw.py | the `klayout -zz -r` entry that writes one cell's GDS and LEF |
 | sugiweave/preview.py | the `klayout -zz -r` entry behind `make preview` |
 | design/lna.toml | the LNA's design point (generated) |
 | benches/prims/ | ngspice decks that print the primitives' figures. pair_cap.py runs pair_cap.sp on the extracted R and C network, and pair_drop.py measures the LNA pairs' source resistance on the extracted R network, both through extracted.py. |
-| benches/lna/ | the LNA's decks (op, ac, sp, noise, iip3, tran, startup) and balun.inc, the fixture that each of them includes (ideal balun, pads, loads) |
+| benches/lna/ | the LNA's decks (op, ac, sp, noise, iip3, tran, startup, cmrr) and balun.inc, the fixture that each of them includes (ideal balun with a common-mode source on its centre tap, pads, loads) |
+| benches/crossings/ | the configurations of `make crossings`: signoff/lna.toml and signoff/prims.toml with the crossings that they lack as corners |
 | tests/ | unit tests (pytest), with the planted faults' patches in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | reports/prims.md | areas, wiring capacitance, measured figures and sign-off time of the primitives |
-| reports/lna.md | the LNA on the schematic: bias, figures at every corner beside the hand analysis, start-up, mismatch and sign-off time |
+| reports/lna.md | the LNA on the schematic: bias, figures at every corner beside the hand analysis, start-up, mismatch, crossings and sign-off time |
+| reports/crossings.md, reports/lna-mc.md | the tables of `make crossings` and `make mc-table` (generated) |
 | reports/lna-analysis.md | the hand analysis: derivation against the paper, sizes, corners and predicted faults (generated) |
 | doc/design_review.rst | the review table, with each finding, its severity, fix and coverage |
 | doc/cells/ | one page for each cell family, and the pictures in img/ |
