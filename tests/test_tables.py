@@ -172,5 +172,22 @@ def test_spread_by_hand(tmp_path):
 def test_spread_fails_on_a_short_count(tmp_path):
     config, values = files(tmp_path, samples("gain_mc_db", "tt", [16, 17, 18], "dB")
                            + samples("idd_mc_ma", "sf", [7, 8], "mA"))
-    with pytest.raises(TableError, match="idd_mc_ma has 2 samples, not 3"):
+    with pytest.raises(TableError, match="idd_mc_ma at sf has 2 samples, not 3"):
         tables.spread(config, values)
+
+
+def test_spread_fails_on_a_row_without_samples(tmp_path):
+    config, values = files(tmp_path, samples("gain_mc_db", "tt", [16, 17, 18], "dB"))
+    with pytest.raises(TableError, match="idd_mc_ma has no samples"):
+        tables.spread(config, values)
+
+
+def test_spread_gives_each_corner_its_line(tmp_path):
+    config, values = files(tmp_path, samples("gain_mc_db", "tt", [16, 17, 18], "dB")
+                           + samples("idd_mc_ma", "hot vdd=1.2", [9, 10, 11], "mA")
+                           + samples("idd_mc_ma", "cold vdd=1.2", [7.9, 7.0, 7.1], "mA"))
+    lines = [line for line in tables.spread(config, values).splitlines()
+             if line.startswith("| idd_mc_ma |")]
+    assert len(lines) == 2
+    assert "| hot vdd=1.2 | 3 | 10 | 1 | 11 | 3 |" in lines[0]
+    assert "| cold vdd=1.2 | 3 |" in lines[1] and lines[1].endswith("| 7.9 | 1 |")

@@ -164,29 +164,32 @@ def corner_table(config: Path, names: list[str]) -> str:
 
 # MISMATCH SAMPLES
 def spread(config: Path, csv_path: Path) -> str:
-    """Mean, sigma and worst sample of every sampled row."""
+    """Mean, sigma and worst sample of every sampled row, a line for each of its corners."""
     limits = {name: row for name, row in rows(config).items() if row.samples}
     if not limits:
         raise TableError(f"{config}: no row with samples")
-    found: dict[str, list] = {name: [] for name in limits}
+    found: dict[str, dict[str, list]] = {name: {} for name in limits}
     for row, where, value in values(csv_path):
-        if row in limits and " sample " in f" {where} ":
-            found[row].append((where, value))
+        if row in limits and " sample " in where:
+            place, sample = where.split(" sample ")
+            found[row].setdefault(place, []).append((sample, value))
     lines = ["| Row | Limit | Unit | Where | Samples | Mean | Sigma | Worst | Worst sample |",
              "|---|---|---|---|---|---|---|---|---|"]
     for name, row in limits.items():
-        samples = found[name]
-        if len(samples) != row.samples:
-            raise TableError(f"{csv_path}: {name} has {len(samples)} samples, not {row.samples}")
-        worst = samples[0]
-        for sample in samples[1:]:
-            if row.worse(sample[1], worst[1]):
-                worst = sample
-        numbers = [value for _, value in samples]
-        place = worst[0].split(" sample ")
-        lines.append(f"| {name} | {row.limit()} | {row.unit} | {place[0]} | {len(numbers)} | "
-                     f"{fmt(statistics.fmean(numbers))} | {fmt(statistics.stdev(numbers))} | "
-                     f"{fmt(worst[1])} | {place[1]} |")
+        if not found[name]:
+            raise TableError(f"{csv_path}: {name} has no samples")
+        for place, samples in found[name].items():
+            if len(samples) != row.samples:
+                raise TableError(f"{csv_path}: {name} at {place} has {len(samples)} samples, "
+                                 f"not {row.samples}")
+            worst = samples[0]
+            for sample in samples[1:]:
+                if row.worse(sample[1], worst[1]):
+                    worst = sample
+            numbers = [value for _, value in samples]
+            lines.append(f"| {name} | {row.limit()} | {row.unit} | {place} | {len(numbers)} | "
+                         f"{fmt(statistics.fmean(numbers))} | {fmt(statistics.stdev(numbers))} | "
+                         f"{fmt(worst[1])} | {worst[0]} |")
     return "\n".join(lines)
 
 
