@@ -20,7 +20,8 @@ figures come from ``make design-point`` (reports/lna-analysis.md). The tests and
 here pass in ``make test`` on commit 7aeb98a (``make unit`` and ``make check``), and those
 of D7 and D8 pass in ``pytest tests`` and ``make check-structure`` on commit e6c1436. Ids O, L, B and M are the plan's first
 review, case 1 the second review, V and D the review of the signed-off primitives and its
-two fault draws, R the layout review, and P and S our own findings.
+two fault draws, R the layout review, 6L the findings L1 to L6 of the review of commit 69a4be7 (the
+sixth-landing review, kept apart from the plan's L ids), and P and S our own findings.
 
 .. list-table::
    :header-rows: 1
@@ -389,6 +390,20 @@ two fault draws, R the layout review, and P and S our own findings.
        tests/test_pair_drop_bench.py. Open: the row is met with 0.3 % to spare, at 3.4 mA
        (1.12 mV at ff_cold's 3.755 mA), and with Magic's default cut resistances, where the
        kit's high values (the sixth-landing review's L5) are left to layout step a.
+   * - 6L1
+     - The five corners never pair heat with fast devices or low-value passives, and the
+       constant-gm reference raises its current as the mobility falls: idd at 1.2 V reads
+       10.34 mA with ff devices, bcs passives and 85 C, against 8 mA.
+     - high
+     - Crossings run before the layout (``make crossings``, six crossings, reports/crossings.md),
+       and the three that bind a row (ff_hot_lo, ss_cold_lo, ss_bcs_lo) kept as corners of
+       signoff/lna.toml. The bias that holds the supply row hot is not designed yet.
+     - In the 11a808f run (``signoff run signoff/lna.toml``, eight corners) idd_ma misses at
+       ff_hot_lo (10.34 mA) and idd_mc_ma there on all 40 samples, both listed in
+       signoff/pending; the same run found im3_slope and iip3_spread_db missed at ss_cold_lo
+       (3.45 dB/dB, 1.14 dB), also listed. tests/test_tables.py holds the crossings and
+       mismatch tables. Open: the whole grid of crossings, the iip3 bench at them, and the
+       design change.
    * - P1
      - The pair bench printed id_mismatch_pct = 0 (a pass) for a pair that drew no current,
        because a failed gate search did not stop the figure.

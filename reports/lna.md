@@ -8,29 +8,36 @@ block.
 The layout is not drawn yet, so each row is met or missed on the schematic only, and the
 sign-off is OPEN. Every figure below comes from `signoff run signoff/lna.toml` on commit
 22b0053 (SIGNOFF OPEN) and from the logs of that run, unless a section names another run.
-The "8cb17b3 run" is the same command at the previous design point.
+The "8cb17b3 run" is the same command at the previous design point. The "11a808f run" is the
+same command on commit 11a808f, which added three crossings of the corner ranges as corners
+(ff_hot_lo, ss_cold_lo, ss_bcs_lo, see Crossings), the CMRR bench and the rows over mismatch
+samples of the supply current and S11.
 
 ## Rows against their limits
 
-On the schematic every row is met, apart from the stretch rows, the area row, which waits
-for the layout, and the two start-up time rows, missed at ss_hot (see Start-up). These rows
-have the least to spare:
+In the 11a808f run, at eight corners, the supply row misses at ff_hot_lo, the two start-up
+time rows at ss_cold_lo and ss_hot, and the intercept's slope and spread rows at ss_cold_lo.
+The stretch rows and the area row, which waits for the layout, are not met either. These
+rows have the least to spare:
 
-| row | limit | worst corner | spare | 8cb17b3 run at that corner |
+| row | limit | worst corner | figure | spare |
 |---|---|---|---|---|
-| gain_db | 16 dB | ss_hot | 1.16 dB | 19.52 dB |
-| s11_db | -10 dB | ss_hot | 1.19 dB | -8.37 dB |
-| nf_db | 4.5 dB | ss_hot | 0.52 dB | |
-| iip3_dbm | 0 dBm | ss_hot | 3.29 dB | -5.24 dBm |
-| idd_ma | 8 mA at 1.2 V | sf | 0.64 mA | |
-| startup_time_us | 1 us after the ramp | ss_hot | missed by 0.16 us | |
-| im3_floor_margin_db | 30 dB | ff_cold | 2.9 dB | |
+| gain_db | 16 dB | ss_bcs_lo | 16.57 dB | 0.57 dB |
+| nf_db | 4.5 dB | ff_hot_lo | 4.00 dB | 0.50 dB |
+| s11_db | -10 dB | ss_hot | -11.19 dB | 1.19 dB |
+| iip3_dbm | 0 dBm | ss_cold_lo | 3.04 dBm | 3.04 dB |
+| idd_ma | 8 mA at 1.2 V | ff_hot_lo | 10.34 mA | missed by 2.34 mA |
+| idd_mc_ma | 8 mA at 1.2 V, 40 samples | ss_bcs_lo | 7.996 mA | 0.004 mA |
+| sat_margin_m3_v | 0.1 V | ss_cold_lo | 0.177 V | 0.077 V |
+| startup_time_us | 1 us after the ramp | ss_cold_lo | 1.25 us | missed by 0.25 us |
+| im3_slope | 2.7 to 3.3 dB/dB | ss_cold_lo | 3.45 dB/dB | missed by 0.15 dB/dB |
+| iip3_spread_db | 1 dB | ss_cold_lo | 1.14 dB | missed by 0.14 dB |
+| im3_floor_margin_db | 30 dB | ff_cold | 32.9 dB | 2.9 dB |
 
-The startup_time_us line comes from the start-up runs of commit ae62d31 (see Start-up). The
-8cb17b3 run timed a different start, from the ramp's beginning without the hold.
-
-The stretch rows are not met. nf_stretch_db and iip3_stretch_dbm are missed on the
-schematic, and cmrr_db is not measured because the CMRR bench is not built yet.
+At the five locked corners alone the lowest gain is 17.16 dB and the highest NF 3.98 dB,
+both at ss_hot, and the supply current is 7.36 mA at sf. nf_stretch_db and
+iip3_stretch_dbm are missed on the schematic, and the stretch row cmrr_db reads 43.9 dB at
+its worst sample against 50 dB (see Common-mode rejection).
 
 ## Parts
 
@@ -118,6 +125,22 @@ there for the layout, whose routing must keep the halves alike.
 `make check-symmetry` maps the LNA netlist onto itself under the swap of inp/inn, outp/outn,
 g1/g2 and g3/g4, and checks that every gate of the two pairs is fed through a capacitor from
 the input of the other half (sugiweave/checks/symmetry.py).
+
+## Common-mode rejection
+
+Bench cmrr runs the differential drive of bench ac and then a common-mode drive. The
+common-mode source Vct sits in series with the balun's centre tap (benches/lna/balun.inc,
+zero in every other bench), so both inputs move together while the core's own supply pin
+stays quiet. cmrr_min_db is the lowest of 20 log |A_dm / A_cm_to_dm| over 170-1700 MHz,
+where A_cm_to_dm is v(outp, outn) over the common-mode drive. A floor of 1e-9 on
+|A_cm_to_dm| keeps a balanced circuit's figure finite. The nominal schematic reads 178 dB at
+tt, which is that floor. tests/test_cmrr_bench.py holds the arithmetic to stand-in cells of
+known gains (each side the larger in turn), a balanced stand-in, a mismatch that grows at
+either band edge, and dead outputs, which get no figure.
+
+Over 40 mismatch samples at tt the rejection has a mean of 54.2 dB and falls to 43.9 dB
+(sample 6), and 9 samples read under the 50 dB of the stretch row cmrr_db (11a808f run).
+The stretch row gates nothing.
 
 ## Noise figure
 
@@ -220,13 +243,14 @@ finding V7).
 ## Faults on the schematic
 
 The patch tests/faults/m3_quarter.patch ties M3's pair side off and puts one device of a
-quarter of its fingers in its place. With R5 at 225 ohm, outp rises only about 0.2 V. The
-analysis predicted that neither the NF, the gain nor M1's margin would catch the fault, and
-the fault runs agree. The three entries that look for it on those rows
-(m3_quarter on the NF, m3_quarter_gain on the gain and m3_quarter_headroom on M1's margin)
-are not caught, and they are listed in signoff/pending.
-Entry m3_quarter_offset does catch the fault, on row dc_offset_mv (178.8 to 204.6 mV over
-the corners).
+quarter of its fingers in its place. With R5 at 225 ohm, outp rises only about 0.2 V at the
+five locked corners. The analysis predicted that neither the NF, the gain nor M1's margin
+would catch the fault there, and the fault runs agree. At ff_hot_lo outp rises 0.23 V from
+a higher level, M1 keeps only 0.057 V, and entry m3_quarter_headroom is caught on row
+sat_margin_m1_v (11a808f run). The entries on the NF (m3_quarter) and the gain
+(m3_quarter_gain) are not caught, and they are listed in signoff/pending. Entry
+m3_quarter_offset catches the fault on row dc_offset_mv (124.5 to 248.5 mV over the eight
+corners, 11a808f run).
 
 | corner | gain_min_db under the fault | hand | NF max dB | hand | outp V | hand | M1 margin V | hand |
 |---|---|---|---|---|---|---|---|---|
@@ -235,6 +259,13 @@ the corners).
 | ff_cold | 17.79 | 17.78 | 2.75 | 2.74 | 0.635 | 0.625 | 0.441 | 0.451 |
 | sf | 17.48 | 17.48 | 3.40 | 3.38 | 0.644 | 0.634 | 0.288 | 0.297 |
 | fs | 17.13 | 17.14 | 3.49 | 3.47 | 0.614 | 0.606 | 0.322 | 0.329 |
+| ff_hot_lo | 16.52 | | 3.94 | | 0.706 | | 0.057 | |
+| ss_cold_lo | 16.79 | | 2.99 | | 0.436 | | 0.446 | |
+| ss_bcs_lo | 16.21 | | 3.66 | | 0.531 | | 0.288 | |
+
+The last three lines come from `signoff sim signoff/lna.toml op ac noise --schematic` on the
+netlist built from a patched copy of commit 0db7dcf. design/lna.toml has no prediction at
+those corners.
 
 Fault c3_own_input feeds C3 from inp, the input of its own half (design-review finding D5).
 The table gives `signoff sim signoff/lna.toml ac --schematic` on the faulted netlist.
@@ -246,6 +277,9 @@ The table gives `signoff sim signoff/lna.toml ac --schematic` on the faulted net
 | ff_cold | 14.34 | 10.21 | 0.93 |
 | sf | 14.25 | 9.74 | 1.12 |
 | fs | 13.90 | 9.63 | 1.11 |
+| ff_hot_lo | 13.94 | 9.13 | 1.05 |
+| ss_cold_lo | 13.36 | 10.30 | 1.33 |
+| ss_bcs_lo | 13.07 | 9.45 | 1.17 |
 
 Entries c3_own_input (amplitude balance), c3_own_input_gain (gain) and c3_own_input_netlist
 (`make check-symmetry`) catch the fault. The phase balance moves only about 1 degree, so
@@ -285,9 +319,14 @@ against the operating point.
 | sf | 0.946 | 0.008 | 0.891 | 0.006 |
 | fs | 0.968 | 0.008 | 0.856 | 0.005 |
 
+At the six crossings of reports/crossings.md (`make crossings` on commit 0db7dcf) the loop
+starts everywhere. The times miss wherever the passives are at wcs, which makes R1 C3
+longest: 1.25 and 1.25 us at ss_cold_lo, 1.13 and 1.04 us at ff_wcs_lo, 1.11 and 1.02 us at
+ff_wcs_hi (1 us and 100 us ramps). The errors stay under 0.06 %.
+
 Rows startup_time_us and startup_slow_time_us hold both times to 1 us, which is the former
 row's 2 us from the start of a 1 us ramp, and the error rows hold 1 %. Both time rows are
-missed at ss_hot (1.16 and 1.04 us) and stand in signoff/pending. The reference itself runs
+missed at ss_cold_lo and ss_hot and stand in signoff/pending. The reference itself runs
 within about 20 ns of the release and has settled within 0.1 us at tt and ss_hot (own runs).
 Most of the time goes to M1's gate, which falls from near the supply to its bias through R1
 (100 kohm) onto C3 (2.5 pF), about 0.25 us a time constant. The previous bench let the ramp
@@ -304,6 +343,13 @@ netlist=lna-startup-removed` gives:
 | ff_cold | none | 99.999 | none | 99.999 |
 | sf | none | 99.998 | none | 99.979 |
 | fs | none | 99.826 | none | 98.609 |
+| ff_hot_lo | 0.956 | 0.002 | 0.942 | 0.002 |
+| ss_cold_lo | none | 99.999 | none | 100.000 |
+| ss_bcs_lo | none | 99.999 | none | 99.999 |
+
+The last three lines come from the same command on the netlist built from a patched copy of
+commit 0db7dcf. At ff_hot_lo the junction leakage at 85 C starts the loop without the
+branch, within the row.
 
 In our own ngspice runs with the same hold and a longer tail, the loop without its branch
 reached 90 % 2.7 to 8.0 us after the release at tt, ss_hot, sf and fs, and not within 19 us
@@ -311,13 +357,69 @@ at ff_cold. Without the hold the ramp starts it. The previous bench read 1.70 to
 the ramp's beginning under the fault, and with a 100 us ramp and no hold M1 reached 90 % at
 90.5 us at tt with and without the branch. The two error rows catch the fault
 (entries bias_startup_removed_error and bias_startup_removed_slow_error). The entries on the
-two time rows cannot, because those rows are already missed at ss_hot without the fault, and
-they stand in signoff/pending.
+two time rows cannot, because those rows are already missed without the fault, and they
+stand in signoff/pending.
+
+## Crossings
+
+The five locked corners never pair heat with fast devices, nor slow devices with low-value
+passives. `make crossings` runs the op, startup, ac, sp and noise benches and the
+primitives' own benches at six crossings of the ranges, and writes reports/crossings.md
+(commit 0db7dcf):
+
+| crossing | MOS | passives | VDD (V) | temperature (C) |
+|---|---|---|---|---|
+| ss_cold_lo | ss | wcs | 1.08 | -40 |
+| ff_hot_lo | ff | bcs | 1.08 | 85 |
+| ss_bcs_lo, ss_bcs_hi | ss | bcs | 1.08, 1.32 | 27 |
+| ff_wcs_lo, ff_wcs_hi | ff | wcs | 1.08, 1.32 | 27 |
+
+Every case starts and reaches an operating point. These rows are worse at a crossing than
+at any locked corner:
+
+- The supply current at 1.2 V reads 10.34 mA at ff_hot_lo (I1 4.91 mA), against 8 mA. The
+  constant-gm reference raises the current as the mobility falls, so gain, S11 and NF hold
+  there while the current does not. The row is missed and listed.
+- The start-up times miss at the three crossings with wcs passives (see Start-up).
+- The gain falls to 16.57 dB at ss_bcs_lo, where R5 is low and M1's current is that of a
+  slow corner, 0.57 dB over the limit.
+- NF rises to 4.00 dB at ff_hot_lo, and M3's margin falls to 0.177 V at ss_cold_lo.
+
+The primitives' rows that hold at every corner (pair_mismatch_pct, mirror_error_pct) are met
+at every crossing. The value rows of the resistor and MIM arrays hold at tt only, and their
+figures at the crossings are printed for reference.
+
+ff_hot_lo, ss_cold_lo and ss_bcs_lo are now corners of signoff/lna.toml, one for each row
+that they bind, so every bench runs there in CI. In the 11a808f run the iip3 bench, which
+`make crossings` does not run, missed two rows at ss_cold_lo: the IM3 slope between -30 and
+-25 dBm reads 3.45 dB/dB (limit 2.7 to 3.3) and the intercepts at the two levels differ by
+1.14 dB (limit 1 dB), because the upper level leaves the cubic region. Lower levels of -35
+and -30 dBm read 3.14 dB/dB and 0.36 dB there, but at ff_cold the IM3 products then stand
+only 26.2 dB over the numerical floor, under the 30 dB the post asks (a trial outside CI).
+Both rows are listed in signoff/pending. The other three crossings bind no row and are not
+corners.
 
 ## Mismatch
 
-Over 40 fixed-seed samples at tt the gain stays within 17.44 to 17.83 dB (row gain_mc_db,
-sigma 0.095 dB) and NF within 3.44 to 3.47 dB (row nf_mc_db, sigma 0.008 dB).
+Five rows run over 40 fixed-seed mismatch samples. `make mc-table` on commit 9e86d7e
+writes their mean, sigma and worst sample to reports/lna-mc.md:
+
+| row | corner | mean | sigma | worst sample | limit |
+|---|---|---|---|---|---|
+| gain_mc_db | tt | 17.60 dB | 0.095 dB | 17.44 dB | 16 dB |
+| nf_mc_db | tt | 3.447 dB | 0.008 dB | 3.466 dB | 4.5 dB |
+| s11_mc_db | ss_hot | -11.18 dB | 0.052 dB | -11.08 dB | -10 dB |
+| idd_mc_ma | ss_bcs_lo | 7.604 mA | 0.209 mA | 7.996 mA | 8 mA |
+| idd_mc_ma | ff_hot_lo | 10.31 mA | 0.334 mA | 11.01 mA | 8 mA |
+| cmrr_db (stretch) | tt | 54.2 dB | 7.7 dB | 43.9 dB | 50 dB |
+
+The supply current spreads by 2.7 % sigma at ss_bcs_lo, and its worst sample there stands
+4 uA under the limit, so the row is met with nothing to spare. At ff_hot_lo every sample
+misses, as the nominal point does. The row runs at these two corners because they have the
+highest nominal current (10.34 and 7.60 mA, against 7.36 mA at sf, the highest of the five
+locked corners). At sf the 40 samples reached 7.85 mA (0db7dcf, before the row moved).
+Under mismatch the DC offset between outp and outn reached 18.0 mV at sf, against the
+20 mV of row dc_offset_mv, which runs at the nominal point only.
 
 The bias spread was taken apart at the previous point (commit 7aeb98a, `make bias-study`,
 100 samples a group). Each group alone spread I1 by these amounts:
@@ -332,6 +434,10 @@ Every MOS device together gave 2.4 %. The nmos replica is now 5.5 um at four tim
 reference, and the study has not been run again at this point.
 
 ## Sign-off run
+
+The 11a808f run took 6 min 36 s on two cores (`taskset -c 0,1`), with eight corners, the
+cmrr bench and three rows over mismatch samples, against the LNA's share of 22 minutes. The
+spec check took 268 s and the fault entries 127 s.
 
 `taskset -c 0,1 signoff run signoff/lna.toml` took 4 min 3 s on two cores (commit 22b0053),
 against the LNA's share of 22 minutes. Another job shared one of the two cores for the first
