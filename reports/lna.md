@@ -413,13 +413,16 @@ writes their mean, sigma and worst sample to reports/lna-mc.md:
 | idd_mc_ma | ff_hot_lo | 10.31 mA | 0.334 mA | 11.01 mA | 8 mA |
 | cmrr_db (stretch) | tt | 54.2 dB | 7.7 dB | 43.9 dB | 50 dB |
 
+The table's sigma is the sample standard deviation, and signoff's own summary of the same
+samples prints the same figures (0.209 mA at ss_bcs_lo, 0.334 mA at ff_hot_lo).
 The supply current spreads by 2.7 % sigma at ss_bcs_lo, and its worst sample there stands
 4 uA under the limit, so the row is met with nothing to spare. At ff_hot_lo every sample
 misses, as the nominal point does. The row runs at these two corners because they have the
 highest nominal current (10.34 and 7.60 mA, against 7.36 mA at sf, the highest of the five
 locked corners). At sf the 40 samples reached 7.85 mA (0db7dcf, before the row moved).
-Under mismatch the DC offset between outp and outn reached 18.0 mV at sf, against the
-20 mV of row dc_offset_mv, which runs at the nominal point only.
+Under mismatch the DC offset between outp and outn reached 18.0 mV at sf, 13.1 mV at
+ss_bcs_lo and 22.3 mV at ff_hot_lo (9e86d7e), against the 20 mV of row dc_offset_mv, which
+runs at the nominal point only. No row holds the offset over the samples yet.
 
 The bias spread was taken apart at the previous point (commit 7aeb98a, `make bias-study`,
 100 samples a group). Each group alone spread I1 by these amounts:
