@@ -94,16 +94,19 @@ c3-open-study: views
 # corners of signoff/lna.toml. signoff sim exits 1 while a row misses, and the figures are
 # wanted either way; the table fails on a missing figure.
 CROSSINGS := ss_cold_lo,ff_hot_lo,ss_bcs_lo,ss_bcs_hi,ff_wcs_lo,ff_wcs_hi
+LNA_BENCHES   := op,startup,ac,sp,noise
+PRIMS_BENCHES := pair,mirror,res,mim
+comma     := ,
 RUN        = commit $(shell git describe --always --dirty)
 crossings: views
 	rm -rf build/crossings
-	-signoff sim benches/crossings/lna.toml op startup ac sp noise --corner $(CROSSINGS) \
-		--schematic --samples 0 --out build/crossings/lna
-	-signoff sim benches/crossings/prims.toml pair mirror res mim --corner $(CROSSINGS) \
-		--samples 0 --out build/crossings/prims
+	-signoff sim benches/crossings/lna.toml $(subst $(comma), ,$(LNA_BENCHES)) \
+		--corner $(CROSSINGS) --schematic --samples 0 --out build/crossings/lna
+	-signoff sim benches/crossings/prims.toml $(subst $(comma), ,$(PRIMS_BENCHES)) \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings/prims
 	$(PYTHON) -m sugiweave.analysis.tables crossings reports/crossings.md "$(RUN)" $(CROSSINGS) \
-		benches/crossings/lna.toml build/crossings/lna/spec/values.csv \
-		benches/crossings/prims.toml build/crossings/prims/spec/values.csv
+		benches/crossings/lna.toml build/crossings/lna/spec/values.csv $(LNA_BENCHES) \
+		benches/crossings/prims.toml build/crossings/prims/spec/values.csv $(PRIMS_BENCHES)
 
 # mean, sigma and worst sample of every LNA row over mismatch samples
 mc-table: views

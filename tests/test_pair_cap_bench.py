@@ -1,13 +1,12 @@
 """The pair_cap bench on stand-in RC netlists with known capacitances, its refusals, and one
 comparison on the extracted netlists of both pairs."""
-import os
-import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+import extracted_driver
 
 ROOT = Path(__file__).resolve().parents[1]
 DRIVER = ROOT / "benches" / "prims" / "pair_cap.py"
@@ -21,15 +20,7 @@ BALANCED = dict(lna_da=47.0, lna_db=47.0, lna_ga=11.5, lna_gb=11.5, lna_sa=53.0,
 
 
 def run(tmp_path, netlist, path=None):
-    run_dir = tmp_path / "run"
-    run_dir.mkdir(exist_ok=True)
-    env = {**os.environ, "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(run_dir)}
-    if path is not None:
-        env["PATH"] = str(path)
-    out = subprocess.run([sys.executable, str(DRIVER)], cwd=ROOT, capture_output=True,
-                         text=True, timeout=120, env=env)
-    figures = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", out.stdout, re.M)}
-    return out, figures
+    return extracted_driver.run(DRIVER, tmp_path, netlist, path)
 
 
 def standin(tmp_path, caps):

@@ -1,11 +1,11 @@
-import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import extracted_driver
 
 ROOT = Path(__file__).resolve().parents[1]
 DRIVER = ROOT / "benches" / "prims" / "pair_drop.py"
@@ -18,17 +18,7 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 
 
 def run(tmp_path, netlist, path=None, run_dir="run"):
-    env = {**os.environ, "SIGNOFF_NETLIST": str(netlist)}
-    env.pop("SIGNOFF_DIR", None)
-    if run_dir is not None:
-        env["SIGNOFF_DIR"] = str(tmp_path / run_dir)
-        (tmp_path / "run").mkdir(exist_ok=True)
-    if path is not None:
-        env["PATH"] = str(path)
-    out = subprocess.run([sys.executable, str(DRIVER)], cwd=ROOT, capture_output=True,
-                         text=True, timeout=120, env=env)
-    figures = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", out.stdout, re.M)}
-    return out, figures
+    return extracted_driver.run(DRIVER, tmp_path, netlist, path, run_dir)
 
 
 def standin_text(**values):

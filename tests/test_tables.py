@@ -54,6 +54,7 @@ unit = "mA"
 samples = 3
 """
 HEADER = "row,where,value,unit,netlist\n"
+BENCHES = ["op", "ac", "res"]
 
 
 def files(tmp_path, lines):
@@ -73,7 +74,7 @@ def table_line(text, row):
     (7.9, 7.0, "hot"), (7.0, 7.9, "cold")])
 def test_highest_current_is_the_worst(tmp_path, hot, cold, worst):
     config, values = files(tmp_path, [f"idd_ma,hot vdd=1.2,{hot},mA", f"idd_ma,cold vdd=1.2,{cold},mA"])
-    text, missing = tables.crossings(["hot", "cold"], [(config, values)])
+    text, missing = tables.crossings(["hot", "cold"], [(config, values, ["op"])])
     assert not missing
     assert table_line(text, "idd_ma").endswith(f"| {worst} | 0.1 |")
 
@@ -82,7 +83,7 @@ def test_highest_current_is_the_worst(tmp_path, hot, cold, worst):
     (16.2, 17.0, "hot"), (17.0, 16.2, "cold")])
 def test_lowest_gain_is_the_worst(tmp_path, hot, cold, worst):
     config, values = files(tmp_path, [f"gain_db,hot,{hot},dB", f"gain_db,cold,{cold},dB"])
-    text, _ = tables.crossings(["hot", "cold"], [(config, values)])
+    text, _ = tables.crossings(["hot", "cold"], [(config, values, ["ac"])])
     assert table_line(text, "gain_db").endswith(f"| {worst} | 0.2 |")
 
 
@@ -90,7 +91,7 @@ def test_lowest_gain_is_the_worst(tmp_path, hot, cold, worst):
     (8.01, "8.01 (miss)", "-0.01"), (7.99, "7.99", "0.01")], ids=["just-past", "just-inside"])
 def test_limit_edges(tmp_path, value, mark, margin):
     config, values = files(tmp_path, [f"idd_ma,hot vdd=1.2,{value},mA", "idd_ma,cold vdd=1.2,5,mA"])
-    text, _ = tables.crossings(["hot", "cold"], [(config, values)])
+    text, _ = tables.crossings(["hot", "cold"], [(config, values, ["op"])])
     line = table_line(text, "idd_ma")
     assert f"| {mark} |" in line
     assert line.endswith(f"| hot | {margin} |")
@@ -98,19 +99,43 @@ def test_limit_edges(tmp_path, value, mark, margin):
 
 def test_row_held_at_fewer_corners_is_printed_not_judged(tmp_path):
     config, values = files(tmp_path, ["res_error_pct,hot,9,%", "res_error_pct,cold,14,%"])
-    text, _ = tables.crossings(["hot", "cold"], [(config, values)])
+    text, _ = tables.crossings(["hot", "cold"], [(config, values, ["res"])])
     line = table_line(text, "res_error_pct")
     assert "(miss)" not in line
     assert "held at tt, printed" in line
 
 
+def test_row_is_judged_at_a_crossing_it_names(tmp_path):
+    config, values = files(tmp_path, ["res_error_pct,hot,9,%", "res_error_pct,cold,1,%"])
+    config.write_text(CONFIG.replace('corners = ["tt"]', 'corners = ["tt", "hot"]'))
+    text, _ = tables.crossings(["hot", "cold"], [(config, values, ["res"])])
+    line = table_line(text, "res_error_pct")
+    assert "| 9 (miss) | 1 |" in line
+    assert line.endswith("| hot | -7 |")
+
+
+def test_a_bench_with_no_figure_anywhere_is_named(tmp_path):
+    # ac gave nothing at either crossing, so its row must still stand, without figures
+    config, values = files(tmp_path, ["idd_ma,hot vdd=1.2,7,mA", "idd_ma,cold vdd=1.2,7,mA"])
+    text, missing = tables.crossings(["hot", "cold"], [(config, values, BENCHES)])
+    assert "| none | none |" in table_line(text, "gain_db")
+    assert "gain_db at hot" in missing and "gain_db at cold" in missing
+
+
+def test_no_row_of_the_benches_fails(tmp_path):
+    config, values = files(tmp_path, ["idd_ma,hot vdd=1.2,7,mA"])
+    with pytest.raises(TableError, match="no row of the benches"):
+        tables.crossings(["hot"], [(config, values, ["noise"])])
+
+
 def test_missing_figure_is_named(tmp_path):
     config, values = files(tmp_path, ["gain_db,hot,17,dB"])
-    text, missing = tables.crossings(["hot", "cold"], [(config, values)])
+    text, missing = tables.crossings(["hot", "cold"], [(config, values, ["ac"])])
     assert "| none |" in table_line(text, "gain_db")
     assert missing == ["gain_db at cold"]
     out = tmp_path / "report.md"
-    assert tables.main(["crossings", str(out), "run", "hot,cold", str(config), str(values)]) == 1
+    assert tables.main(["crossings", str(out), "run", "hot,cold", str(config), str(values),
+                        "ac"]) == 1
     assert "| none |" in out.read_text()
 
 
@@ -119,25 +144,25 @@ def test_missing_figure_is_named(tmp_path):
     (["gain_db,hot"], "unreadable line"),
     (["gain_db,hot,nan,dB"], "not finite"),
     (["noise_db,hot,3,dB"], "in no [[spec]]"),
-    ([], "no figure at any crossing"),
-], ids=["word", "short", "nan", "unknown-row", "empty"])
+    (["gain_mc_db,hot,17,dB"], "in no [[spec]]"),
+], ids=["word", "short", "nan", "unknown-row", "sampled-row"])
 def test_garbled_values_fail(tmp_path, lines, message):
     config, values = files(tmp_path, lines)
     with pytest.raises(TableError, match=message.replace("[", r"\[").replace("]", r"\]")):
-        tables.crossings(["hot", "cold"], [(config, values)])
+        tables.crossings(["hot", "cold"], [(config, values, BENCHES)])
 
 
 def test_missing_inputs_fail(tmp_path):
     config, values = files(tmp_path, ["gain_db,hot,17,dB"])
     with pytest.raises(TableError, match="no corner named warm"):
-        tables.crossings(["hot", "warm"], [(config, values)])
+        tables.crossings(["hot", "warm"], [(config, values, ["ac"])])
     with pytest.raises(TableError):
-        tables.crossings(["hot"], [(config, tmp_path / "none.csv")])
+        tables.crossings(["hot"], [(config, tmp_path / "none.csv", ["ac"])])
     values.write_text("gain_db,hot,17,dB,schematic\n")
     with pytest.raises(TableError, match="not a signoff values.csv"):
-        tables.crossings(["hot"], [(config, values)])
+        tables.crossings(["hot"], [(config, values, ["ac"])])
     assert tables.main(["crossings", str(tmp_path / "r.md"), "run", "hot", str(config),
-                        str(tmp_path / "none.csv")]) == 1
+                        str(tmp_path / "none.csv"), "ac"]) == 1
 
 
 # MISMATCH SAMPLES

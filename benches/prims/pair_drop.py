@@ -16,21 +16,25 @@ CURRENT_A = 1.0                           # linear network, so the drop in V rea
 
 
 # EXTRACTED NETLIST
-def source_net(cell, body, pin):
+def reach(body, starts):
+    """Every node that the cell's resistors join to one of the start nodes."""
     links = {}
     for first, second, _ in body["resistors"]:
         links.setdefault(first, set()).add(second)
         links.setdefault(second, set()).add(first)
-    if pin not in links:
-        raise BenchError(f"{cell}: pin {pin} has no resistor wiring")
-
-    # walk the resistors out from the pin
-    net = {pin}
-    todo = [pin]
+    reached = set(starts)
+    todo = list(reached)
     while todo:
-        for node in links[todo.pop()] - net:
-            net.add(node)
+        for node in links.get(todo.pop(), set()) - reached:
+            reached.add(node)
             todo.append(node)
+    return reached
+
+
+def source_net(cell, body, pin):
+    if not any(pin in (first, second) for first, second, _ in body["resistors"]):
+        raise BenchError(f"{cell}: pin {pin} has no resistor wiring")
+    net = reach(body, [pin])
     for port in PORTS[cell]:
         if port != pin and port in net:
             raise BenchError(f"{cell}: pin {pin} is wired to port {port}")
@@ -52,16 +56,7 @@ def source_net(cell, body, pin):
 def check_terminals(cell, body):
     """Every device's source and drain on the net of one of the cell's ports, so that no
     finger drops out of a pin's count unseen."""
-    links = {}
-    for first, second, _ in body["resistors"]:
-        links.setdefault(first, set()).add(second)
-        links.setdefault(second, set()).add(first)
-    reached = set(PORTS[cell])
-    todo = list(reached)
-    while todo:
-        for node in links.get(todo.pop(), set()) - reached:
-            reached.add(node)
-            todo.append(node)
+    reached = reach(body, PORTS[cell])
     for device, drain, source in body["devices"]:
         if drain not in reached or source not in reached:
             raise BenchError(f"{cell}: device {device} has a source or drain on no port's net")

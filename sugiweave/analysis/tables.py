@@ -18,6 +18,7 @@ class TableError(RuntimeError):
 @dataclass(frozen=True)
 class Row:
     name: str
+    bench: str
     unit: str
     low: float | None = None
     high: float | None = None
@@ -41,6 +42,9 @@ class Row:
         if self.high is not None:
             margins.append(self.high - value)
         return min(margins)
+
+    def judged_at(self, corner: str) -> bool:
+        return not self.stretch and (not self.corners or corner in self.corners)
 
     def worse(self, a: float, b: float) -> bool:
         """True when a is the worse of two values."""
@@ -67,7 +71,8 @@ def rows(path: Path) -> dict[str, Row]:
         for spec in config.get("spec", []):
             try:
                 found[spec["name"]] = Row(
-                    spec["name"], spec.get("unit", ""), spec.get("min"), spec.get("max"),
+                    spec["name"], spec["figure"].split(".")[0], spec.get("unit", ""),
+                    spec.get("min"), spec.get("max"),
                     tuple(spec.get("corners", ())), int(spec.get("samples", 0)),
                     bool(spec.get("stretch", False)))
             except (KeyError, TypeError, ValueError) as err:
@@ -110,26 +115,29 @@ def fmt(value: float) -> str:
 
 
 # CROSSINGS
-def crossings(names: list[str], pairs: list[tuple[Path, Path]]) -> tuple[str, list[str]]:
-    """The crossings' tables from (config, values.csv) pairs, and the figures they lack."""
+def crossings(names: list[str], runs: list[tuple[Path, Path, list[str]]]) -> tuple[str, list[str]]:
+    """The crossings' tables from (config, values.csv, benches run) triples, and the figures
+    they lack. Every row of those benches that runs without samples must have a figure at
+    every crossing."""
     lines, missing = [], []
-    for config, csv_path in pairs:
+    for config, csv_path, benches in runs:
         limits = rows(config)
         corners(config, names)
+        expected = [name for name, row in limits.items() if row.bench in benches and not row.samples]
+        if not expected:
+            raise TableError(f"{config}: no row of the benches {', '.join(benches)}")
         table = {}
         for row, where, value in values(csv_path):
             corner = where.split()[0]
             if corner in names and "sample" not in where:
-                if row not in limits:
-                    raise TableError(f"{csv_path}: row {row} is in no [[spec]] of {config}")
+                if row not in expected:
+                    raise TableError(f"{csv_path}: row {row} is in no [[spec]] of the benches "
+                                     f"run with {config}")
                 table[row, corner] = value
-        found = sorted({row for row, _ in table}, key=list(limits).index)
-        if not found:
-            raise TableError(f"{csv_path}: no figure at any crossing")
         lines += [f"### {Path(config).stem}", "",
                   "| Row | Limit | Unit | " + " | ".join(names) + " | Worst | Margin |",
                   "|---|---|---|" + "---|" * len(names) + "---|---|"]
-        for name in found:
+        for name in expected:
             row = limits[name]
             cells, worst = [], None
             for corner in names:
@@ -138,8 +146,8 @@ def crossings(names: list[str], pairs: list[tuple[Path, Path]]) -> tuple[str, li
                     cells.append("none")
                     missing.append(f"{name} at {corner}")
                     continue
-                judged = not row.corners and not row.stretch
-                cells.append(fmt(value) + ("" if row.margin(value) >= 0 or not judged else " (miss)"))
+                judged = row.judged_at(corner)
+                cells.append(fmt(value) + (" (miss)" if judged and row.margin(value) < 0 else ""))
                 if judged and (worst is None or row.worse(value, worst[1])):
                     worst = (corner, value)
             if worst is None:
@@ -195,14 +203,15 @@ def spread(config: Path, csv_path: Path) -> str:
 
 def main(argv: list[str]) -> int:
     try:
-        if argv[:1] == ["crossings"] and len(argv) >= 6 and len(argv) % 2 == 0:
+        if argv[:1] == ["crossings"] and len(argv) >= 7 and len(argv) % 3 == 1:
             out, run, names = Path(argv[1]), argv[2], argv[3].split(",")
-            pairs = [(Path(a), Path(b)) for a, b in zip(argv[4::2], argv[5::2])]
-            text, missing = crossings(names, pairs)
+            runs = [(Path(a), Path(b), c.split(",")) for a, b, c in
+                    zip(argv[4::3], argv[5::3], argv[6::3])]
+            text, missing = crossings(names, runs)
             out.write_text(f"# Crossings\n\nWritten by `make crossings` "
                            f"(sugiweave/analysis/tables.py) from the run of {run}. A row's "
                            f"worst crossing and margin are given only where the row holds at "
-                           f"every corner.\n\n" + corner_table(pairs[0][0], names) + "\n\n"
+                           f"every corner.\n\n" + corner_table(runs[0][0], names) + "\n\n"
                            + text)
             for item in missing:
                 print(f"tables: no figure for {item}", file=sys.stderr)
@@ -214,7 +223,8 @@ def main(argv: list[str]) -> int:
         print(f"tables: {err}", file=sys.stderr)
         return 1
     print("usage: python3 -m sugiweave.analysis.tables crossings OUT RUN NAME,NAME... "
-          "CONFIG VALUES [CONFIG VALUES ...] | spread CONFIG VALUES", file=sys.stderr)
+          "CONFIG VALUES BENCH,BENCH... [CONFIG VALUES BENCH,BENCH... ...] | "
+          "spread CONFIG VALUES", file=sys.stderr)
     return 2
 
 

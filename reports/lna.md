@@ -264,8 +264,8 @@ corners, 11a808f run).
 | ss_bcs_lo | 16.21 | | 3.66 | | 0.531 | | 0.288 | |
 
 The last three lines come from `signoff sim signoff/lna.toml op ac noise --schematic` on the
-netlist built from a patched copy of commit 0db7dcf. design/lna.toml has no prediction at
-those corners.
+netlist built from a patched copy of commit 7e9eb88, whose netlist sources are those of
+0db7dcf. design/lna.toml has no prediction at those corners.
 
 Fault c3_own_input feeds C3 from inp, the input of its own half (design-review finding D5).
 The table gives `signoff sim signoff/lna.toml ac --schematic` on the faulted netlist.
@@ -348,7 +348,7 @@ netlist=lna-startup-removed` gives:
 | ss_bcs_lo | none | 99.999 | none | 99.999 |
 
 The last three lines come from the same command on the netlist built from a patched copy of
-commit 0db7dcf. At ff_hot_lo the junction leakage at 85 C starts the loop without the
+commit 7e9eb88, as above. At ff_hot_lo the junction leakage at 85 C starts the loop without the
 branch, within the row.
 
 In our own ngspice runs with the same hold and a longer tail, the loop without its branch
