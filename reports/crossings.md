@@ -1,6 +1,6 @@
 # Crossings
 
-Written by `make crossings` (sugiweave/analysis/tables.py) from the run of commit 0db7dcf. A row's worst crossing and margin are given only where the row holds at every corner.
+Written by `make crossings` (sugiweave/analysis/tables.py) from the run of commit d2a31f8. A row's worst crossing and margin are given only where the row holds at every corner.
 
 | Crossing | MOS | Resistors | Capacitors | VDD (V) | Temperature (C) |
 |---|---|---|---|---|---|
