@@ -18,9 +18,10 @@ all: setup views check signoff
 test: setup views unit check signoff
 
 setup: $(VENV)/.done
-$(VENV)/.done: pyproject.toml
+$(VENV)/.done: pyproject.toml nodeps.txt
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VPY) -m pip install -q --no-cache-dir --disable-pip-version-check -e ".[test,analysis]"
+	$(VPY) -m pip install -q --no-cache-dir --disable-pip-version-check --no-deps -r nodeps.txt
 	touch $@
 
 views: $(SPICE) $(GDS)
