@@ -294,7 +294,7 @@ sixth-landing review, kept apart from the plan's L ids), and P and S our own fin
      - low
      - Unit tests of ``cuts()`` past the 4 x 4 (Cont) and 3 x 3 (Via1 to Via4) limits,
        measured against Cnt.b1, V1.b1 and Vn.b1.
-     - Fault cuts_no_big_space. tests/test_route.py.
+     - Fault cuts_no_big_space. tests/test_canvas.py.
    * - D4
      - The mirror's Metal4 diode strap at one row end was seen only by the rebuilt check.
      - low

@@ -3,6 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from . import kit as kits
+from .canvas import Box, Canvas
 from .units import Length
 
 
@@ -72,7 +73,6 @@ class Cell:
                 raise ValueError(f"{self.name()}: the layout holds a different cell of this name")
             return cell
 
-        from .cells.route import Canvas
         cell = layout.create_cell(self.name())
         canvas = Canvas(layout, cell, self.kit)
         self.draw_shapes(canvas)
@@ -110,7 +110,6 @@ def draw_feed(canvas, metal: str, bus) -> None:
     """Draws the pin shape at the centre of a current-carrying bus.
 
     Fed there, each half of the bus carries half the current of an end-fed one."""
-    from .cells.route import Box
     grid = canvas.kit.grid_nm
     cx = bus.cx // grid * grid
     canvas.rect(metal + ".pin", Box(max(bus.x1, cx - FEED_NM // 2), bus.y1,

@@ -225,7 +225,7 @@ class Plate(Cell):
         return []
 
     def draw_shapes(self, cv):
-        from sugiweave.cells.route import Box
+        from sugiweave.canvas import Box
         CALLS.append(self)
         cv.rect("M1", Box(0, 0, self.side_nm, self.side_nm))
         cv.label("M1", self.side_nm // 2, self.side_nm // 2, "p")

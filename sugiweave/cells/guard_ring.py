@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from ..cell import Cell
 from ..units import Length
 from .mos import Mos
-from .route import Box, Canvas
+from ..canvas import Box, Canvas
 
 TAP_FOR = {"nmos": "ptap", "pmos": "ntap"}
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from ..cell import Cell
 from ..units import Capacitance, Length, count
-from .route import Box
+from ..canvas import Box
 
 STRAP_NM = 2000         # matched straps (TM1.a 1.64)
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from ..cell import Cell, tag
 from ..units import Length, count
-from .route import Box, Canvas
+from ..canvas import Box, Canvas
 
 
 # The widest Metal1 strip that keeps M1.e (0.22 um) at the 0.51 um strip pitch of a 0.13 um

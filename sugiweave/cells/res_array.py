@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from ..cell import Cell, draw_feed, tag
 from ..units import Length, Resistance, count
 from .guard_ring import draw_ring, min_width
-from .route import Box
+from ..canvas import Box
 
 # DIMENSIONS AND CLEARANCES
 BUS_NM = 1000           # wide, for low values

@@ -5,7 +5,7 @@ from ..units import Current, Length, count
 from .guard_ring import TAP_FOR, draw_ring, min_width
 from .mos import check_device
 from .mos import STRIP_M1_NM, gate_strap, place, via1_strip
-from .route import Box, Canvas, fit_cuts
+from ..canvas import Box, Canvas, fit_cuts
 
 GAP_NM = 300            # Activ to Activ between units (Act.b 0.21, Metal2 strips Mn.b 0.21)
 STRIP_MARGIN_NM = 300   # Via1 columns inside Activ ends

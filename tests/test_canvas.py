@@ -3,8 +3,8 @@ from pathlib import Path
 import pytest
 
 from sugiweave import kit as kits
-from sugiweave.cells import route
-from sugiweave.cells.route import Box, Canvas
+from sugiweave import canvas
+from sugiweave.canvas import Box, Canvas
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = kits.get("ihp-sg13g2")
@@ -68,9 +68,9 @@ def measure(cuts):
 
 
 def test_imports_this_tree():
-    # A run from a copy of the project must test the copy's route.py. The editable install
+    # A run from a copy of the project must test the copy's canvas.py. The editable install
     # points at the original tree, so `pytest` started without `python -m` would import that.
-    assert Path(route.__file__).resolve().parents[2] == ROOT
+    assert Path(canvas.__file__).resolve().parents[1] == ROOT
 
 
 @pytest.mark.parametrize("shape", SHAPES)

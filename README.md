@@ -90,7 +90,8 @@ A page's pictures come from `make preview` and are kept in doc/cells/img/.
 | sugiweave/units.py | lengths in integer nm and the electrical units. Every value comes with its unit, and a bare number raises an error. |
 | sugiweave/kit/ | the one module that names the kit (layers, rules, models) |
 | sugiweave/cell.py | the Cell base class with name(), ports(), spice(), draw() and lef() |
-| sugiweave/cells/ | one cell per file (mos, guard_ring, pair, mirror, res_array, mim_array, abutment, bias, lna), with row.py and route.py as shared drawing helpers |
+| sugiweave/canvas.py | the drawing helpers below the cells, Box, Canvas and the cut arrays (fit_cuts) |
+| sugiweave/cells/ | one cell per file (mos, guard_ring, pair, mirror, res_array, mim_array, abutment, bias, lna), with row.py as a shared drawing helper |
 | sugiweave/checks/ | the own layout checks. structure checks the ring and its contacts, the dummies, the unit order, the centroids, the nets of each unit's end strips and the cuts per strip, each bus, strip and feed pin against the cell's declared DC current, and the plate centroids of a matched MIM array. lef_size holds LEF SIZE to the GDS box. symmetry maps the LNA netlist onto itself with its halves swapped. |
 | sugiweave/analysis/ | the LNA's hand analysis (see below) |
 | sugiweave/measure/ | the post scripts of the transient benches: the one-period DFT, the two-tone intercept (iip3.py) and the transient gain |
