@@ -65,8 +65,8 @@ check-design-point: setup
 	cmp build/design-point/design/lna.toml design/lna.toml
 	cmp build/design-point/reports/lna-analysis.md reports/lna-analysis.md
 # M1 and M3 against ngspice
-check-device:
-	$(PYTHON) -m sugiweave.analysis.check
+check-device: setup
+	$(VPY) -m sugiweave.analysis.check
 
 signoff: views
 	signoff run signoff/prims.toml
@@ -76,13 +76,13 @@ signoff: views
 
 # bias replicas at twice their size
 # signoff sim exits 1 while a row misses, and the figures are wanted either way.
-bias-study: views
+bias-study: setup views
 	$(PYTHON) -m sugiweave.cells.lna spice design/lna.toml 2 > build/spice/lna-replica2.spice
 	-signoff sim signoff/lna.toml op ac sp -D netlist=lna-replica2 --schematic \
 		--out build/signoff/study-replica2
 	-signoff sim signoff/lna.toml op -D netlist=lna-replica2 --schematic --samples 40 \
 		--corner tt --out build/signoff/study-replica2-mc
-	$(PYTHON) -m sugiweave.analysis.mismatch_parts 100
+	$(VPY) -m sugiweave.analysis.mismatch_parts 100
 
 # C3 left open on the schematic
 c3-open-study: views
@@ -99,23 +99,23 @@ LNA_BENCHES   := op,startup,ac,sp,noise
 PRIMS_BENCHES := pair,mirror,res,mim
 comma     := ,
 RUN        = commit $(shell git describe --always --dirty)
-crossings: views
+crossings: setup views
 	rm -rf build/crossings
 	-signoff sim benches/crossings/lna.toml $(subst $(comma), ,$(LNA_BENCHES)) \
 		--corner $(CROSSINGS) --schematic --samples 0 --out build/crossings/lna
 	-signoff sim benches/crossings/prims.toml $(subst $(comma), ,$(PRIMS_BENCHES)) \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings/prims
-	$(PYTHON) -m sugiweave.analysis.tables crossings reports/crossings.md "$(RUN)" $(CROSSINGS) \
+	$(VPY) -m sugiweave.analysis.tables crossings reports/crossings.md "$(RUN)" $(CROSSINGS) \
 		benches/crossings/lna.toml build/crossings/lna/spec/values.csv $(LNA_BENCHES) \
 		benches/crossings/prims.toml build/crossings/prims/spec/values.csv $(PRIMS_BENCHES)
 
 # mean, sigma and worst sample of every LNA row over mismatch samples
-mc-table: views
+mc-table: setup views
 	rm -rf build/mc-table
 	-signoff sim signoff/lna.toml op ac sp noise cmrr --schematic --out build/mc-table
 	{ echo "# LNA over mismatch"; echo; \
 	  echo "Written by \`make mc-table\` (sugiweave/analysis/tables.py) from the run of $(RUN)."; \
-	  echo; $(PYTHON) -m sugiweave.analysis.tables spread signoff/lna.toml \
+	  echo; $(VPY) -m sugiweave.analysis.tables spread signoff/lna.toml \
 	  build/mc-table/spec/values.csv; } > build/mc-table/lna-mc.md
 	mv build/mc-table/lna-mc.md reports/lna-mc.md
 

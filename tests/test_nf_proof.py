@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -167,7 +168,7 @@ def test_missing_signoff_variable_fails(tmp_path, missing):
                SIGNOFF_NETLIST=str(CASES / "nf_proof_cell.spice"), SIGNOFF_DIR=str(tmp_path),
                SIGNOFF_CORNER="tt")
     del env[missing]
-    out = subprocess.run([shutil.which("python3"), "-m", "sugiweave.analysis.nf_proof"],
+    out = subprocess.run([sys.executable, "-m", "sugiweave.analysis.nf_proof"],
                          cwd=ROOT, capture_output=True, text=True, timeout=120, env=env)
     assert out.returncode == 2
     assert f"{missing} is not set" in out.stderr

@@ -1,8 +1,8 @@
 import math
 import os
 import re
-import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -99,7 +99,7 @@ def test_a_netlist_without_the_lna_fails(tmp_path):
 
 def run_main(tmp_path, **env):
     base = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    return subprocess.run([shutil.which("python3"), "-m", "sugiweave.analysis.op_proof"],
+    return subprocess.run([sys.executable, "-m", "sugiweave.analysis.op_proof"],
                           cwd=ROOT, capture_output=True, text=True, timeout=120,
                           env={**base, **env})
 
