@@ -131,6 +131,28 @@ def test_bias_netlist_is_a_beta_multiplier():
     assert re.search(r"^XMP nl vbn vdd vdd mirror_p_", body, re.M)
 
 
+def subckt_body(netlist: str, name: str) -> list[str]:
+    match = re.search(rf"^\.subckt {re.escape(name)} .*?\n(.*?)^\.ends {re.escape(name)}$",
+                      netlist, re.M | re.S)
+    assert match, f"no subcircuit {name}"
+    return match.group(1).splitlines()
+
+
+def test_bias_mirrors_have_the_design_points_output_units(lna):
+    # the design point's sink and source ratios differ, so a swap shows as well as a slip
+    d = tomllib.loads(DESIGN.read_text())["bias"]
+    assert d["sink_ratio"] != d["source_ratio"]
+    netlist = lna.netlist()
+    bias = subckt_body(netlist, lna.bias.name())
+    for instance, kind, ratio in (("XMN", "nmos", d["sink_ratio"]),
+                                  ("XMP", "pmos", d["source_ratio"])):
+        line = next(line for line in bias if line.startswith(instance + " "))
+        mirror = subckt_body(netlist, line.split()[-1])
+        outputs = [line for line in mirror if re.match(r"XO\d+ iout iin s b ", line)]
+        assert [line.split()[5] for line in outputs] == [f"sg13_lv_{kind}"] * ratio
+        assert sum(line.startswith("XR") for line in mirror) == 1
+
+
 def test_unknown_kit_raises_for_the_lna():
     with pytest.raises(ValueError, match="nokit"):
         Lna(kit_name="nokit")

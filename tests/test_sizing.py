@@ -1,11 +1,15 @@
+import dataclasses
 import math
+from dataclasses import fields
 from pathlib import Path
 
 import pytest
 
-from sugiweave.analysis import operating, sizing
+from sugiweave.analysis import operating, sizing, smallsignal as ss
 from sugiweave.cells.bias import Bias
 from sugiweave.analysis import devices as dv
+
+V7_POINT = Path(__file__).resolve().parent / "cases" / "lna_v7_point.toml"
 
 GOOD = {"s11_max_db": -12.0, "gain_min_db": 18.0, "iip3_dbm": 5.0, "nf_max_db": 3.5,
         "idd_ma": 7.0, "m1_margin_v": 0.3, "m3_margin_v": 0.3}
@@ -40,11 +44,41 @@ def test_widths_that_do_not_split_raise(w_um):
         sizing.fingers(w_um)
 
 
-def test_gate_resistor_keeps_rc_squared():
-    for c_pf in (0.8, 1.0, 1.2, 2.5):
-        r = sizing.gate_kohm(c_pf)
-        assert r * 1e3 * (c_pf * 1e-12) ** 2 >= sizing.RC2_MIN and r % 25 == 0 and r >= 100
-    assert sizing.gate_kohm(0.8) == 150
+@pytest.mark.parametrize("c_pf, r_kohm", [(2.5, 25), (3.0, 25), (1.2, 75), (1.0, 100),
+                                          (0.8, 150)])
+def test_gate_resistor_is_the_least_step_that_keeps_rc_squared(c_pf, r_kohm):
+    # 9e-20 / (2.5 pF)^2 = 14.4 kohm, 9e-20 / (1.2 pF)^2 = 62.5 kohm, 9e-20 / (1 pF)^2 = 90 kohm
+    assert sizing.gate_kohm(c_pf) == r_kohm
+    assert r_kohm * 1e3 * (c_pf * 1e-12) ** 2 >= sizing.RC2_MIN
+    assert (r_kohm - 25) * 1e3 * (c_pf * 1e-12) ** 2 < sizing.RC2_MIN
+
+
+# NOISE FIGURE OVER THE BAND
+def stand_in(edge: str) -> ss.Elements:
+    """Matched pairs with their gates tied to AC ground. Gate resistors of 2 kohm behind 1 pF
+    raise the noise at the band's low edge; pads of 5 pF shunting the input raise it at the
+    top edge."""
+    values = dict(g_m1=0.04, g_m2=0.04, g_m3=0.015, g_m4=0.015, c_1=1e-6, c_2=1e-6, r_3=1e6,
+                  r_4=1e6, r_5=400.0, r_6=400.0, r_source=50.0)
+    if edge == "low":
+        values.update(c_3=1e-12, c_4=1e-12, r_1=2e3, r_2=2e3)
+    else:
+        values.update(r_1=1.0, r_2=1.0, c_pad_p=5e-12, c_pad_n=5e-12)
+    base = {field.name: 0.0 for field in fields(ss.Elements)}
+    return ss.Elements(**{**base, **values})
+
+
+@pytest.mark.parametrize("edge, f_hz", [("low", 170e6), ("high", 1.7e9)])
+def test_sizing_takes_the_highest_noise_figure_of_the_band(edge, f_hz):
+    point = dataclasses.replace(sizing.at_corner(sizing.Knobs.from_design(V7_POINT), "tt"),
+                                elements=stand_in(edge))
+    nf_db = ss.nf(point.elements, ss.BAND_HZ, 27.0)["nf_db"]
+    assert nf_db[0] != pytest.approx(nf_db[-1], abs=0.01)
+
+    figures = sizing.small_signal(point)
+    assert figures["nf_max_db"] == pytest.approx(max(nf_db), abs=1e-9)
+    assert figures["nf_max_hz"] == f_hz
+    assert figures["nf_max_db"] > min(nf_db[0], nf_db[-1]) + 0.01
 
 
 # SEARCH

@@ -2,7 +2,6 @@ from __future__ import annotations
 
 import dataclasses
 
-import numpy as np
 
 from . import devices
 from . import model
@@ -35,10 +34,9 @@ def m3_quarter(design: sizing.Knobs, corner: str) -> dict:
                                    **smallsignal.mos_values(op1, nominal.units1, 1),
                                    **smallsignal.mos_values(op3, 1, 3))
     band = smallsignal.band(elements)
-    noise = smallsignal.nf(elements, smallsignal.BAND_HZ, conditions.temp)
     return {"outp_v": dc.outp, "m1_margin_v": dc.vdd - dc.outp - op1.vdsat,
             "m3_margin_v": dc.outp - op3.vdsat, "gain_min_db": band["gain_min_db"],
-            "nf_max_db": float(np.max(noise["nf_db"]))}
+            "nf_max_db": smallsignal.nf_band(elements, conditions.temp)["nf_max_db"]}
 
 
 def c3_open(design: sizing.Knobs, corner: str) -> dict:

@@ -419,3 +419,10 @@ def nf(elements: Elements, f_hz, temp_c: float) -> dict:
         return {"nf_db": float(10 * np.log10(factor[0])),
                 "parts": {name: float(part[0]) for name, part in parts.items()}}
     return {"nf_db": 10 * np.log10(factor), "parts": parts}
+
+
+def nf_band(elements: Elements, temp_c: float) -> dict:
+    """The highest noise figure over the benches' band and where it falls."""
+    nf_db = nf(elements, BAND_HZ, temp_c)["nf_db"]
+    worst = int(np.argmax(nf_db))
+    return {"nf_max_db": float(nf_db[worst]), "nf_max_hz": float(BAND_HZ[worst])}
