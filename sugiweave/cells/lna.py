@@ -155,6 +155,22 @@ class Lna(Cell):
     def name(self) -> str:
         return "lna"
 
+    def probe_params(self) -> str:
+        """The sizes of one finger of each pair and of one load string, with the load's
+        string count, as the op bench's probe devices read them (benches/lna/op.sp)."""
+        if self.load.series != 1:
+            raise ValueError(f"load: the op bench probes one unit a string, not "
+                             f"{self.load.series} in series")
+        values = {"m1_finger_w": self.input_pair.w, "m1_l": self.input_pair.l,
+                  "m3_finger_w": self.gm_pair.w, "m3_l": self.gm_pair.l,
+                  "load_w": self.load.w, "load_l": self.load.l,
+                  "load_strings": self.load.parallel}
+        return ".param " + " ".join(f"lna_{name}={value}" for name, value in values.items())
+
+    def netlist(self) -> str:
+        return (super().netlist()
+                + f"* lna probes: written by sugiweave from Lna\n{self.probe_params()}\n")
+
     def ports(self):
         return ("vdd", "vss", "inp", "inn", "outp", "outn")
 
