@@ -314,11 +314,11 @@ def test_every_unit_on_its_drain_fails(tmp_path, name):
 
 # The LNA's nmos pair stands ABBABAAB and the nmos mirror OOROO.
 @pytest.mark.parametrize("name,index,says", [
-    (LNA_N, 0, "in 1 of 8 units, first the A unit at x = 2.225 um ends on da and da, not on "
+    (LNA_N, 0, "in 1 of 8 units, first the A unit at x = 1.875 um ends on da and da, not on "
                "its source s"),
-    (LNA_N, 1, "in 1 of 8 units, first the B unit at x = 4.865 um ends on db and db, not on "
+    (LNA_N, 1, "in 1 of 8 units, first the B unit at x = 4.515 um ends on db and db, not on "
                "its source s"),
-    (MIRROR, 2, "in 1 of 5 units, first the R unit at x = 5.465 um ends on iin and iin, not on "
+    (MIRROR, 2, "in 1 of 5 units, first the R unit at x = 5.115 um ends on iin and iin, not on "
                 "its source s"),
 ])
 def test_one_unit_on_its_drain_fails(tmp_path, name, index, says):
@@ -533,7 +533,7 @@ def drop_strip_via(layer, bus, index):
 # A drain strip of the LNA pair carries two fingers, 0.469 mA: two Via2 at 0.4 mA a cut.
 def test_a_via_stack_one_cut_short_fails(tmp_path):
     reasons = structure.check(variant(tmp_path, PAIR, drop_strip_via("V2", "da", 0)), PAIR)
-    assert "a da strip of the A unit at x = 3.210 um has 1 Via2 for 0.469 mA, under the 2 it " \
+    assert "a da strip of the A unit at x = 2.830 um has 1 Via2 for 0.469 mA, under the 2 it " \
            "takes" in reasons
 
 
@@ -561,7 +561,7 @@ def test_metal1_past_the_last_via1(tmp_path, count, carried):
     if carried is None:
         assert found == []
     else:
-        assert found == [f"a sa strip of the A unit at x = 3.210 um carries {carried} mA on "
+        assert found == [f"a sa strip of the A unit at x = 2.830 um carries {carried} mA on "
                          f"Metal1 past its last Via1, over the 0.290 mA that its 0.290 um take"]
 
 

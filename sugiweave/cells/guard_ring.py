@@ -16,21 +16,51 @@ def min_width(kit) -> int:
     return kit.rule("Cnt.a") + 2 * kit.rule("Cnt.c")
 
 
-def clearance(kit, tap: str) -> int:
-    """Space from a device's own shapes (Activ, poly, Metal1) to the ring's inner Activ edge.
+def psd_reach(kit) -> int:
+    """How far a ptap ring's pSD reaches beyond its Activ (pSD.c1). The ring's contacts sit
+    further inside, so Cnt.g2 holds as well."""
+    return kit.rule("pSD.c1")
 
-    A ptap ring's pSD (pSD.c1 beyond the ring) keeps pSD.j from an NFET gate. An ntap ring's
-    N+ Activ keeps pSD.d from the devices' pSD, which the PCell draws 0.3 um beyond Activ in y."""
-    if tap == "ptap":
-        need = kit.rule("pSD.j") + kit.rule("pSD.c1")
+
+def keep_out(canvas: Canvas, tap: str, width: int) -> list[tuple[str, object, int]]:
+    """(rule, region of the drawn shapes it applies to, space from them to the ring's Activ).
+
+    The ring is Activ with contacts under a Metal1 strap of its own width. An ntap ring is
+    N+ Activ in NWell; a ptap ring is P+ Activ whose pSD reaches psd_reach() beyond it."""
+    kit = canvas.kit
+    activ, psd, poly = (canvas.region(short) for short in ("Activ", "pSD", "GatPoly"))
+    metal = "M1.e" if width > 300 else "M1.b"      # M1.e: a line wider than 0.3 um
+    out = [("Act.b", activ, kit.rule("Act.b")), ("Gat.d", poly, kit.rule("Gat.d")),
+           (metal, canvas.region("M1"), kit.rule(metal))]
+    if tap == "ntap":
+        out.append(("pSD.d1", psd, kit.rule("pSD.d1")))
     else:
-        need = 300 + kit.rule("pSD.d")
-    return -(-need // 100) * 100 + 100       # rounded up, plus margin
+        reach = psd_reach(kit)
+        out += [("pSD.d", activ - psd, kit.rule("pSD.d") + reach),
+                ("pSD.j", (poly & activ) - psd, kit.rule("pSD.j") + reach),
+                ("pSD.b", psd, kit.rule("pSD.b") + reach),
+                ("EXTB.c", canvas.region("EXTBlock"), kit.rule("EXTB.c") + reach)]
+    return out
 
 
-def draw_ring(canvas: Canvas, zone: Box, tap: str, width: int, clear: int | None = None) -> dict:
-    """A closed ring around zone, clear (default: clearance()) from it; returns its 'outer'
-    and 'inner' Activ boxes and 'net_at', a point on its Metal1 strap for the body label."""
+def ring_inner(canvas: Canvas, zone: Box, tap: str, width: int) -> Box:
+    """The ring's inner Activ edge on each side: the zone itself, and each rule's space
+    from the shapes it applies to, whichever binds, on the grid."""
+    grid = canvas.kit.grid_nm
+    inner = zone
+    for _, region, space in keep_out(canvas, tap, width):
+        if region.is_empty():
+            continue
+        box = region.bbox()
+        inner = inner.union(Box(box.left, box.bottom, box.right, box.top).grow(space))
+    return Box(inner.x1 // grid * grid, inner.y1 // grid * grid, -(-inner.x2 // grid) * grid,
+               -(-inner.y2 // grid) * grid)
+
+
+def draw_ring(canvas: Canvas, zone: Box, tap: str, width: int) -> dict:
+    """A closed ring around zone and clear of every shape drawn so far (ring_inner); returns
+    its 'outer' and 'inner' Activ boxes and 'net_at', a point on its Metal1 strap for the
+    body label."""
     kit = canvas.kit
     if tap not in ("ptap", "ntap"):
         raise ValueError(f"tap: unknown ring kind {tap!r} (ptap or ntap)")
@@ -39,7 +69,7 @@ def draw_ring(canvas: Canvas, zone: Box, tap: str, width: int, clear: int | None
                          f"{Length(min_width(kit))} (Cnt.a + 2 Cnt.c)")
 
     # ring outline
-    inner = zone.grow(clearance(kit, tap) if clear is None else clear)
+    inner = ring_inner(canvas, zone, tap, width)
     outer = inner.grow(width)
 
     # sides, corners top and bottom
@@ -55,11 +85,8 @@ def draw_ring(canvas: Canvas, zone: Box, tap: str, width: int, clear: int | None
 
     # implant or well
     if tap == "ptap":
-        # pSD.c1 asks 0.03 um, Cnt.g2 0.09 um of pSD around a contact. res_array.RING_PSD_NM
-        # counts on the 0.1 um drawn here.
-        psd_grow = kit.rule("pSD.c1") + 70
         for side in sides:
-            canvas.rect("pSD", side.grow(psd_grow))
+            canvas.rect("pSD", side.grow(psd_reach(kit)))
     else:
         canvas.rect("NWell", outer.grow(kit.rule("NW.e")))
     return {"outer": outer, "inner": inner, "net_at": (sides[0].cx, sides[0].cy)}

@@ -9,20 +9,11 @@ from ..canvas import Box
 
 # DIMENSIONS AND CLEARANCES
 BUS_NM = 1000           # wide, for low values
-EXTBLOCK_NM = 200       # the PCells draw EXTBlock this far beyond the resistor poly
-RING_PSD_NM = 100       # ring pSD reach inside Activ
 
 
 def unit_space(kit) -> int:
     """Poly to poly: each unit's SalBlock (Sal.c beyond its poly) then touches the next."""
     return 2 * kit.rule("Sal.c")
-
-
-def ring_clear(kit) -> int:
-    """Resistor heads and buses to the ring's Activ: EXTBlock keeps EXTB.c from the ring's
-    pSD, rounded up to 0.1 um."""
-    need = EXTBLOCK_NM + kit.rule("EXTB.c") + RING_PSD_NM
-    return -(-need // 100) * 100
 
 
 # ARRAY CELL
@@ -191,7 +182,7 @@ class ResArray(Cell):
 
         # ring, labels, feed pins
         zone = zone.union(a_bus).union(r_bus) if r_metal == "M1" else zone.union(a_bus)
-        ring = draw_ring(canvas, zone, "ptap", self.ring_width.nm, clear=ring_clear(kit))
+        ring = draw_ring(canvas, zone, "ptap", self.ring_width.nm)
         canvas.rect("M1", Box(ring["outer"].x1, plates[0].y1, plates[0].x2, plates[0].y2))
         canvas.rect("M1", Box(plates[1].x1, plates[1].y1, ring["outer"].x2, plates[1].y2))
         canvas.label("M1", a_bus.cx, a_bus.cy, "a")
