@@ -53,6 +53,33 @@ def test_gate_resistor_is_the_least_step_that_keeps_rc_squared(c_pf, r_kohm):
     assert (r_kohm - 25) * 1e3 * (c_pf * 1e-12) ** 2 < sizing.RC2_MIN
 
 
+@pytest.mark.parametrize("c_pf, options", [(2.5, [25, 50]), (3.0, [25]), (2.0, [25, 50]),
+                                            (1.2, [75, 100]), (1.0, [100, 125]), (0.8, [150])])
+def test_gate_options_hold_noise_and_settling(c_pf, options):
+    # 125 ns / 2.5 pF = 50 kohm exactly, so the bound itself is allowed
+    assert sizing.gate_options(c_pf) == options
+    step = sizing.GATE_STEP_KOHM
+    for r_kohm in options:
+        assert r_kohm * c_pf <= sizing.GATE_TAU_MAX_NS + 1e-9
+    assert (options[-1] + step) * c_pf > sizing.GATE_TAU_MAX_NS
+    assert (options[0] - step) * 1e3 * (c_pf * 1e-12) ** 2 < sizing.RC2_MIN
+
+
+def test_a_capacitor_no_resistor_fits_gets_no_candidate():
+    # 0.5 pF needs 375 kohm for its noise and allows 250 kohm for its settling
+    assert sizing.gate_options(0.5) == []
+    assert all(knobs.cx_pf != 0.5 and knobs.cy_pf != 0.5 for knobs in sizing.grid())
+
+
+def test_grid_takes_every_allowed_gate_resistor():
+    grid = sizing.grid()
+    pairs = {(knobs.cx_pf, knobs.rx_kohm) for knobs in grid}
+    assert pairs == {(c, r) for c in sizing.CX_PF for r in sizing.gate_options(c)}
+    assert len(grid) == len(sizing.W3_UM) * len(sizing.R5_OHM) * sum(
+        len(sizing.gate_options(c)) for c in sizing.CX_PF) * sum(
+        len(sizing.gate_options(c)) for c in sizing.CY_PF)
+
+
 # NOISE FIGURE OVER THE BAND
 def stand_in(edge: str) -> ss.Elements:
     """Matched pairs with their gates tied to AC ground. Gate resistors of 2 kohm behind 1 pF

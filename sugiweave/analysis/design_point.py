@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import dataclasses
 import subprocess
 import sys
 from pathlib import Path
@@ -45,26 +46,45 @@ def and_join(items: list[str]) -> str:
 
 # KNOB STEPS
 def neighbours(design: sizing.Knobs) -> list[tuple[str, sizing.Knobs]]:
-    """The chosen point with one knob moved a step each way."""
+    """The chosen point with one knob moved a step each way. A capacitor step keeps its gate
+    resistor where the rule allows it, or takes the nearest step that the rule allows."""
     w1, w3, r5 = design.w1_um, design.w3_um, design.r5_ohm
     cx, cy, ratio = design.cx_pf, design.cy_pf, design.source_ratio
+    rx, ry = design.rx_kohm, design.ry_kohm
+
+    def fit(r_kohm, c_pf):
+        options = sizing.gate_options(c_pf)
+        return min(options, key=lambda option: abs(option - r_kohm)) if options else None
+
     out = []
+    step = sizing.GATE_STEP_KOHM
     for label, values in (
-            ("R5 - 25 ohm", (w1, w3, r5 - 25, cx, cy, ratio)),
-            ("R5 + 25 ohm", (w1, w3, r5 + 25, cx, cy, ratio)),
-            ("C3 - 0.5 pF", (w1, w3, r5, cx - 0.5, cy, ratio)),
-            ("C3 + 0.5 pF", (w1, w3, r5, cx + 0.5, cy, ratio)),
-            ("C1 - 0.2 pF", (w1, w3, r5, cx, cy - 0.2, ratio)),
-            ("C1 + 0.2 pF", (w1, w3, r5, cx, cy + 0.2, ratio)),
-            ("W1 - 8 um", (w1 - 8, w3, r5, cx, cy, ratio)),
-            ("W1 + 8 um", (w1 + 8, w3, r5, cx, cy, ratio)),
-            ("W3 - 8 um", (w1, w3 - 8, r5, cx, cy, ratio)),
-            ("W3 + 8 um", (w1, w3 + 8, r5, cx, cy, ratio)),
-            ("I3 + 0.43 mA", (w1, w3, r5, cx, cy, ratio + 1))):
+            ("R5 - 25 ohm", (w1, w3, r5 - 25, cx, cy, ratio, rx, ry)),
+            ("R5 + 25 ohm", (w1, w3, r5 + 25, cx, cy, ratio, rx, ry)),
+            ("C3 - 0.5 pF", (w1, w3, r5, cx - 0.5, cy, ratio, fit(rx, cx - 0.5), ry)),
+            ("C3 + 0.5 pF", (w1, w3, r5, cx + 0.5, cy, ratio, fit(rx, cx + 0.5), ry)),
+            ("C1 - 0.2 pF", (w1, w3, r5, cx, cy - 0.2, ratio, rx, fit(ry, cy - 0.2))),
+            ("C1 + 0.2 pF", (w1, w3, r5, cx, cy + 0.2, ratio, rx, fit(ry, cy + 0.2))),
+            ("R1 - 25 kohm", (w1, w3, r5, cx, cy, ratio, rx - step, ry)),
+            ("R1 + 25 kohm", (w1, w3, r5, cx, cy, ratio, rx + step, ry)),
+            ("R3 - 25 kohm", (w1, w3, r5, cx, cy, ratio, rx, ry - step)),
+            ("R3 + 25 kohm", (w1, w3, r5, cx, cy, ratio, rx, ry + step)),
+            ("W1 - 8 um", (w1 - 8, w3, r5, cx, cy, ratio, rx, ry)),
+            ("W1 + 8 um", (w1 + 8, w3, r5, cx, cy, ratio, rx, ry)),
+            ("W3 - 8 um", (w1, w3 - 8, r5, cx, cy, ratio, rx, ry)),
+            ("W3 + 8 um", (w1, w3 + 8, r5, cx, cy, ratio, rx, ry)),
+            ("I3 + 0.43 mA", (w1, w3, r5, cx, cy, ratio + 1, rx, ry))):
+        *sizes, rx_step, ry_step = values
+        if rx_step not in sizing.gate_options(sizes[3]) or \
+                ry_step not in sizing.gate_options(sizes[4]):
+            continue
         try:
-            out.append((label, sizing.knobs(*values)))
+            out.append((label, sizing.knobs(*sizes, rx_kohm=rx_step, ry_kohm=ry_step)))
         except ValueError:
             continue
+
+    # the gate resistors' former floor, for the noise it saves and the settling it costs
+    out.append(("R1-R4 at 100 kohm", dataclasses.replace(design, rx_kohm=100, ry_kohm=100)))
     return out
 
 
@@ -221,18 +241,26 @@ def report_text(chosen, seen, corners, knob_table, shares, coefficients, previou
         "", f"We search a grid at ss_hot, the corner that binds every row. W1 is "
         f"{sizing.W1_UM} um, W3 takes {sizing.W3_UM} um, R5 {sizing.R5_OHM} ohm, "
         f"C3 {sizing.CX_PF} pF and C1 {sizing.CY_PF} pF, and M3's mirror is "
-        f"{sizing.SOURCE_RATIO} times the reference. Each gate resistor is the smallest "
-        f"25 kohm step with R C^2 >= {sizing.RC2_MIN:g}.", "",
+        f"{sizing.SOURCE_RATIO} times the reference. Each gate resistor takes the 25 kohm "
+        f"steps from the smallest with R C^2 >= {sizing.RC2_MIN:g}, for its noise, up to the "
+        f"largest with R C <= {sizing.GATE_TAU_MAX_NS} ns. After the supply ramp M1's gate "
+        "settles through R1 on C3, and the start-up bench reads about 0.02 us + 4.9 R1 C3 at "
+        f"ss_cold_lo, so {sizing.GATE_TAU_MAX_NS} ns keeps both start-up rows near 0.63 us "
+        "against their 1 us. The chosen point settles with R1 C3 = "
+        f"{chosen.rx_kohm * chosen.cx_pf:g} ns and R3 C1 = {chosen.ry_kohm * chosen.cy_pf:g} ns. "
+        "The knob table below also gives the noise that R1-R4 at 100 kohm, the floor of the "
+        "previous point, would save at the cost of that settling.", "",
         f"Of {len(seen)} candidates, {len(passing)} meet every aim at ss_hot. We take these "
         "by area and choose the first that also meets the aims at the other four corners. "
         "The table lists every candidate, smallest estimated area first.", "",
-        "| W3 um | R5 ohm | C3 pF | C1 pF | area um2 | gain dB | S11 dB | NF dB | IIP3 dBm | misses at ss_hot |",
-        "|---|---|---|---|---|---|---|---|---|---|"]
+        "| W3 um | R5 ohm | C3 pF | R1 kohm | C1 pF | R3 kohm | area um2 | gain dB | S11 dB | NF dB | IIP3 dBm | misses at ss_hot |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in sorted(seen, key=lambda result: (result.knobs.area_um2, result.knobs.w3_um,
                                                    result.knobs.r5_ohm)):
         figures, knobs = result.ss_hot, result.knobs
         lines.append(f"| {knobs.w3_um:g} | {knobs.r5_ohm:g} | {knobs.cx_pf:g} | "
-                     f"{knobs.cy_pf:g} | {knobs.area_um2:.0f} | "
+                     f"{knobs.rx_kohm:g} | {knobs.cy_pf:g} | {knobs.ry_kohm:g} | "
+                     f"{knobs.area_um2:.0f} | "
                      f"{fmt(figures['gain_min_db'])} | {fmt(figures['s11_max_db'])} | "
                      f"{fmt(figures['nf_max_db'])} | "
                      f"{fmt(figures['iip3_dbm']) if 'iip3_dbm' in figures else ''} | "

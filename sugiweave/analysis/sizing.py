@@ -34,10 +34,11 @@ AIMS = {"s11_max_db": ("max", -11.0), "gain_min_db": ("min", 17.0), "iip3_dbm": 
         "m3_margin_v": ("min", 0.15)}
 
 # AREA FIGURES
-MIM_UM2_PER_PF = 779.0                  # from mim_1p2p_u4_r2
-RPPD_UM2_PER_KOHM = 3.6                 # 50 kohm array
-PMOS_UM2_PER_UM = 274.24 / 240          # 2 x 120 um pair
-NMOS_UM2_PER_UM = 80.64 / 32            # 2 x 16 um pair
+# reports/prims.md, guard rings at their binding rules
+MIM_UM2_PER_PF = 994.77 / 1.2           # mim_1p2p_u4_r2
+RPPD_UM2_PER_KOHM = 178.08 / 50         # res_rppd_50k_w0p5_s8_p1
+PMOS_UM2_PER_UM = 312.99 / 240          # pair_p_w7p5_l0p13_f4_u4_sep, 2 x 120 um
+NMOS_UM2_PER_UM = 194.35 / 176          # pair_n_w5p5_l0p13_f4_u4_sh, 2 x 88 um
 
 # SEARCH GRID
 W1_UM = 120
@@ -52,6 +53,11 @@ GATE_STEP_KOHM = 25
 # Every gate network needs R C^2 of at least 7e-20 ohm F^2, because R1-R4 add noise at the
 # gates. The sizing asks a margin more.
 RC2_MIN = 9e-20
+
+# After the supply ramp M1's gate settles through R1 on C3. The start-up bench reads about
+# 0.02 us + 4.9 R1 C3 at ss_cold_lo (0.33, 0.63 and 1.25 us at 62.5, 125 and 250 ns), so
+# 125 ns keeps both start-up rows near 0.63 us against their 1 us. R3 C1 takes the same bound.
+GATE_TAU_MAX_NS = 125
 
 
 @dataclass(frozen=True)
@@ -120,8 +126,8 @@ class Knobs:
     def area_um2(self) -> float:
         """Coupling capacitors, gate resistors and both pairs by the area figures of
         reports/prims.md. The loads and the bias cell are left out, because they are alike in
-        every candidate. The nmos figure comes from a 2 x 16 um pair, whose ring weighs more in
-        so small a cell, so it overstates the larger pairs."""
+        every candidate. The nmos figure comes from the 2 x 88 um pair, so it overstates a
+        wider pair a little, whose ring weighs less."""
         caps = 2 * (self.cx_pf + self.cy_pf) * MIM_UM2_PER_PF
         res = 2 * (self.rx_kohm + self.ry_kohm) * RPPD_UM2_PER_KOHM
         pairs = 2 * self.w1_um * PMOS_UM2_PER_UM + 2 * self.w3_um * NMOS_UM2_PER_UM
@@ -187,13 +193,12 @@ def small_signal(point: Corner) -> dict:
     band = smallsignal.band(point.elements)
     mid = smallsignal.figures(point.elements, F_MID_HZ)
     top = smallsignal.figures(point.elements, F_TOP_HZ)
-    noise = smallsignal.nf(point.elements, smallsignal.BAND_HZ, conditions.temp)
+    noise = smallsignal.nf_band(point.elements, conditions.temp)
     dc = point.dc
     return {
         "gain_min_db": band["gain_min_db"], "gain_min_hz": band["gain_min_hz"],
         "s11_max_db": band["s11_max_db"], "s11_max_hz": band["s11_max_hz"],
-        "nf_max_db": float(np.max(noise["nf_db"])),
-        "nf_max_hz": float(smallsignal.BAND_HZ[int(np.argmax(noise["nf_db"]))]),
+        "nf_max_db": noise["nf_max_db"], "nf_max_hz": noise["nf_max_hz"],
         "gain_db": mid["gain_db"], "r_in_ohm": mid["r_in_ohm"], "a_x": mid["a_x"],
         "a_y": mid["a_y"], "s11_1700mhz_db": top["s11_db"],
         "m1_margin_v": dc.vdd - dc.outp - point.op1.vdsat,
@@ -298,21 +303,29 @@ def misses(figures: dict) -> list[str]:
 
 # CANDIDATE SEARCH
 def gate_kohm(c_pf: float) -> int:
-    """The smallest gate resistor, on 25 kohm steps and at least 100 kohm, with R C^2 over
-    RC2_MIN."""
-    r_kohm = max(100, GATE_STEP_KOHM
-                 * math.ceil(RC2_MIN / (c_pf * 1e-12) ** 2 / 1e3 / GATE_STEP_KOHM))
-    return int(r_kohm)
+    """The smallest gate resistor on 25 kohm steps with R C^2 at least RC2_MIN."""
+    return GATE_STEP_KOHM * math.ceil(RC2_MIN / (c_pf * 1e-12) ** 2 / 1e3 / GATE_STEP_KOHM)
 
 
-def knobs(w1_um, w3_um, r5_ohm, cx_pf, cy_pf, source_ratio=SOURCE_RATIO) -> Knobs:
-    return Knobs(w1_um, w3_um, r5_ohm, cx_pf, cy_pf, gate_kohm(cx_pf), gate_kohm(cy_pf),
-                 SINK_RATIO, source_ratio)
+def gate_options(c_pf: float) -> list[int]:
+    """The gate resistors on 25 kohm steps from gate_kohm up to the largest with R C at most
+    GATE_TAU_MAX_NS (kohm times pF is ns). Empty where no step meets both."""
+    steps = math.floor(GATE_TAU_MAX_NS / c_pf / GATE_STEP_KOHM + 1e-9)
+    return list(range(gate_kohm(c_pf), GATE_STEP_KOHM * steps + 1, GATE_STEP_KOHM))
+
+
+def knobs(w1_um, w3_um, r5_ohm, cx_pf, cy_pf, source_ratio=SOURCE_RATIO, rx_kohm=None,
+          ry_kohm=None) -> Knobs:
+    """A candidate; a gate resistor left out is the smallest that gate_kohm allows."""
+    return Knobs(w1_um, w3_um, r5_ohm, cx_pf, cy_pf,
+                 gate_kohm(cx_pf) if rx_kohm is None else rx_kohm,
+                 gate_kohm(cy_pf) if ry_kohm is None else ry_kohm, SINK_RATIO, source_ratio)
 
 
 def grid() -> list[Knobs]:
-    return [knobs(W1_UM, w3, r5, cx, cy)
-            for w3, r5, cx, cy in itertools.product(W3_UM, R5_OHM, CX_PF, CY_PF)]
+    return [knobs(W1_UM, w3, r5, cx, cy, rx_kohm=rx, ry_kohm=ry)
+            for w3, r5, cx, cy in itertools.product(W3_UM, R5_OHM, CX_PF, CY_PF)
+            for rx in gate_options(cx) for ry in gate_options(cy)]
 
 
 @dataclass(frozen=True)
