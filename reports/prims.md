@@ -55,6 +55,57 @@ metal, so the wiring capacitance did not move then. Before that, the LNA pair gr
 274.24 um2 (+0.9 %) when side B's gate straps moved below the row, so its gate buses run over
 the ring rather than past the NWell.
 
+## Guard ring clearance
+
+Each guard ring now sits at the space of the rule that binds it, side by side, from the shapes
+drawn inside it (sugiweave/cells/guard_ring.py, keep_out). An ntap ring is N+ Activ in NWell,
+so the devices' pSD keeps pSD.d1 (0.03 um) from it, not pSD.d (0.18 um, N+ Activ in PWell),
+which the former rule cited with 0.3 um of the PCell's pSD reach and 0.1 um of margin on top.
+A ptap ring's pSD reaches pSD.c1 beyond its Activ and keeps pSD.d from N+ Activ, pSD.j from
+NFET gates, pSD.b from other pSD and EXTB.c from EXTBlock. Both kinds keep Act.b, Gat.d and
+M1.e (the ring's 0.36 um strap is wider than 0.3 um) from the shapes inside. No margin is
+added, and a reach off the 5 nm grid rounds outward.
+
+The fault ring_space_short draws every ring one grid step inside these spaces, and drc fails
+each cell with a ring on the rules that bind it (`signoff run signoff/prims.toml --only
+faults` on this commit):
+
+| cell | rules that fail at 5 nm short |
+|---|---|
+| pair_p_w7p5_l0p13_f4_u4_sep, pair_n_w5p5_l0p13_f4_u4_sh, pair_n_w2_l0p13_f2_u4_sh | M1.e |
+| mirror_p_w3p75_l0p13_f2_r2x2, mirror_p_w5_l1_f2_r1x4 | pSD.d1, M1.e |
+| mirror_n_w5_l0p13_f2_r1x4, mirror_n_w5_l2_f2_r1x4 | pSD.j, M1.e |
+| res_rppd_50k_w0p5_s8_p1 | pSD.b, EXTB.c |
+| res_rppd_200_w2_s1_p4, res_rsil_25_w2_s1_p2 | EXTB.c |
+| ring_ntap_mos_p_w2_l0p13_f2 | pSD.d1, Act.b |
+| abut_mixed | pSD.d1, pSD.j, EXTB.c, Act.b, M1.e |
+
+The areas are the LEF SIZE that `signoff run signoff/prims.toml` reports, before on commit
+2715fef (inside `bash .ci/run`, the rings at the former clearance) and after on commit 9361b1a:
+
+| cell | before um2 | after um2 | change |
+|---|---|---|---|
+| pair_p_w7p5_l0p13_f4_u4_sep | 342.68 | 312.99 | -8.7 % |
+| pair_n_w5p5_l0p13_f4_u4_sh | 217.57 | 194.35 | -10.7 % |
+| pair_n_w2_l0p13_f2_u4_sh | 87.43 | 72.37 | -17.2 % |
+| mirror_p_w3p75_l0p13_f2_r2x2 | 135.75 | 116.72 | -14.0 % |
+| mirror_n_w5_l0p13_f2_r1x4 | 96.16 | 81.77 | -15.0 % |
+| mirror_n_w5_l2_f2_r1x4 | 272.32 | 240.65 | -11.6 % |
+| mirror_p_w5_l1_f2_r1x4 | 242.16 | 214.86 | -11.3 % |
+| res_rppd_50k_w0p5_s8_p1 | 187.82 | 178.08 | -5.2 % |
+| res_rppd_200_w2_s1_p4 | 196.59 | 173.83 | -11.6 % |
+| res_rsil_25_w2_s1_p2 | 222.36 | 201.22 | -9.5 % |
+| mim_1p2p_u4_r2 | 994.77 | 994.77 | 0 |
+| mim_600f_u2x2 | 1429.40 | 1429.40 | 0 |
+| ring_ntap_mos_p_w2_l0p13_f2 | 37.26 | 27.35 | -26.6 % |
+| abut_pairs | 2167.0 | 1945.8 | -10.2 % |
+| abut_mirrors | 2309.4 | 2049.7 | -11.2 % |
+| abut_res | 1791.5 | 1670.8 | -6.7 % |
+| abut_mims | 12108 | 12108 | 0 |
+| abut_mixed | 2968.8 | 2865.2 | -3.5 % |
+
+The LNA's sizing takes its area figures from the after column (sugiweave/analysis/sizing.py).
+
 ## Abutment
 
 The five abutment cells place a centre cell and four neighbours that touch it by their
