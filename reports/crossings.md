@@ -1,6 +1,6 @@
 # Crossings
 
-Written by `make crossings` (sugiweave/analysis/tables.py) from the run of commit d2a31f8. A row's worst crossing and margin are given only where the row holds at every corner.
+Written by `make crossings` (sugiweave/analysis/tables.py) from the run of commit d4802a1. A row's worst crossing and margin are given only where the row holds at every corner.
 
 | Crossing | MOS | Resistors | Capacitors | VDD (V) | Temperature (C) |
 |---|---|---|---|---|---|
@@ -15,20 +15,21 @@ Written by `make crossings` (sugiweave/analysis/tables.py) from the run of commi
 
 | Row | Limit | Unit | ss_cold_lo | ff_hot_lo | ss_bcs_lo | ss_bcs_hi | ff_wcs_lo | ff_wcs_hi | Worst | Margin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gain_db | >= 16 | dB | 17.06 | 17.35 | 16.57 | 17.43 | 17.8 | 18.65 | ss_bcs_lo | 0.5709 |
-| nf_db | <= 4.5 | dB | 2.91 | 4.005 | 3.629 | 3.582 | 3.339 | 3.286 | ff_hot_lo | 0.4953 |
-| s11_db | <= -10 | dB | -11.36 | -12.02 | -12.15 | -12.45 | -11.51 | -11.66 | ss_cold_lo | 1.361 |
-| idd_ma | <= 8 | mA | 5.741 | 10.34 (miss) | 7.6 | 7.6 | 6.939 | 6.939 | ff_hot_lo | -2.337 |
-| nf_stretch_db | <= 3 | dB | 2.91 | 4.005 | 3.629 | 3.582 | 3.339 | 3.286 | stretch, printed | |
-| sat_margin_m1_v | >= 0.1 | V | 0.5635 | 0.2845 | 0.451 | 0.5701 | 0.4043 | 0.5269 | ff_hot_lo | 0.1845 |
-| sat_margin_m3_v | >= 0.1 | V | 0.1772 | 0.2613 | 0.1926 | 0.2877 | 0.2424 | 0.3405 | ss_cold_lo | 0.07715 |
-| dc_offset_mv | <= 20 | mV | 2.114e-06 | 1.82e-06 | 1.356e-09 | 2.191e-06 | 1.579e-08 | 1.342e-06 | ss_bcs_hi | 20 |
-| balance_amp_db | <= 0.5 | dB | 6.797e-09 | 4.002e-09 | 6.455e-10 | 3.603e-09 | 1.356e-12 | 3.913e-09 | ss_cold_lo | 0.5 |
-| balance_phase_deg | <= 3 | deg | 3.244e-08 | 1.135e-08 | 7.886e-10 | 1.833e-08 | 1.376e-10 | 2.08e-08 | ss_cold_lo | 3 |
-| startup_time_us | <= 1 | us | 1.254 (miss) | 0.7016 | 0.812 | 0.7906 | 1.129 (miss) | 1.105 (miss) | ss_cold_lo | -0.2537 |
-| startup_error_pct | <= 1 | % | 0.05707 | 0.0006181 | 0.0008511 | 0.0007306 | 0.04258 | 0.04071 | ss_cold_lo | 0.9429 |
-| startup_slow_time_us | <= 1 | us | 1.252 (miss) | 0.6734 | 0.7713 | 0.7473 | 1.037 (miss) | 1.018 (miss) | ss_cold_lo | -0.2522 |
-| startup_slow_error_pct | <= 1 | % | 0.05668 | 0.0006909 | 0.0007596 | 0.0005946 | 0.03226 | 0.03171 | ss_cold_lo | 0.9433 |
+| gain_db | >= 16 | dB | 17.07 | 17.36 | 16.57 | 17.44 | 17.8 | 18.66 | ss_bcs_lo | 0.5725 |
+| nf_db | <= 4.5 | dB | 2.925 | 4.023 | 3.651 | 3.601 | 3.353 | 3.299 | ff_hot_lo | 0.4774 |
+| s11_db | <= -10 | dB | -11.37 | -12.03 | -12.15 | -12.46 | -11.51 | -11.66 | ss_cold_lo | 1.366 |
+| idd_ma | <= 8 | mA | 5.741 | 10.34 (miss) | 7.6 | 7.6 | 6.94 | 6.94 | ff_hot_lo | -2.339 |
+| nf_stretch_db | <= 3 | dB | 2.925 | 4.023 | 3.651 | 3.601 | 3.353 | 3.299 | stretch, printed | |
+| sat_margin_m1_v | >= 0.1 | V | 0.5634 | 0.2844 | 0.451 | 0.5701 | 0.4042 | 0.5268 | ff_hot_lo | 0.1844 |
+| sat_margin_m3_v | >= 0.1 | V | 0.1772 | 0.2614 | 0.1927 | 0.2877 | 0.2425 | 0.3406 | ss_cold_lo | 0.07716 |
+| dc_offset_mv | <= 20 | mV | 2.141e-06 | 4.29e-10 | 1.189e-08 | 2.192e-06 | 1.135e-10 | 1.809e-08 | ss_bcs_hi | 20 |
+| load_density_ma_per_um | <= 0.6 | mA/um | 0.1611 | 0.2883 | 0.2236 | 0.2854 | 0.2113 | 0.263 | ff_hot_lo | 0.3117 |
+| balance_amp_db | <= 0.5 | dB | 7.358e-09 | 1.215e-12 | 2.596e-12 | 3.345e-09 | 3.722e-13 | 8.448e-13 | ss_cold_lo | 0.5 |
+| balance_phase_deg | <= 3 | deg | 3.276e-08 | 1.695e-10 | 1.572e-10 | 1.798e-08 | 1.371e-10 | 6.718e-11 | ss_cold_lo | 3 |
+| startup_time_us | <= 1 | us | 0.3226 | 0.192 | 0.2165 | 0.2052 | 0.2895 | 0.2746 | ss_cold_lo | 0.6774 |
+| startup_error_pct | <= 1 | % | 7.695e-06 | 7.009e-05 | 4.04e-05 | 8.322e-05 | 0.0001565 | 4.403e-05 | ff_wcs_lo | 0.9998 |
+| startup_slow_time_us | <= 1 | us | 0.348 | 0.2121 | 0.2226 | 0.2132 | 0.3063 | 0.2978 | ss_cold_lo | 0.652 |
+| startup_slow_error_pct | <= 1 | % | 5.296e-05 | 0.0001793 | 0.0003204 | 0.0003667 | 0.0005735 | 0.0009034 | ff_wcs_hi | 0.9991 |
 
 ### prims
 
