@@ -17,7 +17,6 @@ PERIOD = 1 / 12e6
 COUNT = 16000
 EMF_35_DBM = 0.01124683
 EMF_30_DBM = 0.02
-EMF_25_DBM = 0.03556559
 
 
 def available(emf):
@@ -191,12 +190,12 @@ def test_no_folder_exits_2():
 
 
 # THE DECK ON A POLYNOMIAL STAND-IN
-def test_deck_levels_are_minus_30_and_minus_25_dbm():
+def test_deck_levels_are_minus_35_and_minus_30_dbm():
     text = (BENCHES / "iip3.sp").read_text()
     first = float(re.search(r"^\.param tone_v=(\S+)$", text, re.M).group(1))
     second = float(re.search(r"^alterparam tone_v=(\S+)$", text, re.M).group(1))
-    assert available(first) == pytest.approx(-30, abs=1e-5)
-    assert available(second) == pytest.approx(-25, abs=1e-5)
+    assert available(first) == pytest.approx(-35, abs=1e-5)
+    assert available(second) == pytest.approx(-30, abs=1e-5)
 
 
 A1, A3 = 10.0, -133.3                # memoryless IIP3 near 0 dBm
@@ -239,8 +238,8 @@ def test_polynomial_cell_intercept(tmp_path, f_tank_hz, worse):
     assert out.returncode == 0, out.stdout + out.stderr
     f = iip3.measure(tmp_path)
 
-    # the deck's levels, -30 and -25 dBm a tone
-    low, high = hand_intercepts(EMF_30_DBM, l_h), hand_intercepts(EMF_25_DBM, l_h)
+    # the deck's levels, -35 and -30 dBm a tone
+    low, high = hand_intercepts(EMF_35_DBM, l_h), hand_intercepts(EMF_30_DBM, l_h)
     for name in (696, 732):
         assert f[f"iip3_{name}mhz_l1_dbm"] == pytest.approx(low[name], abs=0.02)
         assert f[f"iip3_{name}mhz_l2_dbm"] == pytest.approx(high[name], abs=0.02)

@@ -1,7 +1,7 @@
 * LNA two-tone IIP3
 .param vdd=1.2
-* Tone EMF peak for -30 dBm available from 50 ohm, sqrt(8 * 50 ohm * P).
-.param tone_v=0.02
+* Tone EMF peak for -35 dBm available from 50 ohm, sqrt(8 * 50 ohm * P).
+.param tone_v=0.01124683
 
 * two tones, fixture and LNA
 Vdd vdd 0 {vdd}
@@ -17,15 +17,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * Both tones and both IM3 products (696, 732 MHz) lie on the 12 MHz grid. The run settles for
-* 100 ns, then keeps one 83.33 ns grid period at a fixed step of 1/16000 of it.
-tran 5.2083333333p 183.3333333n 100n 5.2083333333p
+* 300 ns, then keeps one 83.33 ns grid period at a fixed step of 1/16000 of it. The gate
+* networks start from their DC point and settle with R3 C1 (120 ns), and what is left of that
+* after 100 ns stood within 30 dB of the IM3 products at -35 dBm.
+tran 5.2083333333p 383.3333333n 300n 5.2083333333p
 linearize v(outp) v(outn) v(src)
 wrdata iip3_1.txt v(outp,outn) v(src)
 
-* -25 dBm a tone
-alterparam tone_v=0.03556559
+* -30 dBm a tone
+alterparam tone_v=0.02
 reset
-tran 5.2083333333p 183.3333333n 100n 5.2083333333p
+tran 5.2083333333p 383.3333333n 300n 5.2083333333p
 linearize v(outp) v(outn) v(src)
 wrdata iip3_2.txt v(outp,outn) v(src)
 .endc

@@ -12,7 +12,7 @@ import numpy as np
 from .taylor import EXPONENTS, NAMES, Taylor
 
 R_SOURCE = 50.0
-EMF_V = 0.02             # -30 dBm available a tone, the iip3 bench's lower level
+EMF_V = 0.02             # -30 dBm available a tone, the iip3 bench's upper level
 GROUND = "0"
 CLASSES = ("gm", "gds", "gmb", "cross")
 
