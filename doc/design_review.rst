@@ -20,8 +20,11 @@ figures come from ``make design-point`` (reports/lna-analysis.md). The tests and
 here pass in ``make test`` on commit 7aeb98a (``make unit`` and ``make check``), and those
 of D7 and D8 pass in ``pytest tests`` and ``make check-structure`` on commit e6c1436. Ids O, L, B and M are the plan's first
 review, case 1 the second review, V and D the review of the signed-off primitives and its
-two fault draws, R the layout review, 6L the findings L1 to L6 of the review of commit 69a4be7 (the
-sixth-landing review, kept apart from the plan's L ids), and P and S our own findings.
+two fault draws (D9 to D12 come from the third draw of the review of commit 69a4be7), R the layout review, 6L the findings L1 to L6 of the review of commit 69a4be7 (the
+sixth-landing review, kept apart from the plan's L ids), 6N the cases that review found
+as a new user, and P and S our own findings. The "d84e36c run" is ``taskset -c 0,1
+signoff run signoff/lna.toml`` on commit d84e36c (SIGNOFF FAIL only on pending rows that
+the run met and that are now removed, eight corners).
 
 .. list-table::
    :header-rows: 1
@@ -359,6 +362,48 @@ sixth-landing review, kept apart from the plan's L ids), and P and S our own fin
        swapped, one swapped unit of the LNA's nmos pair and of the nmos mirror, and one end
        strip of that pair. The input pair joins its sources on Metal2 since R2, where moving
        Via2 cuts changes no strip's net, so only the fault covers its strip roles.
+   * - D9
+     - The sizing's worst NF over the band was unchecked: np.max turned to np.min in
+       sizing.small_signal was caught only because design/lna.toml differed from a fresh run,
+       and that point read NF 4.06 dB at ss_hot on the bench against the 4.0 dB aim.
+     - medium
+     - smallsignal.nf_band gives the band's highest NF and where it falls. sizing.small_signal
+       and faults.m3_quarter both take it.
+     - tests/test_sizing.py ``test_sizing_takes_the_highest_noise_figure_of_the_band`` on
+       stand-ins whose NF rises at the low edge (gate resistors behind 1 pF) and at the top
+       edge (5 pF pads). With argmax turned to argmin in a copy, both cases fail.
+   * - D10
+     - The bias cell's sink mirror built with the source ratio (6 units, not 8) was first
+       caught by the V7 point's pinned figures.
+     - medium
+     - A cell test reads both mirrors' output units from the LNA's netlist.
+     - tests/test_lna_cell.py ``test_bias_mirrors_have_the_design_points_output_units``. With
+       the sink mirror built from source_ratio in a copy, it fails.
+   * - D11
+     - A load string's current density was unchecked. R5/R6 drawn as one 225 ohm string met
+       every row once the op probes' string count was changed too, while each 2 um string
+       carried 1.15 mA/um at ff_cold.
+     - medium
+     - The LNA's netlist states the probes' sizes and the load's string count as lna_*
+       parameters (Lna.probe_params), and the op bench reads them. Row load_density_ma_per_um
+       holds each string to 0.6 mA/um, half the 1.2 mA/um that the kit's rppd PCell states,
+       and fault load_one_string plants the one-string load.
+     - In the d84e36c run the row reads 0.288 mA/um at ff_hot_lo and the fault is caught at
+       1.151 mA/um. tests/test_op_probes.py holds I3 against the PSP units with one string and
+       with four, the density against v(outp) / R by hand within 2 %, the larger side in both
+       orders, and a netlist without the parameters, which fails. Open: the current-density
+       check of layout step a, which is not built.
+   * - D12
+     - The ntap ring's clearance cited pSD.d (N+ Activ in PWell) and added 0.1 um. Taking the
+       300 nm off passed drc and lvs and shrank the pmos pair by 7 %.
+     - medium
+     - Each ring is drawn at the space of the rule that binds it, from the shapes inside it
+       (guard_ring.keep_out): pSD.d1 in NWell, Act.b, Gat.d and M1.e for every ring, pSD.d,
+       pSD.j, pSD.b and EXTB.c for a ptap ring. No margin is added.
+     - ``signoff run signoff/prims.toml`` passes drc and lvs on the 18 cells. Fault
+       ring_space_short draws every ring 5 nm short and drc fails each cell with a ring on its
+       binding rules. tests/test_guard_ring.py holds each rule on stand-in shapes. The areas
+       before and after are in reports/prims.md (the input pair 342.68 to 312.99 um2).
    * - R1
      - The op bench read six PSP device parameters by instance name, which extraction
        renumbers, so the idd and margin rows would have failed on an extracted netlist.
@@ -404,6 +449,38 @@ sixth-landing review, kept apart from the plan's L ids), and P and S our own fin
        (3.45 dB/dB, 1.14 dB), also listed. tests/test_tables.py holds the crossings and
        mismatch tables. Open: the whole grid of crossings, the iip3 bench at them, and the
        design change.
+   * - 6N1
+     - On a clean clone with the system's python3 3.13.5 first on PATH, ``make setup`` failed,
+       because lcapy 1.26 declares the "importlib" package, a Python 2 backport that does not
+       build under 3.13.
+     - high
+     - lcapy is installed without its declared dependencies (nodeps.txt), and the modules it
+       imports are pinned in pyproject.toml. Every step that needs the analysis's packages
+       (the proof and post commands of signoff/lna.toml, check-device, the tables) runs in
+       the project's venv, because the system's 3.13 has no sympy.
+     - tests/test_lcapy.py runs an RC network through lcapy against its hand value. ``bash
+       .ci/run`` on clean clones with 3.13.5 and with 3.11.7 first on PATH (README).
+   * - 6N2
+     - Both start-up time rows missed at ss_hot and ss_cold_lo (1.16 and 1.25 us after the
+       1 us ramp), because the sizing floored every gate resistor at 100 kohm and M1's gate
+       settled through R1 on 2.5 pF.
+     - high
+     - Each gate resistor is a sizing knob, from the smallest 25 kohm step with R C^2 >= 9e-20
+       up to the largest with R C <= 125 ns, the bound the start-up bench gives (0.02 us +
+       4.9 R1 C3 at ss_cold_lo). The design point takes R1/R2 at 25 kohm (62.5 ns) and keeps
+       R3/R4 at 100 kohm, 7532 um2 against 8066 um2 with the former floor.
+       reports/lna-analysis.md states the rule as sizing.gate_options applies it.
+     - In the d84e36c run the rows read 0.32 and 0.35 us at ss_cold_lo, and the faults
+       bias_startup_removed and bias_startup_removed_slow are now caught. NF rose from 4.00 to
+       4.02 dB at ff_hot_lo. tests/test_sizing.py holds both bounds of the gate resistor.
+   * - 6N3
+     - sugiweave/cell.py imported Box and Canvas from sugiweave/cells/route.py, one of its own
+       cells' files.
+     - low
+     - The drawing helpers moved to sugiweave/canvas.py, below cell.py.
+     - tests/test_imports.py fails a module below the cells (cell.py, canvas.py, units.py,
+       the kit) that imports from cells/, and holds the walk to three spellings of such an
+       import.
    * - P1
      - The pair bench printed id_mismatch_pct = 0 (a pass) for a pair that drew no current,
        because a failed gate search did not stop the figure.
@@ -515,9 +592,10 @@ sixth-landing review, kept apart from the plan's L ids), and P and S our own fin
        networks now settle with about 0.28 us (100 kohm and 2.5 pF), longer than the
        bench's 100 ns, and a reltol of 1e-5 or 1e-6 did not move the floor.
      - medium
-     - The tones are -30 and -25 dBm, so IM3 rises 10 dB against the floor.
-     - Row im3_floor_margin_db: 32.9 dB at ff_cold in the 22b0053 run. At -25 dBm the
-       intercept reads 0.5 dB lower at ss_hot (row iip3_spread_db, 0.51 dB).
+     - The tones were -30 and -25 dBm from commit 22b0053 to commit d7594df, which went back
+       to -35 and -30 dBm with 300 ns of settling (P15).
+     - Row im3_floor_margin_db: 32.9 dB at ff_cold in the 22b0053 run, 37.8 dB in the
+       d7594df run.
    * - P14
      - With R5 at 225 ohm no row catches M3 at a quarter of its width (L3).
      - medium
@@ -525,3 +603,18 @@ sixth-landing review, kept apart from the plan's L ids), and P and S our own fin
        fault m3_quarter_offset plants the same patch against it.
      - tests/test_lna_benches.py ``test_offset_is_the_size_of_the_difference`` (outp high
        and outn high). In the 22b0053 run the fault reads 178.8 to 204.6 mV.
+   * - P15
+     - At -25 dBm a tone ss_cold_lo left the cubic region (im3_slope 3.45 dB/dB, iip3_spread_db
+       1.14 dB in the 11a808f run), while at -35 dBm the IM3 products stood only 22.6 to
+       28.4 dB over the floor at four corners after the bench's 100 ns of settling. That floor
+       was what was left of the gate networks' start, which settles with R3 C1 (120 ns), not
+       numerical noise.
+     - medium
+     - Bench iip3 drives -35 and -30 dBm a tone and settles for 300 ns. Three attempts are
+       recorded: -35 and -30 dBm after 100 ns at the former design point (26.2 dB at ff_cold),
+       the same at this point (22.6 dB at ff_cold, four corners under 30 dB), and the same
+       after 300 ns, which meets every row.
+     - In the d7594df run (``taskset -c 0,1 signoff run signoff/lna.toml`` on commit d7594df)
+       im3_slope reads 3.04 to 3.13 dB/dB, iip3_spread_db 0.33 dB at the most, the floor
+       margin 37.8 dB at ff_cold and iip3_dbm 3.68 dBm at ss_hot. tests/test_iip3_bench.py
+       holds the deck's levels and the intercept of a cubic stand-in at them.

@@ -15,7 +15,9 @@ Two commands do the whole job, set-up included:
 
 - `make` sets up the Python environment, builds every view (build/spice, build/gds,
   build/lef), runs the own checks and runs every sign-off (signoff/prims.toml and
-  signoff/lna.toml).
+  signoff/lna.toml). The environment is a venv in .venv on the python3 found first on PATH,
+  with the pinned packages of pyproject.toml and, without its declared dependencies, lcapy
+  (nodeps.txt). Every step that needs those packages runs in the venv.
 - `make test` does the same and runs the unit tests as well. This is what CI runs.
 
 CI calls `.ci/run`. It checks that the tools below and PDK_ROOT are present (installing make
@@ -40,7 +42,8 @@ The project needs the following on the machine:
 
 - PDK_ROOT set, with ihp-sg13g2 under it
 - KLayout, ngspice, Magic and Netgen
-- python3, 3.11 or later
+- python3, 3.11 or 3.13 (`.ci/run` passes on a clean clone with the machine's 3.11.7 and with its
+  system 3.13.5 first on PATH)
 - `signoff`, the machine's sign-off command
 
 Only the last line of a `signoff run` decides, and only **SIGNOFF PASS** there means signed

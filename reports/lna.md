@@ -11,33 +11,39 @@ sign-off is OPEN. Every figure below comes from `signoff run signoff/lna.toml` o
 The "8cb17b3 run" is the same command at the previous design point. The "11a808f run" is the
 same command on commit 11a808f, which added three crossings of the corner ranges as corners
 (ff_hot_lo, ss_cold_lo, ss_bcs_lo, see Crossings), the CMRR bench and the rows over mismatch
-samples of the supply current and S11.
+samples of the supply current and S11. The "d84e36c run" is the same command on commit
+d84e36c, at the design point with R1/R2 at 25 kohm and with the load density row, and the
+"d7594df run" the same on commit d7594df, with the iip3 bench at -35 and -30 dBm after
+300 ns (see Start-up and Two-tone intercept).
 
 ## Rows against their limits
 
-In the 11a808f run, at eight corners, the supply row misses at ff_hot_lo, the two start-up
-time rows at ss_cold_lo and ss_hot, and the intercept's slope and spread rows at ss_cold_lo.
-The stretch rows and the area row, which waits for the layout, are not met either. These
+In the d7594df run, at eight corners, the supply row misses at ff_hot_lo, and so does its
+row over mismatch samples, there and at ss_bcs_lo. The stretch rows and the area row, which
+waits for the layout, are not met either. Every other row is met on the schematic. These
 rows have the least to spare:
 
 | row | limit | worst corner | figure | spare |
 |---|---|---|---|---|
 | gain_db | 16 dB | ss_bcs_lo | 16.57 dB | 0.57 dB |
-| nf_db | 4.5 dB | ff_hot_lo | 4.00 dB | 0.50 dB |
+| nf_db | 4.5 dB | ff_hot_lo | 4.02 dB | 0.48 dB |
 | s11_db | -10 dB | ss_hot | -11.19 dB | 1.19 dB |
-| iip3_dbm | 0 dBm | ss_cold_lo | 3.04 dBm | 3.04 dB |
+| iip3_dbm | 0 dBm | ss_hot | 3.68 dBm | 3.68 dB |
 | idd_ma | 8 mA at 1.2 V | ff_hot_lo | 10.34 mA | missed by 2.34 mA |
-| idd_mc_ma | 8 mA at 1.2 V, 40 samples | ss_bcs_lo | 7.996 mA | 0.004 mA |
+| idd_mc_ma | 8 mA at 1.2 V, 40 samples | ss_bcs_lo | 8.108 mA | missed by 0.108 mA |
 | sat_margin_m3_v | 0.1 V | ss_cold_lo | 0.177 V | 0.077 V |
-| startup_time_us | 1 us after the ramp | ss_cold_lo | 1.25 us | missed by 0.25 us |
-| im3_slope | 2.7 to 3.3 dB/dB | ss_cold_lo | 3.45 dB/dB | missed by 0.15 dB/dB |
-| iip3_spread_db | 1 dB | ss_cold_lo | 1.14 dB | missed by 0.14 dB |
-| im3_floor_margin_db | 30 dB | ff_cold | 32.9 dB | 2.9 dB |
+| load_density_ma_per_um | 0.6 mA/um | ff_hot_lo | 0.288 mA/um | 0.312 mA/um |
+| startup_time_us | 1 us after the ramp | ss_cold_lo | 0.32 us | 0.68 us |
+| im3_slope | 2.7 to 3.3 dB/dB | ss_cold_lo | 3.13 dB/dB | 0.17 dB/dB |
+| im3_floor_margin_db | 30 dB | ff_cold | 37.8 dB | 7.8 dB |
 
-At the five locked corners alone the lowest gain is 17.16 dB and the highest NF 3.98 dB,
-both at ss_hot, and the supply current is 7.36 mA at sf. nf_stretch_db and
-iip3_stretch_dbm are missed on the schematic, and the stretch row cmrr_db reads 43.9 dB at
-its worst sample against 50 dB (see Common-mode rejection).
+At ss_bcs_lo the nominal supply current is 7.60 mA, and the 40 samples have a mean of 7.57
+mA and a sigma of 0.22 mA. In the 11a808f run the highest sample read 7.996 mA. The nominal
+current did not move with the gate resistors, but the samples did, because the mismatch
+draw follows the netlist's instances. At the five locked corners alone the lowest gain is
+17.16 dB and the highest NF 4.00 dB, both at ss_hot, and the supply current is 7.36 mA at
+sf. nf_stretch_db and iip3_stretch_dbm are missed on the schematic, and the stretch row
+cmrr_db reads 43.9 dB at its worst sample against 50 dB (see Common-mode rejection).
 
 ## Parts
 
@@ -46,15 +52,17 @@ its worst sample against 50 dB (see Common-mode rejection).
 | M1, M2 | pair_p_w7p5_l0p13_f4_u4_sep | 120 / 0.13 um a side, 4 units of 4 fingers, separate sources |
 | M3, M4 | pair_n_w5p5_l0p13_f4_u4_sh | 88 / 0.13 um a side, 4 units of 4 fingers, shared source |
 | R5, R6 | res_rppd_225_w2_s1_p4 | 225 ohm, four 2 um strings |
-| R1 to R4 | res_rppd_100k_w0p5_s16_p1 | 100 kohm, 16 units of 0.5 um |
+| R1, R2 | res_rppd_25k_w0p5_s4_p1 | 25 kohm, 4 units of 0.5 um |
+| R3, R4 | res_rppd_100k_w0p5_s16_p1 | 100 kohm, 16 units of 0.5 um |
 | C3, C4 | mim_2p5p_u4_r2 | 2.5 pF onto M1's and M2's gates, bottom plate on the input |
 | C1, C2 | mim_1p2p_u4_r2 | 1.2 pF onto M3's and M4's gates, bottom plate on the input |
 | bias | bias_p7p5f1_n5p5f1_un10x2f2_up10x1f2_r3p9k_k4_8x4 | reference, start-up, two mirrors, two replicas |
 
 Against the previous point, R5 fell from 500 to 225 ohm and M3's current from 2.5 to
 1.46 mA (its mirror from 6 to 4 times the reference). W3 rose from 60 to 88 um and C3 from
-1.2 to 2.5 pF. The capacitors, gate resistors and pairs take an estimated 7922 um2 (5756 um2
-before).
+1.2 to 2.5 pF. R1 and R2 fell from 100 to 25 kohm with commit d84e36c (see Start-up). The
+capacitors, gate resistors and pairs take an estimated 7532 um2 by the area figures after
+the guard ring change of reports/prims.md, 8066 um2 with R1/R2 at 100 kohm.
 
 ## Bias
 
@@ -177,33 +185,36 @@ proof_nf_db holds the larger difference to 0.3 dB at every corner.
 
 ## Two-tone intercept
 
-Bench iip3 drives two tones of equal available power at 708 and 720 MHz, first at -30 and
-then at -25 dBm a tone. The transient settles for 100 ns and keeps one 83.33 ns period of the
+Bench iip3 drives two tones of equal available power at 708 and 720 MHz, first at -35 and
+then at -30 dBm a tone. The transient settles for 300 ns and keeps one 83.33 ns period of the
 12 MHz grid at a fixed step of 5.21 ps. Both tones and both IM3 products (696, 732 MHz)
 therefore fall on bins of one DFT (sugiweave/measure/iip3.py). Each product's intercept is
-taken against its own tone, and iip3_dbm is the lowest of the four.
+taken against its own tone, and iip3_dbm is the lowest of the four. The figures come from
+the d7594df run.
 
-| corner | IIP3 696 / 732 MHz at -30 dBm | at -25 dBm | iip3_dbm | hand | im3_slope dB/dB | iip3_delta_db | floor margin dB |
+| corner | IIP3 696 / 732 MHz at -35 dBm | at -30 dBm | iip3_dbm | hand | im3_slope dB/dB | iip3_delta_db | floor margin dB |
 |---|---|---|---|---|---|---|---|
-| tt | 6.59 / 6.66 | 6.15 / 6.25 | 6.15 | 6.71 | 3.17 | 0.43 | 39.0 |
-| ss_hot | 3.80 / 3.85 | 3.29 / 3.35 | 3.29 | 4.04 | 3.20 | 0.51 | 45.1 |
-| ff_cold | 9.34 / 9.47 | 8.98 / 9.14 | 8.98 | 9.29 | 3.14 | 0.36 | 32.9 |
-| sf | 6.87 / 6.95 | 6.47 / 6.56 | 6.47 | 6.96 | 3.16 | 0.40 | 38.1 |
-| fs | 6.23 / 6.31 | 5.76 / 5.85 | 5.76 | 6.39 | 3.19 | 0.47 | 39.9 |
+| tt | 6.48 / 6.61 | 6.36 / 6.47 | 6.36 | 6.71 | 3.05 | 0.12 | 41.2 |
+| ss_hot | 3.83 / 3.92 | 3.68 / 3.75 | 3.68 | 4.04 | 3.06 | 0.15 | 45.7 |
+| ff_cold | 9.02 / 9.23 | 8.93 / 9.11 | 8.93 | 9.29 | 3.04 | 0.09 | 37.8 |
+| sf | 6.73 / 6.86 | 6.62 / 6.73 | 6.62 | 6.96 | 3.04 | 0.11 | 40.8 |
+| fs | 6.16 / 6.29 | 6.03 / 6.14 | 6.03 | 6.40 | 3.05 | 0.14 | 41.8 |
+| ff_hot_lo | 4.40 / 4.46 | 4.30 / 4.35 | 4.30 | | 3.04 | 0.10 | 46.4 |
+| ss_cold_lo | 4.30 / 4.43 | 3.97 / 4.08 | 3.97 | | 3.13 | 0.33 | 45.4 |
+| ss_bcs_lo | 4.53 / 4.62 | 4.36 / 4.43 | 4.36 | | 3.07 | 0.18 | 46.3 |
 
-The hand column is the Volterra prediction from the devices' Taylor coefficients. It is
-small-signal, so it gives one figure a corner. It lies within 0.25 dB of the bench at
--30 dBm at every corner. At ss_hot it lies 0.75 dB over the row's figure, because -25 dBm
-already compresses the tones by about 0.5 dB there. By the analysis, M3 and M4 carry about
-0.58 of the IM3 at ss_hot and M1 and M2 the rest, mostly through the drain-voltage terms of
-M3 on outp.
+The hand column is the Volterra prediction from the devices' Taylor coefficients, which is
+small-signal, so it gives one figure a corner. It lies 0.34 to 0.37 dB over the bench at
+-30 dBm at the five locked corners. By the analysis, M3 and M4 carry about 0.58 of the IM3
+at ss_hot and M1 and M2 the rest, mostly through the drain-voltage terms of M3 on outp.
 
-The tones moved from -35 and -30 dBm to -30 and -25 dBm with commit 22b0053. At -35 dBm the
-IM3 products at ff_cold stood only 26.2 dB over the numerical floor (a trial of this design
-point), so the post gave no intercept there. The gate networks now settle with about
-0.28 us (100 kohm and 2.5 pF), against the bench's 100 ns. A reltol of 1e-5 or 1e-6 did not
-move the floor (trial runs outside CI). At 5 dB more drive the products rise 15 dB and the
-floor about 8 dB, which keeps row im3_floor_margin_db met.
+From commit 22b0053 to d84e36c the tones were -30 and -25 dBm. At -25 dBm ss_cold_lo left
+the cubic region (im3_slope 3.45 dB/dB, iip3_spread_db 1.15 dB in the d84e36c run), and
+iip3_dbm read 2.94 dBm there. At -35 dBm after 100 ns the IM3 products stood only 22.6 to
+28.4 dB over the floor at four corners, ff_cold the lowest (trial at d84e36c, outside CI).
+That floor was what was left of the gate networks' start, which settles with R3 C1 (120 ns),
+and 300 ns of settling lifts the margin to 37.8 dB or more (design-review finding P15). The
+bench now takes about twice as long a corner.
 
 ## Transient gain
 
@@ -247,39 +258,46 @@ quarter of its fingers in its place. With R5 at 225 ohm, outp rises only about 0
 five locked corners. The analysis predicted that neither the NF, the gain nor M1's margin
 would catch the fault there, and the fault runs agree. At ff_hot_lo outp rises 0.23 V from
 a higher level, M1 keeps only 0.057 V, and entry m3_quarter_headroom is caught on row
-sat_margin_m1_v (11a808f run). The entries on the NF (m3_quarter) and the gain
-(m3_quarter_gain) are not caught, and they are listed in signoff/pending. Entry
-m3_quarter_offset catches the fault on row dc_offset_mv (124.5 to 248.5 mV over the eight
-corners, 11a808f run).
+sat_margin_m1_v. The entries on the NF (m3_quarter) and the gain (m3_quarter_gain) are not
+caught, and they are listed in signoff/pending. Entry m3_quarter_offset catches the fault on
+row dc_offset_mv (124.5 to 248.5 mV over the eight corners), and m3_quarter_balance on row
+balance_amp_db at seven of the eight corners (0.42 to 1.73 dB against 0.5 dB, all in the
+d7594df run).
 
 | corner | gain_min_db under the fault | hand | NF max dB | hand | outp V | hand | M1 margin V | hand |
 |---|---|---|---|---|---|---|---|---|
-| tt | 17.27 | 17.27 | 3.45 | 3.43 | 0.629 | 0.620 | 0.304 | 0.312 |
-| ss_hot | 16.68 | 16.70 | 4.07 | 4.05 | 0.609 | 0.601 | 0.190 | 0.197 |
-| ff_cold | 17.79 | 17.78 | 2.75 | 2.74 | 0.635 | 0.625 | 0.441 | 0.451 |
-| sf | 17.48 | 17.48 | 3.40 | 3.38 | 0.644 | 0.634 | 0.288 | 0.297 |
-| fs | 17.13 | 17.14 | 3.49 | 3.47 | 0.614 | 0.606 | 0.322 | 0.329 |
-| ff_hot_lo | 16.52 | | 3.94 | | 0.706 | | 0.057 | |
-| ss_cold_lo | 16.79 | | 2.99 | | 0.436 | | 0.446 | |
-| ss_bcs_lo | 16.21 | | 3.66 | | 0.531 | | 0.288 | |
+| tt | 17.27 | 17.28 | 3.48 | 3.46 | 0.629 | 0.620 | 0.304 | 0.312 |
+| ss_hot | 16.68 | 16.71 | 4.10 | 4.08 | 0.609 | 0.601 | 0.190 | 0.197 |
+| ff_cold | 17.79 | 17.79 | 2.79 | 2.78 | 0.635 | 0.625 | 0.441 | 0.451 |
+| sf | 17.48 | 17.49 | 3.43 | 3.41 | 0.644 | 0.634 | 0.288 | 0.297 |
+| fs | 17.13 | 17.14 | 3.52 | 3.50 | 0.614 | 0.606 | 0.321 | 0.329 |
+| ff_hot_lo | 16.52 |  | 3.98 |  | 0.706 |  | 0.057 |  |
+| ss_cold_lo | 16.79 |  | 3.01 |  | 0.436 |  | 0.446 |  |
+| ss_bcs_lo | 16.21 |  | 3.69 |  | 0.531 |  | 0.288 |  |
 
-The last three lines come from `signoff sim signoff/lna.toml op ac noise --schematic` on the
-netlist built from a patched copy of commit 7e9eb88, whose netlist sources are those of
-0db7dcf. design/lna.toml has no prediction at those corners.
+The table comes from `signoff sim signoff/lna.toml op ac noise --schematic` on the netlist
+built from a patched copy of commit d84e36c. design/lna.toml has no prediction at the last
+three corners.
+
+Fault load_one_string (tests/faults/load_one_string.patch) draws R5 and R6 as one 2 um string
+each (design-review finding D11). The netlist then states one string, the op bench's probes
+follow it, and every other row holds, while row load_density_ma_per_um reads 0.64 to
+1.15 mA/um against 0.6 mA/um (d7594df run). Four strings read 0.16 to 0.29 mA/um.
 
 Fault c3_own_input feeds C3 from inp, the input of its own half (design-review finding D5).
-The table gives `signoff sim signoff/lna.toml ac --schematic` on the faulted netlist.
+The table gives `signoff sim signoff/lna.toml ac --schematic` on the netlist built from a
+patched copy of commit d84e36c.
 
 | corner | gain_min_db | balance_amp_db | balance_phase_deg |
 |---|---|---|---|
-| tt | 14.03 | 9.69 | 1.12 |
-| ss_hot | 13.70 | 9.31 | 1.30 |
-| ff_cold | 14.34 | 10.21 | 0.93 |
-| sf | 14.25 | 9.74 | 1.12 |
-| fs | 13.90 | 9.63 | 1.11 |
-| ff_hot_lo | 13.94 | 9.13 | 1.05 |
-| ss_cold_lo | 13.36 | 10.30 | 1.33 |
-| ss_bcs_lo | 13.07 | 9.45 | 1.17 |
+| tt | 14.03 | 9.70 | 1.10 |
+| ss_hot | 13.70 | 9.32 | 1.29 |
+| ff_cold | 14.34 | 10.23 | 1.07 |
+| sf | 14.25 | 9.75 | 1.10 |
+| fs | 13.90 | 9.64 | 1.09 |
+| ff_hot_lo | 13.94 | 9.14 | 1.02 |
+| ss_cold_lo | 13.36 | 10.31 | 1.31 |
+| ss_bcs_lo | 13.07 | 9.47 | 1.14 |
 
 Entries c3_own_input (amplitude balance), c3_own_input_gain (gain) and c3_own_input_netlist
 (`make check-symmetry`) catch the fault. The phase balance moves only about 1 degree, so
@@ -307,65 +325,60 @@ current from the ramp's end until it first reaches 90 % of its operating point. 
 no time figure when M1 stays under 90 % for 3 us after it, and no figure at all when M1
 still carries 1 % of its current at the ramp's end, since the hold then did not hold.
 
-The figures come from `signoff sim signoff/lna.toml startup --schematic --corner
-tt,ss_hot,ff_cold,sf,fs` on commit ae62d31. The errors are M1's current 3 us after the ramp
+The figures come from the d7594df run. The errors are M1's current 3 us after the ramp
 against the operating point.
 
 | corner | 1 us ramp: time (us) | error (%) | 100 us ramp: time (us) | error (%) |
 |---|---|---|---|---|
-| tt | 0.956 | 0.008 | 0.872 | 0.006 |
-| ss_hot | 1.162 | 0.047 | 1.038 | 0.032 |
-| ff_cold | 0.777 | 0.0007 | 0.755 | 0.0008 |
-| sf | 0.946 | 0.008 | 0.891 | 0.006 |
-| fs | 0.968 | 0.008 | 0.856 | 0.005 |
-
-At the six crossings of reports/crossings.md (`make crossings` on commit 0db7dcf) the loop
-starts everywhere. The times miss wherever the passives are at wcs, which makes R1 C3
-longest: 1.25 and 1.25 us at ss_cold_lo, 1.13 and 1.04 us at ff_wcs_lo, 1.11 and 1.02 us at
-ff_wcs_hi (1 us and 100 us ramps). The errors stay under 0.06 %.
+| tt | 0.247 | 0.00004 | 0.254 | 0.0004 |
+| ss_hot | 0.306 | 0.00001 | 0.313 | 0.00004 |
+| ff_cold | 0.197 | 0.0001 | 0.209 | 0.0001 |
+| sf | 0.244 | 0.0001 | 0.258 | 0.0004 |
+| fs | 0.250 | 0.0001 | 0.250 | 0.0003 |
+| ff_hot_lo | 0.192 | 0.00007 | 0.212 | 0.0002 |
+| ss_cold_lo | 0.323 | 0.00001 | 0.348 | 0.00005 |
+| ss_bcs_lo | 0.216 | 0.00004 | 0.223 | 0.0003 |
 
 Rows startup_time_us and startup_slow_time_us hold both times to 1 us, which is the former
-row's 2 us from the start of a 1 us ramp, and the error rows hold 1 %. Both time rows are
-missed at ss_cold_lo and ss_hot and stand in signoff/pending. The reference itself runs
-within about 20 ns of the release and has settled within 0.1 us at tt and ss_hot (own runs).
-Most of the time goes to M1's gate, which falls from near the supply to its bias through R1
-(100 kohm) onto C3 (2.5 pF), about 0.25 us a time constant. The previous bench let the ramp
-start the loop and read 1.24 to 1.74 us from the ramp's beginning (22b0053 run).
+row's 2 us from the start of a 1 us ramp, and the error rows hold 1 %. The reference itself
+runs within about 20 ns of the release and has settled within 0.1 us at tt and ss_hot (own
+runs). Most of the time goes to M1's gate, which falls from near the supply to its bias
+through R1 onto C3. With R1 at 100 kohm (R1 C3 250 ns, against 62.5 ns now) both rows missed at ss_cold_lo and ss_hot, 1.25 and 1.16 us after the 1 us ramp (11a808f
+run), and at ff_wcs_lo and ff_wcs_hi among the crossings. The sizing now bounds every gate
+network to 125 ns (reports/lna-analysis.md). Own runs of the bench at ss_cold_lo read 0.33,
+0.63 and 1.25 us with R1 C3 at 62.5, 125 and 250 ns, about 0.02 us + 4.9 R1 C3, and R3 C1
+moved the time by under 0.01 us. At the six crossings (reports/crossings.md, run of commit
+d4802a1) the times are 0.19 to 0.35 us.
 
 Fault bias_startup_removed (tests/faults/bias_startup_removed.patch) removes S1 to S3. With
-the netlist built from the patched copy, the same command with `-D
-netlist=lna-startup-removed` gives:
+the netlist built from a patched copy of commit d84e36c, `signoff sim signoff/lna.toml startup
+--schematic -D netlist=lna-startup-removed` gives:
 
 | corner | 1 us ramp: time (us) | error (%) | 100 us ramp: time (us) | error (%) |
 |---|---|---|---|---|
 | tt | none | 99.999 | none | 99.962 |
-| ss_hot | 2.824 | 5.98 | 2.733 | 4.57 |
+| ss_hot | 2.029 | 0.008 | 2.017 | 0.010 |
 | ff_cold | none | 99.999 | none | 99.999 |
 | sf | none | 99.998 | none | 99.979 |
-| fs | none | 99.826 | none | 98.609 |
-| ff_hot_lo | 0.956 | 0.002 | 0.942 | 0.002 |
+| fs | none | 84.83 | none | 79.86 |
+| ff_hot_lo | 0.478 | 0.0001 | 0.483 | 0.0001 |
 | ss_cold_lo | none | 99.999 | none | 100.000 |
 | ss_bcs_lo | none | 99.999 | none | 99.999 |
 
-The last three lines come from the same command on the netlist built from a patched copy of
-commit 7e9eb88, as above. At ff_hot_lo the junction leakage at 85 C starts the loop without the
-branch, within the row.
+At ff_hot_lo the junction leakage at 85 C starts the loop without the branch, within the
+row. All four entries now catch the fault: the two time rows (no time at six corners, 2.03
+and 2.02 us at ss_hot) and the two error rows.
 
-In our own ngspice runs with the same hold and a longer tail, the loop without its branch
-reached 90 % 2.7 to 8.0 us after the release at tt, ss_hot, sf and fs, and not within 19 us
-at ff_cold. Without the hold the ramp starts it. The previous bench read 1.70 to 1.93 us from
-the ramp's beginning under the fault, and with a 100 us ramp and no hold M1 reached 90 % at
-90.5 us at tt with and without the branch. The two error rows catch the fault
-(entries bias_startup_removed_error and bias_startup_removed_slow_error). The entries on the
-two time rows cannot, because those rows are already missed without the fault, and they
-stand in signoff/pending.
+In our own ngspice runs at the former point, with the same hold and a longer tail, the loop
+without its branch reached 90 % 2.7 to 8.0 us after the release at tt, ss_hot, sf and fs, and
+not within 19 us at ff_cold. Without the hold the ramp starts it.
 
 ## Crossings
 
 The five locked corners never pair heat with fast devices, nor slow devices with low-value
 passives. `make crossings` runs the op, startup, ac, sp and noise benches and the
 primitives' own benches at six crossings of the ranges, and writes reports/crossings.md
-(commit 0db7dcf):
+(run of commit d4802a1):
 
 | crossing | MOS | passives | VDD (V) | temperature (C) |
 |---|---|---|---|---|
@@ -380,24 +393,21 @@ at any locked corner:
 - The supply current at 1.2 V reads 10.34 mA at ff_hot_lo (I1 4.91 mA), against 8 mA. The
   constant-gm reference raises the current as the mobility falls, so gain, S11 and NF hold
   there while the current does not. The row is missed and listed.
-- The start-up times miss at the three crossings with wcs passives (see Start-up).
+- The start-up times are longest at ss_cold_lo, 0.32 and 0.35 us (they missed at the three
+  crossings with wcs passives with R1 at 100 kohm, see Start-up).
 - The gain falls to 16.57 dB at ss_bcs_lo, where R5 is low and M1's current is that of a
   slow corner, 0.57 dB over the limit.
-- NF rises to 4.00 dB at ff_hot_lo, and M3's margin falls to 0.177 V at ss_cold_lo.
+- NF rises to 4.02 dB at ff_hot_lo, and M3's margin falls to 0.177 V at ss_cold_lo.
 
 The primitives' rows that hold at every corner (pair_mismatch_pct, mirror_error_pct) are met
 at every crossing. The value rows of the resistor and MIM arrays hold at tt only, and their
 figures at the crossings are printed for reference.
 
 ff_hot_lo, ss_cold_lo and ss_bcs_lo are now corners of signoff/lna.toml, one for each row
-that they bind, so every bench runs there in CI. In the 11a808f run the iip3 bench, which
-`make crossings` does not run, missed two rows at ss_cold_lo: the IM3 slope between -30 and
--25 dBm reads 3.45 dB/dB (limit 2.7 to 3.3) and the intercepts at the two levels differ by
-1.14 dB (limit 1 dB), because the upper level leaves the cubic region. Lower levels of -35
-and -30 dBm read 3.14 dB/dB and 0.36 dB there, but at ff_cold the IM3 products then stand
-only 26.2 dB over the numerical floor, under the 30 dB the post asks (a trial outside CI).
-Both rows are listed in signoff/pending. The other three crossings bind no row and are not
-corners.
+that they bind, so every bench runs there in CI. The iip3 bench, which `make crossings`
+does not run, missed the slope and spread rows at ss_cold_lo while its upper level was
+-25 dBm; at -35 and -30 dBm it meets them (see Two-tone intercept). The other three
+crossings bind no row and are not corners.
 
 ## Mismatch
 
@@ -438,17 +448,11 @@ reference, and the study has not been run again at this point.
 
 ## Sign-off run
 
-The 11a808f run took 6 min 36 s on two cores (`taskset -c 0,1`), with eight corners, the
-cmrr bench and three rows over mismatch samples, against the LNA's share of 22 minutes. The
-spec check took 268 s and the fault entries 127 s.
+The d7594df run took 8 min 46 s on two cores (`taskset -c 4,5`), with eight corners, the
+cmrr bench, three rows over mismatch samples and fifteen fault entries, against the LNA's
+share of 22 minutes. The spec check took 402 s and the fault entries 123 s. The iip3 bench
+now settles for 300 ns, which took the d84e36c run's spec check from 266 s to 402 s. The
+11a808f run took 6 min 36 s.
 
-`taskset -c 0,1 signoff run signoff/lna.toml` took 4 min 3 s on two cores (commit 22b0053),
-against the LNA's share of 22 minutes. Another job shared one of the two cores for the first
-half minute of that run. The iip3 bench takes about 50 s a corner, two 183 ns transients at a
-5.21 ps step. `make check-design-point` runs the sizing again over 54 candidates in about
-2 min 20 s on one core.
-
-The startup bench of commit ae62d31 runs two transients, about 8 s a corner. On that commit
-`signoff run signoff/lna.toml --only faults` took 5 min 31 s for its eight entries, four of
-them bias_startup_removed, without being held to two cores. The whole run was not timed
-again.
+`make check-design-point` runs the sizing again over 150 candidates in about 3 min 20 s on
+one core (d84e36c). The startup bench runs two transients, about 8 s a corner.

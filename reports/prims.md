@@ -8,30 +8,33 @@ signoff 1.6c, 2026-12-24, on extracted netlists with parasitics "rc". It gave SI
 with 10 of 10 rows and 23 of 23 faults caught. The measured figures in the sections below come
 from the run on commit a756ced unless a section names another run. Commit 4f1a233 redrew every
 pair and mirror (see the bus section), so where a section keeps an older run's figures it
-says so.
+says so. The areas and wiring capacitance of the cells table come from the d4802a1 run, the
+same command inside `bash .ci/run` on a clean clone of commit d4802a1 with python3 3.13
+(SIGNOFF PASS, 10 of 10 rows, 24 of 24 faults), after the guard rings moved to their binding
+rules (see Guard ring clearance).
 
 ## Cells
 
 | cell | what | area_um2 | wiring_fF |
 |---|---|---|---|
-| pair_p_w7p5_l0p13_f4_u4_sep | LNA input pair M1/M2: pmos, 4 units x 4 fingers x 7.5 um a side (120 um), L 0.13 um, separate sources, ABBABAAB, ntap ring | 342.68 | 109.0 |
-| pair_n_w5p5_l0p13_f4_u4_sh | LNA pair M3/M4: nmos, 4 units x 4 fingers x 5.5 um a side (88 um), L 0.13 um, shared source, ABBABAAB, ptap ring | 217.57 | 92.5 |
-| pair_n_w2_l0p13_f2_u4_sh | small nmos pair: 4 units x 2 fingers x 2 um a side (16 um), shared source, ABBABAAB, ptap ring | 87.43 | 25.2 |
-| mirror_p_w3p75_l0p13_f2_r2x2 | pmos bias mirror (M1/M2 gates): 7.5 um units, reference 2 units, 1:2, pattern OROORO, ntap ring | 135.75 | 29.9 |
-| mirror_n_w5_l0p13_f2_r1x4 | nmos bias mirror (M3/M4 gates): 10 um units, reference 1 unit, 1:4, pattern OOROO, ptap ring | 96.16 | 30.2 |
-| mirror_n_w5_l2_f2_r1x4 | long-channel nmos bias mirror: 10 um units at L 2 um, reference 1 unit, 1:4, OOROO, ptap ring | 272.32 | 43.9 |
-| mirror_p_w5_l1_f2_r1x4 | long-channel pmos bias mirror: 10 um units at L 1 um, reference 1 unit, 1:4, OOROO, ntap ring | 242.16 | 32.9 |
-| res_rppd_50k_w0p5_s8_p1 | 50 kohm rppd: 8 units of 0.5 x 12.03 um in series, dummies, ptap ring | 187.82 | 20.2 |
-| res_rppd_200_w2_s1_p4 | 200 ohm rppd load: 4 units of 2 x 5.92 um in parallel | 196.59 | 15.4 |
-| res_rsil_25_w2_s1_p2 | 25 ohm rsil: 2 units of 2 x 13.13 um in parallel | 222.36 | 20.4 |
+| pair_p_w7p5_l0p13_f4_u4_sep | LNA input pair M1/M2: pmos, 4 units x 4 fingers x 7.5 um a side (120 um), L 0.13 um, separate sources, ABBABAAB, ntap ring | 312.99 | 111.6 |
+| pair_n_w5p5_l0p13_f4_u4_sh | LNA pair M3/M4: nmos, 4 units x 4 fingers x 5.5 um a side (88 um), L 0.13 um, shared source, ABBABAAB, ptap ring | 194.35 | 94.8 |
+| pair_n_w2_l0p13_f2_u4_sh | small nmos pair: 4 units x 2 fingers x 2 um a side (16 um), shared source, ABBABAAB, ptap ring | 72.37 | 26.5 |
+| mirror_p_w3p75_l0p13_f2_r2x2 | pmos bias mirror (M1/M2 gates): 7.5 um units, reference 2 units, 1:2, pattern OROORO, ntap ring | 116.72 | 31.0 |
+| mirror_n_w5_l0p13_f2_r1x4 | nmos bias mirror (M3/M4 gates): 10 um units, reference 1 unit, 1:4, pattern OOROO, ptap ring | 81.77 | 31.2 |
+| mirror_n_w5_l2_f2_r1x4 | long-channel nmos bias mirror: 10 um units at L 2 um, reference 1 unit, 1:4, OOROO, ptap ring | 240.65 | 47.2 |
+| mirror_p_w5_l1_f2_r1x4 | long-channel pmos bias mirror: 10 um units at L 1 um, reference 1 unit, 1:4, OOROO, ntap ring | 214.86 | 34.9 |
+| res_rppd_50k_w0p5_s8_p1 | 50 kohm rppd: 8 units of 0.5 x 12.03 um in series, dummies, ptap ring | 178.08 | 21.0 |
+| res_rppd_200_w2_s1_p4 | 200 ohm rppd load: 4 units of 2 x 5.92 um in parallel | 173.83 | 17.6 |
+| res_rsil_25_w2_s1_p2 | 25 ohm rsil: 2 units of 2 x 13.13 um in parallel | 201.22 | 21.4 |
 | mim_1p2p_u4_r2 | 1.2 pF cap_cmim: 4 units of 14.09 um square, 2 x 2, one top plate | 994.77 | 19.4 |
-| mim_600f_u2x2 | two matched 0.6 pF cap_cmim, ABBA, straps above (A) and below (B) | 1429.40 | 57.4 |
-| ring_ntap_mos_p_w2_l0p13_f2 | ntap ring around one pmos (2 um, 2 fingers), body = ring | 37.26 | 1.7 |
-| abut_pairs | pair_p with pair_p on two sides and pair_n on two (doc/cells/abutment.md) | 2167.0 | 375.5 |
-| abut_mirrors | mirror_p_w5_l1 with itself on two sides and mirror_n_w5_l2 on two | 2309.4 | 184.8 |
-| abut_res | res_rppd_50k with itself on two sides and res_rsil_25 on two | 1791.5 | 101.3 |
+| mim_600f_u2x2 | two matched 0.6 pF cap_cmim, ABBA, straps above (A) and below (B) | 1429.4 | 57.4 |
+| ring_ntap_mos_p_w2_l0p13_f2 | ntap ring around one pmos (2 um, 2 fingers), body = ring | 27.35 | 2.0 |
+| abut_pairs | pair_p with pair_p on two sides and pair_n on two (doc/cells/abutment.md) | 1945.8 | 385.8 |
+| abut_mirrors | mirror_p_w5_l1 with itself on two sides and mirror_n_w5_l2 on two | 2049.7 | 197.4 |
+| abut_res | res_rppd_50k with itself on two sides and res_rsil_25 on two | 1670.8 | 105.8 |
 | abut_mims | mim_600f_u2x2 with itself on two sides and mim_1p2p_u4_r2 on two | 12108 | 211.3 |
-| abut_mixed | pair_p with res_rppd_200, mirror_n_w5_l0p13, mim_1p2p_u4_r2 and the ring cell | 2968.8 | 175.7 |
+| abut_mixed | pair_p with res_rppd_200, mirror_n_w5_l0p13, mim_1p2p_u4_r2 and the ring cell | 2865.2 | 181.6 |
 
 The sign-off and the own checks (`make check`) gave these results in the 4f1a233 run:
 
@@ -105,6 +108,9 @@ The areas are the LEF SIZE that `signoff run signoff/prims.toml` reports, before
 | abut_mixed | 2968.8 | 2865.2 | -3.5 % |
 
 The LNA's sizing takes its area figures from the after column (sugiweave/analysis/sizing.py).
+The rings' Metal1 now runs closer to the cells' own metal, so the wiring capacitance rose a
+little, the input pair's from 109.0 to 111.6 fF and the nmos pair's from 92.5 to 94.8 fF
+(cells table).
 
 ## Abutment
 
