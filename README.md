@@ -52,11 +52,11 @@ sign-off.
 
 ## What is open
 
-The prims sign-off holds no pending row and passes (SIGNOFF PASS on commit 4f1a233, see
+The prims sign-off holds no pending row and passes (SIGNOFF PASS on commit d4802a1, see
 reports/prims.md). The LNA sign-off (signoff/lna.toml) is OPEN. Its layout is not drawn.
-On the schematic the supply row misses at ff_hot_lo, the two start-up time rows at
-ss_cold_lo and ss_hot, and the intercept's slope and spread rows at ss_cold_lo. Five fault
-entries are not caught (see reports/lna.md and signoff/pending).
+On the schematic the supply row misses at ff_hot_lo, and its row over mismatch samples
+there and at ss_bcs_lo. Three fault entries are not caught (see reports/lna.md and
+signoff/pending).
 
 signoff/pending lists what is open, one row a line, a key and then the reason. CI prints it
 at the end of every run. The keys read as follows:

@@ -411,28 +411,30 @@ crossings bind no row and are not corners.
 
 ## Mismatch
 
-Five rows run over 40 fixed-seed mismatch samples. `make mc-table` on commit 9e86d7e
+Five rows run over 40 fixed-seed mismatch samples. `make mc-table` on commit abaa82f
 writes their mean, sigma and worst sample to reports/lna-mc.md:
 
 | row | corner | mean | sigma | worst sample | limit |
 |---|---|---|---|---|---|
-| gain_mc_db | tt | 17.60 dB | 0.095 dB | 17.44 dB | 16 dB |
-| nf_mc_db | tt | 3.447 dB | 0.008 dB | 3.466 dB | 4.5 dB |
-| s11_mc_db | ss_hot | -11.18 dB | 0.052 dB | -11.08 dB | -10 dB |
-| idd_mc_ma | ss_bcs_lo | 7.604 mA | 0.209 mA | 7.996 mA | 8 mA |
-| idd_mc_ma | ff_hot_lo | 10.31 mA | 0.334 mA | 11.01 mA | 8 mA |
-| cmrr_db (stretch) | tt | 54.2 dB | 7.7 dB | 43.9 dB | 50 dB |
+| gain_mc_db | tt | 17.59 dB | 0.098 dB | 17.35 dB | 16 dB |
+| nf_mc_db | tt | 3.463 dB | 0.011 dB | 3.486 dB | 4.5 dB |
+| s11_mc_db | ss_hot | -11.17 dB | 0.056 dB | -11.01 dB | -10 dB |
+| idd_mc_ma | ss_bcs_lo | 7.566 mA | 0.221 mA | 8.108 mA | 8 mA |
+| idd_mc_ma | ff_hot_lo | 10.32 mA | 0.383 mA | 11.27 mA | 8 mA |
+| cmrr_db (stretch) | tt | 54.2 dB | 8.1 dB | 43.9 dB | 50 dB |
 
-The table's sigma is the sample standard deviation, and signoff's own summary of the same
-samples prints the same figures (0.209 mA at ss_bcs_lo, 0.334 mA at ff_hot_lo).
-The supply current spreads by 2.7 % sigma at ss_bcs_lo, and its worst sample there stands
-4 uA under the limit, so the row is met with nothing to spare. At ff_hot_lo every sample
-misses, as the nominal point does. The row runs at these two corners because they have the
-highest nominal current (10.34 and 7.60 mA, against 7.36 mA at sf, the highest of the five
-locked corners). At sf the 40 samples reached 7.85 mA (0db7dcf, before the row moved).
-Under mismatch the DC offset between outp and outn reached 18.0 mV at sf, 13.1 mV at
-ss_bcs_lo and 22.3 mV at ff_hot_lo (9e86d7e), against the 20 mV of row dc_offset_mv, which
-runs at the nominal point only. No row holds the offset over the samples yet.
+The table's sigma is the sample standard deviation; signoff's own summary of the samples of
+the 11a808f run printed the same figures as the table of that run (0.209 mA at ss_bcs_lo,
+0.334 mA at ff_hot_lo). The supply current spreads by 2.9 % sigma at ss_bcs_lo, and one
+sample of 40 misses there by 0.108 mA. In the 11a808f run, at the former gate resistors, the
+worst sample stood 4 uA under the limit. The nominal current is the same, 7.60 mA, so the
+row had no margin before either, and only the draw moved with the netlist's instances. At
+ff_hot_lo every sample misses, as the nominal point does. The row runs at these two corners
+because they have the highest nominal current (10.34 and 7.60 mA, against 7.36 mA at sf,
+the highest of the five locked corners). Under mismatch the DC offset between outp and outn
+reached 22.4 mV at ff_hot_lo and 13.4 mV at ss_bcs_lo (abaa82f), against the 20 mV of row
+dc_offset_mv, which runs at the nominal point only. No row holds the offset over the samples
+yet.
 
 The bias spread was taken apart at the previous point (commit 7aeb98a, `make bias-study`,
 100 samples a group). Each group alone spread I1 by these amounts:
