@@ -459,7 +459,8 @@ the run met and that are now removed, eight corners).
        (the proof and post commands of signoff/lna.toml, check-device, the tables) runs in
        the project's venv, because the system's 3.13 has no sympy.
      - tests/test_lcapy.py runs an RC network through lcapy against its hand value. ``bash
-       .ci/run`` on clean clones with 3.13.5 and with 3.11.7 first on PATH (README).
+       .ci/run`` on clean clones of commit d15f0a2 with an empty HOME passed with 3.13.5
+       first on PATH (632 s) and with 3.11.7 (630 s), 923 unit tests each.
    * - 6N2
      - Both start-up time rows missed at ss_hot and ss_cold_lo (1.16 and 1.25 us after the
        1 us ramp), because the sizing floored every gate resistor at 100 kohm and M1's gate

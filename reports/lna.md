@@ -451,7 +451,7 @@ reference, and the study has not been run again at this point.
 ## Sign-off run
 
 The d7594df run took 8 min 46 s on two cores (`taskset -c 4,5`), with eight corners, the
-cmrr bench, three rows over mismatch samples and fifteen fault entries, against the LNA's
+cmrr bench, three rows over mismatch samples and fourteen fault entries, against the LNA's
 share of 22 minutes. The spec check took 402 s and the fault entries 123 s. The iip3 bench
 now settles for 300 ns, which took the d84e36c run's spec check from 266 s to 402 s. The
 11a808f run took 6 min 36 s.
