@@ -19,16 +19,19 @@ under Metal1 with a contact array centred in it. Its width is at least one conta
 Activ (Cnt.a + 2 Cnt.c, 0.30 um). The ntap ring draws no nBuLay, so the 1 um that NBL.a asks
 of the kit's ntap1 cell does not bind it.
 
-- A ptap ring has pSD 0.1 um around each side. pSD.c1 asks 0.03 um, and Cnt.g2 asks 0.09 um
-  of pSD around a contact.
+- A ptap ring has pSD 0.03 um around each side (pSD.c1). Its contacts sit further inside the
+  Activ, so the 0.09 um of pSD that Cnt.g2 asks around a contact holds as well.
 - An ntap ring sits in an NWell that reaches NW.e (0.24 um) beyond it.
 
-The ring keeps a clearance from the device's own shapes (Activ, poly, Metal1) to its inner
-Activ edge. For a ptap ring its pSD (pSD.c1 beyond the ring) keeps pSD.j from an nmos gate,
-which gives 0.5 um. For an ntap ring its N+ Activ keeps pSD.d from the devices' pSD, which
-the PCell draws 0.3 um beyond Activ in y, and that gives 0.6 um. Both round the rule up to
-0.1 um and add 0.1 um. The resistor arrays pass a clearance of their own
-([res_array.md](res_array.md)).
+Each side of the ring lies at the space of the rule that binds it there, measured from the
+shapes already drawn inside it (guard_ring.keep_out). Every ring keeps Act.b (0.21 um) from
+Activ, Gat.d (0.07 um) from poly and M1.e (0.22 um, since its 0.36 um strap is wider than
+0.3 um) from Metal1. An ntap ring is N+ Activ in NWell, so it keeps pSD.d1 (0.03 um) from the
+devices' pSD. A ptap ring's pSD keeps pSD.d (0.18 um) from N+ Activ, pSD.j (0.3 um) from an
+nmos gate, pSD.b (0.31 um) from other pSD and EXTB.c (0.31 um) from EXTBlock. No margin is
+added, and a shape off the 5 nm grid rounds the side outward. Fault ring_space_short draws
+every ring 5 nm inside these spaces, and drc fails every cell with a ring
+([reports/prims.md](../../reports/prims.md), guard ring clearance).
 
 ## Transistor
 

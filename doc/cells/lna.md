@@ -37,6 +37,13 @@ the design (operating point, gain, match, noise, linearity) are in
 The MIM bottom plates (Metal5, the larger parasitic) face the inputs and the top plates the
 gates. g1 to g4, vbp and vbn are internal nets.
 
+After its subcircuits the netlist states one `.param` line for the op bench's probe devices:
+the finger width and length of each pair, the width and length of one load unit, and the
+load's string count (lna_m1_finger_w, lna_m1_l, lna_m3_finger_w, lna_m3_l, lna_load_w,
+lna_load_l, lna_load_strings). benches/lna/op.sp reads them, so the probes follow the cell,
+and an extracted netlist must carry the same line. A load of more than one unit in series
+raises, because a probe is one unit.
+
 ## Design point
 
 `Lna.from_design` reads these keys of design/lna.toml. The other keys there (currents,

@@ -37,9 +37,9 @@ is what holds R.
   stubs and Via1 take to a Metal2 bus below the a bus. That bus runs over the ring's bottom
   side.
 - A dummy unit's heads and body lie under one Metal1 plate tied to the ring.
-- The ring keeps 0.7 um from the heads and buses. The PCells draw EXTBlock 0.2 um beyond the
-  resistor poly, EXTB.c asks 0.31 um to the ring's pSD, and that pSD reaches 0.1 um inside the
-  ring's Activ. The sum is rounded up to 0.1 um.
+- The ring is drawn like every other ring ([guard_ring.md](guard_ring.md)). Around a resistor
+  row its ring's pSD keeps EXTB.c (0.31 um) from the row's EXTBlock and pSD.b (0.31 um) from
+  the row's pSD, and one of the two binds each side.
 
 In the LEF, Metal1 to Metal4 are blocked over the resistor bodies, even above a pin.
 
