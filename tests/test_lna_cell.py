@@ -10,6 +10,7 @@ from sugiweave.cells.mim_array import MimArray
 from sugiweave.cells.mos import Mos
 from sugiweave.cells.pair import Pair
 from sugiweave.cells.res_array import ResArray
+from sugiweave.checks.symmetry import subcircuits
 from sugiweave.units import Length
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -131,26 +132,18 @@ def test_bias_netlist_is_a_beta_multiplier():
     assert re.search(r"^XMP nl vbn vdd vdd mirror_p_", body, re.M)
 
 
-def subckt_body(netlist: str, name: str) -> list[str]:
-    match = re.search(rf"^\.subckt {re.escape(name)} .*?\n(.*?)^\.ends {re.escape(name)}$",
-                      netlist, re.M | re.S)
-    assert match, f"no subcircuit {name}"
-    return match.group(1).splitlines()
-
-
 def test_bias_mirrors_have_the_design_points_output_units(lna):
     # the design point's sink and source ratios differ, so a swap shows as well as a slip
     d = tomllib.loads(DESIGN.read_text())["bias"]
     assert d["sink_ratio"] != d["source_ratio"]
-    netlist = lna.netlist()
-    bias = subckt_body(netlist, lna.bias.name())
+    cells = subcircuits(lna.netlist())
+    bias = {instance.name: instance.cell for instance in cells[lna.bias.name()][1]}
     for instance, kind, ratio in (("XMN", "nmos", d["sink_ratio"]),
                                   ("XMP", "pmos", d["source_ratio"])):
-        line = next(line for line in bias if line.startswith(instance + " "))
-        mirror = subckt_body(netlist, line.split()[-1])
-        outputs = [line for line in mirror if re.match(r"XO\d+ iout iin s b ", line)]
-        assert [line.split()[5] for line in outputs] == [f"sg13_lv_{kind}"] * ratio
-        assert sum(line.startswith("XR") for line in mirror) == 1
+        units = cells[bias[instance]][1]
+        outputs = [unit for unit in units if unit.nodes[:2] == ("iout", "iin")]
+        assert [unit.cell for unit in outputs] == [f"sg13_lv_{kind}"] * ratio
+        assert sum(unit.nodes[:2] == ("iin", "iin") for unit in units) == 1
 
 
 def test_unknown_kit_raises_for_the_lna():

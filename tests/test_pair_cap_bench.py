@@ -1,5 +1,3 @@
-"""The pair_cap bench on stand-in RC netlists with known capacitances, its refusals, and one
-comparison on the extracted netlists of both pairs."""
 import shutil
 import subprocess
 from pathlib import Path

@@ -185,3 +185,15 @@ def test_a_corner_without_every_aim_is_not_held():
     assert sizing.misses(partial) == []
     assert not sizing.Result(k, GOOD, {"tt": partial}).ok
     assert sizing.Result(k, GOOD, {"tt": GOOD}).ok
+
+
+# AREA FIGURES
+def test_area_figures_are_the_committed_lef_sizes():
+    # pair_p_w7p5_l0p13_f4_u4_sep.lef: SIZE 26.480 BY 11.820
+    assert sizing.lef_area_um2("pair_p_w7p5_l0p13_f4_u4_sep") == pytest.approx(26.48 * 11.82)
+    assert sizing.PMOS_UM2_PER_UM == pytest.approx(26.48 * 11.82 / 240)
+
+
+def test_a_cell_without_a_lef_view_fails():
+    with pytest.raises(FileNotFoundError):
+        sizing.lef_area_um2("nokit_cell")

@@ -31,7 +31,7 @@ let cmrr_min_db = vecmin(cmrr)
 let a_cm_to_dm_max_db = db(vecmax(a_cm_held))
 
 let sane = (cmrr_min_db gt -200) * (cmrr_min_db lt 400)
-if sane > 0.5
+if sane gt 0.5
   echo cmrr_min_db = $&cmrr_min_db
   echo a_cm_to_dm_max_db = $&a_cm_to_dm_max_db
 else

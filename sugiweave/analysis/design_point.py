@@ -197,7 +197,7 @@ def report_text(chosen, seen, corners, knob_table, shares, coefficients, previou
         f"{chosen.w3_um / sizing.REPLICA:g} um | mirrors {chosen.sink_ratio} and "
         f"{chosen.source_ratio} times the reference |", "",
         "The capacitors, gate resistors and pairs take an estimated "
-        f"{chosen.area_um2:.0f} um2 by the area figures of reports/prims.md, against "
+        f"{chosen.area_um2:.0f} um2 by the LEF areas of the catalog cells (lef/), against "
         f"{previous['area']:.0f} um2 at the previous point.", ""]
 
     # small-signal netlist

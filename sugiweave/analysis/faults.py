@@ -2,7 +2,6 @@ from __future__ import annotations
 
 import dataclasses
 
-
 from . import devices
 from . import model
 from . import operating

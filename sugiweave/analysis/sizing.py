@@ -18,6 +18,7 @@ from . import spice
 from . import taylor
 from . import volterra
 from ..cells.lna import Lna, split_fingers
+from ..checks import lef_size
 from ..units import Length
 
 L_UM = 0.13
@@ -34,11 +35,19 @@ AIMS = {"s11_max_db": ("max", -11.0), "gain_min_db": ("min", 17.0), "iip3_dbm": 
         "m3_margin_v": ("min", 0.15)}
 
 # AREA FIGURES
-# reports/prims.md, guard rings at their binding rules
-MIM_UM2_PER_PF = 994.77 / 1.2           # mim_1p2p_u4_r2
-RPPD_UM2_PER_KOHM = 178.08 / 50         # res_rppd_50k_w0p5_s8_p1
-PMOS_UM2_PER_UM = 312.99 / 240          # pair_p_w7p5_l0p13_f4_u4_sep, 2 x 120 um
-NMOS_UM2_PER_UM = 194.35 / 176          # pair_n_w5p5_l0p13_f4_u4_sh, 2 x 88 um
+LEF = Path(__file__).resolve().parents[2] / "lef"
+
+
+def lef_area_um2(name: str) -> float:
+    """A catalog cell's area, the SIZE of its committed LEF view (lef/, make update-lef)."""
+    w_nm, h_nm = lef_size.lef_size_nm((LEF / f"{name}.lef").read_text(), name)
+    return w_nm * h_nm / 1e6
+
+
+MIM_UM2_PER_PF = lef_area_um2("mim_1p2p_u4_r2") / 1.2
+RPPD_UM2_PER_KOHM = lef_area_um2("res_rppd_50k_w0p5_s8_p1") / 50
+PMOS_UM2_PER_UM = lef_area_um2("pair_p_w7p5_l0p13_f4_u4_sep") / 240     # 2 x 120 um
+NMOS_UM2_PER_UM = lef_area_um2("pair_n_w5p5_l0p13_f4_u4_sh") / 176      # 2 x 88 um
 
 # SEARCH GRID
 W1_UM = 120
@@ -124,8 +133,8 @@ class Knobs:
 
     @property
     def area_um2(self) -> float:
-        """Coupling capacitors, gate resistors and both pairs by the area figures of
-        reports/prims.md. The loads and the bias cell are left out, because they are alike in
+        """Coupling capacitors, gate resistors and both pairs by the LEF areas of the catalog
+        cells. The loads and the bias cell are left out, because they are alike in
         every candidate. The nmos figure comes from the 2 x 88 um pair, so it overstates a
         wider pair a little, whose ring weighs less."""
         caps = 2 * (self.cx_pf + self.cy_pf) * MIM_UM2_PER_PF

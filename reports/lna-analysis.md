@@ -14,7 +14,7 @@ We size the LNA with the hand analysis in sugiweave/analysis/, which `make desig
 | C1/C2 with R3/R4 | 1.2 pF, 100 kohm | |
 | bias replicas | pmos 7.5 um, nmos 5.5 um | mirrors 8 and 4 times the reference |
 
-The capacitors, gate resistors and pairs take an estimated 7532 um2 by the area figures of reports/prims.md, against 5849 um2 at the previous point.
+The capacitors, gate resistors and pairs take an estimated 7532 um2 by the LEF areas of the catalog cells (lef/), against 5849 um2 at the previous point.
 
 ## Small-signal netlist (sugiweave/analysis/smallsignal.py)
 
@@ -235,7 +235,7 @@ The next table shows what each knob costs at ss_hot, one step each way from the 
 | R3 - 25 kohm | 7354 | 17.17 | -11.05 | 4.00 | 4.03 | 0.228 | nf_max_db |
 | W1 - 8 um | 7511 | 17.03 | -11.07 | 4.02 | 3.87 | 0.225 | nf_max_db |
 | W1 + 8 um | 7553 | 17.29 | -10.99 | 3.93 | 4.19 | 0.231 | s11_max_db |
-| W3 - 8 um | 7514 | 17.21 | -11.10 | 3.98 | 3.71 | 0.225 | none |
+| W3 - 8 um | 7515 | 17.21 | -11.10 | 3.98 | 3.71 | 0.225 | none |
 | W3 + 8 um | 7550 | 17.11 | -11.00 | 3.97 | 4.36 | 0.231 | none |
 | I3 + 0.43 mA | 7532 | 17.25 | -11.25 | 3.97 | 1.58 | 0.165 | iip3_dbm |
 | R1-R4 at 100 kohm | 8066 | 17.16 | -11.03 | 3.96 | 4.04 | 0.228 | none |

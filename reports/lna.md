@@ -61,8 +61,8 @@ cmrr_db reads 43.9 dB at its worst sample against 50 dB (see Common-mode rejecti
 Against the previous point, R5 fell from 500 to 225 ohm and M3's current from 2.5 to
 1.46 mA (its mirror from 6 to 4 times the reference). W3 rose from 60 to 88 um and C3 from
 1.2 to 2.5 pF. R1 and R2 fell from 100 to 25 kohm with commit d84e36c (see Start-up). The
-capacitors, gate resistors and pairs take an estimated 7532 um2 by the area figures after
-the guard ring change of reports/prims.md, 8066 um2 with R1/R2 at 100 kohm.
+capacitors, gate resistors and pairs take an estimated 7532 um2 by the LEF areas of the
+catalog cells after the guard ring change, 8066 um2 with R1/R2 at 100 kohm.
 
 ## Bias
 
@@ -305,10 +305,11 @@ c3_own_input_phase is not caught and stands in signoff/pending. At the design po
 commit c3d6547 the same fault left the gain at 16.37 dB, over its limit.
 
 We also left C3 open with `make c3-open-study`, which runs ac and sp on the schematic of
-commit 22b0053 with C3's line taken out of the netlist. M1's gate then hangs on R1 and its
-own capacitances. The gain falls to 13.54 dB at tt and 13.21 dB at ss_hot, against 13.57 and
-13.25 dB predicted, and S11 rises to -6.72 and -5.69 dB (-6.71 and -5.68 predicted). At the
-previous point the same study gave 16.43 dB at tt against 16.44 dB from the netlist. The
+commit c6cff43 (R1 at 25 kohm) with C3's line taken out of the netlist. M1's gate then hangs
+on R1 and its own capacitances. The gain falls to 13.53 dB at tt and 13.19 dB at ss_hot,
+against 13.52 and 13.20 dB predicted, and S11 rises to -6.71 and -5.66 dB (-6.67 and -5.65
+predicted). With R1 at 100 kohm (commit 22b0053) the study gave 13.54 and 13.21 dB. At the
+point before that the same study gave 16.43 dB at tt against 16.44 dB from the netlist. The
 mid-band analysis had predicted a drop of 1.4 dB there instead of the 4.0 dB seen
 (design-review finding V10).
 

@@ -107,7 +107,8 @@ The areas are the LEF SIZE that `signoff run signoff/prims.toml` reports, before
 | abut_mims | 12108 | 12108 | 0 |
 | abut_mixed | 2968.8 | 2865.2 | -3.5 % |
 
-The LNA's sizing takes its area figures from the after column (sugiweave/analysis/sizing.py).
+The LNA's sizing reads its area figures from the committed LEF views, the after column
+(sugiweave/analysis/sizing.py, lef_area_um2).
 The rings' Metal1 now runs closer to the cells' own metal, so the wiring capacitance rose a
 little, the input pair's from 109.0 to 111.6 fF and the nmos pair's from 92.5 to 94.8 fF
 (cells table).
