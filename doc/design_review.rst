@@ -619,3 +619,9 @@ the run met and that are now removed, eight corners).
        im3_slope reads 3.04 to 3.13 dB/dB, iip3_spread_db 0.33 dB at the most, the floor
        margin 37.8 dB at ff_cold and iip3_dbm 3.68 dBm at ss_hot. tests/test_iip3_bench.py
        holds the deck's levels and the intercept of a cubic stand-in at them.
+   * - P16
+     - Documents put the supply row's miss at ff_hot_lo alone. At 1.2 V it also misses at
+       tt 85 C and ff/bcs 27 C.
+     - low
+     - README, signoff/pending and reports/lna.md name both crossings.
+     - Documents only. No make target runs them.

@@ -19,9 +19,11 @@ d84e36c, at the design point with R1/R2 at 25 kohm and with the load density row
 ## Rows against their limits
 
 In the d7594df run, at eight corners, the supply row misses at ff_hot_lo, and so does its
-row over mismatch samples, there and at ss_bcs_lo. The stretch rows and the area row, which
-waits for the layout, are not met either. Every other row is met on the schematic. These
-rows have the least to spare:
+row over mismatch samples, there and at ss_bcs_lo. At 1.2 V the supply row also misses with
+typical transistors at 85 C and with fast transistors at 27 C, crossings outside the eight
+corners that no make target runs. The stretch rows and the area row, which waits for the
+layout, are not met either. Every other row is met on the schematic. These rows have the
+least to spare:
 
 | row | limit | worst corner | figure | spare |
 |---|---|---|---|---|
@@ -393,7 +395,9 @@ at any locked corner:
 
 - The supply current at 1.2 V reads 10.34 mA at ff_hot_lo (I1 4.91 mA), against 8 mA. The
   constant-gm reference raises the current as the mobility falls, so gain, S11 and NF hold
-  there while the current does not. The row is missed and listed.
+  there while the current does not. The row is missed and listed. At 1.2 V it also misses
+  with typical transistors at 85 C and with fast transistors at 27 C, crossings outside the
+  eight corners.
 - The start-up times are longest at ss_cold_lo, 0.32 and 0.35 us (they missed at the three
   crossings with wcs passives with R1 at 100 kohm, see Start-up).
 - The gain falls to 16.57 dB at ss_bcs_lo, where R5 is low and M1's current is that of a
