@@ -55,7 +55,8 @@ sign-off.
 The prims sign-off holds no pending row and passes (SIGNOFF PASS on commit d4802a1, see
 reports/prims.md). The LNA sign-off (signoff/lna.toml) is OPEN. Its layout is not drawn.
 On the schematic the supply row misses at ff_hot_lo and, at 1.2 V, also with typical
-transistors at 85 C and with fast transistors at 27 C, crossings outside the eight corners.
+transistors and passives at 85 C and with fast transistors and bcs passives at 27 C,
+crossings outside the eight corners.
 Its row over mismatch samples misses at ff_hot_lo and at ss_bcs_lo. Three fault entries
 are not caught (see reports/lna.md and signoff/pending).
 

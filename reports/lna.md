@@ -20,10 +20,10 @@ d84e36c, at the design point with R1/R2 at 25 kohm and with the load density row
 
 In the d7594df run, at eight corners, the supply row misses at ff_hot_lo, and so does its
 row over mismatch samples, there and at ss_bcs_lo. At 1.2 V the supply row also misses with
-typical transistors at 85 C and with fast transistors at 27 C, crossings outside the eight
-corners that no make target runs. The stretch rows and the area row, which waits for the
-layout, are not met either. Every other row is met on the schematic. These rows have the
-least to spare:
+typical transistors and passives at 85 C and with fast transistors and bcs passives at 27 C,
+crossings outside the eight corners that no make target runs. The stretch rows and the
+area row, which waits for the layout, are not met either. Every other row is met on the
+schematic. These rows have the least to spare:
 
 | row | limit | worst corner | figure | spare |
 |---|---|---|---|---|
@@ -396,8 +396,9 @@ at any locked corner:
 - The supply current at 1.2 V reads 10.34 mA at ff_hot_lo (I1 4.91 mA), against 8 mA. The
   constant-gm reference raises the current as the mobility falls, so gain, S11 and NF hold
   there while the current does not. The row is missed and listed. At 1.2 V it also misses
-  with typical transistors at 85 C and with fast transistors at 27 C, crossings outside the
-  eight corners.
+  with typical transistors and passives at 85 C and with fast transistors and bcs passives
+  at 27 C, crossings that make crossings does not run. With wcs passives the fast
+  transistors hold at 27 C (ff_wcs_lo and ff_wcs_hi).
 - The start-up times are longest at ss_cold_lo, 0.32 and 0.35 us (they missed at the three
   crossings with wcs passives with R1 at 100 kohm, see Start-up).
 - The gain falls to 16.57 dB at ss_bcs_lo, where R5 is low and M1's current is that of a
