@@ -11,7 +11,7 @@ SRC    := $(shell find sugiweave -name '*.py')
 SPICE  := $(CELLS:%=build/spice/%.spice) build/spice/lna.spice
 GDS    := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all test setup views unit check check-structure check-lef check-symmetry check-design-point \
+.PHONY: all test setup views unit check check-structure check-lef check-wide-space check-symmetry check-design-point \
 	check-device design-point signoff update-lef bus-table bias-study c3-open-study crossings \
 	mc-table preview clean
 all: setup views check signoff
@@ -46,13 +46,15 @@ unit: setup views
 	$(VPY) -m pytest -q tests
 
 # own checks
-check: check-structure check-lef check-symmetry check-design-point check-device
+check: check-structure check-lef check-wide-space check-symmetry check-design-point check-device
 check-structure: views
 	$(PYTHON) -m sugiweave.checks.structure build/gds
 bus-table: views
 	$(PYTHON) -m sugiweave.checks.structure --buses build/gds
 check-lef: views
 	$(PYTHON) -m sugiweave.checks.lef_size build/gds build/lef
+check-wide-space: views
+	$(PYTHON) -m sugiweave.checks.wide_space build/gds
 check-symmetry: build/spice/lna.spice
 	$(PYTHON) -m sugiweave.checks.symmetry build/spice/lna.spice lna
 

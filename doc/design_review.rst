@@ -625,3 +625,14 @@ the run met and that are now removed, eight corners).
      - low
      - README, signoff/pending and reports/lna.md name both crossings.
      - Documents only. No make target runs them.
+   * - P17
+     - The matched MIM array set A and B bottom plates 0.21 um apart (Mn.b), though the
+       15.29 um plates need Mn.f (0.6 um) and Mn.e (0.24 um). B's two plates left a notch
+       of the same width. The kit's DRC deck and so signoff's drc pass two wide lines facing
+       each other, because the line's own edge shields the space.
+     - high
+     - A and B plates keep ``Kit.space_nm`` (Mn.f here). Plates of one capacitor side by
+       side are joined in Metal5. mim_600f_u2x2 grew from 1429.4 to 1447.2 um2 (+1.2 %).
+     - ``make check-wide-space`` (sugiweave/checks/wide_space.py) on every catalog cell,
+       tests/test_wide_space.py (each limit just past and just met, a notch, the least of two
+       spaces in both orders, missing and garbled inputs) and fault mim_plate_space_narrow.

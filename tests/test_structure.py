@@ -385,7 +385,8 @@ MIM_SIDES = {"A": ("ta", "ba"), "B": ("tb", "bb")}
 
 def move_mim_slot(moves):
     """Moves each listed MIM unit, with its own TopMetal1 and Metal5 connector to the strap,
-    by (dx, dy). moves maps a slot, 0 at the left, to its offset."""
+    by (dx, dy). moves maps a slot, 0 at the left, to its offset. The Metal5 joins between
+    neighbouring plates of one capacitor are left out, so a moved unit shorts nothing."""
     def change(db, ly, top, idx):
         units = sorted(top.each_inst(), key=lambda i: i.bbox().left)
         pitch = units[1].bbox().left - units[0].bbox().left
@@ -394,6 +395,10 @@ def move_mim_slot(moves):
             boxes = []
             for shape in shapes.each():
                 box = shape.bbox()
+                spans = [unit.bbox() for unit in units]
+                if box.width() < pitch and not any(span.left <= box.center().x <= span.right
+                                                   for span in spans):
+                    continue
                 for slot, (dx, dy) in moves.items():
                     span = units[slot].bbox()
                     if box.width() < pitch and span.left <= box.center().x <= span.right:
@@ -410,13 +415,13 @@ def move_mim_slot(moves):
 
 
 def test_mim_aabb_fails(tmp_path):
-    # ABBA at a 15.5 um pitch: slots 1 and 3 swapped give AABB
-    path = variant(tmp_path, MIM, move_mim_slot({1: (31000, 0), 3: (-31000, 0)}))
+    # ABBA at 15.89, 15.5 and 15.89 um: slots 1 and 3 swapped give AABB
+    path = variant(tmp_path, MIM, move_mim_slot({1: (31390, 0), 3: (-31390, 0)}))
     assert structure.check(path, MIM) == [
         "units stand as AABB, not as the declared ABBA",
-        "plate centroids of A and B differ by +31.000 um in x and +0.000 um in y"]
+        "plate centroids of A and B differ by +31.390 um in x and +0.000 um in y"]
     assert structure.check(path, MIM, declared=("AABB", MIM_SIDES)) == [
-        "plate centroids of A and B differ by +31.000 um in x and +0.000 um in y"]
+        "plate centroids of A and B differ by +31.390 um in x and +0.000 um in y"]
 
 
 # Slot 0 holds an A unit and slot 1 a B unit, two units a capacitor, so a unit moved by d
@@ -445,7 +450,7 @@ def test_mim_unit_off_its_plates_fails(tmp_path):
         assert len(own) == 1
         shapes.erase(own[0])
     reasons = structure.check(variant(tmp_path, MIM, drop_connector), MIM)
-    assert len(reasons) == 1 and reasons[0].startswith("the MIM unit at x = 16.580 um (top ")
+    assert len(reasons) == 1 and reasons[0].startswith("the MIM unit at x = 16.970 um (top ")
     assert reasons[0].endswith(", bottom bb) belongs to no capacitor")
 
 

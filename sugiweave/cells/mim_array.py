@@ -123,14 +123,24 @@ class MimArray(Cell):
             canvas.label("M5", plate.left + 300, plate.bottom + 300, "bot")
         else:
             # two matched capacitors
+            # Plates of A and B face each other over their whole height, so above 10 um they
+            # keep the wide-line space (Mn.f). Plates of one capacitor side by side are joined
+            # by Metal5 instead and keep only the TopMetal1 space.
             tm1_space = kit.rule("TM1.b")
-            pitch = max(plate.width() + kit.rule("Mn.b"), top.width() + tm1_space)
-            pitch = -(-pitch // kit.grid_nm) * kit.grid_nm
+            plate_space = kit.space_nm("M5", plate.width(), plate.height())
+            strap_space = kit.space_nm("M5", plate.width(), plate.width())
+            pitch_other = max(plate.width() + plate_space, top.width() + tm1_space)
+            pitch_same = max(plate.width(), top.width() + tm1_space)
+            pitch_other, pitch_same = (-(-pitch // kit.grid_nm) * kit.grid_nm
+                                       for pitch in (pitch_other, pitch_same))
             letters = self.pattern
-            clear = max(tm1_space + (top.top - side), kit.rule("Mn.b") + (plate.top - side))
+            xs = [0]
+            for before, after in zip(letters, letters[1:]):
+                xs.append(xs[-1] + (pitch_same if before == after else pitch_other))
+            clear = max(tm1_space + (top.top - side), strap_space + (plate.top - side))
             ya = side + clear                      # A straps above
             yb = -clear                            # B straps below
-            x_end = (len(letters) - 1) * pitch
+            x_end = xs[-1]
             straps = {
                 "A": (Box(top.left, ya, top.right + x_end, ya + STRAP_NM),
                       Box(plate.left, ya, plate.right + x_end, ya + STRAP_NM)),
@@ -139,8 +149,7 @@ class MimArray(Cell):
             }
 
             # A plates up, B down
-            for i, letter in enumerate(letters):
-                x = i * pitch
+            for i, (letter, x) in enumerate(zip(letters, xs)):
                 canvas.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(x, 0)))
                 unit_top, unit_plate = top.moved(x, 0), plate.moved(x, 0)
                 if letter == "A":
@@ -152,6 +161,12 @@ class MimArray(Cell):
                                            unit_top.bottom + 10))
                     canvas.rect("M5", Box(unit_plate.left, yb, unit_plate.right,
                                           unit_plate.bottom + 10))
+
+                # bottom plates of one capacitor joined up to its strap
+                if i + 1 < len(letters) and letters[i + 1] == letter:
+                    y1, y2 = (unit_plate.bottom, ya) if letter == "A" else (yb, unit_plate.top)
+                    canvas.rect("M5", Box(unit_plate.right - 10, y1,
+                                          plate.left + xs[i + 1] + 10, y2))
 
             # straps and labels
             for letter, (top_strap, bottom_strap) in straps.items():

@@ -104,6 +104,8 @@ class Kit:
     mim: MimKind | None = None
     dc_limits: dict = field(default_factory=dict)     # short name to DcLimit
     dc_source: str = ""                               # kit file the limits come from
+    wide_space: dict = field(default_factory=dict)    # metal to (space, (rule, wider, run)...)
+    drc_values: str = ""                              # rule values of the kit's DRC deck
 
     @property
     def root(self) -> str:
@@ -156,6 +158,18 @@ class Kit:
         if wide and wide_rule:
             return max(narrow, self.rule(wide_rule) - narrow)
         return narrow
+
+    def space_nm(self, short: str, width_nm: int, run_nm: int) -> int:
+        """Space beside a metal line width_nm wide, facing another over run_nm."""
+        try:
+            base, *wide_rules = self.wide_space[short]
+        except KeyError:
+            raise ValueError(f"kit {self.name}: no wide-line space rules for layer {short!r}")
+        space = self.rule(base)
+        for name, wider_nm, run_over_nm in wide_rules:
+            if width_nm > wider_nm and run_nm > run_over_nm:
+                space = max(space, self.rule(name))
+        return space
 
     def dc_limit(self, short: str) -> DcLimit:
         try:

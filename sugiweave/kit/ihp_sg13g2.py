@@ -102,6 +102,15 @@ EDGE_RULES = {
     "TV1": ("TV1.b", None), "TM1": ("TM1.b", None), "MIM": ("MIM.b", None),
 }
 
+# Space of Metal1 to Metal5 beside a line wider than a width over a run longer than a length.
+# The kit's DRC deck (drc_values) holds the same figures.
+WIDE_SPACE = {
+    "M1": ("M1.b", ("M1.e", 300, 1000), ("M1.f", 10000, 10000)),
+    **{metal: ("Mn.b", ("Mn.e", 390, 1000), ("Mn.f", 10000, 10000))
+       for metal in ("M2", "M3", "M4", "M5")},
+}
+DRC_VALUES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+
 LEF_NAMES = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5",
              "TM1": "TopMetal1"}
 
@@ -149,4 +158,6 @@ KIT = Kit(
     mim=MIM,
     dc_limits=DC_LIMITS,
     dc_source=DC_SOURCE,
+    wide_space=WIDE_SPACE,
+    drc_values=DRC_VALUES,
 )

@@ -27,7 +27,7 @@ The other targets are for work on one part:
 
 | command | what it does |
 |---|---|
-| `make check` | the own checks: structure, LEF SIZE against the GDS box, the design point equal to a fresh run, and the single-device check of the hand analysis |
+| `make check` | the own checks: structure, LEF SIZE against the GDS box, the wide-line space of Metal1 to Metal5, the design point equal to a fresh run, and the single-device check of the hand analysis |
 | `make bus-table` | the DC figures of every catalog pair's and mirror's buses, read from the GDS (reports/prims.md) |
 | `make design-point` | the sizing, which writes design/lna.toml and reports/lna-analysis.md (both committed) |
 | `make c3-open-study` | ac and sp on the LNA's schematic with C3 removed (outside CI) |
@@ -49,6 +49,12 @@ The project needs the following on the machine:
 Only the last line of a `signoff run` decides, and only **SIGNOFF PASS** there means signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list. It is not a
 sign-off.
+
+signoff's drc runs the kit's KLayout deck. That deck checks the wide-line space rules of
+Metal1 to Metal5 with the line's own edge shielding the space, so it passes two wide lines
+that face each other at any space (two 15 um Metal5 plates 0.21 um apart pass). `make
+check-wide-space` runs the same rules with shielding off on every catalog cell, and fault
+mim_plate_space_narrow plants such a space.
 
 ## What is open
 
@@ -97,7 +103,7 @@ A page's pictures come from `make preview` and are kept in doc/cells/img/.
 | sugiweave/cell.py | the Cell base class with name(), ports(), spice(), draw() and lef() |
 | sugiweave/canvas.py | the drawing helpers below the cells, Box, Canvas and the cut arrays (fit_cuts) |
 | sugiweave/cells/ | one cell per file (mos, guard_ring, pair, mirror, res_array, mim_array, abutment, bias, lna), with row.py as a shared drawing helper |
-| sugiweave/checks/ | the own layout checks. structure checks the ring and its contacts, the dummies, the unit order, the centroids, the nets of each unit's end strips and the cuts per strip, each bus, strip and feed pin against the cell's declared DC current, and the plate centroids of a matched MIM array. lef_size holds LEF SIZE to the GDS box. symmetry maps the LNA netlist onto itself with its halves swapped. |
+| sugiweave/checks/ | the own layout checks. structure checks the ring and its contacts, the dummies, the unit order, the centroids, the nets of each unit's end strips and the cuts per strip, each bus, strip and feed pin against the cell's declared DC current, and the plate centroids of a matched MIM array. lef_size holds LEF SIZE to the GDS box. wide_space holds the wide-line space rules of Metal1 to Metal5 (M1.e, M1.f, Mn.e, Mn.f) between two wide lines, which the kit's DRC deck passes. symmetry maps the LNA netlist onto itself with its halves swapped. |
 | sugiweave/analysis/ | the LNA's hand analysis (see below) |
 | sugiweave/measure/ | the post scripts of the transient benches: the one-period DFT, the two-tone intercept (iip3.py) and the transient gain |
 | sugiweave/analysis/tables.py | the tables of `make crossings` and `make mc-table`, read from signoff's values.csv |

@@ -24,9 +24,18 @@ bottom plate 0.6 um beyond the MIM (MIM.c), and we place the units at the plate'
 the bottom plates touch. One TopMetal1 plate covers every top.
 
 Two matched capacitors (`matched` True) have `units` units each in one row, in the pattern
-ABBA repeated. Every unit keeps its own plates. A's plates run up to a TopMetal1 strap and a
-Metal5 strap above the row, B's run down to straps below it, so no wire crosses another. The
-straps are 2 um wide, over the 1.64 um that TM1.a asks. Extraction carries no gradient, so
+ABBA repeated. Every unit keeps its own MIM and TopMetal1 plate. A's plates run up to a
+TopMetal1 strap and a Metal5 strap above the row, B's run down to straps below it, so no wire
+crosses another. The straps are 2 um wide, over the 1.64 um that TM1.a asks.
+
+The Metal5 bottom plates are wide lines. Where an A unit stands beside a B unit, and between
+each plate and the other capacitor's strap, Metal5 keeps at least the space that `Kit.space_nm` gives
+for the plate's width and run. That is Mn.f (0.6 um) once the plate is wider than 10 um, as
+in mim_600f_u2x2, and Mn.e (0.24 um) below that. Two units of one capacitor side by side
+stand at the TopMetal1 space (TM1.b), and Metal5 fills the gap between their bottom plates
+up to their strap. In mim_600f_u2x2 this gives pitches of 15.89, 15.5 and 15.89 um. The
+kit's DRC deck passes two wide lines facing each other at any space, so the wide-line space
+check (`make check-wide-space`) holds these rules. Extraction carries no gradient, so
 an array drawn AABB matches as well as ABBA after extraction. The structure check (`make
 check-structure`) reads each unit's capacitor from its TopMetal1 and Metal5 nets and fails
 the array when the units stand out of the declared order or the two capacitors' MIM
