@@ -632,7 +632,10 @@ the run met and that are now removed, eight corners).
        each other, because the line's own edge shields the space.
      - high
      - A and B plates keep ``Kit.space_nm`` (Mn.f here). Plates of one capacitor side by
-       side are joined in Metal5. mim_600f_u2x2 grew from 1429.4 to 1447.2 um2 (+1.2 %).
+       side are joined in Metal5. mim_600f_u2x2 grew from 1429.4 (d4802a1 run) to 1447.2 um2
+       (+1.2 %, ba5fb8f run).
      - ``make check-wide-space`` (sugiweave/checks/wide_space.py) on every catalog cell,
        tests/test_wide_space.py (each limit just past and just met, a notch, the least of two
        spaces in both orders, missing and garbled inputs) and fault mim_plate_space_narrow.
+       The ba5fb8f run is ``signoff run signoff/prims.toml`` on commit ba5fb8f (SIGNOFF PASS,
+       25 of 25 faults caught), and the check passes on all eighteen cells there.

@@ -19,7 +19,7 @@ def rule_values(kit) -> dict:
     except (OSError, ValueError, KeyError, TypeError) as err:
         raise ValueError(f"cannot read the DRC rule values {path}: {err}")
     out = {}
-    for base, *wide_rules in kit.wide_space.values():
+    for _, *wide_rules in kit.wide_space.values():
         for name, _, _ in wide_rules:
             key = name.replace(".", "_")
             try:

@@ -58,7 +58,7 @@ mim_plate_space_narrow plants such a space.
 
 ## What is open
 
-The prims sign-off holds no pending row and passes (SIGNOFF PASS on commit d4802a1, see
+The prims sign-off holds no pending row and passes (SIGNOFF PASS on commit ba5fb8f, see
 reports/prims.md). The LNA sign-off (signoff/lna.toml) is OPEN. Its layout is not drawn.
 On the schematic the supply row misses at ff_hot_lo and, at 1.2 V, also with typical
 transistors and passives at 85 C and with fast transistors and bcs passives at 27 C,

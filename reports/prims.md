@@ -11,7 +11,10 @@ pair and mirror (see the bus section), so where a section keeps an older run's f
 says so. The areas and wiring capacitance of the cells table come from the d4802a1 run, the
 same command inside `bash .ci/run` on a clean clone of commit d4802a1 with python3 3.13
 (SIGNOFF PASS, 10 of 10 rows, 24 of 24 faults), after the guard rings moved to their binding
-rules (see Guard ring clearance).
+rules (see Guard ring clearance). The rows of mim_600f_u2x2 and abut_mims come from the
+ba5fb8f run, `signoff run signoff/prims.toml` on commit ba5fb8f (SIGNOFF PASS, 10 of 10 rows,
+25 of 25 faults), after the matched array's A and B plates moved to the wide-line space
+(doc/cells/mim_array.md). That made mim_600f_u2x2 0.78 um wider, 1429.4 to 1447.2 um2.
 
 ## Cells
 
@@ -28,12 +31,12 @@ rules (see Guard ring clearance).
 | res_rppd_200_w2_s1_p4 | 200 ohm rppd load: 4 units of 2 x 5.92 um in parallel | 173.83 | 17.6 |
 | res_rsil_25_w2_s1_p2 | 25 ohm rsil: 2 units of 2 x 13.13 um in parallel | 201.22 | 21.4 |
 | mim_1p2p_u4_r2 | 1.2 pF cap_cmim: 4 units of 14.09 um square, 2 x 2, one top plate | 994.77 | 19.4 |
-| mim_600f_u2x2 | two matched 0.6 pF cap_cmim, ABBA, straps above (A) and below (B) | 1429.4 | 57.4 |
+| mim_600f_u2x2 | two matched 0.6 pF cap_cmim, ABBA, straps above (A) and below (B) | 1447.2 | 53.0 |
 | ring_ntap_mos_p_w2_l0p13_f2 | ntap ring around one pmos (2 um, 2 fingers), body = ring | 27.35 | 2.0 |
 | abut_pairs | pair_p with pair_p on two sides and pair_n on two (doc/cells/abutment.md) | 1945.8 | 385.8 |
 | abut_mirrors | mirror_p_w5_l1 with itself on two sides and mirror_n_w5_l2 on two | 2049.7 | 197.4 |
 | abut_res | res_rppd_50k with itself on two sides and res_rsil_25 on two | 1670.8 | 105.8 |
-| abut_mims | mim_600f_u2x2 with itself on two sides and mim_1p2p_u4_r2 on two | 12108 | 211.3 |
+| abut_mims | mim_600f_u2x2 with itself on two sides and mim_1p2p_u4_r2 on two | 12228 | 198.3 |
 | abut_mixed | pair_p with res_rppd_200, mirror_n_w5_l0p13, mim_1p2p_u4_r2 and the ring cell | 2865.2 | 181.6 |
 
 The sign-off and the own checks (`make check`) gave these results in the 4f1a233 run:
@@ -46,6 +49,11 @@ The sign-off and the own checks (`make check`) gave these results in the 4f1a233
 | last line of the run | SIGNOFF PASS |
 | structure | PASS on the three pairs, the four mirrors, the three resistor arrays, the matched MIM array and the ring cell |
 | LEF SIZE against the GDS box | PASS on all eighteen cells |
+
+In the ba5fb8f run the same checks passed, with 25 of 25 faults caught, and the wide-line
+space check (`make check-wide-space`, added on that commit) passed on all eighteen cells. On
+the views of the commit before, 96f600b, that check failed mim_600f_u2x2 at three places and
+abut_mims at nine, each 0.21 um against the 0.6 um of M5.f, where signoff's drc had passed.
 
 The areas are the LEF SIZE, which is now the prBoundary of each cell with every layer's
 edge margin inside it (doc/cells/abstract.md). Sizing the buses for their currents on commit
@@ -328,6 +336,9 @@ both figures lie within 1.4 standard errors of the Pelgrom estimates (0.565 and 
 | mirror_p_w5_l1_f2_r1x4 | 33.25 uA in, 1:4 | 0.561 | 0.555 | 1.01 |
 | mim_600f_u2x2 | 0.6 pF a side | 0.0727 | 0.071 | 1.03 |
 
+The mim_600f_u2x2 row was not run again after its A and B plates moved apart on commit
+ba5fb8f. Its units kept their size.
+
 The kit's model (sg13g2_moslv_mismatch.lib) gives every device instance a threshold shift
 of A_VT / sqrt(W L) and a mobility factor of A_beta / sqrt(W L), with A_VT = 3.9 mV um and
 A_beta = 0.5 % um for nmos (2.2 mV um and 0.33 % um for pmos). It also draws a width error
@@ -458,17 +469,18 @@ and CJSW. The PCell prints 74.6 fF for 6.99 um, which test_res_mim.py holds the 
 | cell | stated (pF) | extracted (pF) | error (%) | schematic (pF) |
 |---|---|---|---|---|
 | mim_1p2p_u4_r2 | 1.2002 | 1.2095 | 0.78 | 1.2002 |
-| mim_600f_u2x2, A | 0.6001 | 0.6204 | 3.38 | 0.6001 |
-| mim_600f_u2x2, B | 0.6001 | 0.6197 | 3.26 | 0.6001 |
+| mim_600f_u2x2, A | 0.6001 | 0.6201 | 3.33 | 0.6001 |
+| mim_600f_u2x2, B | 0.6001 | 0.6195 | 3.23 | 0.6001 |
 
-A and B lie 0.11 % apart. The matched pair's 20 fF of excess is its straps. The top strap of
+The extracted figures are the ba5fb8f run's. A and B lie 0.09 % apart (0.11 % before the
+plates moved to the wide-line space). The matched pair's 20 fF of excess is its straps. The top strap of
 A (and of B) on TopMetal1 runs over its own bottom strap on Metal5. Moving the Metal5 strap
 out from under it would cut most of the excess. We did not do it, because the row holds with
-1.6 % to spare.
+1.7 % to spare.
 
 For sizing, the 1.2 pF array takes 829 um2/pF with its edge margin. The MIM alone takes
 667 um2/pF at 1.5 fF/um2, so 80 % of the cell is capacitor. The matched pair takes
-1191 um2/pF with its straps.
+1206 um2/pF with its straps.
 
 ## Sign-off time
 
