@@ -92,7 +92,6 @@ class Cell:
 _DRAWN: dict = {}     # drawn cells by layout id
 
 METALS = ("M1", "M2", "M3", "M4", "M5", "TM1")
-WIDE_NM = 10000       # wide-line space above (M1.f, Mn.f)
 FEED_NM = 2000        # feed pin length, bus centre
 BODY_METALS = ("M1", "M2", "M3", "M4")   # blocked over resistor bodies
 CLOSE_NM = 1000       # gaps between bodies under twice this are blocked too
@@ -138,7 +137,8 @@ def draw_boundary(canvas) -> None:
         if region.is_empty():
             continue
         short = names.get(index, "")
-        wide = not region.merged().sized(-(WIDE_NM // 2)).is_empty()
+        wide_nm = kit.wide_line_nm(short)
+        wide = wide_nm is not None and not region.merged().sized(-(wide_nm // 2)).is_empty()
         grown = region.bbox().enlarged(kit.edge_margin_nm(short, wide))
         outline = grown if outline is None else outline + grown
     if outline is None:

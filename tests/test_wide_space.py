@@ -60,6 +60,12 @@ def test_space_nm(metal, width, run, space):
     assert KIT.space_nm(metal, width, run) == space
 
 
+@pytest.mark.parametrize("layer,nm", [("M1", 10000), ("M5", 10000), ("TM1", None),
+                                      ("NWell", None)])
+def test_wide_line_width(layer, nm):
+    assert KIT.wide_line_nm(layer) == nm
+
+
 def test_space_nm_refuses_a_layer_without_rules():
     with pytest.raises(ValueError, match="TM1"):
         KIT.space_nm("TM1", 20000, 20000)

@@ -123,9 +123,9 @@ class MimArray(Cell):
             canvas.label("M5", plate.left + 300, plate.bottom + 300, "bot")
         else:
             # two matched capacitors
-            # Plates of A and B face each other over their whole height, so above 10 um they
-            # keep the wide-line space (Mn.f). Plates of one capacitor side by side are joined
-            # by Metal5 instead and keep only the TopMetal1 space.
+            # Plates of A and B face each other over their whole height, so they keep the
+            # wide-line space. Plates of one capacitor side by side are joined in Metal5 and
+            # keep only the TopMetal1 space.
             tm1_space = kit.rule("TM1.b")
             plate_space = kit.space_nm("M5", plate.width(), plate.height())
             strap_space = kit.space_nm("M5", plate.width(), plate.width())
@@ -165,8 +165,8 @@ class MimArray(Cell):
                 # bottom plates of one capacitor joined up to its strap
                 if i + 1 < len(letters) and letters[i + 1] == letter:
                     y1, y2 = (unit_plate.bottom, ya) if letter == "A" else (yb, unit_plate.top)
-                    canvas.rect("M5", Box(unit_plate.right - 10, y1,
-                                          plate.left + xs[i + 1] + 10, y2))
+                    next_plate = plate.moved(xs[i + 1], 0)
+                    canvas.rect("M5", Box(unit_plate.right - 10, y1, next_plate.left + 10, y2))
 
             # straps and labels
             for letter, (top_strap, bottom_strap) in straps.items():

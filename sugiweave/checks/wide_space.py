@@ -4,11 +4,6 @@ import json
 import os
 import sys
 
-# The kit's DRC deck checks the wide-line space rules (M1.e/f, Mn.e/f) as a separation from
-# the wide part of the same layer with shielding on. The line's own edge then shields the
-# space, so two wide lines facing each other pass at any space (two 15 um Metal5 plates at
-# 0.21 um). This check runs the deck's formula with shielding off.
-
 
 def rule_values(kit) -> dict:
     """rule name -> (space, wider than, run over) in nm, from the kit's DRC deck values."""
@@ -38,10 +33,16 @@ def violations(region, space_nm: int, wider_nm: int, run_nm: int, dbu_nm: float)
     merged = region.merged()
     half = to_dbu(wider_nm) // 2
     wide = merged.sized(-half).sized(half)
+
+    # The kit's deck runs this separation with shielding on, where the wide line's own edge
+    # shields the space, so two wide lines facing each other pass at any space. Shielding is
+    # off here.
     pairs = merged.separation_check(wide, to_dbu(space_nm), False, db.Metrics.Projection, None,
                                     to_dbu(run_nm) + 1, None, False)
     if pairs.is_empty():
         return [], None
+
+    # one marker a place
     least = min(pair.distance() for pair in pairs.each()) * dbu_nm
     markers = pairs.polygons().merged()
     return [polygon.bbox().center() for polygon in markers.each()], least
@@ -49,6 +50,8 @@ def violations(region, space_nm: int, wider_nm: int, run_nm: int, dbu_nm: float)
 
 def check(name: str, gds: str, kit, values: dict) -> list[str]:
     import klayout.db as db
+
+    # the cell
     if not os.path.isfile(gds):
         return [f"no file {gds}"]
     layout = db.Layout()
@@ -99,9 +102,12 @@ def main(argv: list[str]) -> int:
         print("usage: python3 -m sugiweave.checks.wide_space GDS_DIR", file=sys.stderr)
         return 2
     failed = 0
+    values = {}
     for name, gds, kit in targets:
         try:
-            reasons = check(name, gds, kit, rule_values(kit))
+            if kit.name not in values:
+                values[kit.name] = rule_values(kit)
+            reasons = check(name, gds, kit, values[kit.name])
         except ValueError as err:
             reasons = [str(err)]
         print(f"FAIL {name}: {'; '.join(reasons)}" if reasons else f"PASS {name}")

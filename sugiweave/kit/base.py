@@ -171,6 +171,12 @@ class Kit:
                 space = max(space, self.rule(name))
         return space
 
+    def wide_line_nm(self, short: str) -> int | None:
+        """Width above which a line keeps the layer's widest space rule, None without one."""
+        if short not in self.wide_space:
+            return None
+        return self.wide_space[short][-1][1]
+
     def dc_limit(self, short: str) -> DcLimit:
         try:
             return self.dc_limits[short]
